@@ -1,0 +1,36 @@
+#!/usr/bin/env bash
+# make test: the project's whole test, as CI runs it. Each step is one test; a step that can't run
+# fails. Ends with the plain line 'N passed, N failed'. signoff's verdict counts as passed when it is
+# SIGNOFF PASS or SIGNOFF OPEN (everything that failed is on signoff/pending, which is printed).
+set -uo pipefail
+cd "$(dirname "$0")/.."
+passed=0; failed=0
+step() {
+  local name=$1; shift
+  echo "==== $name"
+  if "$@"; then passed=$((passed + 1)); echo "==== $name: passed"
+  else failed=$((failed + 1)); echo "==== $name: FAILED"; fi
+}
+step "build: the top-up logic" make -s rtl
+step "build: the committed stimulus is its generator's" make -s check-generated
+step "unit tests of the measurement code" make -s units
+signoff_all() {
+  local status=0 config log verdict
+  for config in signoff/*.toml; do
+    case $config in *.limits.toml) continue ;; esac
+    log=build/ci-$(basename "$config" .toml).log
+    mkdir -p build
+    signoff run "$config" -j "$(nproc)" 2>&1 | tee "$log"
+    verdict=$(tail -n 1 "$log")
+    case $verdict in
+      "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;;
+      *) echo "signoff on $config ended: $verdict"; status=1 ;;
+    esac
+  done
+  return $status
+}
+step "signoff run on each configuration" signoff_all
+echo "==== signoff/pending: every open row and every part not built yet"
+cat signoff/pending
+echo "$passed passed, $failed failed"
+[ "$failed" -eq 0 ]

@@ -1,0 +1,109 @@
+# FILEK design failures
+
+Each failure met while designing, with its cause and its fix. Blocks are named as in the plan; "first
+cut" means the circuit of the first issue (whole macro in transistors, typical corner).
+
+## bitcell7 and the memory core
+
+1. **First erase device too weak.** Cell with pull-downs 0.42/0.13, pull-ups 0.15/0.13, access 0.2/0.16
+   and erase 0.6/0.13 um: with mismatch, |Q-QB| stayed at 56-120 mV with ERASE 1.0 V and VDD 1.0 V at tt
+   and ss_cold. Without mismatch it looked equalised, because exact symmetry held the cell at its
+   metastable point. Cause: the erase device's gate drive (ERASE less the equalised level, about 0.55 V)
+   and its body effect (about 80 mV) against the pull-downs. Fix: long, narrow latch devices, a weak
+   pull-up and a wide minimum-length erase device (0.8/0.13). Erasure is always checked with mismatch.
+2. **A weaker pull-up lost read SNM when hot.** Pull-up 0.15/0.8 with access 0.15/0.6 gave about 88 mV
+   mean-3 sigma at ff_hot and fs_hot (4 samples), because the trip point sank. Fix: pull-up 0.15/0.6
+   and access 0.15/0.8.
+3. **Access bench operating point failed at ss_cold** (gmin and source stepping failed with 256
+   undetermined latches). With `.ic` on every cell it converged but took 160 s. Fix: start from the
+   `.ic` state with `uic` (45 s).
+4. **"Timestep too small" at node vdd at sf_cold** in the access bench (VDD behind 0.5 Ohm, no full
+   `.ic`). Fixed by feeding VDD from {vdd} together with the `.ic` start; which of the two fixed it was
+   not isolated.
+5. **Erase margin at -40 C is thin.** The lowest ERASE that equalises a cell held at VDD is about
+   VDD + 0 to 30 mV at -40 C (sf_cold, ss_cold, 3 seeds: VDD 0.95 V needs 0.925-0.975 V; 1.05 V needs
+   0.975-1.025 V). Sizing cannot buy much: each 10x of W/L for the erase device gains about 65 mV.
+   Consequence: with the detector's trip near 1.0 V (second review, case 3), ERASE must reach about
+   1.15 V while erasing (open; see signoff/pending).
+
+## osc
+
+6. **One-RC ring.** A three-inversion ring closed by a single RC oscillated at 131 MHz with its timing
+   node parked at the gate threshold: nothing regenerates. Fix: an astable with a kick capacitor giving
+   positive feedback.
+7. **Two-gate astable stuck.** With R driven from the first gate's output it settled at its self-bias
+   point at ss_cold, 1.08 V (both nodes about 0.52 V): R loads that gate, whose gain falls to about 2 in
+   weak inversion. Fix: a third gate drives R; the kick comes from the second gate.
+8. **Non-overlap spread.** Gate delay alone gave 0.07 ns (ff_hot) to 0.33 ns (ss_cold), a ratio of 4.5
+   against the window's 3.3. Fix: an rppd/cmim delay in each cross-coupling and a stronger NOR
+   pull-up: 0.34-0.88 ns.
+
+## doubler
+
+9. **Slow charging.** With the refill NMOS gated by the loaded tops, refill stalled about a threshold
+   short of VDD while VSTORE was low: tau 1.96 us and arming 3.5 us at ss_cold. Fix: gate them from a
+   small unloaded twin pump (1.17 us and 2.11 us).
+10. **Weak precharge.** A diode-connected hv NMOS precharged VSTORE only to 0.16 V at ss_cold (body
+    effect). Fix: an hv PMOS diode with gate and well on VSTORE, off whenever VSTORE > VDD (0.29 V).
+11. **Charge lost between bursts.** With both bottom plates high when stopped, the tops leaked to VDD
+    and each burst paid about 8 pC to recharge the flying capacitors (22 pC for one 1.90 to 2.00 V
+    refill at ss_cold). Fix: both bottoms held low when stopped (14.4 pC).
+12. **Operating point with VDD up.** The doubler's internal nodes have no DC path, so a deck that starts
+    with VDD up fails its operating point. Fix: `.ic` on those nodes in such decks; decks that start
+    from VDD = 0 need none.
+
+## erasedrv
+
+13. **Detector coupling.** A 22 um2 hv NMOS detector (0.3/75, gate on VDD) coupled the falling VDD into
+    its comparison node (about 60 nA against a 12 nA bias), so the trip came only after VDD reached 0.
+    Fix: a 1.5 um2 device (0.3/5). The trip then sits near the hv threshold (about 0.55 V DC at tt) and
+    the node slews at bias current, which costs about 0.2 V of VDD on a 1 us ramp. A trip near 1.0 V
+    needs a VSTORE-independent reference (open).
+14. **Slow rail settling.** A bleed mirror of 0.5/100 put about 200 fF on the stack node; ERASE was still
+    settling 400 ns after the trip. Fix: a small matched 1:1 bleed mirror and a boost path that charges
+    the follower's gate until ERASE passes about 0.5 V (90 % in 42-57 ns).
+15. **ERASE followed VSTORE.** The follower-gate source (PMOS, gate on VSS) carries a current growing as
+    (VSTORE - Vt)^2, so ERASE reached 1.55 V at VSTORE 2.64 V. Fix: a weak sustaining source, the boost
+    and a bleed that tracks the stack current (1.27-1.33 V at 2.64 V; two cold corners 1-8 mV over
+    1.32 V remain open).
+16. **Positive feedback froze the restore.** A hysteresis PMOS gated from the detector's first stage put
+    140 fF on a 12 nA node; it held the restore for about 20 us and gave "timestep too small" at the
+    trip. Fix: removed.
+17. **Initial condition lost at ss_cold.** When the operating point failed, the `.ic` on VSTORE was lost
+    and VSTORE started at 0 V. Fix: `.nodeset` on the driver's logic nodes in the bench.
+18. **Measure window at the 1.08 V corners.** With vdd exactly 1.08 V the "VDD rises through 1.08 V"
+    crossing was found near t = 0 and rail_idle_mv read 1.1 V. Fix: fixed windows and a 1.079 V
+    crossing.
+19. **Timestep too small on a stiff VDD node** in the erasedrv bench with a 10 Ohm source. Fix: 100 Ohm
+    with 2 pF of the kit's cparasitic standing for the rest of the macro (a cap_cmim made it worse: its
+    55 mOhm series resistor).
+
+## cmp
+
+20. **No hysteresis.** Cross-coupled loads at 0.6x the diode width give gain but no hysteresis, which
+    needs a ratio above 1. Fix: 2x.
+21. **Hysteresis collapsed when hot.** With lv loads it fell to about 8 mV at hot corners (the loads'
+    Vgs about 0.1 V pushed the pair out of saturation). Fix: hv loads.
+22. **Crowbar at ff_hot.** The output inverter averaged 1.4 uA of crowbar while its input swung slowly.
+    Fix: its pull-up limited to 50 nA by a bias mirror.
+23. **No trip at ss_cold.** The divider's diodes carry only pA at ss_cold, so the tap lagged by
+    microseconds. Fix: a capacitive divider beside the diodes, its bottom trimmed by the tap's load.
+24. **Divider current over corners.** Diode-connected hv PMOS alone drew 1.1 uA from VSTORE at ff_hot and
+    50 pA at ss_cold (four decades): the plan's "about 20 nA" holds at no corner by itself.
+
+## The whole circuit (powercycle)
+
+25. **"Timestep too small" on the power-up ramp with the logic in d_cosim.** The whole-circuit deck
+    stopped at about 0.24 us (VDD about 0.55 V) at tt, at the same time point under every solver setting
+    tried (gear or trapezoidal, reltol 1e-3 or 1e-4, KLU, minbreak, bridge delays from 1 ps to 1 ns).
+    With the logic's inputs fed from ideal sources, or the logic left out, the same circuit ran; with
+    the oscillator's phase alone fed back, it failed. The logic (Icarus in d_cosim) cannot take back an
+    accepted step, so a step that the analog solver would reject and shorten stalls instead. Fix: every
+    VDD ramp of the bench is written as 2 ns segments (the same straight ramp; each vertex is a
+    breakpoint that bounds the step), and rshunt = 1e12 gives every node a DC path. A global 1 ns step
+    limit also worked but costs 29,400 steps a run.
+26. **d_source refused the stimulus.** Events at the same time (an idle row and the next cycle) made
+    rows with equal times; d_source needs strictly increasing times and fell back to its first row.
+    Fix: the generator merges the events of one time into one row; a test checks the order.
+27. **`>` in a control-section `let` is a redirection.** `let above = dmax > 0.3` wrote a file named
+    0.3 and left the vector unchanged. Fix: the word operators gt, ge, lt, le.
