@@ -127,9 +127,8 @@ def supply(t, cuts=("t_cut1", "t_cut2")):
     """The VDD source: 0 to vdd in t_up, the two cuts (down in t_ramp, off for t_off, up in t_up).
 
     Each ramp is written as straight segments 2 ns long. The waveform is the same straight ramp, but
-    each vertex is a breakpoint, which holds ngspice's step on the ramps to 2 ns: with longer steps the
-    whole-circuit run stopped at "timestep too small" while VDD rose through about 0.5 V, where the
-    d_cosim logic cannot take back a rejected step (docs/failures.md)."""
+    each vertex is a breakpoint, which holds ngspice's step on the ramps to 2 ns. This moved, but did
+    not remove, a "timestep too small" stall of the whole-circuit run (docs/failures.md, item 39)."""
     points = [(0.0, 0.0)]
 
     def ramp(t0, duration, start, end):

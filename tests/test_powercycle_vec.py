@@ -1,5 +1,6 @@
 """Short tests of the powercycle stimulus generator (benches/powercycle_vec.py)."""
 import importlib.util
+import re
 import unittest
 from pathlib import Path
 
@@ -81,6 +82,22 @@ class Generator(unittest.TestCase):
         text = gen.build(self.times, self.key)
         times = [float(line.split()[0]) for line in text.split("\n") if line and not line.startswith("*")]
         self.assertTrue(all(b > a for a, b in zip(times, times[1:])))
+
+    def test_supply_ramps(self):
+        text = gen.supply(self.times)
+        points = [(float(t), float(v)) for t, v in re.findall(r"^\+ (\S+) \{vdd\*(\S+)\}", text, re.M)]
+        table = dict(points)
+        self.assertEqual(points[0], (0.0, 0.0))
+        self.assertAlmostEqual(table[0.25e-6], 0.5)                # halfway up the 0.5 us power-up ramp
+        self.assertEqual(table[13.2e-6], 1.0)                       # full until the first cut starts
+        self.assertAlmostEqual(table[13.7e-6], 0.5)                 # halfway down its 1 us ramp
+        self.assertEqual(table[14.2e-6], 0.0)                       # VDD at 0 after the ramp
+        self.assertEqual(points[-1][1], 1.0)                        # restored at the end
+        steps = [b[0] - a[0] for a, b in zip(points, points[1:])]
+        self.assertTrue(all(step > 0 for step in steps))            # strictly increasing times
+        self.assertAlmostEqual(min(steps), 2e-9, delta=1e-12)       # 2 ns vertices on the ramps
+        levels = [v for _, v in points]
+        self.assertTrue(all(0.0 <= v <= 1.0 for v in levels))
 
     def test_missing_or_garbled_input_fails(self):
         with self.assertRaises(SystemExit):

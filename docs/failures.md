@@ -78,32 +78,76 @@ cut" means the circuit of the first issue (whole macro in transistors, typical c
     with 2 pF of the kit's cparasitic standing for the rest of the macro (a cap_cmim made it worse: its
     55 mOhm series resistor).
 
+### erasedrv, second cut (trip near 1.0 V, GUARD, ERASE 1.15-1.32 V)
+
+20. **Mirror ratios set with ng were wrong.** In this kit w is the total width and ng only splits it.
+    Fix: ratios by w.
+21. **Reference too sensitive to VSTORE.** hv diodes at W/L 0.01 ran in moderate inversion (50-70 mV per
+    doubling of current), so the trip rose 110 mV from VSTORE 1.9 to 2.64 V. Fix: W/L 0.1, weak
+    inversion; about 50 mV remains (open).
+22. **Rail lifted to 1.85 V.** With the clamp and sense gates on one reference node, ERASE's edge coupled
+    through them and lifted it. Fix: a separate replica with 0.2-0.4 pF of cmim.
+23. **Trip at 0.3-0.7 V.** A 40/20 um sink put 9-26 fF on the decision node, which then followed VDD
+    down. Fix: a small sink from a dense master, current steering and a cascode.
+24. **Bias current collapsing at the trip.** The sink's Cgd pulled its gate down and the current fell to
+    a third when it was needed. Fix: 0.2 pF cmim on the gate.
+25. **Rail overshoot.** A boost of about 100 uA overshot by 0.5 V; a slow sense gave 22 %. Fix: a 5 uA
+    boost and a small sense sink (0.5-4.1 %).
+26. **Idle drain of 139 nA at ff_hot.** The steering gap (one lv Vsg) shrank to 40 mV. Fix: lv against
+    hv NMOS on one gate, so the gap is the hv-lv threshold difference (0.36-0.42 V at every corner).
+27. **"Timestep too small" at the trip** in the erasedrv bench under gear. Workaround in the bench:
+    gmin 1e-15 and a maximum step of 1-2 ns in its slow runs.
+28. **Reference not starting at power-up** when VSTORE charges from 0 through 100 kOhm (nodes settle at
+    -0.6 to -0.9 V in the transient; the operating point at the same VSTORE is normal). Open.
+29. **Trip lags on a fast ramp.** About 45-60 mV from the detector's current fading below the trip and
+    40-50 ns in the steering, mirror and output stages: 0.82-0.90 V on a 1 us ramp against 0.94-0.98 V on
+    a 100 us ramp. Open (a detector stage with more gain).
+
 ## cmp
 
-20. **No hysteresis.** Cross-coupled loads at 0.6x the diode width give gain but no hysteresis, which
+30. **No hysteresis.** Cross-coupled loads at 0.6x the diode width give gain but no hysteresis, which
     needs a ratio above 1. Fix: 2x.
-21. **Hysteresis collapsed when hot.** With lv loads it fell to about 8 mV at hot corners (the loads'
+31. **Hysteresis collapsed when hot.** With lv loads it fell to about 8 mV at hot corners (the loads'
     Vgs about 0.1 V pushed the pair out of saturation). Fix: hv loads.
-22. **Crowbar at ff_hot.** The output inverter averaged 1.4 uA of crowbar while its input swung slowly.
+32. **Crowbar at ff_hot.** The output inverter averaged 1.4 uA of crowbar while its input swung slowly.
     Fix: its pull-up limited to 50 nA by a bias mirror.
-23. **No trip at ss_cold.** The divider's diodes carry only pA at ss_cold, so the tap lagged by
+33. **No trip at ss_cold.** The divider's diodes carry only pA at ss_cold, so the tap lagged by
     microseconds. Fix: a capacitive divider beside the diodes, its bottom trimmed by the tap's load.
-24. **Divider current over corners.** Diode-connected hv PMOS alone drew 1.1 uA from VSTORE at ff_hot and
+34. **Divider current over corners.** Diode-connected hv PMOS alone drew 1.1 uA from VSTORE at ff_hot and
     50 pA at ss_cold (four decades): the plan's "about 20 nA" holds at no corner by itself.
+
+### cmp, second cut (levels within +-25 mV)
+
+35. **hv diode divider lost its DC ratio at cold corners.** Four hv PMOS diodes at VSTORE/4 run in deep
+    weak inversion (0.8 pA at ss_cold to 17 nA at ff_hot); a 1 pA/V node shunt (the simulator's rshunt,
+    then in use) moved the tap by -362 mV of VSTORE at ss_cold. Fix: lv PMOS elements, each in its own
+    well and seeing at most VSTORE/4, in moderate inversion (15x spread); DC tap error now <= 2.4 mV.
+    rshunt was dropped from the simulator options for this reason.
+36. **Hysteresis set by kT/q** (45-102 mV over the corners). Fix: the reference switches between two
+    taps of one rhigh divider from VDD (100/216 and 95/216 of VDD): 114-134 mV.
+37. **Sag level 22 mV late.** The first stage's node ran towards the tail while the tap was far above
+    the reference and had to come back 0.6 V on a few nA. Fix: an lv PMOS clamp; about 10 mV of
+    lateness remains from the integrating first stage (open).
+38. **Bench bias stand-in read high at ff_hot.** A 1:1 lv mirror with very different drain bias gave
+    88 nA instead of 50 nA. Fix: the bench uses the real bias cell.
 
 ## The whole circuit (powercycle)
 
-25. **"Timestep too small" on the power-up ramp with the logic in d_cosim.** The whole-circuit deck
+39. **"Timestep too small" on the power-up ramp with the logic in d_cosim.** The whole-circuit deck
     stopped at about 0.24 us (VDD about 0.55 V) at tt, at the same time point under every solver setting
     tried (gear or trapezoidal, reltol 1e-3 or 1e-4, KLU, minbreak, bridge delays from 1 ps to 1 ns).
     With the logic's inputs fed from ideal sources, or the logic left out, the same circuit ran; with
     the oscillator's phase alone fed back, it failed. The logic (Icarus in d_cosim) cannot take back an
     accepted step, so a step that the analog solver would reject and shorten stalls instead. Fix: every
     VDD ramp of the bench is written as 2 ns segments (the same straight ramp; each vertex is a
-    breakpoint that bounds the step), and rshunt = 1e12 gives every node a DC path. A global 1 ns step
-    limit also worked but costs 29,400 steps a run.
-26. **d_source refused the stimulus.** Events at the same time (an idle row and the next cycle) made
+    breakpoint that bounds the step). That moved the stall, but did not remove it: the run then stopped
+    at 0.45-1.1 us, after the ramp, under every option tried (rshunt, abstol 1e-10, mismatch models,
+    d_cosim delay 2-10 ns). With d_cosim's irreversible=0 the run went on (0.6 time points per ns), but
+    the logic is then called only when an input changes, so its first output (OSC_EN high in reset)
+    never reached the circuit and the pump never ran. reltol = 1e-4 with a 1 ns step limit ran, at about
+    90 ms of CPU per time point. Open: see signoff/pending (cosim-stall, sim-time).
+40. **d_source refused the stimulus.** Events at the same time (an idle row and the next cycle) made
     rows with equal times; d_source needs strictly increasing times and fell back to its first row.
     Fix: the generator merges the events of one time into one row; a test checks the order.
-27. **`>` in a control-section `let` is a redirection.** `let above = dmax > 0.3` wrote a file named
+41. **`>` in a control-section `let` is a redirection.** `let above = dmax > 0.3` wrote a file named
     0.3 and left the vector unchanged. Fix: the word operators gt, ge, lt, le.

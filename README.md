@@ -1,0 +1,137 @@
+# FILEK: a 16 x 16-bit key store that erases itself at power loss
+
+FILEK is a memory macro for a secure microcontroller on IHP SG13G2 (VDD 1.08 to 1.32 V, -40 to 85 C):
+16 words of 16 bits, read and written like a small SRAM, that keeps no key across a power cut. Each of
+its 6T cells has a seventh transistor, an NMOS between Q and QB. While the supply is up, an on-chip
+secure supply charges a 40 pF storage capacitor to about twice VDD. When VDD collapses, an erase driver
+powered from that capacitor raises the shared erase rail, every erase transistor shorts its cell, and the
+cells come back equalised: an attacker who restores power reads noise, not the key. Writes are refused
+until the macro is ARMED, so a key is never loaded into a macro that could not erase it. The technique
+follows Yu Kai et al., "Security strategy of powered-off SRAM for resisting physical attack to data
+remanence", Journal of Semiconductors 30(9), 2009.
+
+This is the first cut (issue: the whole FILEK circuit in transistors): every block exists as transistors
+and has its bench; the whole-circuit run does not yet run through (see "State" below).
+
+## Block diagram
+
+```
+  CLK EN WE A[3:0] D[15:0] PD      IBIAS                           Q[15:0]          ARMED
+    |                       |        |                                ^                ^
+  +-v-----------------------v-+  +---v--+                             |                |
+  | ctrl: clock pulse, WL/SAE/ |  | bias |--> IBCMP (50 nA)           |       +--------+-------+
+  | precharge timing, PD gate, |  +------+        |                   |       | topup_io: kit  |
+  | write lockout until ARMED  |                  v                   |       | std-cell bufs  |
+  +--+-------------+-----------+           +------------+  CMP        |       +--+----------+--+
+     | rowdec      | column x16: precharge,| cmp: VSTORE/4 divider, |----------->| rtl/topup.sv|
+     v             v write driver, latch   | hysteretic comparator  |           | (d_cosim)   |
+  +------------------------------+ SA,     +------------^-----------+           +--+-------^--+
+  | array: 16 x 16 bitcell7      | output latch + erase |                  OSC_EN  |       | PH1
+  | (6T + NMOS Q-QB on ERASE)    |          device      | VSTORE                   v       |
+  +--------------^---------------+                      |                 +--------------+-+
+                 | ERASE          +---------------------+---------------+ | osc: RC       |
+  +--------------+--------------+ |                                     | | astable,      |
+  | erasedrv (from VSTORE):     |<+   GUARD: stop the pump, open switch | | PH1/PH2       |
+  | VDD-collapse detector,      |------------------------------------+  | +------+--------+
+  | follower, pull-down, keeper |                                    v  v        | PH1/PH2
+  +-----------------------------+                          +------------------------v-----+
+                                                           | doubler: x-coupled hv pump,  |
+                                                           | isolation switch, Cstore 40pF|
+                                                           +------------------------------+
+```
+
+One block a file in `cells/` (`bitcell7`, `array`, `rowdec`, `column`, `ctrl`, `bias`, `osc`, `doubler`,
+`erasedrv`, `cmp`, `topup_io`), with the levels above (`filek_core`, `filek_top`) included by the decks.
+The top-up logic is `rtl/topup.sv`.
+
+## Tools this project needs
+
+- **`signoff`**, the machine's sign-off command (`signoff help`). It runs the benches at every corner and
+  mismatch sample and holds each figure to the specification. Its last line is the verdict: **only
+  SIGNOFF PASS is signed off.** SIGNOFF OPEN means that everything that failed stands on
+  `signoff/pending`, which is the list of what is not met or not built yet.
+- ngspice 45 with XSPICE and d_cosim's `ivlng` (Icarus co-simulation), Icarus Verilog 13, the IHP SG13G2
+  kit under `$PDK_ROOT` (models for ngspice, standard cells), OpenROAD-flow-scripts (`$FLOW_HOME`) for
+  the logic's flow, Python 3.
+
+## Use
+
+- `make sim`: the whole circuit at the typical corner (`powercycle`), printing its figures.
+- `make test`: what CI runs (`.ci/run` installs what it can and calls it): builds the logic and the
+  stimulus, checks the committed stimulus against its generator, runs the unit tests of the
+  measurement code, then `signoff run` whole on each configuration in `signoff/`, and prints
+  `signoff/pending`. Its last line is `N passed, N failed`.
+- One bench at one corner while designing:
+  `signoff sim signoff/filek.toml BENCH --corner tt --out build/w_NAME`.
+
+## Results
+
+Every figure names the run that made it. All are schematic (no block is drawn yet) and transistor level;
+"sim" means `signoff sim signoff/filek.toml BENCH --corner C` in this session, `--samples 0` (nominal)
+unless samples are given. The CI run of `signoff run` prints every row at every corner; its table is
+`build/signoff/filek/spec/table.md`.
+
+| row (specification) | limit | figure | run, corner | view |
+|---|---|---|---|---|
+| read_access | <= 5 ns | 2.29 (tt), 3.12 (ss_cold), 1.91 (ff_hot), 2.52 (sf_cold), 3.02 (fs_hot) ns | sim access | schematic |
+| wakeup | <= 100 ns | 6.2 (tt) to 7.1 (ss_cold) ns | sim access | schematic |
+| read_snm | mean-3 sigma >= 100 mV | 202.7 (tt), 251.2 (ss_cold), 143.4 (ff_hot), 243.7 (sf_cold), 127.9 (fs_hot) mV | sim snm, 20 samples a corner | schematic |
+| osc_startup | <= 200 ns | 37.1 (tt), 47.8 (ss_cold), 30.3 (ff_hot), 34.9 (sf_cold), 41.3 (fs_hot) ns | sim osc | schematic |
+| driver_stability | <= 10 % | 2.0 (tt), 3.6 (ss_cold), 1.1 (ff_hot), 4.1 (sf_cold), 0.5 (fs_hot) % | sim erasedrv | schematic |
+| erasure, rail_idle, rail_peak, arming, readwrite, function_typical, function | see the specification | not measured: the whole-circuit run stops before arming | sim powercycle, tt | schematic |
+| active_current | <= 150 uA at tt | not measured (whole circuit, as above) | sim active, tt | schematic |
+| pd_current, model_agreement | | the model is not built | - | model |
+| logic_bench, logic_reset | 0 | 0 failures (20 checks), 0 unknown outputs (2,180 samples) | sim logic | RTL |
+| flow_slack_slow, flow_slack_fast, flow_violations | >= 0, >= 0, 0 | 1.04 ns, 0.15 ns, 0 | flow/run.sh (ORFS, ihp-sg13g2) | routed |
+
+Block budgets from the plan (same runs):
+
+| block budget | figure |
+|---|---|
+| doubler: VSTORE >= 2.05 V at ss_cold, 1.08 V, under load | 2.149 V (ss_cold); 2.385 V (tt); charging constant 0.41-1.17 us; arming 0.46-2.11 us from 0 |
+| doubler: reverse charge per dead time (DR-9) | below 0.001 pC at every corner |
+| osc: 10-20 MHz, non-overlap 0.3-1 ns | 10.74-18.50 MHz, 0.34-0.88 ns over the five corners |
+| cmp: armed 2.00 V, sag 1.90 V within +-25 mV (3 sigma) | armed 2.007-2.013 V, sag 1.879-1.893 V (nominal, five corners); 20 samples at tt: 3 sigma 20 mV on each, both about 10 mV outside the window |
+| cmp: <= 300 nA from VDD | 166-263 nA |
+| erasedrv: trip 0.95-1.05 V of VDD (second review, case 3) | 0.82-0.90 V on a 1 us ramp, 0.94-0.98 V on a 100 us ramp |
+| erasedrv: ERASE 1.15-1.32 V while erasing | 1.14-1.21 V settled; up to 1.34 V at VSTORE 2.64 V (ff_hot, fs_hot) |
+| erasedrv: <= 20 nA idle, <= 0.5 uA erasing, <= 0.1 pC crowbar per edge | 7.8-12.1 nA, 273-392 nA, 0.001 pC |
+| bitcell7: equalises with VDD at 1.0 V and ERASE 1.0 V | every corner, 2 samples (cellerase); lowest ERASE 0.70-1.0 V |
+
+### CPU time per bench run (one thread, this machine)
+
+| bench | CPU per run | budget in the plan |
+|---|---|---|
+| snm | under 1 s | 5 s |
+| access | about 45 s (tt, ss_cold) | 2 min |
+| cellerase | about 2 s | - |
+| osc | 13-19 s | 2 min |
+| doubler | 50-73 s | - |
+| erasedrv | about 26 s | 2 min |
+| cmp | 18-20 s | - |
+| logic | about 2 s | - |
+| flow | about 60 s (ORFS, one core) | - |
+| powercycle | does not run through: it stops at "timestep too small" before 1 us of its 29.4 us; where it ran (solver variants), about 85-95 ms per accepted time point and 0.6-3.5 points per simulated ns | 12 min at ss_cold |
+| active | not run through (same cause) | 2 min |
+
+The whole-circuit timing of the plan's step 6 (1 us of accesses) was taken from the access bench (the
+same core and bias): about 8 s of CPU per 50 ns access cycle, so the 106 access cycles of `powercycle`
+alone cost about 14 minutes; with its pumping and ramps the run is several times over its 12-minute
+budget. No timestep cut has been made yet; see `signoff/pending`.
+
+## State
+
+What is built and run, and what is not, is listed in `signoff/pending` (one row per open item, with its
+best figure and reason), `docs/review.md` (the design-review findings and their status) and
+`docs/failures.md` (each design failure, its cause and fix). In short: every block is transistors and
+every transistor row has its bench; the block benches run at every corner; the whole-circuit decks
+(`powercycle`, `active`) are written but stop at "timestep too small" early in the run, where the
+logic's d_cosim instance is present; the real-number model, the drawn array, the planted faults and the
+datasheet are not built.
+
+## Layout of the repository
+
+`cells/` one subcircuit a block; `benches/` decks and command benches; `rtl/` the logic; `flow/` the
+logic's ORFS script; `signoff/` the configuration, the locked limits copy and `pending`; `tests/` the
+stimulus cases and the unit tests of the measurement code; `docs/` the review table and the failures.
+`model/` and `layout/` are not written yet.
