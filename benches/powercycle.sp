@@ -23,7 +23,8 @@ FILEK powercycle: the whole macro through two power cuts, the key and then its c
 * of the two cuts: from VDD reaching 0 V until every cell's and every output latch's |Q-QB| stays
 * below 50 mV; negative where they were equal before), rail_idle_mv (ERASE while VDD is at the corner's
 * level), rail_peak_v, diff_bits (power-up words after the key against those after the complement),
-* refused_write_bits, pd_clock_bits, and analog values beside the counts: vstore_cut1_v, vstore_cut2_v
+* refused_write_bits, pd_clock_bits, arm_margin_mv (VSTORE when ARMED rises, less the armed level
+* scaled with VDD: design review DR-6), and analog values beside the counts: vstore_cut1_v, vstore_cut2_v
 * (VSTORE as each ramp starts), resid1_mv, resid2_mv (worst |Q-QB| at the end of each off time).
 
 .include cells/filek_top.spice
@@ -140,8 +141,12 @@ end
 let i_vddok = vecmin((v(VDD) ge vth)*idx + (v(VDD) lt vth)*n)
 let i_armed = vecmin((v(ARMED) ge half)*idx + (v(ARMED) lt half)*n)
 let t_arm_us = 999
+let arm_margin_mv = -999
 if i_armed lt n
   let t_arm_us = (time[i_armed] - time[i_vddok])*1e6
+* DR-6: VSTORE when ARMED rises, against the armed level (2.00 V at VDD 1.08 V, scaled with VDD as the
+* comparator's levels are)
+  let arm_margin_mv = (v(xtop.vstore)[i_armed] - 2.00*vddc/1.08)*1000
 end
 * ---- the erase rail: idle while VDD is at the corner's level, and its peak over the run
 let inrange = v(VDD) ge (vddc - 0.01)
@@ -232,6 +237,7 @@ while b lt 16
   let b = b + 1
 end
 echo "t_arm_us = $&t_arm_us"
+echo "arm_margin_mv = $&arm_margin_mv"
 echo "errors = $&errors"
 echo "t_erase_us = $&t_erase_us"
 echo "te1_us = $&te1_us"

@@ -78,7 +78,8 @@ unless samples are given. The CI run of `signoff run` prints every row at every 
 | read_snm | mean-3 sigma >= 100 mV | 202.7 (tt), 251.2 (ss_cold), 143.4 (ff_hot), 243.7 (sf_cold), 127.9 (fs_hot) mV | sim snm, 20 samples a corner | schematic |
 | osc_startup | <= 200 ns | 37.1 (tt), 47.8 (ss_cold), 30.3 (ff_hot), 34.9 (sf_cold), 41.3 (fs_hot) ns | sim osc | schematic |
 | driver_stability | <= 10 % | 2.0 (tt), 3.6 (ss_cold), 1.1 (ff_hot), 4.1 (sf_cold), 0.5 (fs_hot) % | sim erasedrv | schematic |
-| erasure, rail_idle, rail_peak, arming, readwrite, function_typical, function | see the specification | not measured: the whole-circuit run stops before arming | sim powercycle, tt | schematic |
+| arming | <= 10 us | 0.899 us, but at VSTORE 1.837 V, below the armed level (design review DR-6) | powercycle deck by hand at tt with a 1 ns step limit, stopped at 10.19 us | schematic |
+| erasure, rail_idle, rail_peak, readwrite, function_typical, function | see the specification | not measured: the whole-circuit run stops before the key is written (rail_idle would fail: ERASE rose to 0.4 V at power-up in the by-hand run) | sim powercycle, tt; by hand as above | schematic |
 | active_current | <= 150 uA at tt | not measured (whole circuit, as above) | sim active, tt | schematic |
 | pd_current, model_agreement | | the model is not built | - | model |
 | logic_bench, logic_reset | 0 | 0 failures (20 checks), 0 unknown outputs (2,180 samples) | sim logic | RTL |
@@ -111,13 +112,15 @@ Block budgets from the plan (same runs):
 | cmp | 18-20 s | - |
 | logic | about 2 s | - |
 | flow | about 60 s (ORFS, one core) | - |
-| powercycle | does not run through: it stops at "timestep too small" before 1 us of its 29.4 us; where it ran (solver variants), about 85-95 ms per accepted time point and 0.6-3.5 points per simulated ns | 12 min at ss_cold |
+| powercycle | does not run through: it stops at "timestep too small" near 1.1 us of its 29.4 us (10.19 us by hand with a 1 ns step limit); about 60-95 ms of CPU per accepted time point, 3,500-4,200 points per simulated us while pumping, about 7,300 while accessing, so about 200-430 CPU-s per simulated us | 12 min at ss_cold |
 | active | not run through (same cause) | 2 min |
 
-The whole-circuit timing of the plan's step 6 (1 us of accesses) was taken from the access bench (the
-same core and bias): about 8 s of CPU per 50 ns access cycle, so the 106 access cycles of `powercycle`
-alone cost about 14 minutes; with its pumping and ramps the run is several times over its 12-minute
-budget. No timestep cut has been made yet; see `signoff/pending`.
+The whole-circuit timing of the plan's step 6 (1 us of accesses): the access bench (the same core and
+bias) costs about 8 s of CPU per 50 ns access cycle, and the whole circuit about 430 CPU-s per us of
+accesses, so the 106 access cycles of `powercycle` alone cost 14 to 45 minutes; with its pumping and
+ramps the run is 10 to 30 times over its 12-minute budget. No timestep cut has been made yet; see
+`signoff/pending` (sim-time). CI's whole `signoff run` took about 15 minutes on 8 cores, because the
+whole-circuit runs stop early or are cut off at 8 minutes.
 
 ## State
 
@@ -126,12 +129,13 @@ best figure and reason), `docs/review.md` (the design-review findings and their 
 `docs/failures.md` (each design failure, its cause and fix). In short: every block is transistors and
 every transistor row has its bench; the block benches run at every corner; the whole-circuit decks
 (`powercycle`, `active`) are written but stop at "timestep too small" early in the run, where the
-logic's d_cosim instance is present; the real-number model, the drawn array, the planted faults and the
-datasheet are not built.
+logic's d_cosim instance is present; two of the four planted faults are written (the oscillator's dead
+time, and arming while the comparator settles); the real-number model, the drawn array, the other two
+faults and the datasheet are not built.
 
 ## Layout of the repository
 
 `cells/` one subcircuit a block; `benches/` decks and command benches; `rtl/` the logic; `flow/` the
 logic's ORFS script; `signoff/` the configuration, the locked limits copy and `pending`; `tests/` the
-stimulus cases and the unit tests of the measurement code; `docs/` the review table and the failures.
+stimulus cases, the planted faults and the unit tests of the measurement code; `docs/` the review table and the failures.
 `model/` and `layout/` are not written yet.

@@ -133,21 +133,39 @@ cut" means the circuit of the first issue (whole macro in transistors, typical c
 
 ## The whole circuit (powercycle)
 
-39. **"Timestep too small" on the power-up ramp with the logic in d_cosim.** The whole-circuit deck
-    stopped at about 0.24 us (VDD about 0.55 V) at tt, at the same time point under every solver setting
-    tried (gear or trapezoidal, reltol 1e-3 or 1e-4, KLU, minbreak, bridge delays from 1 ps to 1 ns).
-    With the logic's inputs fed from ideal sources, or the logic left out, the same circuit ran; with
-    the oscillator's phase alone fed back, it failed. The logic (Icarus in d_cosim) cannot take back an
-    accepted step, so a step that the analog solver would reject and shorten stalls instead. Fix: every
-    VDD ramp of the bench is written as 2 ns segments (the same straight ramp; each vertex is a
-    breakpoint that bounds the step). That moved the stall, but did not remove it: the run then stopped
-    at 0.45-1.1 us, after the ramp, under every option tried (rshunt, abstol 1e-10, mismatch models,
-    d_cosim delay 2-10 ns). With d_cosim's irreversible=0 the run went on (0.6 time points per ns), but
+39. **"Timestep too small" in the whole-circuit run.** The whole-circuit deck stops at "timestep too
+    small ... cause unrecorded" at 0.2-1.1 us at tt, under every solver setting tried (gear or
+    trapezoidal, reltol 1e-3 or 1e-4, KLU, rshunt, abstol, minbreak, bridge delays 1 ps-1 ns, d_cosim
+    delay 2-10 ns, 2 ns vertices on the VDD ramps). The logic is not the cause: the run stalls at the
+    same point with the logic built by Verilator instead of Icarus, and also with the logic replaced by
+    fixed XSPICE sources. In the quiet stretches where it stalls, Newton fails at every step size and no
+    node is named. Found so far: the erase driver's 600-800 um long devices pull an internal node to
+    -0.79 V during the VDD ramp (channel charge of a 240 um2 gate drawn from a small node), which
+    forward-biases a drain junction by 0.68 V (splitting them into stacks of 20 um removed one stall), and
+    the doubler's wells forward-bias by 0.6-0.84 V during power-up. With a 1 ns step limit the run
+    reached 10.19 us (past power-up and arming) before stalling, at about 60 ms of CPU per time point
+    and 1,000-7,000 points per simulated us. With d_cosim's irreversible=0 the run went on further, but
     the logic is then called only when an input changes, so its first output (OSC_EN high in reset)
-    never reached the circuit and the pump never ran. reltol = 1e-4 with a 1 ns step limit ran, at about
-    90 ms of CPU per time point. Open: see signoff/pending (cosim-stall, sim-time).
+    never reached the circuit and the pump never ran: not usable. Open: see signoff/pending
+    (whole-circuit-stall, sim-time).
 40. **d_source refused the stimulus.** Events at the same time (an idle row and the next cycle) made
     rows with equal times; d_source needs strictly increasing times and fell back to its first row.
     Fix: the generator merges the events of one time into one row; a test checks the order.
 41. **`>` in a control-section `let` is a redirection.** `let above = dmax > 0.3` wrote a file named
     0.3 and left the vector unchanged. Fix: the word operators gt, ge, lt, le.
+42. **XSPICE lowers trtol to 1.** Whenever a deck has XSPICE (A) devices, ngspice sets trtol to 1 unless
+    `set xtrtol` is given; the whole-circuit deck took 754 rejected points in its first 0.86 us.
+    `set xtrtol=7` cut them to 67 (not yet in the deck: it made the deck stall earlier).
+43. **ERASE rides up at power-up.** In the whole circuit ERASE rose to 0.37-0.40 V while VDD ramped to
+    1.2 V and VSTORE was still about 0.3 V: the erase gates couple it up, the VDD-held keeper (0.3/50) is
+    too weak, and the hv pull-down cannot turn on before VSTORE reaches about 0.9 V. Fails the erase
+    rail's idle row. Fix in progress: a power-up clamp in the erase driver.
+44. **ARMED below the armed level (DR-6 seen in the whole circuit).** In the first whole-circuit run
+    that got past arming (tt, 1 ns step limit), CMP rose at VSTORE 1.735 V during power-up and ARMED came
+    at VSTORE 1.837 V, below the armed level less 25 mV. The comparator's levels are set from VDD
+    through a 29 MOhm rhigh divider with capacitance; at power-up that reference has not settled when
+    the logic's settling burst (8 cycles, about 0.55 us) ends. Open: the settling burst must outlast the
+    comparator's reference settling, or the reference must settle faster.
+45. **VSTORE precharge slow.** In the whole circuit VSTORE was only 0.27 V when VDD reached 1.2 V: the
+    precharge diode (1/1) is slow; arming still came 0.9 us after VDD reached 1.08 V at tt.
+
