@@ -54,62 +54,11 @@ Rsup vsrc VDD 0.5
 * IBIAS: 200 nA into the pin, scaled with the supply as the bench's own bias source would be
 Gib 0 IBIAS vsrc 0 {200n/vdd}
 
-* ---- digital inputs from the stimulus file, each through a dac_bridge and 100 Ohm
+* ---- digital inputs from the stimulus file; macro_pins.sp drives the pins and loads the outputs
 asrc [clk_d en_d we_d a0_d a1_d a2_d a3_d d0_d d1_d d2_d d3_d d4_d d5_d d6_d d7_d d8_d d9_d d10_d
 + d11_d d12_d d13_d d14_d d15_d pd_d rstn_d] stim
 .model stim d_source input_file="$ROOT/tests/cases/powercycle.vec"
-adrv [clk_d en_d we_d a0_d a1_d a2_d a3_d d0_d d1_d d2_d d3_d d4_d d5_d d6_d d7_d d8_d d9_d d10_d
-+ d11_d d12_d d13_d d14_d d15_d pd_d rstn_d]
-+ [clk_s en_s we_s a0_s a1_s a2_s a3_s d0_s d1_s d2_s d3_s d4_s d5_s d6_s d7_s d8_s d9_s d10_s
-+ d11_s d12_s d13_s d14_s d15_s pd_s rstn_s] drv
-.model drv dac_bridge out_low=0 out_high={vdd} t_rise=200p t_fall=200p
-Rclk clk_s CLK 100
-Ren en_s EN 100
-Rwe we_s WE 100
-Ra0 a0_s A0 100
-Ra1 a1_s A1 100
-Ra2 a2_s A2 100
-Ra3 a3_s A3 100
-Rd0 d0_s D0 100
-Rd1 d1_s D1 100
-Rd2 d2_s D2 100
-Rd3 d3_s D3 100
-Rd4 d4_s D4 100
-Rd5 d5_s D5 100
-Rd6 d6_s D6 100
-Rd7 d7_s D7 100
-Rd8 d8_s D8 100
-Rd9 d9_s D9 100
-Rd10 d10_s D10 100
-Rd11 d11_s D11 100
-Rd12 d12_s D12 100
-Rd13 d13_s D13 100
-Rd14 d14_s D14 100
-Rd15 d15_s D15 100
-Rpd pd_s PD 100
-Rrst rstn_s RST_N 100
-
-Xtop VDD 0 CLK EN WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 PD RST_N IBIAS
-+ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 ARMED filek_top
-
-* ---- pin loads: 10 fF each (the microcontroller's input and its wire)
-Cq0 Q0 0 10f
-Cq1 Q1 0 10f
-Cq2 Q2 0 10f
-Cq3 Q3 0 10f
-Cq4 Q4 0 10f
-Cq5 Q5 0 10f
-Cq6 Q6 0 10f
-Cq7 Q7 0 10f
-Cq8 Q8 0 10f
-Cq9 Q9 0 10f
-Cq10 Q10 0 10f
-Cq11 Q11 0 10f
-Cq12 Q12 0 10f
-Cq13 Q13 0 10f
-Cq14 Q14 0 10f
-Cq15 Q15 0 10f
-Carm ARMED 0 10f
+.include macro_pins.sp
 
 .tran 1n 29.4u 0 50n
 
