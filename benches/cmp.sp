@@ -10,6 +10,10 @@ FILEK cmp bench: armed and sag levels, hysteresis, tap lag and DC error, supply 
 *   IBCMP: the project's bias block (cells/bias.spice) with 200 nA pushed into its IBIAS pin from
 *   VDDB through 100 kOhm; its mirror drain sinks the comparator's 50 nA from IBCMP.
 * Loads: CMP drives one sg13g2_buf_1 input (the top-up logic's input buffer), supplied from VDDB.
+* Power-up (a second copy: Xc2 with its own bias Xb2 and load Xl2, in the same run): VDD2 ramps
+*   0 -> vdd in 0.5 us; VSTORE2 ramps 0 -> 2.3 k' V at 1 V/us from t = 0 behind 1 kOhm (k' = vdd/1.2,
+*   so it passes the scaled armed level at every corner), as the pump charges the store at power-up;
+*   IBIAS2 is 200 nA pushed from VDD2 through 100 kOhm.
 * Measures (V, mV, ns, nA):
 *   v_armed_v    VSTORE when CMP rises through VDD/2 on the slow up-ramp, divided by k (referred to
 *                VDD = 1.08 V); budget 2.00 V +-25 mV
@@ -24,6 +28,10 @@ FILEK cmp bench: armed and sag levels, hysteresis, tap lag and DC error, supply 
 *                the capacitive divider set it (the capacitive ratio against the DC ratio)
 *   i_cmp_na     mean current from VDDC over the level ramps (2-95 us), the IBCMP diode's 50 nA
 *                included; budget <= 300 nA
+*   t_ref_settle_ns  time from VDD2 reaching 1.08 V (or 0.99 vdd at the 1.08 V corners) until the
+*                armed reference RH stays within 5 mV of its value at 50 us (0 if it already is)
+*   v_armed_pu_v VSTORE2 (volts, not scaled) when CMP2 first rises after VDD2 reached that level;
+*                v_armed_pu_ref_v the same divided by k (to compare with v_armed_v)
 *   i_vstore_na  mean current drawn from the VSTORE source over the last 50 us of the hold at
 *                1.95 k V (the divider's DC drain; planned ~20 nA of the store's 50 nA)
 * Serves: the plan's cmp budgets (section Blocks; DR-4, DR-7).
@@ -43,7 +51,15 @@ RB NR IBIAS 100k
 Xb IBIAS IBCMP VSS bias
 Xc VSTORE IBCMP CMP VDD VSS cmp
 Xl CMPB CMP VDDB VSS sg13g2_buf_1
-.save v(VSTORE) v(CMP) v(xc.tap) i(VDDC) i(VSTS)
+VDD2 VDD2 0 PWL(0 0 0.5u {vdd})
+VST2 VST2 0 PWL(0 0 {2.3e-6*vdd/1.2} {2.3*vdd/1.2})
+RST2 VST2 VSTORE2 1k
+IB2 VDD2 NR2 200n
+RB2 NR2 IBIAS2 100k
+Xb2 IBIAS2 IBCMP2 VSS bias
+Xc2 VSTORE2 IBCMP2 CMP2 VDD2 VSS cmp
+Xl2 CMPB2 CMP2 VDD2 VSS sg13g2_buf_1
+.save v(VSTORE) v(CMP) v(xc.tap) i(VDDC) i(VSTS) v(VDD2) v(VSTORE2) v(CMP2) v(xc2.rh)
 .control
 tran 5n 204u
 let vh = 0.5*vsup
@@ -69,6 +85,20 @@ meas tran ic avg i(VDDC) from=2u to=95u
 let i_cmp_na = -1e9*ic
 meas tran ivs avg i(VSTS) from=154u to=204u
 let i_vstore_na = -1e9*ivs
+let lvl = 1.08
+if vsup < 1.09
+  let lvl = 0.99*vsup
+end
+meas tran tvdd when v(VDD2)=$&lvl rise=1
+meas tran rhfin find v(xc2.rh) at=50u
+let rherr = abs(v(xc2.rh) - rhfin)
+meas tran tset when rherr=0.005 fall=last
+let t_ref_settle_ns = 1e9*(tset - tvdd)
+if t_ref_settle_ns < 0
+  let t_ref_settle_ns = 0
+end
+meas tran v_armed_pu_v find v(VSTORE2) when v(CMP2)=$&vh rise=1 from=$&tvdd
+let v_armed_pu_ref_v = v_armed_pu_v/kk
 echo "v_armed_v = $&v_armed_v"
 echo "v_sag_v = $&v_sag_v"
 echo "hyst_mv = $&hyst_mv"
@@ -77,5 +107,8 @@ echo "tap_err_mv = $&tap_err_mv"
 echo "tap_drift_mv = $&tap_drift_mv"
 echo "i_cmp_na = $&i_cmp_na"
 echo "i_vstore_na = $&i_vstore_na"
+echo "t_ref_settle_ns = $&t_ref_settle_ns"
+echo "v_armed_pu_v = $&v_armed_pu_v"
+echo "v_armed_pu_ref_v = $&v_armed_pu_ref_v"
 .endc
 .end

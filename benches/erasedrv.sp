@@ -4,8 +4,11 @@ FILEK erasedrv bench: trip (1 us and 100 us ramps), GUARD, rail rise, level, ove
 *   with 2 pF (the kit's wire-load element) standing for the rest of the macro on VDD.
 * Loads: VSTORE = a 40 pF cap_cmim (5 x 8 pF, standing for the doubler's Cstore), charged to the sag
 *   level 1.90 V at the start (.ic), through a 0 V ammeter VM; ERASE = a 0.5 pF cap_cmim standing for
-*   the array's erase rail (the array's own load is swapped in by the lead later); GUARD = one hv
-*   inverter input (the doubler's switch control).
+*   the array's erase rail (the array's own load is swapped in by the lead later); in run 4 also
+*   0.1 pF of cap_cmim from VDD to ERASE standing for the erase gates' overlap to the cells' nodes,
+*   which follow VDD (runs 1-3 leave it out, behind 1e12 Ohm: with it, run 2 at tt gave
+*   vstore_min_v 1.84 V against 1.57 V, see the report); GUARD = one hv inverter input (the
+*   doubler's switch control).
 * Run 1 (6 us) measures (V, ns, %, pC, mV, nA):
 *   vtrip_v        VDD when the detector's output T rises through 0.9 V (the trip); 0.95 to 1.05 V
 *   vdd_guard_v    VDD when GUARD rises through 0.9 V (T or VDD below VSTORE/2 less a margin)
@@ -32,19 +35,24 @@ FILEK erasedrv bench: trip (1 us and 100 us ramps), GUARD, rail rise, level, ove
 *                  budget <= 1.75 V at ss_cold (DR-4)
 *   erase_hi_v     the highest ERASE while erasing from VSTORE = 2.64 V down (erase-level contract:
 *                  never above 1.32 V)
-* Run 3: run 1's cut on a 100 us ramp (maximum step 2 ns): vtrip_slow_v, the trip without the
+* Run 3: run 1's cut on a 100 us ramp: vtrip_slow_v, the trip without the
 *   detector's lag (budget as vtrip_v).
-* Run 4: power-up: VDD held at {vdd} while Cstore charges from 0 through 100 kOhm from a 0 -> 1.9 V
-*   PWL over 20 us: erase_pu_mv (highest ERASE, < 50 mV: the keeper) and vg_pu_v (VG at 24 us).
+* Run 4: power-up: VDD ramped from 0 to {vdd} in 0.5 us (behind the same 100 Ohm) while Cstore
+*   charges from 0 through 100 kOhm from a 0 -> 1.9 V PWL over 20 us (VSTORE ~0.05 V when VDD is up):
+*   erase_pu_mv (highest ERASE over the 25 us, mV; < 50 mV: the power-up clamp and the keeper hold
+*   it against the 0.1 pF from VDD) and vg_pu_v (VG at 24 us, V: the reference's start-up).
 * Rows served: driver_stability; the erasedrv budgets of the plan (section Blocks and Budgets).
 .include cells/erasedrv.spice
-* ngspice numerics: with the default gmin (1e-12) the 100 us ramp stopped at "timestep too small"
-* just as the detector's S1 crossed its inverter's threshold; with 1e-15 S the run 1 figures at tt
-* moved by < 1 mV / 0.1 ns (0.877253 -> 0.877254 V trip) and that run finishes
-.option gmin=1e-15
+* ngspice numerics: at reltol 1e-3 (the sign-off's default) runs stopped at 'timestep too small'
+* at the trip, one step after the detector's logic (S1 -> T -> PDN, GN) had switched mid-swing in
+* a single 1 ns step; at 1e-4 the step is cut through the edge. The default gmin; run 3 alone keeps
+* a 2 ns step limit.
+.option reltol=1e-4
 .param rdrain=1e12 thold=2u vst0=1.9 tfall=1u rpu=1e12 tpu=20u
 .csparam vsup={vdd}
-VDDS VDDS 0 PWL(0 {vdd} 1u {vdd} {1u+tfall} 0 {1u+tfall+thold} 0 {2u+tfall+thold} {vdd})
+* run 4 only (von=0): VDD ramps from 0 at t = 0 to {vdd} at 0.5 us
+.param von=1
+VDDS VDDS 0 PWL(0 {vdd*von} 0.5u {vdd} 1u {vdd} {1u+tfall} 0 {1u+tfall+thold} 0 {2u+tfall+thold} {vdd})
 RDD VDDS VDD 100
 * VDD also carries the rest of the macro (array, periphery, their wells and wires): 2 pF stands for it
 XCdd VDD VSS cparasitic c=2p
@@ -60,12 +68,19 @@ RDR VSTORE VSS {rdrain}
 * run 4 only: the pump's pre-charge, a 0 -> 1.9 V PWL behind 100 kOhm (1e12 Ohm, open, otherwise)
 VPU PU 0 PWL(0 0 {tpu} 1.9)
 RPU PU CS {rpu}
-.ic v(CS)={vst0} v(VSTORE)={vst0}
+* VDD and ERASE too: at ff_hot the operating point (gmin and source stepping) failed without them
+* and its transient stand-in left the reference off (no trip in run 1)
+.ic v(CS)={vst0} v(VSTORE)={vst0} v(VDD)={vdd*von} v(ERASE)=0
 * a defined start for the driver's logic (untripped), so that the operating point converges
 .nodeset v(xe.s1)=0 v(xe.s1b)=1.9 v(xe.t)=0 v(xe.gn)=1.9 v(GUARD)=0 v(xe.pdn)=1.9 v(xe.pdnb)=0 v(xe.gfs)=1.9 v(xe.chg)=0 v(ERASE)=0
 Xe VDD VSTORE ERASE GUARD VSS erasedrv
 * ERASE load: 0.5 pF (333 um2 of cmim)
 XCe ERASE VSS cap_cmim w=18.3u l=18.3u
+* the erase gates' coupling from VDD: 0.1 pF (67 um2 of cmim); in series 1 Ohm in run 4, 1e12 Ohm
+* (open) otherwise
+.param rcc=1e12
+XCc VDD CC cap_cmim w=8.2u l=8.2u
+RCC CC ERASE {rcc}
 * GUARD load: the doubler's switch control, one hv inverter input
 XGP GL GUARD VSTORE VSTORE sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 XGN GL GUARD VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 ad=0.2p as=0.2p pd=1.8u ps=1.8u
@@ -135,8 +150,7 @@ alterparam rdrain=500k
 alterparam thold=20u
 alterparam vst0=2.64
 reset
-* maximum step 1 ns: under gear the run stalled ('timestep too small') at the detector's trip
-tran 1n 16u 0 1n
+tran 1n 16u
 meas tran tlow when v(ERASE)=1.15 fall=1 from=2.5u
 meas tran vsm find v(VSTORE) when v(ERASE)=1.15 fall=1 from=2.5u
 let vstore_min_v = vsm
@@ -150,13 +164,17 @@ alterparam rdrain=1e12
 alterparam vst0=1.9
 alterparam tfall=100u
 reset
+* maximum step 2 ns: without it the run stopped at 'timestep too small' at the trip (tt; the
+* detector's logic switches within one 20 ns step on this ramp)
 tran 20n 40u 0 2n
 meas tran vts find v(VDD) when v(xe.t)=0.9 rise=1
 let vtrip_slow_v = vts
 echo "vtrip_slow_v = $&vtrip_slow_v"
-* ---- run 4: power-up: VDD held at {vdd}, VSTORE charged from 0 V over 20 us (the keeper must hold
-*   ERASE low while the driver's logic has no supply; erase_pu_mv, mV) and the reference's start-up
-*   (vg_pu_v, V: VG at 24 us)
+* ---- run 4: power-up: VDD ramped 0 -> {vdd} in 0.5 us, VSTORE charged from 0 V over 20 us (the
+*   clamp and keeper must hold ERASE low while the driver's logic has no supply; erase_pu_mv, mV)
+*   and the reference's start-up (vg_pu_v, V: VG at 24 us)
+alterparam von=0
+alterparam rcc=1
 alterparam tfall=1
 alterparam vst0=0
 alterparam rpu=100k

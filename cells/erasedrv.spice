@@ -20,7 +20,10 @@
 * (a few uA) feed ERASE; the hv PMOS clamp XCL (source on ERASE, gate VG) sinks the charging current
 * at ERASE = VG + Vsg(XCL), i.e. the trip level plus n*UT*ln(J(XCL)/J(XM1)) ~ 0.2 V. No loop: the
 * level is set by one gate (VG) and the clamp, so it cannot ring, and it holds down to VSTORE ~1.3 V.
-* Keeper XMk (VDD-held, long) holds ERASE low at power-up while VSTORE is still too low.
+* Power-up: the clamp XPC (gate PCG, fed from VDD by XPU1 while VSTORE < VDD - |Vtp|) holds ERASE
+* at VSS while VDD ramps before the pump has charged VSTORE; the weak keeper XMk (VDD-held) holds it
+* while VSTORE climbs to where the pull-down's logic runs. No device is longer than 20 um: longer
+* ones are series stacks (erasedrv_pl200, below), whose channel charge spreads along the stack.
 * Ports (in order):
 *   VDD     in   VDD domain: the supply being watched (detector source, keeper gate, GD comparison)
 *   VSTORE  in   storage rail, 1.75 to 2.64 V: powers everything here
@@ -33,8 +36,13 @@
 * <= 0.1 pC crowbar per edge; <= 20 nA from VSTORE idle, <= 0.5 uA while erasing.
 .subckt erasedrv VDD VSTORE ERASE GUARD VSS
 * ---- reference (all currents from the one feed XI0)
-* feed: ~9 nA at VSTORE = 1.9 V (gate on VSS, long; grows as (VSTORE - Vt)^2, 2.4x at 2.64 V)
-XI0 P3 VSS VSTORE VSTORE sg13_hv_pmos w=0.3u l=800u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
+* feed: ~9 nA at VSTORE = 1.9 V (gate on VSS, 0.3u/800u; grows as (VSTORE - Vt)^2, 2.4x at 2.64 V),
+* drawn as 40 series segments of 20 um (four erasedrv_pl200): one 800 um device put its 240 um2 of
+* channel charge on P3 and the rail in one lump during the supply's ramps
+XI0A P3 VSS I0A VSTORE erasedrv_pl200 wseg=0.3u
+XI0B I0A VSS I0B VSTORE erasedrv_pl200 wseg=0.3u
+XI0C I0B VSS I0C VSTORE erasedrv_pl200 wseg=0.3u
+XI0D I0C VSS VSTORE VSTORE erasedrv_pl200 wseg=0.3u
 * cell 2, hv half: diode P3 -> P2 (~1.9 nA, W/L 0.1: weak inversion); XMS1 (2x) and XMS0 (1x) mirror it
 XD3 P2 P2 P3 P3 sg13_hv_pmos w=1u l=10u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 XMS1 P1 P2 P3 P3 sg13_hv_pmos w=2u l=10u ng=1 ad=0.5p as=0.5p pd=4.5u ps=4.5u
@@ -105,12 +113,21 @@ XCw7 S1B VSS cparasitic c=2f
 * ---- GUARD comparator (VDD against VSTORE/2)
 * XQ4: Vsg = VDD, current from VDD into the NMOS mirror XQ5/XQ6; XQ3: Vsg = VSTORE - VDD. XQ3 is
 * 0.75x XQ4, so GD rises only when VSTORE - VDD exceeds VDD by ~0.1-0.2 V (a 50-100 mV margin on
-* VDD); long (600 um) to keep each side at a few nA
-XQ4 Q5 VSS VDD VDD sg13_hv_pmos w=0.4u l=600u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
+* VDD); long (600 um) to keep each side at a few nA. Each is a series stack of 30 segments of 20 um
+* (three erasedrv_pl200, same W/L): drawn as one 600 um device, its channel charge pulled Q5 to
+* -0.79 V on a VDD ramp, forward-biasing XQ5's drain junction, and ngspice stalled at sf_cold
+XQ4A Q5 VSS Q4A VDD erasedrv_pl200 wseg=0.4u
+XQ4B Q4A VSS Q4B VDD erasedrv_pl200 wseg=0.4u
+XQ4C Q4B VSS VDD VDD erasedrv_pl200 wseg=0.4u
 XQ5 Q5 Q5 VSS VSS sg13_hv_nmos w=1u l=4u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 XQ6 GD Q5 VSS VSS sg13_hv_nmos w=1u l=4u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
-XQ3 GD VDD VSTORE VSTORE sg13_hv_pmos w=0.3u l=600u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
-XCw8 GD VSS cparasitic c=1f
+XQ3A GD VDD Q3A VSTORE erasedrv_pl200 wseg=0.3u
+XQ3B Q3A VDD Q3B VSTORE erasedrv_pl200 wseg=0.3u
+XQ3C Q3B VDD VSTORE VSTORE erasedrv_pl200 wseg=0.3u
+* 30 fF of cmim on GD: a few-nA node that feeds the NOR; bare (~3 fF, the stacks' segment at its
+* drain), GN's 0.9 V fall at a trip kicked it 0.18 V below VSS through XO2's gate overlap and ngspice
+* stalled there at sf_cold (the single 600 um XQ3 hid this with its lumped channel charge)
+XCGD GD VSS cap_cmim w=4.5u l=4.5u
 * GUARD = OR(T, GD): NOR then inverter
 XO1P OA T VSTORE VSTORE sg13_hv_pmos w=0.6u l=0.5u ng=1 ad=0.2p as=0.2p pd=1.9u ps=1.9u
 XO2P GN GD OA VSTORE sg13_hv_pmos w=0.6u l=0.5u ng=1 ad=0.2p as=0.2p pd=1.9u ps=1.9u
@@ -143,8 +160,12 @@ XCw13 PDN VSS cparasitic c=1f
 XCw14 PDNB VSS cparasitic c=1f
 XCw15 CHG VSS cparasitic c=1f
 * ---- rail
-* charging source: long, ~0.1 uA at VSTORE = 1.9 V, ~0.3 uA at 2.64 V (the clamp's current)
-XFP ERASE GFS VSTORE VSTORE sg13_hv_pmos w=0.3u l=70u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
+* charging source: 0.3u/70u, ~0.1 uA at VSTORE = 1.9 V, ~0.3 uA at 2.64 V (the clamp's current);
+* four series segments of 17.5 um (no device longer than 20 um)
+XFP ERASE GFS FP1 VSTORE sg13_hv_pmos w=0.3u l=17.5u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
+XFP2 FP1 GFS FP2 VSTORE sg13_hv_pmos w=0.3u l=17.5u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
+XFP3 FP2 GFS FP3 VSTORE sg13_hv_pmos w=0.3u l=17.5u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
+XFP4 FP3 GFS VSTORE VSTORE sg13_hv_pmos w=0.3u l=17.5u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
 * boost: ~5 uA into ERASE while EH is low (ERASE below ~1.1 V): 0.5 pF up in ~0.1 us, slow enough
 * (~10 V/us) that the sense's ~10 ns of delay adds ~0.1 V (a 100 uA boost overshot by 0.5 V)
 XB1 BB GFS VSTORE VSTORE sg13_hv_pmos w=0.3u l=1u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
@@ -166,7 +187,43 @@ XCw19 EH VSS cparasitic c=1f
 XCL VSS VGE ERASE ERASE sg13_hv_pmos w=0.3u l=2u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
 * pull-down: holds ERASE < 50 mV idle; discharges 0.5 pF in a few ns at restore
 XMpd ERASE PDN VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
-* keeper: VDD-held; W/L = 1/170 passes ~20 nA at VDD = 1.0 V (<= 0.1 uA budget)
-XMk ERASE VDD VSS VSS sg13_hv_nmos w=0.3u l=50u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
+* keeper: VDD-held; W/L = 0.3/50 passes ~20 nA at VDD = 1.0 V (<= 0.1 uA budget), weak enough not
+* to fight the charging source while VDD falls through the trip; three series segments of 16.7 um
+XMk ERASE VDD MK1 VSS sg13_hv_nmos w=0.3u l=16.7u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
+XMk2 MK1 VDD MK2 VSS sg13_hv_nmos w=0.3u l=16.7u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
+XMk3 MK2 VDD VSS VSS sg13_hv_nmos w=0.3u l=16.7u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
+* power-up clamp: while VSTORE < VDD - |Vtp| (the pump not yet up) XPU1 lifts PCG to VDD and XPC
+* holds ERASE at VSS against the erase gates' coupling from VDD's ramp (the keeper alone let ERASE
+* reach ~0.4 V); the hv pull-down takes over once VSTORE powers the logic. Armed (VSTORE ~ 2 VDD) or
+* erasing (VDD falling, VSTORE >= 1.75 V) XPU1 is off and XPD holds PCG at VSS: no static current,
+* and the clamp never fights the rail (it leaks ~36 nA of the charging current at ff_hot).
+XPU1 PCG VSTORE VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+* XPD: weak (W/L 1/13) so that PCG stays high until VSTORE nears VDD - |Vtp|
+XPD PCG VSTORE VSS VSS sg13_hv_nmos w=0.3u l=4u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
+* XPC: lv (low Vt: it sinks the erase gates' coupling current, ~0.1 pF x 2.4 V/us, in weak
+* inversion with VDD at ~0.3 V; ERASE rises as VDD/6 until then); 3u/1u: wider or shorter lv
+* devices leak too much while erasing (gate at VSS, drain at the rail; 30u/0.4u took ~1.1 uA at
+* ff_hot and pulled ERASE to 0.88 V), 3u/1u ~36 nA; an hv clamp (pA) let ERASE reach ~0.1-0.13 V on
+* the ramp. Gate <= VDD, drain <= 1.32 V: within the lv rating
+XPC ERASE PCG VSS VSS sg13_lv_nmos w=3u l=1u ng=1 ad=0.6p as=0.6p pd=6.4u ps=6.4u
+* XCPB: 0.15 pF of cmim from VDD bootstraps PCG to ~0.85 VDD from the ramp's first mV, before XPU1
+* conducts; XPD holds PCG against it when VSTORE is up (~0.2 uA on a 1 us VDD edge: ~10 mV)
+XCPB VDD PCG cap_cmim w=10u l=10u
+XCw22 PCG VSS cparasitic c=1f
 XCw20 ERASE VSS cparasitic c=10f
 .ends erasedrv
+
+* erasedrv_pl200: one 200 um long hv PMOS drawn as ten series segments of 20 um (the erase driver's
+* long, low-current devices are stacks of these, well on the stack's bulk B)
+.subckt erasedrv_pl200 D G S B wseg=0.3u
+XS1 D G N1 B sg13_hv_pmos w={wseg} l=20u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
+XS2 N1 G N2 B sg13_hv_pmos w={wseg} l=20u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
+XS3 N2 G N3 B sg13_hv_pmos w={wseg} l=20u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
+XS4 N3 G N4 B sg13_hv_pmos w={wseg} l=20u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
+XS5 N4 G N5 B sg13_hv_pmos w={wseg} l=20u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
+XS6 N5 G N6 B sg13_hv_pmos w={wseg} l=20u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
+XS7 N6 G N7 B sg13_hv_pmos w={wseg} l=20u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
+XS8 N7 G N8 B sg13_hv_pmos w={wseg} l=20u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
+XS9 N8 G N9 B sg13_hv_pmos w={wseg} l=20u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
+XS10 N9 G S B sg13_hv_pmos w={wseg} l=20u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
+.ends erasedrv_pl200

@@ -66,38 +66,38 @@ The top-up logic is `rtl/topup.sv`.
 
 ## Results
 
-Every figure names the run that made it. All are schematic (no block is drawn yet) and transistor level;
-"sim" means `signoff sim signoff/filek.toml BENCH --corner C` in this session, `--samples 0` (nominal)
-unless samples are given. The CI run of `signoff run` prints every row at every corner; its table is
-`build/signoff/filek/spec/table.md`.
+Every figure names the run that made it. All are schematic (no block is drawn yet) and transistor level.
+"make test" means one `make test` on a clean clone (the CI path), 2026-12-22, whose `signoff run` ended
+SIGNOFF OPEN (its table is `build/signoff/filek/spec/table.md`); "sim" means `signoff sim
+signoff/filek.toml BENCH --corner C` in the same session, nominal unless samples are given.
 
 | row (specification) | limit | figure | run, corner | view |
 |---|---|---|---|---|
-| read_access | <= 5 ns | 2.29 (tt), 3.12 (ss_cold), 1.91 (ff_hot), 2.52 (sf_cold), 3.02 (fs_hot) ns | sim access | schematic |
-| wakeup | <= 100 ns | 6.2 (tt) to 7.1 (ss_cold) ns | sim access | schematic |
-| read_snm | mean-3 sigma >= 100 mV | 202.7 (tt), 251.2 (ss_cold), 143.4 (ff_hot), 243.7 (sf_cold), 127.9 (fs_hot) mV | sim snm, 20 samples a corner | schematic |
-| osc_startup | <= 200 ns | 37.1 (tt), 47.8 (ss_cold), 30.3 (ff_hot), 34.9 (sf_cold), 41.3 (fs_hot) ns | sim osc | schematic |
-| driver_stability | <= 10 % | 2.0 (tt), 3.6 (ss_cold), 1.1 (ff_hot), 4.1 (sf_cold), 0.5 (fs_hot) % | sim erasedrv | schematic |
+| read_access | <= 5 ns | 2.29 (tt) to 3.12 (ss_cold) ns, worst at ss_cold | make test | schematic |
+| wakeup | <= 100 ns | 6.24 (tt) to 7.07 (ss_cold) ns | make test | schematic |
+| read_snm | mean-3 sigma >= 100 mV | 203.0 (tt), 250.6 (ss_cold), 144.0 (ff_hot), 243.1 (sf_cold), 128.4 (fs_hot) mV | make test, 50 samples a corner | schematic |
+| osc_startup | <= 200 ns | 37.1 (tt), worst 47.8 (ss_cold) ns | make test | schematic |
+| driver_stability | <= 10 % | 2.0 (tt), 3.6 (ss_cold), 1.1 (ff_hot), 0.5 (fs_hot) %; sf_cold stopped at "timestep too small" | sim erasedrv (second cut); make test | schematic |
 | arming | <= 10 us | 0.899 us, but at VSTORE 1.837 V, below the armed level (design review DR-6) | powercycle deck by hand at tt with a 1 ns step limit, stopped at 10.19 us | schematic |
 | erasure, rail_idle, rail_peak, readwrite, function_typical, function | see the specification | not measured: the whole-circuit run stops before the key is written (rail_idle would fail: ERASE rose to 0.4 V at power-up in the by-hand run) | sim powercycle, tt; by hand as above | schematic |
 | active_current | <= 150 uA at tt | not measured (whole circuit, as above) | sim active, tt | schematic |
 | pd_current, model_agreement | | the model is not built | - | model |
-| logic_bench, logic_reset | 0 | 0 failures (20 checks), 0 unknown outputs (2,180 samples) | sim logic | RTL |
-| flow_slack_slow, flow_slack_fast, flow_violations | >= 0, >= 0, 0 | 1.04 ns, 0.15 ns, 0 | flow/run.sh (ORFS, ihp-sg13g2) | routed |
+| logic_bench, logic_reset | 0 | 0 failures (20 checks), 0 unknown outputs (2,180 samples) | make test | RTL |
+| flow_slack_slow, flow_slack_fast, flow_violations | >= 0, >= 0, 0 | 1.04 ns, 0.15 ns, 0 | make test (flow/run.sh: ORFS, ihp-sg13g2) | routed |
 
 Block budgets from the plan (same runs):
 
 | block budget | figure |
 |---|---|
-| doubler: VSTORE >= 2.05 V at ss_cold, 1.08 V, under load | 2.149 V (ss_cold); 2.385 V (tt); charging constant 0.41-1.17 us; arming 0.46-2.11 us from 0 |
+| doubler: VSTORE >= 2.05 V at ss_cold, 1.08 V, under load | 2.385 V (tt), worst 2.147 V (fs_hot) (make test); charging constant 0.41-1.17 us; arming 0.46-2.11 us from 0 (sim doubler) |
 | doubler: reverse charge per dead time (DR-9) | below 0.001 pC at every corner |
-| osc: 10-20 MHz, non-overlap 0.3-1 ns | 10.74-18.50 MHz, 0.34-0.88 ns over the five corners |
-| cmp: armed 2.00 V, sag 1.90 V within +-25 mV (3 sigma) | armed 2.007-2.013 V, sag 1.879-1.893 V (nominal, five corners); 20 samples at tt: 3 sigma 20 mV on each, both about 10 mV outside the window |
-| cmp: <= 300 nA from VDD | 166-263 nA |
+| osc: 10-20 MHz, non-overlap 0.3-1 ns | 10.74-18.50 MHz, 0.34-0.88 ns over the five corners (make test) |
+| cmp: armed 2.00 V, sag 1.90 V within +-25 mV (3 sigma) | armed 2.006-2.010 V, sag 1.876-1.892 V (nominal, five corners); 20 samples at tt: 3 sigma reaches 2.031 V and 1.863 V, outside the window (make test) |
+| cmp: <= 300 nA from VDD | 167-263 nA (make test) |
 | erasedrv: trip 0.95-1.05 V of VDD (second review, case 3) | 0.82-0.90 V on a 1 us ramp, 0.94-0.98 V on a 100 us ramp |
 | erasedrv: ERASE 1.15-1.32 V while erasing | 1.14-1.21 V settled; up to 1.34 V at VSTORE 2.64 V (ff_hot, fs_hot) |
 | erasedrv: <= 20 nA idle, <= 0.5 uA erasing, <= 0.1 pC crowbar per edge | 7.8-12.1 nA, 273-392 nA, 0.001 pC |
-| bitcell7: equalises with VDD at 1.0 V and ERASE 1.0 V | every corner, 2 samples (cellerase); lowest ERASE 0.70-1.0 V |
+| bitcell7: equalises with VDD at 1.0 V and ERASE 1.0 V | every corner, 2 samples, within 0.2-0.52 ns (make test); lowest ERASE 0.70-1.0 V (sim cellerase) |
 
 ### CPU time per bench run (one thread, this machine)
 

@@ -146,7 +146,18 @@ cut" means the circuit of the first issue (whole macro in transistors, typical c
     reached 10.19 us (past power-up and arming) before stalling, at about 60 ms of CPU per time point
     and 1,000-7,000 points per simulated us. With d_cosim's irreversible=0 the run went on further, but
     the logic is then called only when an input changes, so its first output (OSC_EN high in reset)
-    never reached the circuit and the pump never ran: not usable. Open: see signoff/pending
+    never reached the circuit and the pump never ran: not usable. A bisection on a supply-only copy
+    (array and periphery out; it stalls in 4.5 s) showed that the stall needs the erase driver, the
+    doubler and the oscillator together: without any one of them the copy ran to 3 us. Newton fails at
+    steps down to 6e-20 s whatever the options (gmin, gear order 2, trapezoidal, tolerances, pivoting,
+    KLU, xtrtol, a 5 ns step limit); rshunt = 1e12 and a 2 ns step limit only move it (to 2.9 and 1.5 us).
+    The erase driver's internal node q5 sits at -0.78 V for over 0.5 us (the channel charge of XQ4,
+    0.4/600 um, with q5's only other path the n+ drains of XQ5 and XQ6), and its node p3 (2 fF, fed at nA
+    through a 0.3/800 um device) is starved during the ramp; the kit's hv model adds bulk resistances of
+    5000*l/w (7.5-13 MOhm) to such long devices. Splitting them into 20 um stacks only postponed the
+    stall. Proposed next: rhigh resistors in place of the long MOS "resistors", a capacitor and a clamp on
+    q5, a defined start-up current for p3; and the doubler's forward-biased wells at start-up (XMP's
+    source-bulk 0.84 V, XMS 0.65 V, XM4 0.62 V) reviewed. Open: see signoff/pending
     (whole-circuit-stall, sim-time).
 40. **d_source refused the stimulus.** Events at the same time (an idle row and the next cycle) made
     rows with equal times; d_source needs strictly increasing times and fell back to its first row.
@@ -168,4 +179,24 @@ cut" means the circuit of the first issue (whole macro in transistors, typical c
     comparator's reference settling, or the reference must settle faster.
 45. **VSTORE precharge slow.** In the whole circuit VSTORE was only 0.27 V when VDD reached 1.2 V: the
     precharge diode (1/1) is slow; arming still came 0.9 us after VDD reached 1.08 V at tt.
+46. **Comparator reference lags at power-up.** In the bench (first cut of the levels, tt) CMP rose at
+    VSTORE 1.17 V during power-up, and at 1.735 V in the whole-circuit run. Cause: the level taps have
+    about 7 MOhm of Thevenin resistance and about 0.6 pF (rhigh end capacitance and a gate), so they
+    settle about 14 us after VDD. Fix, partial: a cmim divider on the upper tap (20x20 / 14x14 um) makes
+    it settle from above, which keeps CMP low (no early arming at any corner in the bench), but it still
+    takes 4.4-22 us to come within 5 mV (22 us at ss_cold, over the 10 us arming row). Open.
+47. **Comparator tap high at power-up.** The tap sat about 18 mV (72 mV of VSTORE) above VSTORE/4 for
+    tens of us at tt: the first stage's gate couples to the tail as VDD ramps. Fix: the upper reference
+    node now has about the tap's capacitance, so the coupling through the other input cancels (not
+    measured separately).
+48. **A faster comparator first stage glitched at start-up.** With the mirror at 0.5/40 and a smaller
+    output node, CMP pulsed high at VSTORE 1.15 V at tt. Fix: reverted; a faster stage needs a defined
+    start for its internal nodes.
+49. **Parameters on the comparator's .subckt line** made ngspice compute the tap at 0.5 VDD instead of
+    0.463 VDD. Fix: fixed sizes, no subcircuit parameters.
+50. **Comparator spread.** Wider divider elements (0.3 um instead of 0.15 um, 4x the gate area) moved
+    sigma only from 6.6 to 6.5 mV of VSTORE: the first stage's mirror (2/10 um, weak inversion) is now
+    the largest term, about 4.9 mV. The levels were re-centred (armed 1.998 V, sag 1.896 V at tt) so that
+    3 sigma over 20 samples falls inside +-25 mV, with 2-3 mV to spare. Open: the mirror in stronger
+    inversion.
 
