@@ -77,7 +77,7 @@ signoff/filek.toml BENCH --corner C` in the same session, nominal unless samples
 | wakeup | <= 100 ns | 6.24 (tt) to 7.07 (ss_cold) ns | make test | schematic |
 | read_snm | mean-3 sigma >= 100 mV | 203.0 (tt), 250.6 (ss_cold), 144.0 (ff_hot), 243.1 (sf_cold), 128.4 (fs_hot) mV | make test, 50 samples a corner | schematic |
 | osc_startup | <= 200 ns | 37.1 (tt), worst 47.8 (ss_cold) ns | make test | schematic |
-| driver_stability | <= 10 % | 2.0 (tt), 3.6 (ss_cold), 1.1 (ff_hot), 0.5 (fs_hot) %; sf_cold stopped at "timestep too small" | sim erasedrv (second cut); make test | schematic |
+| driver_stability | <= 10 % | 2.5 (tt), 6.9 (ff_hot), 3.7 (fs_hot) %; at ss_cold and sf_cold the bench's operating point fails (by-hand runs on the bench one step earlier gave 3.5 and 4.5 %) | make test; sim erasedrv | schematic |
 | arming | <= 10 us | 0.899 us, but at VSTORE 1.837 V, below the armed level (design review DR-6) | powercycle deck by hand at tt with a 1 ns step limit, stopped at 10.19 us | schematic |
 | erasure, rail_idle, rail_peak, readwrite, function_typical, function | see the specification | not measured: the whole-circuit run stops before the key is written (rail_idle would fail: ERASE rose to 0.4 V at power-up in the by-hand run) | sim powercycle, tt; by hand as above | schematic |
 | active_current | <= 150 uA at tt | not measured (whole circuit, as above) | sim active, tt | schematic |
@@ -92,11 +92,11 @@ Block budgets from the plan (same runs):
 | doubler: VSTORE >= 2.05 V at ss_cold, 1.08 V, under load | 2.385 V (tt), worst 2.147 V (fs_hot) (make test); charging constant 0.41-1.17 us; arming 0.46-2.11 us from 0 (sim doubler) |
 | doubler: reverse charge per dead time (DR-9) | below 0.001 pC at every corner |
 | osc: 10-20 MHz, non-overlap 0.3-1 ns | 10.74-18.50 MHz, 0.34-0.88 ns over the five corners (make test) |
-| cmp: armed 2.00 V, sag 1.90 V within +-25 mV (3 sigma) | armed 2.006-2.010 V, sag 1.876-1.892 V (nominal, five corners); 20 samples at tt: 3 sigma reaches 2.031 V and 1.863 V, outside the window (make test) |
-| cmp: <= 300 nA from VDD | 167-263 nA (make test) |
-| erasedrv: trip 0.95-1.05 V of VDD (second review, case 3) | 0.82-0.90 V on a 1 us ramp, 0.94-0.98 V on a 100 us ramp |
-| erasedrv: ERASE 1.15-1.32 V while erasing | 1.14-1.21 V settled; up to 1.34 V at VSTORE 2.64 V (ff_hot, fs_hot) |
-| erasedrv: <= 20 nA idle, <= 0.5 uA erasing, <= 0.1 pC crowbar per edge | 7.8-12.1 nA, 273-392 nA, 0.001 pC |
+| cmp: armed 2.00 V, sag 1.90 V within +-25 mV (3 sigma) | armed 1.995-1.998 V, sag 1.892-1.907 V (nominal, five corners); 20 samples at tt: 1.978-2.017 V and 1.877-1.915 V at 3 sigma, inside the window (make test) |
+| cmp: <= 300 nA from VDD | 166-262 nA (sim cmp, re-centred); its level reference settles 4.4-22 us after VDD |
+| erasedrv: trip 0.95-1.05 V of VDD (second review, case 3) | 0.81-0.89 V on a 1 us ramp, 0.94-0.98 V on a 100 us ramp (make test at tt, ff_hot, fs_hot; sim erasedrv) |
+| erasedrv: ERASE 1.15-1.32 V while erasing | 1.118-1.175 V settled; 1.215-1.257 V from a full store; at power-up 19-49 mV (sim erasedrv, third cut) |
+| erasedrv: <= 20 nA idle, <= 0.1 pC crowbar per edge, charge per erase <= 2.6 pC | 7.9-12.2 nA, 0.007-0.018 pC, 1.83-2.19 pC (sim erasedrv, third cut) |
 | bitcell7: equalises with VDD at 1.0 V and ERASE 1.0 V | every corner, 2 samples, within 0.2-0.52 ns (make test); lowest ERASE 0.70-1.0 V (sim cellerase) |
 
 ### CPU time per bench run (one thread, this machine)
@@ -108,8 +108,8 @@ Block budgets from the plan (same runs):
 | cellerase | about 2 s | - |
 | osc | 13-19 s | 2 min |
 | doubler | 50-73 s | - |
-| erasedrv | about 26 s | 2 min |
-| cmp | 18-20 s | - |
+| erasedrv | 1.5-7 min (third cut: reltol 1e-4 in the bench) | 2 min |
+| cmp | about 70 s (with its power-up run) | - |
 | logic | about 2 s | - |
 | flow | about 60 s (ORFS, one core) | - |
 | powercycle | does not run through: it stops at "timestep too small" near 1.1 us of its 29.4 us (10.19 us by hand with a 1 ns step limit); about 60-95 ms of CPU per accepted time point, 3,500-4,200 points per simulated us while pumping, about 7,300 while accessing, so about 200-430 CPU-s per simulated us | 12 min at ss_cold |

@@ -199,4 +199,21 @@ cut" means the circuit of the first issue (whole macro in transistors, typical c
     the largest term, about 4.9 mV. The levels were re-centred (armed 1.998 V, sag 1.896 V at tt) so that
     3 sigma over 20 samples falls inside +-25 mV, with 2-3 mV to spare. Open: the mirror in stronger
     inversion.
+51. **Erase driver stalled at the trip at sf_cold** ("timestep too small"). Drawn as one 600 um device,
+    XQ3 hid a light, high-impedance node under its lumped channel charge; split into 20 um segments the
+    node became light, and the detector's 0.9 V edge kicked it to -0.18 V at the trip. Even with 30 fF
+    on it, the trip still stalled: the detector's logic nodes all switched mid-swing within one step,
+    and whether it stalled changed with unrelated small edits. Fix in the bench: reltol 1e-4 (and a 2 ns
+    step limit on the 100 us ramp), at 1.5-7 CPU-minutes a corner. The trip edge is still numerically
+    fragile.
+52. **Operating point at ff_hot failed once the power-up clamp was added** (gmin and source stepping
+    both failed); the transient stand-in left the reference off, so the run never tripped. Fix: the
+    bench sets VDD and ERASE with .ic.
+53. **ERASE couples up on a fast VDD ramp** (0.1 pF against 0.6 pF, VDD/6) until a device conducts; with
+    a VDD-powered clamp only a low-threshold lv device conducts early enough, and its leakage at 85 C
+    (about 37 nA/um) limits its width: 3/1 um, which costs about 36 nA while erasing and pulls ERASE to
+    1.118 V at ff_hot (open: erase_level).
+54. **Lowest erasing VSTORE rose from 1.565 V to 1.797 V at tt** with the erase driver's third cut (the
+    stacked devices, the clamp, or the bench's new solver settings); not bisected (open:
+    erase_headroom).
 
