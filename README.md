@@ -77,9 +77,9 @@ signoff/filek.toml BENCH --corner C` in the same session, nominal unless samples
 | wakeup | <= 100 ns | 6.24 (tt) to 7.07 (ss_cold) ns | make test | schematic |
 | read_snm | mean-3 sigma >= 100 mV | 203.0 (tt), 250.6 (ss_cold), 144.0 (ff_hot), 243.1 (sf_cold), 128.4 (fs_hot) mV | make test, 50 samples a corner | schematic |
 | osc_startup | <= 200 ns | 37.1 (tt), worst 47.8 (ss_cold) ns | make test | schematic |
-| driver_stability | <= 10 % | 2.5 (tt), 6.9 (ff_hot), 3.7 (fs_hot) %; at ss_cold and sf_cold the bench's operating point fails (by-hand runs on the bench one step earlier gave 3.5 and 4.5 %) | make test; sim erasedrv | schematic |
-| arming | <= 10 us | 0.899 us, but at VSTORE 1.837 V, below the armed level (design review DR-6) | powercycle deck by hand at tt with a 1 ns step limit, stopped at 10.19 us | schematic |
-| erasure, rail_idle, rail_peak, readwrite, function_typical, function | see the specification | not measured: the whole-circuit run stops before the key is written (rail_idle would fail: ERASE rose to 0.4 V at power-up in the by-hand run) | sim powercycle, tt; by hand as above | schematic |
+| driver_stability | <= 10 % | 2.5 (tt), 6.9 (ff_hot), 3.7 (fs_hot) %; at ss_cold and sf_cold the bench's operating point fails (runs outside signoff, on the bench one step earlier, gave 3.5 and 4.5 %) | make test; sim erasedrv | schematic |
+| arming | <= 10 us | 0.899 us, but at VSTORE 1.837 V, below the armed level (design review DR-6) | powercycle deck run outside signoff at tt with a 1 ns step limit, stopped at 10.19 us | schematic |
+| erasure, rail_idle, rail_peak, readwrite, function_typical, function | see the specification | not measured: the whole-circuit run stops before the key is written (rail_idle would fail: ERASE rose to 0.4 V at power-up in the run outside signoff) | sim powercycle, tt; the run outside signoff as above | schematic |
 | active_current | <= 150 uA at tt | not measured (whole circuit, as above) | sim active, tt | schematic |
 | pd_current, model_agreement | | the model is not built | - | model |
 | logic_bench, logic_reset | 0 | 0 failures (20 checks), 0 unknown outputs (2,180 samples) | make test | RTL |
@@ -112,7 +112,7 @@ Block budgets from the plan (same runs):
 | cmp | about 70 s (with its power-up run) | - |
 | logic | about 2 s | - |
 | flow | about 60 s (ORFS, one core) | - |
-| powercycle | does not run through: it stops at "timestep too small" near 1.1 us of its 29.4 us (10.19 us by hand with a 1 ns step limit); about 60-95 ms of CPU per accepted time point, 3,500-4,200 points per simulated us while pumping, about 7,300 while accessing, so about 200-430 CPU-s per simulated us | 12 min at ss_cold |
+| powercycle | does not run through: it stops at "timestep too small" near 1.1 us of its 29.4 us (10.19 us in a run outside signoff with a 1 ns step limit); about 60-95 ms of CPU per accepted time point, 3,500-4,200 points per simulated us while pumping, about 7,300 while accessing, so about 200-430 CPU-s per simulated us | 12 min at ss_cold |
 | active | not run through (same cause) | 2 min |
 
 The whole-circuit timing of the plan's step 6 (1 us of accesses): the access bench (the same core and

@@ -15,7 +15,7 @@ pending list), pending (the part that will cover it is named; it is on the pendi
 | DR-3 erase charge counted from the armed level | `erasedrv` bench starts from the sag level (1.90 V) and prints vstore_min_v; `powercycle`'s second cut | partial: the erasedrv bench starts from the sag level; with the raised erase level (1.15 V, case R2-4) the lowest VSTORE that gives it is 1.79-1.99 V in the third cut, over the 1.75 V budget at every corner (row erase_headroom, pending); powercycle's second cut falls where VSTORE stands, not at a sag (pending) |
 | DR-4 thresholds in the wrong order at ss_cold | `doubler` (vstore_v at ss_cold, 1.08 V), `cmp` (v_armed_v, v_sag_v), `erasedrv` (vstore_min_v) at ss_cold | partial: at ss_cold the doubler gives 2.149 V >= 2.05 V, the armed level is 2.013 V and the sag level 1.879 V; the lowest VSTORE giving ERASE 1.15 V is 1.967 V in the third cut, above the sag level: the order does not hold at ss_cold (row erase_headroom, pending); the comparator's levels, re-centred, fall within +-25 mV at 3 sigma over 20 samples at tt (rows cmp_armed_spread, cmp_sag_spread) |
 | DR-5 slow ramp or brown-out above the trip | recorded make target with 10 ns, 100 us and 1 ms ramps and a 1 ms hold 20 mV above the trip | pending (not built) |
-| DR-6 ARMED set by an unsettled comparator | `logic` bench case 1: CMP high at reset, ARMED must stay low until CMP rises after the settling burst; `powercycle`: ARMED against VSTORE >= the armed level less 25 mV (row arm_level) | partial: the logic bench covers it (20 checks, 0 failures); in the first whole-circuit run past arming (tt, by hand) ARMED came at VSTORE 1.837 V, below 1.975 V: the comparator's reference had not settled when the settling burst ended (docs/failures.md, item 44; pending) |
+| DR-6 ARMED set by an unsettled comparator | `logic` bench case 1: CMP high at reset, ARMED must stay low until CMP rises after the settling burst; `powercycle`: ARMED against VSTORE >= the armed level less 25 mV (row arm_level) | partial: the logic bench covers it (20 checks, 0 failures); in the first whole-circuit run past arming (tt, run outside signoff) ARMED came at VSTORE 1.837 V, below 1.975 V: the comparator's reference had not settled when the settling burst ended (docs/failures.md, item 44; pending) |
 | DR-7 resistive VSTORE divider too slow | `cmp` bench: tap_lag_ns on a VSTORE ramp, tap_drift_mv over 100 us | covered at every corner (lag about -4 ns, drift below 1.7 mV; row cmp_tap_lag) |
 | DR-8 whole-circuit simulation may not fit CI | the README's table of CPU time per bench run | partial: block benches timed; the whole-circuit run is far over its budget (see the README and docs/failures.md) |
 | DR-9 dead time leaks VSTORE into the flying capacitors | `doubler` bench: vstore_v at 1.08 V and qrev_pc per dead time; `osc` bench: nonoverlap_ns | covered at every corner (qrev below 0.001 pC; non-overlap 0.34-0.88 ns) |
