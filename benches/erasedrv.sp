@@ -1,60 +1,69 @@
-FILEK erasedrv bench: trip (1 us and 100 us ramps), GUARD, rail rise, level, overshoot, charge, crowbar, drain, lowest VSTORE, power-up
+FILEK erasedrv bench: trip (1 us and 100 us ramps), GUARD, rail rise, level, overshoot, charge, crowbar, drain, lowest VSTORE, power-up, VDD step
 * Drives: VDD = PWL {vdd} (held 1 us) -> 0 in 1 us, held at 0 for 2 us, restored to {vdd} in 1 us,
-*   through 100 Ohm (the supply's source impedance); the VDD pin loads it (detector and keeper gates),
-*   with 2 pF (the kit's wire-load element) standing for the rest of the macro on VDD.
+*   through 100 Ohm (the supply's source impedance); the VDD pin loads it (bias resistor, detector and
+*   GD stack, power-up clamp), with the array's cells and 2 pF (the kit's wire-load element) standing
+*   for the rest of the macro on VDD.
 * Loads: VSTORE = a 40 pF cap_cmim (5 x 8 pF, standing for the doubler's Cstore), charged to the sag
-*   level 1.90 V at the start (.ic), through a 0 V ammeter VM; ERASE = a 0.5 pF cap_cmim standing for
-*   the array's erase rail (the array's own load is swapped in by the lead later); in run 4 also
-*   0.1 pF of cap_cmim from VDD to ERASE standing for the erase gates' overlap to the cells' nodes,
-*   which follow VDD (runs 1-3 leave it out, behind 1e12 Ohm: with it, run 2 at tt gave
-*   vstore_min_v 1.84 V against 1.57 V, see the report); GUARD = one hv inverter input (the
-*   doubler's switch control).
+*   level 1.90 V at the start (.ic), through a 0 V ammeter VM; ERASE = one row of 16 real bitcell7 cells
+*   powered from this VDD (their erase gates couple into ERASE from cell nodes that fall with VDD:
+*   review of the first landing, RV-14), 0.34 pF of cmim to a VDD/2 node for the other 240 cells'
+*   gates, 80 fF of rail wire and 16 fF of cmim for the 16 output latches' erase gates;
+*   GUARD = one hv inverter input (the doubler's switch control).
 * Run 1 (6 us) measures (V, ns, %, pC, mV, nA):
 *   vtrip_v        VDD when the detector's output T rises through 0.9 V (the trip); 0.95 to 1.05 V
 *   vdd_guard_v    VDD when GUARD rises through 0.9 V (T or VDD below VSTORE/2 less a margin)
 *   t_rise_ns      from the trip until ERASE reaches 90 % of erase_v; budget <= 200 ns
-*   erase_v        ERASE at the end of the 2 us hold (settled level); contract 1.0 to 1.32 V
+*   erase_v        ERASE at the end of the 2 us hold (settled level); 1.15 to 1.32 V
+*   erase_low_v    the lowest ERASE from the trip plus 200 ns until VDD reaches 0 (the array's coupling
+*                  pulls ERASE down while VDD falls; informative, against 1.15 V)
 *   overshoot_pct  (highest ERASE from the trip to the end of the hold - erase_v) / erase_v;
 *                  the row driver_stability (<= 10 %)
-*   q_erase_pc     charge drawn from Cstore from the trip until GUARD falls again on restore
-*                  (T falls again as VDD passes the trip); budget 2.6 pC (DR-3)
+*   q_erase_pc     charge drawn from Cstore from the trip until T falls again on restore (VDD
+*                  passing the trip); budget 2.6 pC (DR-3)
 *   q_crowbar_pc   shoot-through per edge: the larger, over the trip edge and the restore edge
 *                  (each a 400 ns window), of the integral of min(I(charging source + boost),
-*                  I(pull-down)), the
-*                  current that passes through both; budget <= 0.1 pC (DR-2); q_crowbar_trip_pc is
-*                  the trip edge's alone
+*                  I(pull-down)), the current that passes through both; budget <= 0.1 pC (DR-2);
+*                  q_crowbar_trip_pc is the trip edge's alone
 *   rail_idle_mv   highest ERASE while VDD >= 1.08 V (0 to 1 us, and from VDD passing 1.079 V on the
 *                  restore to the end); row rail_idle (< 50 mV)
 *   i_idle_na      mean current out of Cstore from 0.5 to 1.0 us (VDD steady); budget <= 20 nA
+*   i_vdd_na       mean current from VDD into the driver's VDD pin over the same window (bias and
+*                  detector); budget <= 200 nA
 *   i_erase_na     mean current out of Cstore over the last 1 us of the hold (VDD = 0, ERASE up);
 *                  budget <= 500 nA
 * Run 2 (Cstore starts at 2.64 V, the highest VSTORE, and is drained by 500 kOhm, about 0.1 V/us,
 *   slow against the rail; VDD cut as in run 1 and held at 0) measures:
 *   vstore_min_v   VSTORE when ERASE falls through 1.15 V: the lowest VSTORE that still gives the
-*                  erase level the cells need at a 1.05 V trip;
-*                  budget <= 1.75 V at ss_cold (DR-4)
-*   erase_hi_v     the highest ERASE while erasing from VSTORE = 2.64 V down (erase-level contract:
-*                  never above 1.32 V)
-* Run 3: run 1's cut on a 100 us ramp: vtrip_slow_v, the trip without the
-*   detector's lag (budget as vtrip_v).
+*                  erase level; budget <= 1.75 V (DR-4)
+*   erase_hi_v     the highest ERASE while erasing from VSTORE = 2.64 V down (never above 1.32 V)
+* Run 3: run 1's cut on a 100 us ramp: vtrip_slow_v, the trip without the detector's lag (budget as
+*   vtrip_v).
 * Run 4: power-up: VDD ramped from 0 to {vdd} in 0.5 us (behind the same 100 Ohm) while Cstore
-*   charges from 0 through 100 kOhm from a 0 -> 1.9 V PWL over 20 us (VSTORE ~0.05 V when VDD is up):
-*   erase_pu_mv (highest ERASE over the 25 us, mV; < 50 mV: the power-up clamp and the keeper hold
-*   it against the 0.1 pF from VDD) and vg_pu_v (VG at 24 us, V: the reference's start-up).
-* Rows served: driver_stability; the erasedrv budgets of the plan (section Blocks and Budgets).
+*   charges from 0 through 100 kOhm from a 0 -> 1.9 V PWL over 20 us (VSTORE ~0.05 V when VDD is up),
+*   the cells starting from 0 V: erase_pu_mv (highest ERASE over the 25 us, mV; < 50 mV) and vg_pu_v
+*   (VG, the detector's reference, at 24 us, V: the reference has started when it is near its idle
+*   level, ~0.4 V).
+* Run 5 (the second review's case 5, RV-4): Cstore at 2.64 V, VDD stepped from 1.32 V to 1.08 V at
+*   1 us (a 1 ns edge behind the 100 Ohm) and held 2 us: rail_step_mv, the highest ERASE over the run
+*   (< 50 mV: no false trip on a supply step inside the range).
+* Solver: the configuration's options only (no private tolerance or step limit).
+* Rows served: trip_window, trip_window_slow, erase_level, erase_ceiling, erase_headroom,
+*   erase_charge, erase_crowbar, erase_idle_drain, erase_rail_idle, driver_stability; the erasedrv
+*   budgets of the plan (section Blocks and Budgets).
 .include cells/erasedrv.spice
-* ngspice numerics: at reltol 1e-3 (the sign-off's default) runs stopped at 'timestep too small'
-* at the trip, one step after the detector's logic (S1 -> T -> PDN, GN) had switched mid-swing in
-* a single 1 ns step; at 1e-4 the step is cut through the edge. The default gmin; run 3 alone keeps
-* a 2 ns step limit.
-.option reltol=1e-4
+.include cells/bitcell7.spice
 .param rdrain=1e12 thold=2u vst0=1.9 tfall=1u rpu=1e12 tpu=20u
 .csparam vsup={vdd}
 * run 4 only (von=0): VDD ramps from 0 at t = 0 to {vdd} at 0.5 us
 .param von=1
+* run 5 only (vstep=1): VDD held at 1.32 V, stepped to 1.08 V at 1 us
+.param vstep=0
 VDDS VDDS 0 PWL(0 {vdd*von} 0.5u {vdd} 1u {vdd} {1u+tfall} 0 {1u+tfall+thold} 0 {2u+tfall+thold} {vdd})
-RDD VDDS VDD 100
-* VDD also carries the rest of the macro (array, periphery, their wells and wires): 2 pF stands for it
+VSTP VSTPS 0 PWL(0 1.32 1u 1.32 1.001u 1.08)
+* the bench's VDD: VDDS in runs 1-4, VSTPS in run 5 (1e-3 / 1e9 Ohm selectors in series with the 100 Ohm)
+RDD VDDS VDD {100 + vstep*1e12}
+RDS VSTPS VDD {100 + (1-vstep)*1e12}
+* VDD also carries the rest of the macro (periphery, its wells and wires): 2 pF stands for it
 XCdd VDD VSS cparasitic c=2p
 VSS VSS 0 0
 * Cstore 40 pF through the ammeter VM (current out of the cap into VSTORE)
@@ -68,24 +77,84 @@ RDR VSTORE VSS {rdrain}
 * run 4 only: the pump's pre-charge, a 0 -> 1.9 V PWL behind 100 kOhm (1e12 Ohm, open, otherwise)
 VPU PU 0 PWL(0 0 {tpu} 1.9)
 RPU PU CS {rpu}
-* VDD and ERASE too: at ff_hot the operating point (gmin and source stepping) failed without them
-* and its transient stand-in left the reference off (no trip in run 1)
-.ic v(CS)={vst0} v(VSTORE)={vst0} v(VDD)={vdd*von} v(ERASE)=0
+* the driver's VDD pin through an ammeter (its current from VDD)
+VMD VDD VDDX 0
+.ic v(CS)={vst0} v(VSTORE)={vst0} v(VDD)={von*vdd + vstep*(1.32 - vdd)} v(ERASE)=0
 * a defined start for the driver's logic (untripped), so that the operating point converges
-.nodeset v(xe.s1)=0 v(xe.s1b)=1.9 v(xe.t)=0 v(xe.gn)=1.9 v(GUARD)=0 v(xe.pdn)=1.9 v(xe.pdnb)=0 v(xe.gfs)=1.9 v(xe.chg)=0 v(ERASE)=0
-Xe VDD VSTORE ERASE GUARD VSS erasedrv
-* ERASE load: 0.5 pF (333 um2 of cmim)
-XCe ERASE VSS cap_cmim w=18.3u l=18.3u
-* the erase gates' coupling from VDD: 0.1 pF (67 um2 of cmim); in series 1 Ohm in run 4, 1e12 Ohm
-* (open) otherwise
-.param rcc=1e12
-XCc VDD CC cap_cmim w=8.2u l=8.2u
-RCC CC ERASE {rcc}
+.nodeset v(xe.s1)=0 v(xe.s1b)={vst0} v(xe.s1n)={vst0} v(xe.t)=0 v(xe.gn)={vst0} v(GUARD)=0 v(xe.pdn)={vst0} v(xe.pdnb)=0 v(xe.gfs)={vst0} v(xe.chg)=0
+Xe VDDX VSTORE ERASE GUARD VSS erasedrv
+* ---- ERASE load: one row of 16 real bitcell7 cells (the whole array ran over the bench's CPU
+* budget: its first 6 us took over 2 CPU-minutes at tt) plus 15 more rows as capacitance: each
+* cell's erase gate is about 1.4 fF (0.35 pF for 256, measured at ff_hot); the 240 cells left out
+* couple through their channels to cell nodes that sit near VDD/2 once equalised, so their share
+* (0.34 pF, 223 um2 of cmim) goes to HV, a node held at VDD/2 by two 20 kOhm rppd from VDD and
+* VSS; the rail's own wire (80 fF) to VSS. The row's cells are powered from this VDD and hold
+* alternating data; their word line is held at VSS and their bit lines at VDD through 1 kOhm of
+* rppd each (0.5 x 1.9 um)
+Xc0 BL0 BLB0 WL0 ERASE VDD VSS bitcell7
+Xc1 BL1 BLB1 WL0 ERASE VDD VSS bitcell7
+Xc2 BL2 BLB2 WL0 ERASE VDD VSS bitcell7
+Xc3 BL3 BLB3 WL0 ERASE VDD VSS bitcell7
+Xc4 BL4 BLB4 WL0 ERASE VDD VSS bitcell7
+Xc5 BL5 BLB5 WL0 ERASE VDD VSS bitcell7
+Xc6 BL6 BLB6 WL0 ERASE VDD VSS bitcell7
+Xc7 BL7 BLB7 WL0 ERASE VDD VSS bitcell7
+Xc8 BL8 BLB8 WL0 ERASE VDD VSS bitcell7
+Xc9 BL9 BLB9 WL0 ERASE VDD VSS bitcell7
+Xc10 BL10 BLB10 WL0 ERASE VDD VSS bitcell7
+Xc11 BL11 BLB11 WL0 ERASE VDD VSS bitcell7
+Xc12 BL12 BLB12 WL0 ERASE VDD VSS bitcell7
+Xc13 BL13 BLB13 WL0 ERASE VDD VSS bitcell7
+Xc14 BL14 BLB14 WL0 ERASE VDD VSS bitcell7
+Xc15 BL15 BLB15 WL0 ERASE VDD VSS bitcell7
+XRW0 WL0 VSS VSS rppd w=0.5u l=1.9u
+XRB0 BL0 VDD VSS rppd w=0.5u l=1.9u
+XRBB0 BLB0 VDD VSS rppd w=0.5u l=1.9u
+XRB1 BL1 VDD VSS rppd w=0.5u l=1.9u
+XRBB1 BLB1 VDD VSS rppd w=0.5u l=1.9u
+XRB2 BL2 VDD VSS rppd w=0.5u l=1.9u
+XRBB2 BLB2 VDD VSS rppd w=0.5u l=1.9u
+XRB3 BL3 VDD VSS rppd w=0.5u l=1.9u
+XRBB3 BLB3 VDD VSS rppd w=0.5u l=1.9u
+XRB4 BL4 VDD VSS rppd w=0.5u l=1.9u
+XRBB4 BLB4 VDD VSS rppd w=0.5u l=1.9u
+XRB5 BL5 VDD VSS rppd w=0.5u l=1.9u
+XRBB5 BLB5 VDD VSS rppd w=0.5u l=1.9u
+XRB6 BL6 VDD VSS rppd w=0.5u l=1.9u
+XRBB6 BLB6 VDD VSS rppd w=0.5u l=1.9u
+XRB7 BL7 VDD VSS rppd w=0.5u l=1.9u
+XRBB7 BLB7 VDD VSS rppd w=0.5u l=1.9u
+XRB8 BL8 VDD VSS rppd w=0.5u l=1.9u
+XRBB8 BLB8 VDD VSS rppd w=0.5u l=1.9u
+XRB9 BL9 VDD VSS rppd w=0.5u l=1.9u
+XRBB9 BLB9 VDD VSS rppd w=0.5u l=1.9u
+XRB10 BL10 VDD VSS rppd w=0.5u l=1.9u
+XRBB10 BLB10 VDD VSS rppd w=0.5u l=1.9u
+XRB11 BL11 VDD VSS rppd w=0.5u l=1.9u
+XRBB11 BLB11 VDD VSS rppd w=0.5u l=1.9u
+XRB12 BL12 VDD VSS rppd w=0.5u l=1.9u
+XRBB12 BLB12 VDD VSS rppd w=0.5u l=1.9u
+XRB13 BL13 VDD VSS rppd w=0.5u l=1.9u
+XRBB13 BLB13 VDD VSS rppd w=0.5u l=1.9u
+XRB14 BL14 VDD VSS rppd w=0.5u l=1.9u
+XRBB14 BLB14 VDD VSS rppd w=0.5u l=1.9u
+XRB15 BL15 VDD VSS rppd w=0.5u l=1.9u
+XRBB15 BLB15 VDD VSS rppd w=0.5u l=1.9u
+.ic v(xc0.q)={vdd*von} v(xc0.qb)=0 v(xc1.q)=0 v(xc1.qb)={vdd*von} v(xc2.q)={vdd*von} v(xc2.qb)=0 v(xc3.q)=0 v(xc3.qb)={vdd*von} v(xc4.q)={vdd*von} v(xc4.qb)=0 v(xc5.q)=0 v(xc5.qb)={vdd*von} v(xc6.q)={vdd*von} v(xc6.qb)=0 v(xc7.q)=0 v(xc7.qb)={vdd*von}
++ v(xc8.q)={vdd*von} v(xc8.qb)=0 v(xc9.q)=0 v(xc9.qb)={vdd*von} v(xc10.q)={vdd*von} v(xc10.qb)=0 v(xc11.q)=0 v(xc11.qb)={vdd*von} v(xc12.q)={vdd*von} v(xc12.qb)=0 v(xc13.q)=0 v(xc13.qb)={vdd*von} v(xc14.q)={vdd*von} v(xc14.qb)=0 v(xc15.q)=0 v(xc15.qb)={vdd*von}
+XRH1 VDD HV VSS rppd w=0.5u l=38u
+XRH2 HV VSS VSS rppd w=0.5u l=38u
+XCh ERASE HV cap_cmim w=14.9u l=14.9u
+XCer ERASE VSS cparasitic c=80f
+* the 16 output latches' erase gates (column, 0.5/0.13 lv NMOS): 16 fF of cmim
+XCl ERASE VSS cap_cmim w=3.3u l=3.3u
 * GUARD load: the doubler's switch control, one hv inverter input
 XGP GL GUARD VSTORE VSTORE sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 XGN GL GUARD VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 ad=0.2p as=0.2p pd=1.8u ps=1.8u
-.save v(VDD) v(ERASE) v(GUARD) v(VSTORE) v(xe.t) v(xe.vg) i(VM) @n.xe.xfp.nsg13_hv_pmos[ids] @n.xe.xb2.nsg13_hv_pmos[ids] @n.xe.xmpd.nsg13_hv_nmos[ids]
+.save v(VDD) v(ERASE) v(GUARD) v(VSTORE) v(xe.t) v(xe.vg) i(VM) i(VMD) @n.xe.xfp.nsg13_hv_pmos[ids] @n.xe.xb2.nsg13_hv_pmos[ids] @n.xe.xmpd.nsg13_hv_nmos[ids]
 .control
+set rndseed=1
+rusage cputime
 tran 1n 6u
 * ---- trip and restore
 meas tran ttrip when v(xe.t)=0.9 rise=1
@@ -94,7 +163,7 @@ meas tran vtrip find v(VDD) when v(xe.t)=0.9 rise=1
 meas tran vgd find v(VDD) when v(GUARD)=0.9 rise=1
 let vdd_guard_v = vgd
 let vtrip_v = vtrip
-* ---- level and overshoot
+* ---- level, overshoot, the rail while VDD falls
 let thend = 2u + 2u - 10n
 meas tran ev find v(ERASE) at=$&thend
 let erase_v = ev
@@ -103,6 +172,9 @@ let overshoot_pct = 100*(emax - ev)/ev
 let e90 = 0.9*ev
 meas tran t90 when v(ERASE)=$&e90 rise=1
 let t_rise_ns = (t90 - ttrip)*1e9
+let tl1 = ttrip + 200n
+meas tran elow min v(ERASE) from=$&tl1 to=2u
+let erase_low_v = elow
 * ---- charge per erase: current out of Cstore from trip to restore
 meas tran qe integ i(VM) from=$&ttrip to=$&trest
 let q_erase_pc = qe*1e12
@@ -131,12 +203,15 @@ if ri2 > ri1
 end
 meas tran ii avg i(VM) from=0.5u to=1u
 let i_idle_na = ii*1e9
+meas tran iv avg i(VMD) from=0.5u to=1u
+let i_vdd_na = iv*1e9
 meas tran ie avg i(VM) from=3u to=3.99u
 let i_erase_na = ie*1e9
 echo "vtrip_v = $&vtrip_v"
 echo "vdd_guard_v = $&vdd_guard_v"
 echo "t_rise_ns = $&t_rise_ns"
 echo "erase_v = $&erase_v"
+echo "erase_low_v = $&erase_low_v"
 echo "overshoot_pct = $&overshoot_pct"
 echo "q_erase_pc = $&q_erase_pc"
 echo "q_crowbar_pc = $&q_crowbar_pc"
@@ -144,7 +219,9 @@ let qc1_pc = 1e12*qc1
 echo "q_crowbar_trip_pc = $&qc1_pc"
 echo "rail_idle_mv = $&rail_idle_mv"
 echo "i_idle_na = $&i_idle_na"
+echo "i_vdd_na = $&i_vdd_na"
 echo "i_erase_na = $&i_erase_na"
+rusage cputime
 * ---- run 2: lowest VSTORE that still erases
 alterparam rdrain=500k
 alterparam thold=20u
@@ -158,34 +235,42 @@ echo "vstore_min_v = $&vstore_min_v"
 meas tran ehi max v(ERASE) from=1.5u to=16u
 let erase_hi_v = ehi
 echo "erase_hi_v = $&erase_hi_v"
+rusage cputime
 * ---- run 3: the same cut as run 1 on a 100 us ramp, from the sag level: the trip without the
 *   detector's delay (its DC point)
 alterparam rdrain=1e12
 alterparam vst0=1.9
 alterparam tfall=100u
 reset
-* maximum step 2 ns: without it the run stopped at 'timestep too small' at the trip (tt; the
-* detector's logic switches within one 20 ns step on this ramp)
-tran 20n 40u 0 2n
+tran 20n 40u
 meas tran vts find v(VDD) when v(xe.t)=0.9 rise=1
 let vtrip_slow_v = vts
 echo "vtrip_slow_v = $&vtrip_slow_v"
-* ---- run 4: power-up: VDD ramped 0 -> {vdd} in 0.5 us, VSTORE charged from 0 V over 20 us (the
-*   clamp and keeper must hold ERASE low while the driver's logic has no supply; erase_pu_mv, mV)
-*   and the reference's start-up (vg_pu_v, V: VG at 24 us)
+rusage cputime
+* ---- run 4: power-up: VDD ramped 0 -> {vdd} in 0.5 us, VSTORE charged from 0 V over 20 us
 alterparam von=0
-alterparam rcc=1
 alterparam tfall=1
 alterparam vst0=0
 alterparam rpu=100k
 reset
-tran 20n 25u
-meas tran epu max v(ERASE) from=0 to=25u
+tran 20n 40u
+meas tran epu max v(ERASE) from=0 to=40u
 let erase_pu_mv = 1000*epu
 echo "erase_pu_mv = $&erase_pu_mv"
-* VG at the end of the power-up (the reference's level; ~0.3-0.4 V once started)
-meas tran vgend find v(xe.vg) at=24u
+meas tran vgend find v(xe.vg) at=39u
 let vg_pu_v = vgend
 echo "vg_pu_v = $&vg_pu_v"
+rusage cputime
+* ---- run 5: VDD stepped 1.32 -> 1.08 V with Cstore at 2.64 V (no false trip)
+alterparam von=1
+alterparam vstep=1
+alterparam vst0=2.64
+alterparam rpu=1e12
+reset
+tran 1n 3u
+meas tran estp max v(ERASE) from=0 to=3u
+let rail_step_mv = 1000*estp
+echo "rail_step_mv = $&rail_step_mv"
+rusage cputime
 .endc
 .end
