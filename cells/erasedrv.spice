@@ -41,23 +41,26 @@
 * node with a DC path at every supply state, no MOS stacked as a resistor (RV-1).
 .subckt erasedrv VDD VSTORE ERASE GUARD VSS
 * ---- bias
-* XSB/XRB: 20 MOhm of rhigh (0.5 x 7350 um, serpentine) from VDD through XSB (on while T is low, and
-* while the logic is still unpowered at power-up, so the bias starts from VDD): ~30 nA into NBI at
-* VDD 1.2 V, ~22 nA at the trip; off once tripped, so that nothing flows back into the falling VDD
+* XSB/XRB: 10 MOhm of rhigh (0.5 x 3680 um, serpentine) from VDD through XSB (on while T is low, and
+* while the logic is still unpowered at power-up, so the bias starts from VDD): ~60 nA into NBI at
+* VDD 1.2 V, ~45 nA at the trip; off once tripped, so that nothing flows back into the falling VDD.
+* 10 MOhm and not 20: the resistor's own body (~0.2 pF) sets NBI's start-up, ~1 us here against
+* ~5 us (RC grows as R squared), which left the reference dead at a cut 5 us after power-up
 XSB RBT T VDD VDD sg13_hv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.7u ps=1.7u
-XRB RBT NBI VSS rhigh w=0.5u l=7350u
-* XSW/XRS: 56 MOhm from VSTORE, switched in at the trip (XSW, gate S1B low when tripped; also on at
-* power-up while the logic is unpowered): ~25 nA at VSTORE 1.9 V, what XRB gives at the trip, so
+XRB RBT NBI VSS rhigh w=0.5u l=3680u
+* XSW/XRS: 28 MOhm from VSTORE, switched in at the trip (XSW, gate S1B low when tripped; also on at
+* power-up while the logic is unpowered): ~50 nA at VSTORE 1.9 V, what XRB gives at the trip, so
 * the trip moves the reference and the detector's sink little (the restore comes near the trip). The switch
 * sits at the resistor's top: the body is at NBI while it is off and dumps no charge into NBI at the
 * trip (at the low end, the body's charge lifted NBI by 0.28 V); the body's RC delays its current by
-* some 0.1 us, bridged by the 0.2 pF on NBI
+* some 0.1 us
 XSW RST S1B VSTORE VSTORE sg13_hv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.7u ps=1.7u
-XRS RST NBI VSS rhigh w=0.5u l=20600u
-* NBI: the master diode, 12 units of 0.3/1 (a unit takes NBI/12, ~2.5 nA idle)
-XNB NBI NBI VSS VSS sg13_hv_nmos w=3.6u l=1u ng=12 ad=0.7p as=0.7p pd=4.6u ps=4.6u
-* 0.2 pF of cmim holds NBI while the bias hands over from VDD to VSTORE at the trip
-XCNB NBI VSS cap_cmim w=11.5u l=11.5u
+XRS RST NBI VSS rhigh w=0.5u l=10300u
+* NBI: the master diode, 24 units of 0.3/1 (a unit takes NBI/24, ~2.5 nA idle)
+XNB NBI NBI VSS VSS sg13_hv_nmos w=7.2u l=1u ng=24 ad=1.3p as=1.3p pd=8.8u ps=8.8u
+* no cmim on NBI: with 0.2 pF the bias took ~5 us to start from VDD; its own ~0.1 pF of mirror gates
+* and XRS's body carry it over the hand-over at the trip
+XCNB NBI VSS cparasitic c=5f
 * ---- reference (VSTORE domain)
 * PMOS master: ~0.8 unit from NBI (XNM, 1.3 um long) into the hv PMOS diode XPM; XF1 (2x) and XF3
 * (3x) feed the cells (the idle drain from VSTORE: ~7 such units in all)
@@ -65,9 +68,11 @@ XNM PM NBI VSS VSS sg13_hv_nmos w=0.3u l=1.3u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.
 XPM PM PM VSTORE VSTORE sg13_hv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.7u ps=1.7u
 XF1 P1 PM VSTORE VSTORE sg13_hv_pmos w=1u l=2u ng=2 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 XF3 P3 PM VSTORE VSTORE sg13_hv_pmos w=1.5u l=2u ng=3 ad=0.4p as=0.4p pd=3.6u ps=3.6u
-* cell 1: hv diode P1 -> VSS (W/L 0.1, one unit) less lv diode XD2 P1 -> P2 (W/L 6, one unit)
+* cell 1: hv diode P1 -> VSS (W/L 0.1, one unit) less lv diode XD2 P1 -> P2 (W/L 6, one unit). The lv
+* devices are 0.25 um long: a cell is then 0.39-0.40 V at every corner (12/2 gave 0.40-0.42 V), and
+* their gates are ~3 fF instead of ~0.2 pF, which the units (~3 nA) took tens of us to charge
 XD1 VSS VSS P1 P1 sg13_hv_pmos w=0.3u l=3u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
-XD2 P2 P2 P1 P1 sg13_lv_pmos w=12u l=2u ng=1 ad=2p as=2p pd=25u ps=25u
+XD2 P2 P2 P1 P1 sg13_lv_pmos w=1.5u l=0.25u ng=1 ad=0.3p as=0.3p pd=3.6u ps=3.6u
 * P2's sink: one unit, XD2's current (XD1 takes the other unit of XF1: one difference of mirrors)
 XS2 P2 NBI VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
 * cell 2: the hv half is a source follower (gate P2, drain VSS): P3 = P2 + Vsg(hv) at one unit, its
@@ -75,23 +80,30 @@ XS2 P2 NBI VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
 * differences, and a 17 % short sink left XD2 at a fifth of its unit); the lv diode XD4 P3 -> P4
 * carries two units (XRP's and XRL's, exact) at twice XD2's width, so the density is the same
 XD3 VSS P2 P3 P3 sg13_hv_pmos w=0.3u l=3u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
-XD4 P4 P4 P3 P3 sg13_lv_pmos w=24u l=2u ng=2 ad=4p as=4p pd=49u ps=49u
+XD4 P4 P4 P3 P3 sg13_lv_pmos w=3u l=0.25u ng=2 ad=0.6p as=0.6p pd=6.4u ps=6.4u
 * replica of the detector XM1: VG = P4 - Vsg(hv) at one unit, W/L 1
 XRP VG VG P4 P4 sg13_hv_pmos w=1u l=1u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 XSG VG NBI VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
-* erase-level replica: VGE = P4 - Vsg(lv) at one unit, W/L 1.2 (5x a cell's lv density: sets the
-* level ~0.06 V lower, ERASE ~1.23 V at tt)
-XRL VGE VGE P4 P4 sg13_lv_pmos w=2.4u l=2u ng=1 ad=2p as=2p pd=25u ps=25u
+* erase-level replica: VGE = P4 - Vsg(lv) at one unit, W/L 2.4 (2.5x a cell's lv density: sets the
+* level ~0.03 V lower)
+XRL VGE VGE P4 P4 sg13_lv_pmos w=0.6u l=0.25u ng=1 ad=0.2p as=0.2p pd=1.9u ps=1.9u
 XSE VGE NBI VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
-* 0.2 pF of cmim on VGE: ERASE's rise couples ~5 fF of clamp and sense gate into VGE (~30 mV here)
-XCG VGE VSS cap_cmim w=11.5u l=11.5u
-* 0.1 pF of cmim on VG: the falling VDD couples XM1's ~1.5 fF of gate into VG (~18 mV here)
-* start-up: VG and VGE charge through their replicas from P4, which XF3 feeds with three units
-* (~8 nA): 0.1-0.2 pF would take 5-20 us. XUG/XUE (hv NMOS followers from VSTORE, gate P1 ~0.6 V)
-* lift them to ~0.1-0.2 V at once and are off (Vgs < 0.25 V, pA) at their levels
+* 0.1 pF of cmim on VGE: ERASE's rise couples ~7 fF of clamp and sense gate into VGE; XCK (4 fF from
+* GFS, which falls by VSTORE as the charging source turns on) takes the same charge back out, so the
+* kick stays at a few tens of mV over the VSTORE range
+XCG VGE VSS cap_cmim w=8.2u l=8.2u
+XCK VGE GFS cap_cmim w=1.6u l=1.6u
+* 30 fF of cmim on VG: the falling VDD couples XM1's ~1.5 fF of gate into VG; only the ~0.2 V of VDD
+* before the trip matters (~10 mV)
+XCV VG VSS cap_cmim w=4.5u l=4.5u
+* start-up (VDD up, VSTORE charging from 0): the reference's nodes charge through nA units; two
+* followers lift them at once and are off at their levels: XUP (from VSTORE, gate BX, up from VDD in
+* ~1 us) lifts P3 to ~0.5 V, XUG (from VSTORE, gate P1 ~0.6 V) VG to ~0.15 V; at the levels XUP has
+* Vgs ~0 and XUG ~0.25 V (pA). (A follower from VDD into VGE, gated by BX, drained VGE into the
+* falling VDD while BX lagged, ERASE 0.7 V; with an lv diode clamping BX to VDD the supply-only
+* check stopped at 3.2 us: both left out, VGE starts through XRL alone)
+XUP VSTORE BX P3 VSS sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 XUG VSTORE P1 VG VSS sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
-XUE VSTORE P1 VGE VSS sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
-XCV VG VSS cap_cmim w=8.2u l=8.2u
 XCw1 P1 VSS cparasitic c=2f
 XCw2 P2 VSS cparasitic c=2f
 XCw3 P3 VSS cparasitic c=2f
@@ -101,12 +113,14 @@ XCw5 PM VSS cparasitic c=1f
 * Ib: 24 units at L = 0.5 um (~4x NBI, ~100 nA at the trip), paid from VDD through XM1 while VDD is
 * up; once tripped only the ~1 nA that XM1 still passes near the trip. Short so that DM stays light
 XKB DNK NBI VSS VSS sg13_hv_nmos w=7.2u l=0.5u ng=24 ad=1.3p as=1.3p pd=8.8u ps=8.8u
-* BX ~1.0 V: two stacked hv NMOS diodes on one unit from XFB; it biases XKC and XDC, whose gates
-* see DM's swing (~0.6 V through ~0.3 fF), so they must not hang on the reference's nA nodes (on P4
-* the swing came back as ~90 mV; on BX it settles in ~30 ns and moves only the clamp's level)
-XFB BX PM VSTORE VSTORE sg13_hv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.7u ps=1.7u
-XBX1 BX BX BX2 VSS sg13_hv_nmos w=3u l=1u ng=1 ad=0.6p as=0.6p pd=6.4u ps=6.4u
-XBX2 BX2 BX2 VSS VSS sg13_hv_nmos w=3u l=1u ng=1 ad=0.6p as=0.6p pd=6.4u ps=6.4u
+* BX ~0.95 V (VDD domain): two stacked hv NMOS diodes fed from VDD by 10 MOhm of rhigh (0.5 x 3680
+* um, ~25 nA, paid from VDD); it biases XKC and XDC, whose gates see DM's swing (~0.6 V through
+* ~0.3 fF), so they must not hang on the reference's nA nodes (on P4 the swing came back as ~90 mV),
+* and it gates the start-up follower XUP. Fed from VDD it is up ~1 us after VDD, before VSTORE, and it
+* falls with VDD after the trip, which turns the followers off while erasing
+XRBX VDD BX VSS rhigh w=0.5u l=3680u
+XBX1 BX BX BX2 VSS sg13_hv_nmos w=4u l=0.5u ng=1 ad=0.8p as=0.8p pd=8.4u ps=8.4u
+XBX2 BX2 BX2 VSS VSS sg13_hv_nmos w=4u l=0.5u ng=1 ad=0.8p as=0.8p pd=8.4u ps=8.4u
 XCwbx BX VSS cparasitic c=2f
 XCwbx2 BX2 VSS cparasitic c=1f
 * XKC: cascode (gate BX): DM sees one small drain instead of XKB's ~4 fF
@@ -115,10 +129,10 @@ XCw5b DNK VSS cparasitic c=0.5f
 * XDC: source follower from VDD (gate BX ~1.0 V): once XM1 falls short it feeds Ib and holds DM at
 * BX - Vgs ~ 0.45 V instead of VSS, so that DM swings little either side of the ~0.6 V where DMB
 * and XLR switch, at the trip and above all at the restore (the detector's lag on a 1 us ramp)
-XDC VDD BX DM VSS sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
-* XM1: W/L 0.45 against XRP's W/L 1 at ~1/30 of its current: ~70x the density, +~0.15 V above P4;
+XDC VDD BX DM VSS sg13_hv_nmos w=0.3u l=1u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
+* XM1: W/L 0.2 against XRP's W/L 1 at ~1/30 of its current: ~150x the density, +~0.17 V above P4;
 * weak to moderate inversion, so that its current falls by e every ~40-50 mV of VDD (a sharp trip)
-XM1 DM VG VDD VDD sg13_hv_pmos w=0.45u l=1u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
+XM1 DM VG VDD VDD sg13_hv_pmos w=0.3u l=1.4u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
 XCw6 DM VSS cparasitic c=0.5f
 * DMB = not DM, in the VDD domain: high once XM1 falls short of Ib (VDD below the trip); a strong lv
 * PMOS and a weak hv NMOS (high Vt) put its threshold ~0.3 V below VDD, so DM need not fall far
@@ -127,7 +141,7 @@ XIDN DMB DM VSS VSS sg13_hv_nmos w=0.15u l=1u ng=1 ad=0.05p as=0.05p pd=1u ps=1u
 XCw7 DMB VSS cparasitic c=0.5f
 * DMR: DM above ~0.55 V, in the VDD domain: an hv NMOS against a weak lv PMOS (threshold ~0.55 V,
 * tracking the clamp level ~0.4 V, which is also set by hv NMOS Vgs), then an lv inverter
-XRN1 DRB DM VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 ad=0.2p as=0.2p pd=1.8u ps=1.8u
+XRN1 DRB DM VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
 XRP1 DRB DM VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 ad=0.05p as=0.05p pd=1u ps=1u
 XRN2 DMR DRB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
 XRP2 DMR DRB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.2p as=0.2p pd=1.9u ps=1.9u
@@ -221,10 +235,10 @@ XCw27 NC0 VSS cparasitic c=1f
 * 0.85 pF of rail up in ~0.1 us
 XB1 BB GFS VSTORE VSTORE sg13_hv_pmos w=0.3u l=1u ng=1 ad=0.17p as=0.17p pd=1.7u ps=1.7u
 XB2 ERASE EH BB VSTORE sg13_hv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.7u ps=1.7u
-* ERASE sense: the clamp's device at 0.4x its width, against two units (~5-8 nA): EHS rises about
+* ERASE sense: the clamp's device at half its width, against two units (~5-8 nA): EHS rises about
 * n UT ln(I(XCL)/(2.5 units)) ~ 0.15-0.2 V below the clamp's level; a small first inverter (~2 fF)
 * so that EHS moves in a few ns
-XSEN EHS VGE ERASE ERASE sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.4p as=0.4p pd=4.4u ps=4.4u
+XSEN EHS VGE ERASE ERASE sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 XSK EHS NBI VSS VSS sg13_hv_nmos w=0.6u l=1u ng=2 ad=0.2p as=0.2p pd=1.9u ps=1.9u
 XE1P EHB EHS VSTORE VSTORE sg13_hv_pmos w=0.3u l=1u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
 XE1N EHB EHS VSS VSS sg13_hv_nmos w=0.6u l=0.5u ng=1 ad=0.2p as=0.2p pd=1.9u ps=1.9u
@@ -234,9 +248,9 @@ XCw28 BB VSS cparasitic c=1f
 XCw29 EHS VSS cparasitic c=1f
 XCw30 EHB VSS cparasitic c=1f
 XCw31 EH VSS cparasitic c=1f
-* clamp: sinks the charging current at ERASE = VGE + Vsg(hv); W/L 10 at ~0.25 uA is near the cells'
-* hv density; 2.5 um2 of gate keeps ERASE's coupling into VGE small
-XCL VSS VGE ERASE ERASE sg13_hv_pmos w=5u l=0.5u ng=1 ad=0.9p as=0.9p pd=5.8u ps=5.8u
+* clamp: sinks the charging current at ERASE = VGE + Vsg(hv); W/L 4 at ~0.2 uA, near the cells' hv
+* density (2.5x it: ~35 mV above them); 1 um2 of gate keeps ERASE's coupling into VGE small
+XCL VSS VGE ERASE ERASE sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.4p as=0.4p pd=4.4u ps=4.4u
 * pull-down: holds ERASE < 50 mV idle; discharges the rail in a few ns at restore
 XMpd ERASE PDN VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 * power-up clamp: while VSTORE < VDD - |Vtp| (the pump not yet up) XPU1 lifts PCG to VDD and XPC
