@@ -1,8 +1,8 @@
 # FILEK: build, simulate and sign off.
-#   make rtl     compile the top-up logic for the whole-circuit decks (build/rtl/topup.vvp)
-#   make vec     write the powercycle stimulus from its generator (tests/cases/powercycle.vec, _supply.sp)
-#   make sim     the whole circuit at the typical corner, printing its figures (about 4 CPU-minutes)
-#   make units   the short tests of the project's own measurement code and generators
+#   make rtl     compile the top-up logic for d_cosim (build/rtl/topup.vvp), and the logic with the
+#                whole-circuit decks' bench host (build/rtl/powercycle_cosim.vvp, active_cosim.vvp)
+#   make sim     the whole circuit at the typical corner, printing its figures (CPU: see sim below)
+#   make units   the short tests of the project's own measurement code and of the bench host
 #   make signoff `signoff run` whole on each configuration in signoff/ (what CI runs), then the pending list
 #   make test    what CI runs: everything above but sim, ending with a line 'N passed, N failed'
 SHELL := /bin/bash
@@ -10,37 +10,50 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl vec sim units logic signoff test clean check-generated
+.PHONY: all rtl sim units host-test logic signoff test clean
 
-all: rtl vec
+all: rtl
 
-rtl: build/rtl/topup.vvp
+rtl: build/rtl/topup.vvp build/rtl/powercycle_cosim.vvp build/rtl/active_cosim.vvp
 
 build/rtl/topup.vvp: rtl/topup.sv rtl/topup_cosim.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ rtl/topup_cosim.sv rtl/topup.sv
 
-vec: tests/cases/powercycle.vec
+# The top-up logic and the bench host in one Icarus simulation (benches/powercycle_cosim.sv says why),
+# one source with two schedules (parameter SCHEDULE: 0 powercycle, 1 active).
+COSIM_SRC := benches/powercycle_cosim.sv benches/powercycle_host.sv rtl/topup.sv
+build/rtl/powercycle_cosim.vvp: $(COSIM_SRC)
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -s powercycle_cosim -o $@ $(COSIM_SRC)
 
-tests/cases/powercycle.vec tests/cases/powercycle_supply.sp tests/cases/active.vec tests/cases/active_supply.sp: benches/powercycle.sp benches/active.sp benches/powercycle_vec.py
-	python3 benches/powercycle_vec.py
+build/rtl/active_cosim.vvp: $(COSIM_SRC)
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -s powercycle_cosim -Ppowercycle_cosim.SCHEDULE=1 -o $@ $(COSIM_SRC)
 
-# The committed stimulus must be what its generator writes from the committed deck.
-check-generated:
-	@python3 benches/powercycle_vec.py benches/powercycle.sp build/generated
-	@for f in powercycle.vec powercycle_supply.sp active.vec active_supply.sp; do cmp -s build/generated/$$f tests/cases/$$f || \
-	  { echo "tests/cases/$$f is stale: run make vec"; exit 1; }; done
-
-sim: rtl vec
+# The whole circuit at tt through powercycle. CPU: not yet measured to its end (the run stops early
+# until the erase driver of the review of the first landing, RV-1, is in).
+sim: rtl
 	signoff sim signoff/filek.toml powercycle --corner tt --samples 0 --out build/sim
 
-units:
+units: host-test
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
+
+# The bench host alone in Icarus, ARMED driven by the test (tests/powercycle_host_tb.sv): each schedule,
+# with ARMED coming and with it never coming (the time-out).
+host-test:
+	@mkdir -p build/host_tb
+	@status=0; for sched in 0 1; do for arm in 2000 0; do \
+	  iverilog -g2012 -Wall -Ppowercycle_host_tb.SCHEDULE=$$sched -Ppowercycle_host_tb.ARM_DELAY=$$arm \
+	    -o build/host_tb/tb_$${sched}_$${arm}.vvp tests/powercycle_host_tb.sv benches/powercycle_host.sv || exit 1; \
+	  out=$$(vvp -n build/host_tb/tb_$${sched}_$${arm}.vvp) || status=1; echo "$$out" | grep '^host_tb:'; \
+	  echo "$$out" | grep -q '^host_tb: 0 failures' || status=1; \
+	done; done; exit $$status
 
 logic:
 	bash benches/logic.sh
 
-signoff: rtl vec
+signoff: rtl
 	@status=0; for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; signoff run $$c -j $(JOBS) || status=1; \
 	done; \

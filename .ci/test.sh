@@ -11,9 +11,8 @@ step() {
   if "$@"; then passed=$((passed + 1)); echo "==== $name: passed"
   else failed=$((failed + 1)); echo "==== $name: FAILED"; fi
 }
-step "build: the top-up logic" make -s rtl
-step "build: the committed stimulus is its generator's" make -s check-generated
-step "unit tests of the measurement code" make -s units
+step "build: the top-up logic and the bench host" make -s rtl
+step "unit tests of the measurement code and the bench host" make -s units
 signoff_all() {
   local status=0 config log verdict
   for config in signoff/*.toml; do

@@ -1,19 +1,25 @@
 FILEK read access and wake-up of the memory core (array, rowdec, 16 columns, ctrl, bias)
 * What is driven: CLK, EN, WE, PD, A0..A3 and D0..D15 are PULSE/PWL sources behind 300 Ohm with 100 ps
-* edges; ARMED comes high from a PWL source behind 2 kOhm (about a kit sg13g2_buf_1's output
-* resistance); IBIAS is 200 nA pushed into the pin (the bench's bias current); VDD is {vdd};
+* edges; ARMED comes from a PWL source behind 2 kOhm (about a kit sg13g2_buf_1's output resistance),
+* low for the first cycle; IBIAS is 200 nA pushed into the pin (the bench's bias current); VDD is {vdd};
 * ERASE is held at 0 V behind 1 kOhm (the erase driver's idle pull-down).
 * What loads it: each Q by 10 fF (a pin load); IBCMP by a diode-connected PMOS (the comparator's input
 * mirror, 50 nA). The core is wired as the macro will be.
-* Sequence (CLK period 10 ns, rising at 2, 12, 22, 32 and 42 ns): write word 3 with ~P (P = 0xA5C3;
-* every word holds P from .ic); read word 5 (Q = P); read word 3 (Q = ~P, every bit changes); PD rises at
-* 27 ns, CLK at 32 ns with a read of word 5 must be ignored (Q stays ~P); PD falls at 38 ns; read of
-* word 5 at 42 ns (Q = P, every bit changes).
-* Measured: t_access_ns, CLK rising through VDD/2 at 22 ns to the last Q bit through VDD/2 (ns);
-* t_wake_ns, PD falling through VDD/2 at 38 ns to the last Q bit of the read at 42 ns through VDD/2
-* (ns); read_errors, Q bits wrong 4 ns after each of the three reads and after the ignored CLK.
-* A run takes about 45 CPU-s (tt and ss_cold): 47 ns, 5 clock cycles, 2,380 devices.
-* Serves the rows read_access (<= 5 ns) and wakeup (<= 100 ns).
+* Sequence (CLK period 10 ns, rising at 2, 12, 22, 32, 42 and 52 ns; P = 0xA5C3, every word holds P
+* from .ic): at 2 ns, ARMED still low, a write of ~P to word 5 (must be refused); ARMED rises at 7.5 ns;
+* at 12 ns a write of ~P to word 3; read word 5 (Q = P: the refused write left it); read word 3
+* (Q = ~P, every bit changes); PD rises at 37 ns, and at 42 ns a write of ~P to word 5 must be ignored
+* (Q stays ~P); PD falls at 48 ns; read of word 5 at 52 ns (Q = P, every bit changes: the PD write
+* left it).
+* Measured: t_access_ns, CLK rising through VDD/2 at 32 ns to the last Q bit through VDD/2 (ns);
+* t_wake_ns, PD falling through VDD/2 at 48 ns to the last Q bit of the read at 52 ns through VDD/2
+* (ns); read_errors, Q bits wrong 4 ns after each of the three reads and after the ignored write;
+* refused_write_bits, bits of word 5 read at 22 ns that differ from P (a write while ARMED is low
+* leaves the word unchanged); pd_clock_bits, bits of word 5 read at 52 ns that differ from P (a clocked
+* write during PD changes nothing).
+* A run takes about 45 CPU-s (tt and ss_cold) for 5 cycles; this 6-cycle run (57 ns, 2,380 devices)
+* about a fifth more.
+* Serves the rows read_access (<= 5 ns), wakeup (<= 100 ns), refused_write and pd_clock (0 bits).
 .include cells/bitcell7.spice
 .include cells/array.spice
 .include cells/rowdec.spice
@@ -26,26 +32,27 @@ VCK cks 0 pulse(0 {vdd} 1.95n 0.1n 0.1n 4.9n 10n)
 RCK cks CLK 300
 VEN ens 0 {vdd}
 REN ens EN 300
-* WE high for the write at 2 ns, low from 7 ns
-VWE wes 0 pwl(0 {vdd} 7n {vdd} 7.1n 0)
+* WE high for the writes at 2 and 12 ns, low from 17 ns, high for the write during PD at 42 ns
+VWE wes 0 pwl(0 {vdd} 17n {vdd} 17.1n 0 37n 0 37.1n {vdd} 47n {vdd} 47.1n 0)
 RWE wes WE 300
-* PD high from 27 ns to 38 ns
-VPD pds 0 pwl(0 0 27n 0 27.1n {vdd} 38n {vdd} 38.1n 0)
+* PD high from 37 ns to 48 ns
+VPD pds 0 pwl(0 0 37n 0 37.1n {vdd} 48n {vdd} 48.1n 0)
 RPD pds PD 300
-VAR ars 0 pwl(0 0 0.5n 0 0.6n {vdd})
+* ARMED low for the first cycle (the refused write), high from 7.5 ns
+VAR ars 0 pwl(0 0 7.5n 0 7.6n {vdd})
 RAR ars ARMED 2k
 VER ers 0 0
 RER ers ERASE 1k
 IBI VDD IBIAS 200n
 XMPL IBCMP IBCMP VDD VDD sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* address: 3 until 7 ns, 5 until 17 ns, 3 until 27 ns, then 5
-VA0 as0 0 pwl(0 {vdd} 7n {vdd} 7.1n {vdd} 17n {vdd} 17.1n {vdd} 27n {vdd} 27.1n {vdd})
+* address: 5 until 7 ns, 3 until 17 ns, 5 until 27 ns, 3 until 37 ns, then 5
+VA0 as0 0 {vdd}
 RA0 as0 A0 300
-VA1 as1 0 pwl(0 {vdd} 7n {vdd} 7.1n 0 17n 0 17.1n {vdd} 27n {vdd} 27.1n 0)
+VA1 as1 0 pwl(0 0 7n 0 7.1n {vdd} 17n {vdd} 17.1n 0 27n 0 27.1n {vdd} 37n {vdd} 37.1n 0)
 RA1 as1 A1 300
-VA2 as2 0 pwl(0 0 7n 0 7.1n {vdd} 17n {vdd} 17.1n 0 27n 0 27.1n {vdd})
+VA2 as2 0 pwl(0 {vdd} 7n {vdd} 7.1n 0 17n 0 17.1n {vdd} 27n {vdd} 27.1n 0 37n 0 37.1n {vdd})
 RA2 as2 A2 300
-VA3 as3 0 pwl(0 0 7n 0 7.1n 0 17n 0 17.1n 0 27n 0 27.1n 0)
+VA3 as3 0 0
 RA3 as3 A3 300
 * write data ~P
 VD0 ds0 0 0
@@ -121,7 +128,8 @@ XCq12 Q12 VSS cparasitic c=10f
 XCq13 Q13 VSS cparasitic c=10f
 XCq14 Q14 VSS cparasitic c=10f
 XCq15 Q15 VSS cparasitic c=10f
-* every word holds P (word 3 too, so the read of word 3 shows the write); the output latches
+* every word holds P (word 3 too, so the read of word 3 shows the write, and word 5, so that its reads
+* show the refused writes); the output latches
 * start at 0, the PD latch at 'not PD', the bit lines precharged. The run starts from this state (uic,
 * other nodes at 0 V): an operating point of 256 latches took 160 s at ss_cold; the first CLK comes at
 * 2 ns, after the periphery has settled.
@@ -161,43 +169,43 @@ XCq15 Q15 VSS cparasitic c=10f
 .ic v(BL0)={vdd} v(BLB0)={vdd} v(BL1)={vdd} v(BLB1)={vdd} v(BL2)={vdd} v(BLB2)={vdd} v(BL3)={vdd} v(BLB3)={vdd} v(BL4)={vdd} v(BLB4)={vdd} v(BL5)={vdd} v(BLB5)={vdd} v(BL6)={vdd} v(BLB6)={vdd} v(BL7)={vdd} v(BLB7)={vdd} v(BL8)={vdd} v(BLB8)={vdd} v(BL9)={vdd} v(BLB9)={vdd} v(BL10)={vdd} v(BLB10)={vdd} v(BL11)={vdd} v(BLB11)={vdd} v(BL12)={vdd} v(BLB12)={vdd} v(BL13)={vdd} v(BLB13)={vdd} v(BL14)={vdd} v(BLB14)={vdd} v(BL15)={vdd} v(BLB15)={vdd}
 .save v(CLK) v(PD) v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13) v(Q14) v(Q15)
 .control
-tran 0.5n 47n uic
+tran 0.5n 57n uic
 meas tran vh find v(CLK) at=5n
 let vhalf = vh/2
-meas tran tck when v(CLK)=vhalf rise=3
+meas tran tck when v(CLK)=vhalf rise=4
 meas tran tpd when v(PD)=vhalf fall=1
-meas tran ta0 when v(Q0)=vhalf fall=1 from=22n to=32n
-meas tran tw0 when v(Q0)=vhalf rise=1 from=38n to=47n
-meas tran ta1 when v(Q1)=vhalf fall=1 from=22n to=32n
-meas tran tw1 when v(Q1)=vhalf rise=1 from=38n to=47n
-meas tran ta2 when v(Q2)=vhalf rise=1 from=22n to=32n
-meas tran tw2 when v(Q2)=vhalf fall=1 from=38n to=47n
-meas tran ta3 when v(Q3)=vhalf rise=1 from=22n to=32n
-meas tran tw3 when v(Q3)=vhalf fall=1 from=38n to=47n
-meas tran ta4 when v(Q4)=vhalf rise=1 from=22n to=32n
-meas tran tw4 when v(Q4)=vhalf fall=1 from=38n to=47n
-meas tran ta5 when v(Q5)=vhalf rise=1 from=22n to=32n
-meas tran tw5 when v(Q5)=vhalf fall=1 from=38n to=47n
-meas tran ta6 when v(Q6)=vhalf fall=1 from=22n to=32n
-meas tran tw6 when v(Q6)=vhalf rise=1 from=38n to=47n
-meas tran ta7 when v(Q7)=vhalf fall=1 from=22n to=32n
-meas tran tw7 when v(Q7)=vhalf rise=1 from=38n to=47n
-meas tran ta8 when v(Q8)=vhalf fall=1 from=22n to=32n
-meas tran tw8 when v(Q8)=vhalf rise=1 from=38n to=47n
-meas tran ta9 when v(Q9)=vhalf rise=1 from=22n to=32n
-meas tran tw9 when v(Q9)=vhalf fall=1 from=38n to=47n
-meas tran ta10 when v(Q10)=vhalf fall=1 from=22n to=32n
-meas tran tw10 when v(Q10)=vhalf rise=1 from=38n to=47n
-meas tran ta11 when v(Q11)=vhalf rise=1 from=22n to=32n
-meas tran tw11 when v(Q11)=vhalf fall=1 from=38n to=47n
-meas tran ta12 when v(Q12)=vhalf rise=1 from=22n to=32n
-meas tran tw12 when v(Q12)=vhalf fall=1 from=38n to=47n
-meas tran ta13 when v(Q13)=vhalf fall=1 from=22n to=32n
-meas tran tw13 when v(Q13)=vhalf rise=1 from=38n to=47n
-meas tran ta14 when v(Q14)=vhalf rise=1 from=22n to=32n
-meas tran tw14 when v(Q14)=vhalf fall=1 from=38n to=47n
-meas tran ta15 when v(Q15)=vhalf fall=1 from=22n to=32n
-meas tran tw15 when v(Q15)=vhalf rise=1 from=38n to=47n
+meas tran ta0 when v(Q0)=vhalf fall=1 from=32n to=42n
+meas tran tw0 when v(Q0)=vhalf rise=1 from=48n to=57n
+meas tran ta1 when v(Q1)=vhalf fall=1 from=32n to=42n
+meas tran tw1 when v(Q1)=vhalf rise=1 from=48n to=57n
+meas tran ta2 when v(Q2)=vhalf rise=1 from=32n to=42n
+meas tran tw2 when v(Q2)=vhalf fall=1 from=48n to=57n
+meas tran ta3 when v(Q3)=vhalf rise=1 from=32n to=42n
+meas tran tw3 when v(Q3)=vhalf fall=1 from=48n to=57n
+meas tran ta4 when v(Q4)=vhalf rise=1 from=32n to=42n
+meas tran tw4 when v(Q4)=vhalf fall=1 from=48n to=57n
+meas tran ta5 when v(Q5)=vhalf rise=1 from=32n to=42n
+meas tran tw5 when v(Q5)=vhalf fall=1 from=48n to=57n
+meas tran ta6 when v(Q6)=vhalf fall=1 from=32n to=42n
+meas tran tw6 when v(Q6)=vhalf rise=1 from=48n to=57n
+meas tran ta7 when v(Q7)=vhalf fall=1 from=32n to=42n
+meas tran tw7 when v(Q7)=vhalf rise=1 from=48n to=57n
+meas tran ta8 when v(Q8)=vhalf fall=1 from=32n to=42n
+meas tran tw8 when v(Q8)=vhalf rise=1 from=48n to=57n
+meas tran ta9 when v(Q9)=vhalf rise=1 from=32n to=42n
+meas tran tw9 when v(Q9)=vhalf fall=1 from=48n to=57n
+meas tran ta10 when v(Q10)=vhalf fall=1 from=32n to=42n
+meas tran tw10 when v(Q10)=vhalf rise=1 from=48n to=57n
+meas tran ta11 when v(Q11)=vhalf rise=1 from=32n to=42n
+meas tran tw11 when v(Q11)=vhalf fall=1 from=48n to=57n
+meas tran ta12 when v(Q12)=vhalf rise=1 from=32n to=42n
+meas tran tw12 when v(Q12)=vhalf fall=1 from=48n to=57n
+meas tran ta13 when v(Q13)=vhalf fall=1 from=32n to=42n
+meas tran tw13 when v(Q13)=vhalf rise=1 from=48n to=57n
+meas tran ta14 when v(Q14)=vhalf rise=1 from=32n to=42n
+meas tran tw14 when v(Q14)=vhalf fall=1 from=48n to=57n
+meas tran ta15 when v(Q15)=vhalf fall=1 from=32n to=42n
+meas tran tw15 when v(Q15)=vhalf rise=1 from=48n to=57n
 let tlast = ta0
 let wlast = tw0
 if ta1 > tlast
@@ -290,268 +298,274 @@ end
 if tw15 > wlast
   let wlast = tw15
 end
-let errs = 0
-meas tran s16_0 find v(Q0) at=16n
-if s16_0 < vhalf
-  let errs = errs + 1
-end
-meas tran s16_1 find v(Q1) at=16n
-if s16_1 < vhalf
-  let errs = errs + 1
-end
-meas tran s16_2 find v(Q2) at=16n
-if s16_2 > vhalf
-  let errs = errs + 1
-end
-meas tran s16_3 find v(Q3) at=16n
-if s16_3 > vhalf
-  let errs = errs + 1
-end
-meas tran s16_4 find v(Q4) at=16n
-if s16_4 > vhalf
-  let errs = errs + 1
-end
-meas tran s16_5 find v(Q5) at=16n
-if s16_5 > vhalf
-  let errs = errs + 1
-end
-meas tran s16_6 find v(Q6) at=16n
-if s16_6 < vhalf
-  let errs = errs + 1
-end
-meas tran s16_7 find v(Q7) at=16n
-if s16_7 < vhalf
-  let errs = errs + 1
-end
-meas tran s16_8 find v(Q8) at=16n
-if s16_8 < vhalf
-  let errs = errs + 1
-end
-meas tran s16_9 find v(Q9) at=16n
-if s16_9 > vhalf
-  let errs = errs + 1
-end
-meas tran s16_10 find v(Q10) at=16n
-if s16_10 < vhalf
-  let errs = errs + 1
-end
-meas tran s16_11 find v(Q11) at=16n
-if s16_11 > vhalf
-  let errs = errs + 1
-end
-meas tran s16_12 find v(Q12) at=16n
-if s16_12 > vhalf
-  let errs = errs + 1
-end
-meas tran s16_13 find v(Q13) at=16n
-if s16_13 < vhalf
-  let errs = errs + 1
-end
-meas tran s16_14 find v(Q14) at=16n
-if s16_14 > vhalf
-  let errs = errs + 1
-end
-meas tran s16_15 find v(Q15) at=16n
-if s16_15 < vhalf
-  let errs = errs + 1
-end
+let e26 = 0
+let e36 = 0
+let e46 = 0
+let e56 = 0
 meas tran s26_0 find v(Q0) at=26n
-if s26_0 > vhalf
-  let errs = errs + 1
+if s26_0 < vhalf
+  let e26 = e26 + 1
 end
 meas tran s26_1 find v(Q1) at=26n
-if s26_1 > vhalf
-  let errs = errs + 1
+if s26_1 < vhalf
+  let e26 = e26 + 1
 end
 meas tran s26_2 find v(Q2) at=26n
-if s26_2 < vhalf
-  let errs = errs + 1
+if s26_2 > vhalf
+  let e26 = e26 + 1
 end
 meas tran s26_3 find v(Q3) at=26n
-if s26_3 < vhalf
-  let errs = errs + 1
+if s26_3 > vhalf
+  let e26 = e26 + 1
 end
 meas tran s26_4 find v(Q4) at=26n
-if s26_4 < vhalf
-  let errs = errs + 1
+if s26_4 > vhalf
+  let e26 = e26 + 1
 end
 meas tran s26_5 find v(Q5) at=26n
-if s26_5 < vhalf
-  let errs = errs + 1
+if s26_5 > vhalf
+  let e26 = e26 + 1
 end
 meas tran s26_6 find v(Q6) at=26n
-if s26_6 > vhalf
-  let errs = errs + 1
+if s26_6 < vhalf
+  let e26 = e26 + 1
 end
 meas tran s26_7 find v(Q7) at=26n
-if s26_7 > vhalf
-  let errs = errs + 1
+if s26_7 < vhalf
+  let e26 = e26 + 1
 end
 meas tran s26_8 find v(Q8) at=26n
-if s26_8 > vhalf
-  let errs = errs + 1
+if s26_8 < vhalf
+  let e26 = e26 + 1
 end
 meas tran s26_9 find v(Q9) at=26n
-if s26_9 < vhalf
-  let errs = errs + 1
+if s26_9 > vhalf
+  let e26 = e26 + 1
 end
 meas tran s26_10 find v(Q10) at=26n
-if s26_10 > vhalf
-  let errs = errs + 1
+if s26_10 < vhalf
+  let e26 = e26 + 1
 end
 meas tran s26_11 find v(Q11) at=26n
-if s26_11 < vhalf
-  let errs = errs + 1
+if s26_11 > vhalf
+  let e26 = e26 + 1
 end
 meas tran s26_12 find v(Q12) at=26n
-if s26_12 < vhalf
-  let errs = errs + 1
+if s26_12 > vhalf
+  let e26 = e26 + 1
 end
 meas tran s26_13 find v(Q13) at=26n
-if s26_13 > vhalf
-  let errs = errs + 1
+if s26_13 < vhalf
+  let e26 = e26 + 1
 end
 meas tran s26_14 find v(Q14) at=26n
-if s26_14 < vhalf
-  let errs = errs + 1
+if s26_14 > vhalf
+  let e26 = e26 + 1
 end
 meas tran s26_15 find v(Q15) at=26n
-if s26_15 > vhalf
-  let errs = errs + 1
+if s26_15 < vhalf
+  let e26 = e26 + 1
 end
 meas tran s36_0 find v(Q0) at=36n
 if s36_0 > vhalf
-  let errs = errs + 1
+  let e36 = e36 + 1
 end
 meas tran s36_1 find v(Q1) at=36n
 if s36_1 > vhalf
-  let errs = errs + 1
+  let e36 = e36 + 1
 end
 meas tran s36_2 find v(Q2) at=36n
 if s36_2 < vhalf
-  let errs = errs + 1
+  let e36 = e36 + 1
 end
 meas tran s36_3 find v(Q3) at=36n
 if s36_3 < vhalf
-  let errs = errs + 1
+  let e36 = e36 + 1
 end
 meas tran s36_4 find v(Q4) at=36n
 if s36_4 < vhalf
-  let errs = errs + 1
+  let e36 = e36 + 1
 end
 meas tran s36_5 find v(Q5) at=36n
 if s36_5 < vhalf
-  let errs = errs + 1
+  let e36 = e36 + 1
 end
 meas tran s36_6 find v(Q6) at=36n
 if s36_6 > vhalf
-  let errs = errs + 1
+  let e36 = e36 + 1
 end
 meas tran s36_7 find v(Q7) at=36n
 if s36_7 > vhalf
-  let errs = errs + 1
+  let e36 = e36 + 1
 end
 meas tran s36_8 find v(Q8) at=36n
 if s36_8 > vhalf
-  let errs = errs + 1
+  let e36 = e36 + 1
 end
 meas tran s36_9 find v(Q9) at=36n
 if s36_9 < vhalf
-  let errs = errs + 1
+  let e36 = e36 + 1
 end
 meas tran s36_10 find v(Q10) at=36n
 if s36_10 > vhalf
-  let errs = errs + 1
+  let e36 = e36 + 1
 end
 meas tran s36_11 find v(Q11) at=36n
 if s36_11 < vhalf
-  let errs = errs + 1
+  let e36 = e36 + 1
 end
 meas tran s36_12 find v(Q12) at=36n
 if s36_12 < vhalf
-  let errs = errs + 1
+  let e36 = e36 + 1
 end
 meas tran s36_13 find v(Q13) at=36n
 if s36_13 > vhalf
-  let errs = errs + 1
+  let e36 = e36 + 1
 end
 meas tran s36_14 find v(Q14) at=36n
 if s36_14 < vhalf
-  let errs = errs + 1
+  let e36 = e36 + 1
 end
 meas tran s36_15 find v(Q15) at=36n
 if s36_15 > vhalf
-  let errs = errs + 1
+  let e36 = e36 + 1
 end
 meas tran s46_0 find v(Q0) at=46n
-if s46_0 < vhalf
-  let errs = errs + 1
+if s46_0 > vhalf
+  let e46 = e46 + 1
 end
 meas tran s46_1 find v(Q1) at=46n
-if s46_1 < vhalf
-  let errs = errs + 1
+if s46_1 > vhalf
+  let e46 = e46 + 1
 end
 meas tran s46_2 find v(Q2) at=46n
-if s46_2 > vhalf
-  let errs = errs + 1
+if s46_2 < vhalf
+  let e46 = e46 + 1
 end
 meas tran s46_3 find v(Q3) at=46n
-if s46_3 > vhalf
-  let errs = errs + 1
+if s46_3 < vhalf
+  let e46 = e46 + 1
 end
 meas tran s46_4 find v(Q4) at=46n
-if s46_4 > vhalf
-  let errs = errs + 1
+if s46_4 < vhalf
+  let e46 = e46 + 1
 end
 meas tran s46_5 find v(Q5) at=46n
-if s46_5 > vhalf
-  let errs = errs + 1
+if s46_5 < vhalf
+  let e46 = e46 + 1
 end
 meas tran s46_6 find v(Q6) at=46n
-if s46_6 < vhalf
-  let errs = errs + 1
+if s46_6 > vhalf
+  let e46 = e46 + 1
 end
 meas tran s46_7 find v(Q7) at=46n
-if s46_7 < vhalf
-  let errs = errs + 1
+if s46_7 > vhalf
+  let e46 = e46 + 1
 end
 meas tran s46_8 find v(Q8) at=46n
-if s46_8 < vhalf
-  let errs = errs + 1
+if s46_8 > vhalf
+  let e46 = e46 + 1
 end
 meas tran s46_9 find v(Q9) at=46n
-if s46_9 > vhalf
-  let errs = errs + 1
+if s46_9 < vhalf
+  let e46 = e46 + 1
 end
 meas tran s46_10 find v(Q10) at=46n
-if s46_10 < vhalf
-  let errs = errs + 1
+if s46_10 > vhalf
+  let e46 = e46 + 1
 end
 meas tran s46_11 find v(Q11) at=46n
-if s46_11 > vhalf
-  let errs = errs + 1
+if s46_11 < vhalf
+  let e46 = e46 + 1
 end
 meas tran s46_12 find v(Q12) at=46n
-if s46_12 > vhalf
-  let errs = errs + 1
+if s46_12 < vhalf
+  let e46 = e46 + 1
 end
 meas tran s46_13 find v(Q13) at=46n
-if s46_13 < vhalf
-  let errs = errs + 1
+if s46_13 > vhalf
+  let e46 = e46 + 1
 end
 meas tran s46_14 find v(Q14) at=46n
-if s46_14 > vhalf
-  let errs = errs + 1
+if s46_14 < vhalf
+  let e46 = e46 + 1
 end
 meas tran s46_15 find v(Q15) at=46n
-if s46_15 < vhalf
-  let errs = errs + 1
+if s46_15 > vhalf
+  let e46 = e46 + 1
+end
+meas tran s56_0 find v(Q0) at=56n
+if s56_0 < vhalf
+  let e56 = e56 + 1
+end
+meas tran s56_1 find v(Q1) at=56n
+if s56_1 < vhalf
+  let e56 = e56 + 1
+end
+meas tran s56_2 find v(Q2) at=56n
+if s56_2 > vhalf
+  let e56 = e56 + 1
+end
+meas tran s56_3 find v(Q3) at=56n
+if s56_3 > vhalf
+  let e56 = e56 + 1
+end
+meas tran s56_4 find v(Q4) at=56n
+if s56_4 > vhalf
+  let e56 = e56 + 1
+end
+meas tran s56_5 find v(Q5) at=56n
+if s56_5 > vhalf
+  let e56 = e56 + 1
+end
+meas tran s56_6 find v(Q6) at=56n
+if s56_6 < vhalf
+  let e56 = e56 + 1
+end
+meas tran s56_7 find v(Q7) at=56n
+if s56_7 < vhalf
+  let e56 = e56 + 1
+end
+meas tran s56_8 find v(Q8) at=56n
+if s56_8 < vhalf
+  let e56 = e56 + 1
+end
+meas tran s56_9 find v(Q9) at=56n
+if s56_9 > vhalf
+  let e56 = e56 + 1
+end
+meas tran s56_10 find v(Q10) at=56n
+if s56_10 < vhalf
+  let e56 = e56 + 1
+end
+meas tran s56_11 find v(Q11) at=56n
+if s56_11 > vhalf
+  let e56 = e56 + 1
+end
+meas tran s56_12 find v(Q12) at=56n
+if s56_12 > vhalf
+  let e56 = e56 + 1
+end
+meas tran s56_13 find v(Q13) at=56n
+if s56_13 < vhalf
+  let e56 = e56 + 1
+end
+meas tran s56_14 find v(Q14) at=56n
+if s56_14 > vhalf
+  let e56 = e56 + 1
+end
+meas tran s56_15 find v(Q15) at=56n
+if s56_15 < vhalf
+  let e56 = e56 + 1
 end
 let tacc = (tlast - tck)*1e9
 let twake = (wlast - tpd)*1e9
 echo "t_access_ns = $&tacc"
 echo "t_wake_ns = $&twake"
+let errs = e26 + e36 + e46 + e56
 echo "read_errors = $&errs"
+echo "refused_write_bits = $&e26"
+echo "pd_clock_bits = $&e56"
 rusage totcputime
 .endc
 .end

@@ -1,33 +1,53 @@
 FILEK active: active current at the typical corner, reads and writes alternating at 20 MHz
 * Serves the row active_current (i_active_ua <= 150 uA at tt).
-* Driven: VDD from a PWL source behind 0.5 Ohm, ramped to vdd in t_up = 1 us; every digital input from the
-* stimulus file tests/cases/active.vec (written by benches/powercycle_vec.py from this deck's schedule)
-* through XSPICE dac_bridges with 200 ps edges at the corner's VDD, each behind 100 Ohm; IBIAS 200 nA
-* pushed into its pin. Loads: 10 fF on each Q and on ARMED.
-* Sequence: power-up, RST_N high at t_rst, arming (the pump runs, then stops); from t_act, 32 accesses:
-* a write of new data to word k, then a read of word k, for k = 0..15.
-* Measured: i_active_ua, the mean current from the VDD source over the 32 accesses (1.6 us) plus the
-* 200 nA of IBIAS, in uA; armed_v, ARMED at the start of the accesses (the writes need it); i_idle_ua,
-* the mean VDD current over the 0.5 us before them (pump stopped, no access), for comparison.
+* Driven: the bench host (benches/powercycle_host.sv, schedule 1, run with the top-up logic in one
+* Icarus simulation: benches/powercycle_cosim.sv) stands for the microcontroller and the supply switch,
+* as in the powercycle bench: the supply's bridge ramps the source 0 to the corner's VDD in 0.5 us,
+* then 0.5 Ohm of package and grid; every digital input through macro_pins.sp (dac_bridges with
+* 200 ps edges at the corner's VDD, each behind 100 Ohm); IBIAS 200 nA into its pin from a source that
+* follows the supply. Loads: 10 fF on each Q and on ARMED.
+* Sequence: power-up; RST_N high 100 ns after VDD reaches 1.08 V; the host waits for ARMED (time-out
+* 10 us after VDD reached 1.08 V); then 32 accesses at 20 MHz (50 ns cycle, inputs set 10 ns before
+* CLK rises, CLK high 25 ns): a write of key word k to word k, then a read of word k, for k = 0..15, so
+* that the bit lines, sense amplifiers and Q all switch.
+* Measured: i_active_ua, the mean current from the supply (through a 0 V ammeter at the source) over
+* the 32 access cycles, from the first CLK rise to one cycle after the 32nd, plus the 200 nA of IBIAS,
+* in uA; armed_v, ARMED at the first CLK rise (the writes need it).
+* Stop time 12.5 us: the host's last access ends by 12.13 us even when the wait for ARMED times out.
 
 .include cells/filek_top.spice
 
-.param t_up=1u t_rst=1.2u t_act=6u
-* the source, ramped in 2 ns segments (tests/cases/active_supply.sp, written by benches/powercycle_vec.py)
-.include ../tests/cases/active_supply.sp
-Rsup vsrc VDD 0.5
-Iib 0 IBIAS 200n
+.param t_stop=12.5u
+.csparam vddc={vdd}
 
-asrc [clk_d en_d we_d a0_d a1_d a2_d a3_d d0_d d1_d d2_d d3_d d4_d d5_d d6_d d7_d d8_d d9_d d10_d
-+ d11_d d12_d d13_d d14_d d15_d pd_d rstn_d] stim
-.model stim d_source input_file="$ROOT/tests/cases/active.vec"
+* ---- the bench host and the top-up logic, in one Icarus simulation (macro_pins.sp instantiates it)
+.model bench_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/active_cosim.vvp"]
+
+* ---- the supply: the switch's bridge ramps the source linearly, a 0 V ammeter, 0.5 Ohm of package and grid
+asup [sup_d] [vsw] supply
+.model supply dac_bridge out_low=0 out_high={vdd} t_rise=0.5u t_fall=1u
+Vmeas vsw vsrc 0
+Rsup vsrc VDD 0.5
+Gib 0 IBIAS vsrc 0 {200n/vdd}
+
+* ---- the pins' drivers and loads, and the macro
 .include macro_pins.sp
 
-.tran 1n 7.7u 0 20n
-.save v(ARMED) i(Vsup)
-.meas tran iacc avg i(Vsup) from=6u to=7.6u
-.meas tran iidle avg i(Vsup) from=5.5u to=6u
-.meas tran armed_v find v(ARMED) at=6u
-.meas tran i_active_ua param='-iacc*1e6 + 0.2'
-.meas tran i_idle_ua param='-iidle*1e6'
+.tran 1n {t_stop} 0 20n
+
+.control
+save v(ARMED) v(CLK) i(Vmeas)
+run
+let half = vddc/2
+meas tran tfirst when v(CLK)=half rise=1
+meas tran tlast when v(CLK)=half rise=32
+let tend = tlast + 50n
+meas tran iacc avg i(Vmeas) from=$&tfirst to=$&tend
+meas tran varm find v(ARMED) at=$&tfirst
+let i_active_ua = iacc*1e6 + 0.2
+let armed_v = varm
+echo "i_active_ua = $&i_active_ua"
+echo "armed_v = $&armed_v"
+rusage totcputime
+.endc
 .end

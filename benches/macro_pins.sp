@@ -1,8 +1,14 @@
 * The macro with its pins driven and loaded, as the whole-circuit decks (powercycle, active) use it.
-* Inputs: the digital nodes clk_d en_d we_d a0_d..a3_d d0_d..d15_d pd_d rstn_d, written by each deck's
-* d_source. Each passes through an XSPICE dac_bridge with 200 ps edges at the corner's VDD (the
-* microcontroller's output stage) and 100 Ohm (its driver and wire). Supplies: VDD (the deck's source)
-* and IBIAS (the deck's bias source). Loads: 10 fF on each Q and on ARMED (an input and its wire).
+* The macro is filek_top's contents: filek_core, and the top-up logic behind the same bridges as in
+* filek_top (the lines marked "as filek_top" below; tests/test_macro_pins.py checks that they match).
+* The logic runs in the deck's one Icarus simulation, model bench_logic (benches/powercycle_cosim.sv:
+* in = {cmp, rst_n, ph1, armed_pin}, out = {armed, osc_en, then the host's 27 outputs}), which the deck
+* defines with its own schedule; ngspice cannot start a second Icarus simulation beside filek_top's own.
+* Inputs: the digital nodes clk_d en_d we_d a0_d..a3_d d0_d..d15_d pd_d rstn_d (the host's). Each passes
+* through an XSPICE dac_bridge with 200 ps edges at the corner's VDD (the microcontroller's output
+* stage) and 100 Ohm (its driver and wire). The host reads ARMED through an adc_bridge (armed_pin_d).
+* Supplies: VDD (the deck's source) and IBIAS (the deck's bias source). Loads: 10 fF on each Q and on
+* ARMED (an input and its wire). Internal rails, at the top level for the decks to probe: vstore, erase.
 adrv [clk_d en_d we_d a0_d a1_d a2_d a3_d d0_d d1_d d2_d d3_d d4_d d5_d d6_d d7_d d8_d d9_d d10_d
 + d11_d d12_d d13_d d14_d d15_d pd_d rstn_d]
 + [clk_s en_s we_s a0_s a1_s a2_s a3_s d0_s d1_s d2_s d3_s d4_s d5_s d6_s d7_s d8_s d9_s d10_s
@@ -34,8 +40,20 @@ Rd15 d15_s D15 100
 Rpd pd_s PD 100
 Rrst rstn_s RST_N 100
 
-Xtop VDD 0 CLK EN WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 PD RST_N IBIAS
-+ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 ARMED filek_top
+Xcore VDD 0 CLK EN WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
++ PD RST_N IBIAS Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 ARMED
++ vstore erase osc_en_l armed_l rst_l cmp_l ph1_l filek_core
+* the top-up logic's bridges (as filek_top)
+aread [cmp_l rst_l ph1_l] [cmp_d rst_d ph1_d] topup_in
+.model topup_in adc_bridge in_low=0.4 in_high=0.7 rise_delay=20p fall_delay=20p
+adrive [armed_d oscen_d] [armed_l osc_en_l] topup_out
+.model topup_out dac_bridge out_low=0 out_high=1.2 t_rise=100p t_fall=100p
+* the host's input: ARMED, at 35 % and 65 % of the corner's VDD
+aarm [ARMED] [armed_pin_d] host_in
+.model host_in adc_bridge in_low={0.35*vdd} in_high={0.65*vdd} rise_delay=100p fall_delay=100p
+* the deck's one Icarus simulation: the logic and the host
+abench [cmp_d rst_d ph1_d armed_pin_d] [armed_d oscen_d tick_d sup_d rstn_d pd_d d15_d d14_d d13_d d12_d d11_d
++ d10_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d a3_d a2_d a1_d a0_d we_d en_d clk_d] null bench_logic
 
 Cq0 Q0 0 10f
 Cq1 Q1 0 10f

@@ -58,8 +58,8 @@ The top-up logic is `rtl/topup.sv`.
 
 - `make sim`: the whole circuit at the typical corner (`powercycle`), printing its figures.
 - `make test`: what CI runs (`.ci/run` installs what it can and calls it): builds the logic and the
-  stimulus, checks the committed stimulus against its generator, runs the unit tests of the
-  measurement code, then `signoff run` whole on each configuration in `signoff/`, and prints
+  whole-circuit decks' bench host, runs the unit tests of the measurement code and the host's own
+  test in Icarus, then `signoff run` whole on each configuration in `signoff/`, and prints
   `signoff/pending`. Its last line is `N passed, N failed`.
 - One bench at one corner while designing:
   `signoff sim signoff/filek.toml BENCH --corner tt --out build/w_NAME`.
@@ -104,7 +104,7 @@ Block budgets from the plan (same runs):
 | bench | CPU per run | budget in the plan |
 |---|---|---|
 | snm | under 1 s | 5 s |
-| access | about 45 s (tt, ss_cold) | 2 min |
+| access | about 45 s (tt, ss_cold) with 5 cycles; 53 s at tt with the refused write and the PD write (6 cycles, `signoff sim` access, tt) | 2 min |
 | cellerase | about 2 s | - |
 | osc | 13-19 s | 2 min |
 | doubler | 50-73 s | - |
@@ -137,5 +137,5 @@ faults and the datasheet are not built.
 
 `cells/` one subcircuit a block; `benches/` decks and command benches; `rtl/` the logic; `flow/` the
 logic's ORFS script; `signoff/` the configuration, the locked limits copy and `pending`; `tests/` the
-stimulus cases, the planted faults and the unit tests of the measurement code; `docs/` the review table and the failures.
+planted faults, the unit tests of the measurement code and the bench host's test; `docs/` the review table and the failures.
 `model/` and `layout/` are not written yet.
