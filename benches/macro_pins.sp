@@ -2,7 +2,8 @@
 * The macro is filek_top's contents: filek_core, and the top-up logic behind the same bridges as in
 * filek_top (the lines marked "as filek_top" below; tests/test_macro_pins.py checks that they match).
 * The logic runs in the deck's one Icarus simulation, model bench_logic (benches/powercycle_cosim.sv:
-* in = {cmp, rst_n, ph1, armed_pin}, out = {armed, osc_en, then the host's 27 outputs}), which the deck
+* in = {cmp, rst_n, ph1, the host's timer returns and ARMED}, out = {armed, osc_en, then the host's
+* 26 outputs and its 10 timer requests}), which the deck
 * defines with its own schedule; ngspice cannot start a second Icarus simulation beside filek_top's own.
 * Inputs: the digital nodes clk_d en_d we_d a0_d..a3_d d0_d..d15_d pd_d rstn_d (the host's). Each passes
 * through an XSPICE dac_bridge with 200 ps edges at the corner's VDD (the microcontroller's output
@@ -52,8 +53,33 @@ adrive [armed_d oscen_d] [armed_l osc_en_l] topup_out
 aarm [ARMED] [armed_pin_d] host_in
 .model host_in adc_bridge in_low={0.35*vdd} in_high={0.65*vdd} rise_delay=100p fall_delay=100p
 * the deck's one Icarus simulation: the logic and the host
-abench [cmp_d rst_d ph1_d armed_pin_d] [armed_d oscen_d tick_d sup_d rstn_d pd_d d15_d d14_d d13_d d12_d d11_d
-+ d10_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d a3_d a2_d a1_d a0_d we_d en_d clk_d] null bench_logic
+abench [cmp_d rst_d ph1_d ack9_d ack8_d ack7_d ack6_d ack5_d ack4_d ack3_d ack2_d ack1_d ack0_d armed_pin_d]
++ [armed_d oscen_d sup_d rstn_d pd_d d15_d d14_d d13_d d12_d d11_d d10_d d9_d d8_d d7_d d6_d d5_d d4_d
++ d3_d d2_d d1_d d0_d a3_d a2_d a1_d a0_d we_d en_d clk_d
++ req9_d req8_d req7_d req6_d req5_d req4_d req3_d req2_d req1_d req0_d] null bench_logic
+* the host's timer lines (benches/powercycle_host.sv says why): line k returns req k to ack k, so that
+* the host's loop, with d_cosim's 1 ns output delay, lasts 1.1, 4, 4.9, 10, 15, 100, 500, 1000, 10000
+* and 10000 ns
+atl0 req0_d ack0_d tl0
+.model tl0 d_buffer rise_delay=0.1n fall_delay=0.1n
+atl1 req1_d ack1_d tl1
+.model tl1 d_buffer rise_delay=3n fall_delay=3n
+atl2 req2_d ack2_d tl2
+.model tl2 d_buffer rise_delay=3.9n fall_delay=3.9n
+atl3 req3_d ack3_d tl3
+.model tl3 d_buffer rise_delay=9n fall_delay=9n
+atl4 req4_d ack4_d tl4
+.model tl4 d_buffer rise_delay=14n fall_delay=14n
+atl5 req5_d ack5_d tl5
+.model tl5 d_buffer rise_delay=99n fall_delay=99n
+atl6 req6_d ack6_d tl6
+.model tl6 d_buffer rise_delay=499n fall_delay=499n
+atl7 req7_d ack7_d tl7
+.model tl7 d_buffer rise_delay=999n fall_delay=999n
+atl8 req8_d ack8_d tl8
+.model tl8 d_buffer rise_delay=9999n fall_delay=9999n
+atl9 req9_d ack9_d tl9
+.model tl9 d_buffer rise_delay=9999n fall_delay=9999n
 
 Cq0 Q0 0 10f
 Cq1 Q1 0 10f

@@ -2,26 +2,33 @@
 // microcontroller that uses the macro and for the bench's supply switch. It reads ARMED (through the
 // deck's adc_bridge) and drives CLK EN WE A[3:0] D[15:0] PD RST_N and the supply's on/off bit (through
 // the deck's dac_bridges; the supply's bridge ramps 0.5 us up and 1 us down). Not part of the macro.
-//   in  = {armed}
-//   out = {tick, supply_on, rst_n, pd, d[15:0], a[3:0], we, en, clk}   (MSB first, as the deck's node list)
-// tick toggles every 2 ns while the supply ramps and drives no device: each of its events is a time
-// point of ngspice's, which holds the step on the ramps to 2 ns, as the vertices of a PWL source did
-// (the whole-circuit run stopped at 0.23 us on a bare ramp and ran on with 2 ns vertices).
+//   in  = {ack[9:0], armed}
+//   out = {supply_on, rst_n, pd, d[15:0], a[3:0], we, en, clk}   (MSB first, as the deck's node list)
+//   req = req[9:0]
+// Timing: the host has no Verilog delay of its own. Each wait toggles req[k] and waits for ack[k],
+// which the deck returns through an XSPICE d_buffer (macro_pins.sp, the timer lines). A co-simulator
+// output made from its own delay comes "from the future": d_cosim then cuts ngspice's step back to it,
+// and where that step fails too ngspice goes back behind the co-simulator's time ("time reversal",
+// an error). The d_buffers' events are ngspice's own, so ngspice lands a time point on each, and the
+// host acts at that time. The loop of line k lasts line_ns(k): d_cosim's own output delay (1 ns) and
+// the d_buffer's (line_ns(k) - 1 ns; tests/test_macro_pins.py checks the deck's lines against this
+// table). Every host output thus comes 1 ns after the event it answers, ARMED included.
 // SCHEDULE 0 (powercycle): power-up, wait for ARMED, the key written and read, first cut (all inputs
 // low), restore, the power-up words read, wait for ARMED, the complement written and read, second cut
 // with RST_N falling as the ramp starts (design review DR-1), restore, the power-up words read.
 // SCHEDULE 1 (active): power-up, wait for ARMED, 32 accesses at 20 MHz, a write of word k and then a
 // read of it, for k = 0..15.
 // The powercycle measurement counts the reads in the waveform and checks them against READS below, and
-// takes the key from the KEY line below (the key is kept here only).
+// takes the key from the KEYS lines below (the key is kept here only).
 `timescale 1ns / 1ps
 module powercycle_host #(
     parameter int SCHEDULE = 0
 ) (
-    input  logic [ 0:0] in,
-    output logic [26:0] out
+    input  logic [10:0] in,
+    output logic [25:0] out,
+    output logic [ 9:0] req
 );
-  // ---- the key, 16 words of 16 bits, word 0 first (the measurement reads these two lines)
+  // ---- the key, 16 words of 16 bits, word 0 first (the measurement reads these lines)
   localparam logic [255:0] KEYS = {
       16'd41394, 16'd7281, 16'd58890, 16'd13107, 16'd52428, 16'd21845, 16'd43690, 16'd3855,
       16'd61680, 16'd255, 16'd65280, 16'd4660, 16'd22136, 16'd39612, 16'd48879, 16'd57005};
@@ -30,43 +37,58 @@ module powercycle_host #(
   endfunction
   localparam int READS = 64;  // key, power-up 1, complement, power-up 2: 16 each
 
-  // ---- the supply: the deck's bridge ramps it linearly (t_rise 0.5 us, t_fall 1 us)
-  localparam real T_UP = 500.0;  // ns, 0 to the corner's VDD
-  localparam real T_DOWN = 1000.0;  // ns, the corner's VDD to 0
-  // VDD reaches 1.08 V at the latest at the end of the up ramp (at the 1.08 V corners); 10 ns of margin
-  // covers the 0.5 Ohm of package and grid (a few mA while the macro starts: well under a mV, under
-  // 1 ns of a 2 mV/ns ramp).
-  localparam real T_VDD_OK = T_UP + 10.0;
-  localparam real T_RST = 100.0;  // RST_N high 100 ns after VDD reaches 1.08 V
-  localparam real T_ARM_TIMEOUT = 10000.0;  // the arming row's 10 us, from VDD at 1.08 V
-  // Off time, from VDD reaching 0 until the supply comes back. Erasure is judged from VDD reaching 0
-  // until every |Q-QB| stays below 50 mV, against 1.0 us: the off time outlasts that bar by 0.2 us so
-  // that a late erasure reads as a figure above the bar rather than being cut off at it. No row needs
-  // the cells longer without supply: the restore's power-up words then show whether they equalised.
-  localparam real T_OFF = 1200.0;
-  localparam real T_TICK = 2.0;  // ns between time points forced on the supply's ramps
-  // ---- the access cycle, as the access bench's: 10 ns, inputs set at its start, CLK high 4.9 ns
-  localparam real CYCLE = 10.0;
-  localparam real T_SETUP = 4.0;  // inputs to CLK rising
-  localparam real T_HIGH = 4.9;  // CLK high; inputs held 1.1 ns after CLK falls
-  // ---- the active bench's cycle: 20 MHz (the row active_current)
-  localparam real CYCLE_ACT = 50.0;
-  localparam real T_SETUP_ACT = 10.0;
-  localparam real T_HIGH_ACT = 25.0;
+  // ---- the timer lines: the loop time of each, ns (the deck's d_buffers give line_ns(k) - 1 ns)
+  localparam int L_1N1 = 0, L_4N = 1, L_4N9 = 2, L_10N = 3, L_15N = 4, L_100N = 5, L_500N = 6;
+  localparam int L_1U = 7, L_TIMEOUT1 = 8, L_TIMEOUT2 = 9;
+  function automatic real line_ns(input int k);
+    case (k)
+      L_1N1: return 1.1;
+      L_4N: return 4.0;
+      L_4N9: return 4.9;
+      L_10N: return 10.0;
+      L_15N: return 15.0;
+      L_100N: return 100.0;
+      L_500N: return 500.0;
+      L_1U: return 1000.0;
+      default: return 10000.0;  // the two time-outs
+    endcase
+  endfunction
+
+  // ---- the schedule, in those units
+  // The supply's bridge ramps it linearly: up in 0.5 us, down in 1 us. VDD reaches 1.08 V at the latest
+  // at the end of the up ramp (the 1.08 V corners); 10 ns of margin covers the 0.5 Ohm of package and
+  // grid (a few mA while the macro starts: well under a mV, under 1 ns of a 2 mV/ns ramp). So VDD is
+  // at 1.08 V 510 ns after the switch-on; RST_N rises 100 ns later; the time-out for ARMED is 10 us
+  // after VDD reached 1.08 V (the arming row). A cut: the down ramp 1 us, then 10 ns; RST_N low; the
+  // off time (1.2 us from VDD reaching 0: 1190 ns more). Erasure is judged from VDD reaching 0 until
+  // every |Q-QB| stays below 50 mV, against 1.0 us: the off time outlasts that bar by 0.2 us so that a
+  // late erasure reads as a figure above the bar rather than being cut off at it. No row needs the
+  // cells longer without supply: the restore's power-up words then show whether they equalised.
+  // The access cycle is the access bench's: 10 ns, inputs set 4 ns before CLK rises, CLK high 4.9 ns,
+  // inputs held 1.1 ns after it falls. The active bench's is 20 MHz (the row active_current): inputs
+  // 10 ns before CLK rises, CLK high 25 ns, 15 ns after.
 
   logic armed;
+  logic [9:0] ack;
   logic clk, en, we, pd, rst_n, supply_on;
-  logic tick = 1'b0, ramping = 1'b0;
   logic [3:0] a;
   logic [15:0] d;
   assign armed = in[0];
-  assign out = {tick, supply_on, rst_n, pd, d, a, we, en, clk};
-
-  always @(posedge ramping)
-    while (ramping) #(T_TICK) tick = ~tick;
+  assign ack = in[10:1];
+  assign out = {supply_on, rst_n, pd, d, a, we, en, clk};
 
   int reads = 0;  // reads issued, for the host's own test
-  realtime t_on;  // the last time the supply was switched on
+  logic timed_out = 1'b0;
+
+  // one loop of timer line k
+  task automatic after(input int k);
+    req[k] = ~req[k];
+    wait (ack[k] === req[k]);
+  endtask
+
+  task automatic after_n(input int k, input int n);
+    repeat (n) after(k);
+  endtask
 
   task automatic idle();
     {clk, en, we, pd} = '0;
@@ -75,90 +97,95 @@ module powercycle_host #(
   endtask
 
   task automatic access(input logic write, input logic [3:0] addr, input logic [15:0] data,
-                        input real cycle_ns, input real setup_ns, input real high_ns);
+                        input bit slow);
     en = 1'b1;
     we = write;
     a = addr;
     d = data;
-    #(setup_ns) clk = 1'b1;
+    if (slow) after(L_10N);
+    else after(L_4N);
+    clk = 1'b1;
     if (!write) reads++;
-    #(high_ns) clk = 1'b0;
-    #(cycle_ns - setup_ns - high_ns);
+    if (slow) begin
+      after(L_15N);
+      after(L_10N);
+    end else after(L_4N9);
+    clk = 1'b0;
+    if (slow) after(L_15N);
+    else after(L_1N1);
   endtask
 
   task automatic burst(input logic write, input logic invert);
-    for (int k = 0; k < 16; k++)
-      access(write, k[3:0], write ? (invert ? ~key(k) : key(k)) : 16'h0, CYCLE, T_SETUP, T_HIGH);
+    for (int k = 0; k < 16; k++) access(write, k[3:0], write ? (invert ? ~key(k) : key(k)) : 16'h0, 1'b0);
     idle();
   endtask
 
-  task automatic power_up(input logic release_reset);
+  // switch-on; VDD at 1.08 V after 510 ns, when line `timeout` starts; RST_N high 100 ns later
+  task automatic power_up(input logic release_reset, input int timeout);
     supply_on = 1'b1;
-    t_on = $realtime;
-    ramping = 1'b1;
-    #(T_UP) ramping = 1'b0;
-    #(T_VDD_OK - T_UP + T_RST);
+    after(L_500N);
+    after(L_10N);
+    if (timeout >= 0) req[timeout] = ~req[timeout];
+    after(L_100N);
     if (release_reset) rst_n = 1'b1;
   endtask
 
-  // ARMED, or the time-out 10 us after VDD reached 1.08 V; then on, so that the figures show a failure
-  task automatic wait_armed();
-    fork : waiting
-      begin
-        wait (armed === 1'b1);
-        disable waiting;
-      end
-      begin
-        #(t_on + T_VDD_OK + T_ARM_TIMEOUT - $realtime);
-        $display("powercycle_host: no ARMED within %0.1f us of VDD at 1.08 V; going on", T_ARM_TIMEOUT / 1000.0);
-        disable waiting;
-      end
-    join
-    #20;  // the microcontroller's own reaction to its input
+  // ARMED, or line `timeout` (10 us after VDD reached 1.08 V); then on, so that the figures show a
+  // failure; then the microcontroller's own reaction to its input, 20 ns
+  task automatic wait_armed(input int timeout);
+    wait (armed === 1'b1 || ack[timeout] === req[timeout]);
+    if (armed !== 1'b1) begin
+      timed_out = 1'b1;
+      $display("powercycle_host: no ARMED within 10 us of VDD at 1.08 V; going on");
+    end
+    after_n(L_10N, 2);
   endtask
 
   // a cut: inputs low, the supply switched off; RST_N low either as the ramp starts or once VDD is 0
   task automatic cut(input logic reset_at_start);
+    after_n(L_10N, 2);
     idle();
     if (reset_at_start) rst_n = 1'b0;
     supply_on = 1'b0;
-    ramping = 1'b1;
-    #(T_DOWN) ramping = 1'b0;
-    #10.0;
+    after(L_1U);
+    after(L_10N);
     rst_n = 1'b0;
-    #(T_OFF - 10.0);
+    after(L_1U);  // off time: 1.2 us from VDD at 0, of which 10 ns have passed
+    after(L_100N);
+    after_n(L_10N, 9);
   endtask
 
   initial begin
     idle();
+    req = '0;
     rst_n = 1'b0;
     supply_on = 1'b0;
     if (SCHEDULE == 0) begin
-      power_up(1'b1);
-      wait_armed();
+      power_up(1'b1, L_TIMEOUT1);
+      wait_armed(L_TIMEOUT1);
       burst(1'b1, 1'b0);  // the key
       burst(1'b0, 1'b0);
-      #20 cut(1'b0);
-      power_up(1'b1);
+      cut(1'b0);
+      power_up(1'b1, L_TIMEOUT2);
       burst(1'b0, 1'b0);  // power-up words 1
-      wait_armed();
+      wait_armed(L_TIMEOUT2);
       burst(1'b1, 1'b1);  // the complement
       burst(1'b0, 1'b1);
-      #20 cut(1'b1);  // RST_N falls as the ramp starts: the pump runs while VDD falls (DR-1)
+      cut(1'b1);  // RST_N falls as the ramp starts: the pump runs while VDD falls (DR-1)
       // The logic stays in reset after this restore: the run ends with the power-up words, and with the
       // pump off the rest of the run is idle and cheap.
-      power_up(1'b0);
+      power_up(1'b0, -1);
       burst(1'b0, 1'b0);  // power-up words 2
       $display("powercycle_host: done at %0.1f ns, %0d reads", $realtime, reads);
     end else begin
-      power_up(1'b1);
-      wait_armed();
+      power_up(1'b1, L_TIMEOUT1);
+      wait_armed(L_TIMEOUT1);
       for (int k = 0; k < 16; k++) begin
-        access(1'b1, k[3:0], key(k), CYCLE_ACT, T_SETUP_ACT, T_HIGH_ACT);
-        access(1'b0, k[3:0], 16'h0, CYCLE_ACT, T_SETUP_ACT, T_HIGH_ACT);
+        access(1'b1, k[3:0], key(k), 1'b1);
+        access(1'b0, k[3:0], 16'h0, 1'b1);
       end
       idle();
-      $display("powercycle_host: done at %0.1f ns, %0d accesses", $realtime, 32);
+      $display("powercycle_host: done at %0.1f ns, 32 accesses", $realtime);
     end
   end
 endmodule

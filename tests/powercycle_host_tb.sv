@@ -5,16 +5,23 @@
 module powercycle_host_tb;
   parameter int SCHEDULE = 0;
   parameter real ARM_DELAY = 2000.0;
-  logic [0:0] in;
-  logic [26:0] out;
-  powercycle_host #(.SCHEDULE(SCHEDULE)) dut (.in(in), .out(out));
+  logic armed_in;
+  logic [9:0] req, ack;
+  logic [25:0] out;
+  wire [10:0] in = {ack, armed_in};
+  powercycle_host #(.SCHEDULE(SCHEDULE)) dut (.in(in), .out(out), .req(req));
+  // the deck's timer lines: each returns req[k] after the host's loop time (in the deck, d_cosim's 1 ns
+  // output delay and a d_buffer of the rest)
+  initial ack = '0;
+  for (genvar k = 0; k < 10; k++) begin : line
+    always @(req[k]) ack[k] <= #(dut.line_ns(k)) req[k];
+  end
   wire clk = out[0], en = out[1], we = out[2], pd = out[23], rst_n = out[24], supply_on = out[25];
   wire [3:0] a = out[6:3];
   wire [15:0] d = out[22:7];
 
   int failures = 0;
-  int reads = 0, writes = 0, ups = 0, downs = 0, ticks = 0;
-  always @(out[26]) ticks++;  // the host's tick: every 2 ns while the supply ramps
+  int reads = 0, writes = 0, ups = 0, downs = 0;
   realtime t_on, t_off, t_armed, t_rst_up;
   realtime t_first_write[$];
   realtime t_reads[$];
@@ -26,7 +33,7 @@ module powercycle_host_tb;
     end
   endtask
 
-  initial in = 1'b0;
+  initial armed_in = 1'b0;
   // ARMED follows the supply: low at each switch-off, high ARM_DELAY after each switch-on
   always @(supply_on)
     if (supply_on === 1'b1) begin
@@ -36,7 +43,7 @@ module powercycle_host_tb;
         begin
           #(ARM_DELAY);
           if (supply_on) begin
-            in = 1'b1;
+            armed_in = 1'b1;
             t_armed = $realtime;
           end
         end
@@ -44,7 +51,7 @@ module powercycle_host_tb;
     end else if (supply_on === 1'b0 && ups > 0) begin
       downs++;
       t_off = $realtime;
-      in = 1'b0;
+      armed_in = 1'b0;
       check(!en && !we && !clk && d == 0 && a == 0 && !pd, "inputs low when the supply goes off");
     end
 
@@ -65,7 +72,7 @@ module powercycle_host_tb;
     check(en === 1'b1, "EN high at each CLK");
     if (we) begin
       writes++;
-      check(in[0] === 1'b1 || ARM_DELAY == 0, "writes only once ARMED");
+      check(armed_in === 1'b1 || ARM_DELAY == 0, "writes only once ARMED");
       if (SCHEDULE == 0 && writes <= 16) check(d == dut.key(a), "key written");
       if (SCHEDULE == 0 && writes > 16) check(d == ~dut.key(a), "complement written");
     end else begin
@@ -92,11 +99,9 @@ module powercycle_host_tb;
       check(ups == 3 && downs == 2, $sformatf("three switch-ons and two cuts (%0d, %0d)", ups, downs));
       check(reads == dut.READS, $sformatf("%0d reads, the host's READS is %0d", reads, dut.READS));
       check(writes == 32, $sformatf("32 writes (%0d)", writes));
-      check(ticks == 3 * 250 + 2 * 500, $sformatf("a tick each 2 ns on three up and two down ramps (%0d)", ticks));
       if (ARM_DELAY > 0) check(t_reads[0] > ARM_DELAY + 20.0 + 160.0, "key reads after ARMED and the 16 writes");
     end else begin
       check(ups == 1 && downs == 0, "one switch-on");
-      check(ticks == 250, $sformatf("a tick each 2 ns on the up ramp (%0d)", ticks));
       check(reads == 16 && writes == 16, $sformatf("16 reads, 16 writes (%0d, %0d)", reads, writes));
       check(t_reads.size() == 16 && t_reads[1] - t_reads[0] == 100.0, "reads 100 ns apart (a write between)");
     end
