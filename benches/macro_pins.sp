@@ -3,7 +3,7 @@
 * filek_top (the lines marked "as filek_top" below; tests/test_macro_pins.py checks that they match).
 * The logic runs in the deck's one Icarus simulation, model bench_logic (benches/powercycle_cosim.sv:
 * in = {cmp, rst_n, ph1, the host's timer returns and ARMED}, out = {armed, osc_en, then the host's
-* 26 outputs and its 10 timer requests}), which the deck
+* 27 outputs and its 10 timer requests}), which the deck
 * defines with its own schedule; ngspice cannot start a second Icarus simulation beside filek_top's own.
 * Inputs: the digital nodes clk_d en_d we_d a0_d..a3_d d0_d..d15_d pd_d rstn_d (the host's). Each passes
 * through an XSPICE dac_bridge with 200 ps edges at the corner's VDD (the microcontroller's output
@@ -54,9 +54,19 @@ aarm [ARMED] [armed_pin_d] host_in
 .model host_in adc_bridge in_low={0.35*vdd} in_high={0.65*vdd} rise_delay=100p fall_delay=100p
 * the deck's one Icarus simulation: the logic and the host
 abench [cmp_d rst_d ph1_d ack9_d ack8_d ack7_d ack6_d ack5_d ack4_d ack3_d ack2_d ack1_d ack0_d armed_pin_d]
-+ [armed_d oscen_d sup_d rstn_d pd_d d15_d d14_d d13_d d12_d d11_d d10_d d9_d d8_d d7_d d6_d d5_d d4_d
++ [armed_d oscen_d ramp_d sup_d rstn_d pd_d d15_d d14_d d13_d d12_d d11_d d10_d d9_d d8_d d7_d d6_d d5_d d4_d
 + d3_d d2_d d1_d d0_d a3_d a2_d a1_d a0_d we_d en_d clk_d
 + req9_d req8_d req7_d req6_d req5_d req4_d req3_d req2_d req1_d req0_d] null bench_logic
+* the ramp ticker: while the host's ramping bit is high (the supply's ramps), a ring of two 1 ns gates
+* toggles tick every 2 ns; its bridge posts a breakpoint at each edge and at the end of each 0.1 ns
+* ramp, and drives only 1 MOhm (benches/powercycle_host.sv says why)
+atknand [ramp_d tick_d] tickb_d tick_nand
+.model tick_nand d_nand rise_delay=1n fall_delay=1n
+atkbuf tickb_d tick_d tick_buf
+.model tick_buf d_buffer rise_delay=1n fall_delay=1n
+atkdac [tick_d] [tick_a] tick_dac
+.model tick_dac dac_bridge out_low=0 out_high=1 t_rise=0.1n t_fall=0.1n
+Rtick tick_a 0 1meg
 * the host's timer lines (benches/powercycle_host.sv says why): line k returns req k to ack k, so that
 * the host's loop, with d_cosim's 1 ns output delay, lasts 1.1, 4, 4.9, 10, 15, 100, 500, 1000, 10000
 * and 10000 ns

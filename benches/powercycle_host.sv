@@ -3,8 +3,13 @@
 // deck's adc_bridge) and drives CLK EN WE A[3:0] D[15:0] PD RST_N and the supply's on/off bit (through
 // the deck's dac_bridges; the supply's bridge ramps 0.5 us up and 1 us down). Not part of the macro.
 //   in  = {ack[9:0], armed}
-//   out = {supply_on, rst_n, pd, d[15:0], a[3:0], we, en, clk}   (MSB first, as the deck's node list)
+//   out = {ramping, supply_on, rst_n, pd, d[15:0], a[3:0], we, en, clk}   (MSB first, as the deck's
+//         node list)
 //   req = req[9:0]
+// ramping is high while the supply ramps; it gates the deck's ramp ticker (macro_pins.sp), whose edges
+// every 2 ns are breakpoints of ngspice's, as the 2 ns vertices of the former PWL supply were (on a bare
+// ramp the whole-circuit run stopped at 0.23 us, with the vertices it ran on; a 2 ns step limit alone
+// did not help).
 // Timing: the host has no Verilog delay of its own. Each wait toggles req[k] and waits for ack[k],
 // which the deck returns through an XSPICE d_buffer (macro_pins.sp, the timer lines). A co-simulator
 // output made from its own delay comes "from the future": d_cosim then cuts ngspice's step back to it,
@@ -25,7 +30,7 @@ module powercycle_host #(
     parameter int SCHEDULE = 0
 ) (
     input  logic [10:0] in,
-    output logic [25:0] out,
+    output logic [26:0] out,
     output logic [ 9:0] req
 );
   // ---- the key, 16 words of 16 bits, word 0 first (the measurement reads these lines)
@@ -70,12 +75,12 @@ module powercycle_host #(
 
   logic armed;
   logic [9:0] ack;
-  logic clk, en, we, pd, rst_n, supply_on;
+  logic clk, en, we, pd, rst_n, supply_on, ramping;
   logic [3:0] a;
   logic [15:0] d;
   assign armed = in[0];
   assign ack = in[10:1];
-  assign out = {supply_on, rst_n, pd, d, a, we, en, clk};
+  assign out = {ramping, supply_on, rst_n, pd, d, a, we, en, clk};
 
   int reads = 0;  // reads issued, for the host's own test
   logic timed_out = 1'b0;
@@ -123,7 +128,9 @@ module powercycle_host #(
   // switch-on; VDD at 1.08 V after 510 ns, when line `timeout` starts; RST_N high 100 ns later
   task automatic power_up(input logic release_reset, input int timeout);
     supply_on = 1'b1;
+    ramping = 1'b1;
     after(L_500N);
+    ramping = 1'b0;
     after(L_10N);
     if (timeout >= 0) req[timeout] = ~req[timeout];
     after(L_100N);
@@ -147,7 +154,9 @@ module powercycle_host #(
     idle();
     if (reset_at_start) rst_n = 1'b0;
     supply_on = 1'b0;
+    ramping = 1'b1;
     after(L_1U);
+    ramping = 1'b0;
     after(L_10N);
     rst_n = 1'b0;
     after(L_1U);  // off time: 1.2 us from VDD at 0, of which 10 ns have passed
@@ -160,6 +169,7 @@ module powercycle_host #(
     req = '0;
     rst_n = 1'b0;
     supply_on = 1'b0;
+    ramping = 1'b0;
     if (SCHEDULE == 0) begin
       power_up(1'b1, L_TIMEOUT1);
       wait_armed(L_TIMEOUT1);

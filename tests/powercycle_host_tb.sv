@@ -7,7 +7,7 @@ module powercycle_host_tb;
   parameter real ARM_DELAY = 2000.0;
   logic armed_in;
   logic [9:0] req, ack;
-  logic [25:0] out;
+  logic [26:0] out;
   wire [10:0] in = {ack, armed_in};
   powercycle_host #(.SCHEDULE(SCHEDULE)) dut (.in(in), .out(out), .req(req));
   // the deck's timer lines: each returns req[k] after the host's loop time (in the deck, d_cosim's 1 ns
@@ -22,6 +22,10 @@ module powercycle_host_tb;
 
   int failures = 0;
   int reads = 0, writes = 0, ups = 0, downs = 0;
+  realtime ramp_time = 0, t_ramp_up;
+  always @(out[26])  // ramping: with each switch, for the ramp's length
+    if (out[26]) t_ramp_up = $realtime;
+    else ramp_time += $realtime - t_ramp_up;
   realtime t_on, t_off, t_armed, t_rst_up;
   realtime t_first_write[$];
   realtime t_reads[$];
@@ -99,9 +103,11 @@ module powercycle_host_tb;
       check(ups == 3 && downs == 2, $sformatf("three switch-ons and two cuts (%0d, %0d)", ups, downs));
       check(reads == dut.READS, $sformatf("%0d reads, the host's READS is %0d", reads, dut.READS));
       check(writes == 32, $sformatf("32 writes (%0d)", writes));
+      check(ramp_time == 3 * 500.0 + 2 * 1000.0, $sformatf("ramping over three up and two down ramps (%0.1f ns)", ramp_time));
       if (ARM_DELAY > 0) check(t_reads[0] > ARM_DELAY + 20.0 + 160.0, "key reads after ARMED and the 16 writes");
     end else begin
       check(ups == 1 && downs == 0, "one switch-on");
+      check(ramp_time == 500.0, $sformatf("ramping over the up ramp (%0.1f ns)", ramp_time));
       check(reads == 16 && writes == 16, $sformatf("16 reads, 16 writes (%0d, %0d)", reads, writes));
       check(t_reads.size() == 16 && t_reads[1] - t_reads[0] == 100.0, "reads 100 ns apart (a write between)");
     end
