@@ -112,15 +112,16 @@ Block budgets from the plan (same runs):
 | cmp | about 70 s (with its power-up run) | - |
 | logic | about 2 s | - |
 | flow | about 60 s (ORFS, one core) | - |
-| powercycle | does not run through: it stops at "timestep too small" near 1.1 us of its 29.4 us (10.19 us in a run outside signoff with a 1 ns step limit); about 60-95 ms of CPU per accepted time point, 3,500-4,200 points per simulated us while pumping, about 7,300 while accessing, so about 200-430 CPU-s per simulated us | 12 min at ss_cold |
+| powercycle | does not run through: on the bench host it stops at "timestep too small" at 0.733 us at tt (erase driver, review RV-1), 2,573 points in 225 CPU-s (87 ms a point), with the review's solver tolerances in a private configuration (`signoff sim` powercycle, tt); its schedule waits for ARMED, makes 96 accesses at 10 ns and two pumping power-ups, and ends near 10 us at tt (27.5 us stop time, idle after) | 12 min at ss_cold |
 | active | not run through (same cause) | 2 min |
 
 The whole-circuit timing of the plan's step 6 (1 us of accesses): the access bench (the same core and
-bias) costs about 8 s of CPU per 50 ns access cycle, and the whole circuit about 430 CPU-s per us of
-accesses, so the 106 access cycles of `powercycle` alone cost 14 to 45 minutes; with its pumping and
-ramps the run is 10 to 30 times over its 12-minute budget. No timestep cut has been made yet; see
-`signoff/pending` (sim-time). CI's whole `signoff run` took about 15 minutes on 8 cores, because the
-whole-circuit runs stop early or are cut off at 8 minutes.
+bias) costs about 9 s of CPU per 10 ns access cycle. `powercycle`'s schedule is driven by a bench host
+(benches/powercycle_host.sv) that waits for ARMED instead of a fixed 10 us and accesses at the access
+bench's 10 ns cycle: 96 accesses, two power-ups that pump (the third restore keeps the logic in reset),
+1.2 us off times; the review of the first landing (RV-3) measured about 9,300 time points per us while
+the pump charges the store and 22 per us idle. Its CPU at ss_cold against the 12-minute budget is not
+measured yet: the run stops first (see `signoff/pending`, sim-time).
 
 ## State
 
@@ -128,8 +129,8 @@ What is built and run, and what is not, is listed in `signoff/pending` (one row 
 best figure and reason), `docs/review.md` (the design-review findings and their status) and
 `docs/failures.md` (each design failure, its cause and fix). In short: every block is transistors and
 every transistor row has its bench; the block benches run at every corner; the whole-circuit decks
-(`powercycle`, `active`) are written but stop at "timestep too small" early in the run, where the
-logic's d_cosim instance is present; two of the four planted faults are written (the oscillator's dead
+(`powercycle`, `active`, driven by a bench host in d_cosim) are written but stop at "timestep too
+small" early in the run (0.73 us at tt, at the erase driver's floating stack nodes: review RV-1); two of the four planted faults are written (the oscillator's dead
 time, and arming while the comparator settles); the real-number model, the drawn array, the other two
 faults and the datasheet are not built.
 
