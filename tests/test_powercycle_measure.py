@@ -16,8 +16,7 @@ pm = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(pm)
 
 US, NS = 1e-6, 1e-9
-KEY = [41394, 7281, 58890, 13107, 52428, 21845, 43690, 3855,
-       61680, 255, 65280, 4660, 22136, 39612, 48879, 57005]
+KEY, READS = pm.host_constants()   # the key is kept in the bench host only
 PU = [(0x1234 * (k + 7) ^ 0x5A5A) & 0xFFFF for k in range(16)]   # some power-up words
 
 
@@ -302,8 +301,22 @@ class MustFail(unittest.TestCase):
 class HostConstants(unittest.TestCase):
     def test_key_and_reads_from_the_host(self):
         key, reads = pm.host_constants()
-        self.assertEqual(key, KEY)
+        self.assertEqual(len(key), 16)
         self.assertEqual(reads, 64)
+        # every bit is 1 in some word and 0 in another, so that each column's errors can show
+        self.assertEqual(sum(1 << b for b in range(16) if any(w >> b & 1 for w in key)), 0xFFFF)
+        self.assertEqual(sum(1 << b for b in range(16) if any(not w >> b & 1 for w in key)), 0xFFFF)
+        # the first and last words as the host writes them (KEYS is word 0 first)
+        text = pm.HOST.read_text()
+        first = int(text.split("KEYS = {")[1].split("16'd")[1].split(",")[0])
+        self.assertEqual(key[0], first)
+
+    def test_host_file_without_key_fails(self):
+        with tempfile.TemporaryDirectory() as d:
+            bad = Path(d) / "host.sv"
+            bad.write_text("module x; localparam int READS = 64; endmodule\n")
+            with self.assertRaises(pm.MeasureError):
+                pm.host_constants(bad)
 
 
 if __name__ == "__main__":
