@@ -1,22 +1,28 @@
 * erasedrv: erase driver of the secure supply (FILEK), second design (review of the first landing, RV-1)
-* Bias: one rhigh from VDD feeds the hv NMOS diode NBI (~30 nA while VDD is up, paid from VDD); at the
-* trip a second rhigh from VSTORE is switched onto NBI (XSW, gate T), so the bias is never left to
-* chance: VDD's resistor starts it at power-up, VSTORE's holds it after the trip. Every current below is
-* a short mirror of NBI. No MOS is used as a resistor; no device is longer than 3 um.
-* Reference (VSTORE domain, ~13 nA idle): two threshold-difference cells, each an hv PMOS diode at low
-* density (W/L 0.1) less an lv PMOS diode at high density (W/L 6): Vsg(hv) - Vsg(lv) is the hv/lv
-* threshold difference (CTAT) plus n*UT*ln(density ratio, ~150) (PTAT), flat over temperature at this
-* ratio (0.41-0.43 V a cell at every corner); two cells give P4 ~ 0.84 V. Every PMOS has its well on
-* its own source (no body effect).
-* Trip: the hv PMOS XM1 (source VDD, gate VG) supplies the sink Ib (~NBI) only while
-* VDD > VG + Vsg(XM1) = P4 + n*UT*ln(J(XM1)/J(XRP)) ~ 1.0 V: the replica XRP hangs VG one hv Vsg below
-* P4 and cancels XM1's threshold. Ib is steered as in the first landing: XNC (gate P3) passes it from
-* XM1 while XM1 can supply it; XMC (gate P4) takes it over from the PMOS diode XG2 when XM1 falls
-* short, and XG2's mirror XP2 pulls S1 up (tripped); above the trip XMR (gate DM) holds S1 low.
+* Bias: a 10 MOhm rhigh from VDD (through XSB, off once tripped) feeds the hv NMOS diode NBI (~60 nA
+* while VDD is up, paid from VDD); at the trip a 28 MOhm rhigh from VSTORE is switched onto NBI (XSW),
+* so the bias is never left to chance: VDD's resistor starts it at power-up, VSTORE's holds it after
+* the trip. Every current below is a short mirror of NBI (a unit is NBI/24, ~2.5 nA at tt). A second
+* rhigh from VDD feeds BX (~1 V, the detector's cascode and clamp gate, and a start-up follower). No
+* MOS is used as a resistor; no device is longer than 3 um.
+* Reference (VSTORE domain, ~15 nA idle): two threshold-difference cells, each an hv PMOS at low
+* density (W/L 0.1) less an lv PMOS diode at high density (W/L 6, 0.25 um long): Vsg(hv) - Vsg(lv) is
+* the hv/lv threshold difference (CTAT) plus n*UT*ln(density ratio) (PTAT), 0.39-0.40 V a cell at
+* every corner at one unit (device runs at the five corners); two cells give P4 ~ 0.84 V at tt. Every
+* PMOS has its well on its own source (no body effect); cell 2's hv half is a follower, so that
+* every cell current is one difference of mirror currents.
+* Trip: the hv PMOS XM1 (source VDD, gate VG) supplies the sink Ib (24 units, through the cascode
+* XKC) only while VDD > VG + Vsg(XM1) = P4 + [Vsg(XM1) - Vsg(XRP)] ~ 1.0 V at tt: the replica XRP
+* hangs VG one hv Vsg below P4. Once XM1 falls short, XDC (a follower from VDD, gate BX) holds DM at
+* ~0.4 V; DMB (VDD domain, threshold ~VDD - 0.3 V) sets, and DMR (DM above ~0.55 V) resets, a latch
+* of two cross-coupled hv inverters in the VSTORE domain (S1 = 1: tripped), reset-dominant, which
+* holds its state with VDD at 0 and no static current. (Known: XM1 runs in moderate inversion and
+* XRP in weak inversion, so the replica does not cancel XM1's threshold over the corners; see the
+* report of the second design.)
 * Erase level: the clamp XCL (hv PMOS, source on ERASE, gate VGE) sinks the charging current at
 * ERASE = VGE + Vsg(XCL), with VGE = P4 - Vsg(lv replica XRL): ERASE = P4 + [Vsg(hv) - Vsg(lv)] at
-* nearly the cells' densities, a third cell's worth (~1.25 V), flat like the cells.
-* Rail: the charging source XFP (mirror, ~0.25 uA) and, while ERASE is below the sense level (~0.1 V
+* nearly the cells' densities, about a third cell's worth (1.16 V at tt).
+* Rail: the charging source XFP (mirror, ~0.2 uA) and, while ERASE is below the sense level (~0.15 V
 * under the clamp's), the boost XB1/XB2 (a few uA) feed ERASE. The boost re-arms whenever the array's
 * coupling pulls ERASE below the sense level while VDD falls. No loop: the level is one gate (VGE) and
 * the clamp, so it cannot ring.
