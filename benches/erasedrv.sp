@@ -87,8 +87,9 @@ Xe VDDX VSTORE ERASE GUARD VSS erasedrv
 * budget: its first 6 us took over 2 CPU-minutes at tt) plus 15 more rows as capacitance: each
 * cell's erase gate is about 1.4 fF (0.35 pF for 256, measured at ff_hot); the 240 cells left out
 * couple through their channels to cell nodes that sit near VDD/2 once equalised, so their share
-* (0.34 pF, 223 um2 of cmim) goes to HV, a node held at VDD/2 by two 20 kOhm rppd from VDD and
-* VSS; the rail's own wire (80 fF) to VSS. The row's cells are powered from this VDD and hold
+* (0.34 pF, 223 um2 of cmim) goes to HV, a node held at VDD/2 by two 2 kOhm rppd from VDD and
+* VSS (stiff, so that the rail's own edge does not kick the bench's VDD through it: with 20 kOhm
+* the 100 us ramp stopped at 'timestep too small' at the trip); the rail's own wire (80 fF) to VSS. The row's cells are powered from this VDD and hold
 * alternating data; their word line is held at VSS and their bit lines at VDD through 1 kOhm of
 * rppd each (0.5 x 1.9 um)
 Xc0 BL0 BLB0 WL0 ERASE VDD VSS bitcell7
@@ -142,8 +143,8 @@ XRB15 BL15 VDD VSS rppd w=0.5u l=1.9u
 XRBB15 BLB15 VDD VSS rppd w=0.5u l=1.9u
 .ic v(xc0.q)={vdd*von} v(xc0.qb)=0 v(xc1.q)=0 v(xc1.qb)={vdd*von} v(xc2.q)={vdd*von} v(xc2.qb)=0 v(xc3.q)=0 v(xc3.qb)={vdd*von} v(xc4.q)={vdd*von} v(xc4.qb)=0 v(xc5.q)=0 v(xc5.qb)={vdd*von} v(xc6.q)={vdd*von} v(xc6.qb)=0 v(xc7.q)=0 v(xc7.qb)={vdd*von}
 + v(xc8.q)={vdd*von} v(xc8.qb)=0 v(xc9.q)=0 v(xc9.qb)={vdd*von} v(xc10.q)={vdd*von} v(xc10.qb)=0 v(xc11.q)=0 v(xc11.qb)={vdd*von} v(xc12.q)={vdd*von} v(xc12.qb)=0 v(xc13.q)=0 v(xc13.qb)={vdd*von} v(xc14.q)={vdd*von} v(xc14.qb)=0 v(xc15.q)=0 v(xc15.qb)={vdd*von}
-XRH1 VDD HV VSS rppd w=0.5u l=38u
-XRH2 HV VSS VSS rppd w=0.5u l=38u
+XRH1 VDD HV VSS rppd w=0.5u l=3.8u
+XRH2 HV VSS VSS rppd w=0.5u l=3.8u
 XCh ERASE HV cap_cmim w=14.9u l=14.9u
 XCer ERASE VSS cparasitic c=80f
 * the 16 output latches' erase gates (column, 0.5/0.13 lv NMOS): 16 fF of cmim

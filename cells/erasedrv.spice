@@ -11,14 +11,12 @@
 * every corner at one unit (device runs at the five corners); two cells give P4 ~ 0.84 V at tt. Every
 * PMOS has its well on its own source (no body effect); cell 2's hv half is a follower, so that
 * every cell current is one difference of mirror currents.
-* Trip: the hv PMOS XM1 (source VDD, gate VG) supplies the sink Ib (24 units, through the cascode
+* Trip: the hv PMOS XM1 (source VDD, gate VG) supplies the sink Ib (48 units, through the cascode
 * XKC) only while VDD > VG + Vsg(XM1) = P4 + [Vsg(XM1) - Vsg(XRP)] ~ 1.0 V at tt: the replica XRP
 * hangs VG one hv Vsg below P4. Once XM1 falls short, XDC (a follower from VDD, gate BX) holds DM at
 * ~0.4 V; DMB (VDD domain, threshold ~VDD - 0.3 V) sets, and DMR (DM above ~0.55 V) resets, a latch
 * of two cross-coupled hv inverters in the VSTORE domain (S1 = 1: tripped), reset-dominant, which
-* holds its state with VDD at 0 and no static current. (Known: XM1 runs in moderate inversion and
-* XRP in weak inversion, so the replica does not cancel XM1's threshold over the corners; see the
-* report of the second design.)
+* holds its state with VDD at 0 and no static current.
 * Erase level: the clamp XCL (hv PMOS, source on ERASE, gate VGE) sinks the charging current at
 * ERASE = VGE + Vsg(XCL), with VGE = P4 - Vsg(lv replica XRL): ERASE = P4 + [Vsg(hv) - Vsg(lv)] at
 * nearly the cells' densities, about a third cell's worth (1.16 V at tt).
@@ -87,8 +85,8 @@ XS2 P2 NBI VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
 * carries two units (XRP's and XRL's, exact) at twice XD2's width, so the density is the same
 XD3 VSS P2 P3 P3 sg13_hv_pmos w=0.3u l=3u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
 XD4 P4 P4 P3 P3 sg13_lv_pmos w=3u l=0.25u ng=2 ad=0.6p as=0.6p pd=6.4u ps=6.4u
-* replica of the detector XM1: VG = P4 - Vsg(hv) at one unit, W/L 1
-XRP VG VG P4 P4 sg13_hv_pmos w=1u l=1u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+* replica of the detector XM1: VG = P4 - Vsg(hv) at one unit, W/L 10 (0.5 um long, as XM1)
+XRP VG VG P4 P4 sg13_hv_pmos w=5u l=0.5u ng=1 ad=0.9p as=0.9p pd=5.8u ps=5.8u
 XSG VG NBI VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
 * erase-level replica: VGE = P4 - Vsg(lv) at one unit, W/L 2.4 (2.5x a cell's lv density: sets the
 * level ~0.03 V lower)
@@ -116,15 +114,16 @@ XCw3 P3 VSS cparasitic c=2f
 XCw4 P4 VSS cparasitic c=2f
 XCw5 PM VSS cparasitic c=1f
 * ---- detector
-* Ib: 24 units at L = 0.5 um (~4x NBI, ~100 nA at the trip), paid from VDD through XM1 while VDD is
+* Ib: 48 units at the master's L of 1 um (2x NBI, ~90 nA at the trip; at L = 0.5 um the ratio to
+* the master moved 16-52x over the corners and the trip with it), paid from VDD through XM1 while VDD is
 * up; once tripped only the ~1 nA that XM1 still passes near the trip. Short so that DM stays light
-XKB DNK NBI VSS VSS sg13_hv_nmos w=7.2u l=0.5u ng=24 ad=1.3p as=1.3p pd=8.8u ps=8.8u
-* BX ~0.95 V (VDD domain): two stacked hv NMOS diodes fed from VDD by 10 MOhm of rhigh (0.5 x 3680
-* um, ~25 nA, paid from VDD); it biases XKC and XDC, whose gates see DM's swing (~0.6 V through
+XKB DNK NBI VSS VSS sg13_hv_nmos w=14.4u l=1u ng=48 ad=2.6p as=2.6p pd=17u ps=17u
+* BX ~0.95 V (VDD domain): two stacked hv NMOS diodes fed from VDD by 20 MOhm of rhigh (0.5 x 7350
+* um, ~12 nA, paid from VDD); it biases XKC and XDC, whose gates see DM's swing (~0.6 V through
 * ~0.3 fF), so they must not hang on the reference's nA nodes (on P4 the swing came back as ~90 mV),
 * and it gates the start-up follower XUP. Fed from VDD it is up ~1 us after VDD, before VSTORE, and it
 * falls with VDD after the trip, which turns the followers off while erasing
-XRBX VDD BX VSS rhigh w=0.5u l=3680u
+XRBX VDD BX VSS rhigh w=0.5u l=7350u
 XBX1 BX BX BX2 VSS sg13_hv_nmos w=4u l=0.5u ng=1 ad=0.8p as=0.8p pd=8.4u ps=8.4u
 XBX2 BX2 BX2 VSS VSS sg13_hv_nmos w=4u l=0.5u ng=1 ad=0.8p as=0.8p pd=8.4u ps=8.4u
 XCwbx BX VSS cparasitic c=2f
@@ -136,9 +135,10 @@ XCw5b DNK VSS cparasitic c=0.5f
 * BX - Vgs ~ 0.45 V instead of VSS, so that DM swings little either side of the ~0.6 V where DMB
 * and XLR switch, at the trip and above all at the restore (the detector's lag on a 1 us ramp)
 XDC VDD BX DM VSS sg13_hv_nmos w=0.3u l=1u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
-* XM1: W/L 0.2 against XRP's W/L 1 at ~1/30 of its current: ~150x the density, +~0.17 V above P4;
-* weak to moderate inversion, so that its current falls by e every ~40-50 mV of VDD (a sharp trip)
-XM1 DM VG VDD VDD sg13_hv_pmos w=0.3u l=1.4u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
+* XM1: W/L 2 against XRP's W/L 10 at 1/48 of its current: ~240x the density, +~0.19 V above P4;
+* both short (0.5 um) and XM1 at ~45 nA a square, near weak inversion like XRP, so that the replica
+* tracks (with XM1 at W/L 0.2, moderate inversion, the slow trip spread 0.90-1.24 V over the corners)
+XM1 DM VG VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 XCw6 DM VSS cparasitic c=0.5f
 * DMB = not DM, in the VDD domain: high once XM1 falls short of Ib (VDD below the trip); a strong lv
 * PMOS and a weak hv NMOS (high Vt) put its threshold ~0.3 V below VDD, so DM need not fall far
