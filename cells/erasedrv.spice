@@ -24,19 +24,18 @@
 * under the clamp's), the boost XB1/XB2 (a few uA) feed ERASE. The boost re-arms whenever the array's
 * coupling pulls ERASE below the sense level while VDD falls. No loop: the level is one gate (VGE) and
 * the clamp, so it cannot ring.
-* GUARD = T or GD; GD compares VSTORE - VDD (stack XQ3A, XQ3B, XQ3, gate VDD) with VDD (stack XQ4A,
-* XQ4B, XQ4, gate VSS, mirrored by XQ5/XQ6): three short hv PMOS a branch, each a third of the voltage
-* (diodes, so every node is held); GD is high when VDD < VSTORE/2 less ~40-60 mV.
+* GUARD = T in this cut (the plan's GD leg, VDD below VSTORE/2 less a margin, is not built: see the
+* GUARD section below).
 * Break-before-make: PDN = NOR(T, CHG) falls at the trip; GFS = NAND(T, PDNB) turns the charging
 * source on only after PDN is low; on restore GFS rises at once and PDN rises only once CHG is low.
 * Power-up: the clamp XPC (gate PCG, fed from VDD by XPU1 while VSTORE < VDD - |Vtp|) holds ERASE at
 * VSS while VDD ramps before the pump has charged VSTORE; then the hv pull-down holds it.
 * Ports (in order):
-*   VDD     in   VDD domain: the supply being watched (bias resistor, detector source, GD comparison)
+*   VDD     in   VDD domain: the supply being watched (bias resistors, detector source)
 *   VSTORE  in   storage rail, 1.75 to 2.64 V: powers the reference, the logic and the rail
 *   ERASE   out  erase rail: < 50 mV while VDD >= 1.08 V; 1.15 to 1.32 V while erasing
-*   GUARD   out  VSTORE domain: 1 = tripped, or VDD below VSTORE/2 less a margin: stop the pump and
-*                open its switch (load: one hv inverter input)
+*   GUARD   out  VSTORE domain: 1 = tripped (the plan adds: or VDD below VSTORE/2 less a margin,
+*                not built): stop the pump and open its switch (load: one hv inverter input)
 *   VSS          ground
 * Budget (the plan, section Blocks): ERASE < 50 mV while VDD >= 1.08 V (VSTORE 1.75 to 2.64 V, and
 * at power-up); trip between 0.95 and 1.05 V of VDD; pull-down off before follower on; ERASE 1.15 to
@@ -174,31 +173,15 @@ XI2P T S1B VSTORE VSTORE sg13_hv_pmos w=0.6u l=0.5u ng=1 ad=0.2p as=0.2p pd=1.9u
 XI2N T S1B VSS VSS sg13_hv_nmos w=0.3u l=0.5u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
 XCw10 T VSS cparasitic c=1f
 XCw11 S1B VSS cparasitic c=2f
-* ---- GUARD comparator (VDD against VSTORE/2)
-* VDD side: VDD -> two hv PMOS diodes -> XQ4 (gate VSS) -> XQ5: each device takes VDD/3 (~0.4 V,
-* weak inversion), ~1 nA at tt; XQ6 mirrors it onto GD
-XQ4A QA QA VDD VDD sg13_hv_pmos w=1u l=1u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
-XQ4B QB QB QA QA sg13_hv_pmos w=1u l=1u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
-XQ4 Q5 VSS QB QB sg13_hv_pmos w=1u l=1u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
-XQ5 Q5 Q5 VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
-XQ6 GD Q5 VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
-* VSTORE side: the same stack across VSTORE - VDD (gate of XQ3 on VDD) at 0.75x the width: GD rises
-* when VSTORE - VDD exceeds VDD by ~3 n UT ln(1/0.75), a ~40 mV margin on VDD
-XQ3A RA RA VSTORE VSTORE sg13_hv_pmos w=0.75u l=1u ng=1 ad=0.25p as=0.25p pd=2.2u ps=2.2u
-XQ3B RB RB RA RA sg13_hv_pmos w=0.75u l=1u ng=1 ad=0.25p as=0.25p pd=2.2u ps=2.2u
-XQ3 GD VDD RB RB sg13_hv_pmos w=0.75u l=1u ng=1 ad=0.25p as=0.25p pd=2.2u ps=2.2u
-* 10 fF of cmim on GD: a nA node that feeds the NOR (kicks from its gate overlap)
-XCGD GD VSS cap_cmim w=2.6u l=2.6u
-XCw12 QA VSS cparasitic c=1f
-XCw13 QB VSS cparasitic c=1f
-XCw14 Q5 VSS cparasitic c=1f
-XCw15 RA VSS cparasitic c=1f
-XCw16 RB VSS cparasitic c=1f
-* GUARD = OR(T, GD): NOR then inverter
+* ---- GUARD comparator (VDD against VSTORE/2): not built in this cut. A first version compared
+* VSTORE - VDD with VDD through two stacks of three hv PMOS diodes; at the cold corners they carried
+* 0.1 pA (nodes held by the solver's gmin, not by the devices) and the bench stopped at "timestep too
+* small" next to them; GUARD is T alone (GD held at VSS) until a comparator at nA is designed
+* GUARD = OR(T, GD) with GD at VSS: NOR then inverter (kept so that GD can be added)
 XO1P OA T VSTORE VSTORE sg13_hv_pmos w=0.6u l=0.5u ng=1 ad=0.2p as=0.2p pd=1.9u ps=1.9u
-XO2P GN GD OA VSTORE sg13_hv_pmos w=0.6u l=0.5u ng=1 ad=0.2p as=0.2p pd=1.9u ps=1.9u
+XO2P GN VSS OA VSTORE sg13_hv_pmos w=0.6u l=0.5u ng=1 ad=0.2p as=0.2p pd=1.9u ps=1.9u
 XO1N GN T VSS VSS sg13_hv_nmos w=0.3u l=0.5u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
-XO2N GN GD VSS VSS sg13_hv_nmos w=0.3u l=0.5u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
+XO2N GN VSS VSS VSS sg13_hv_nmos w=0.3u l=0.5u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
 * GUARD buffer: drives the doubler's switch control (one hv inverter) plus its wire
 XI4P GUARD GN VSTORE VSTORE sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 XI4N GUARD GN VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 ad=0.2p as=0.2p pd=1.8u ps=1.8u
