@@ -16,8 +16,8 @@
 // and where that step fails too ngspice goes back behind the co-simulator's time ("time reversal",
 // an error). The d_buffers' events are ngspice's own, so ngspice lands a time point on each, and the
 // host acts at that time. The loop of line k lasts line_ns(k): d_cosim's own output delay (1 ns) and
-// the d_buffer's (line_ns(k) - 1 ns; tests/test_macro_pins.py checks the deck's lines against this
-// table). Every host output thus comes 1 ns after the event it answers, ARMED included.
+// the deck's line (line_ns(k) - 1 ns, of which a last stage of 20 ps; tests/test_macro_pins.py checks
+// the deck's lines against this table). Every host output thus comes 1 ns after the event it answers, ARMED included.
 // SCHEDULE 0 (powercycle): power-up, wait for ARMED, the key written and read, first cut (all inputs
 // low), restore, the power-up words read, wait for ARMED, the complement written and read, second cut
 // with RST_N falling as the ramp starts (design review DR-1), restore, the power-up words read.
