@@ -69,37 +69,46 @@ atkdac [tick_d] [tick_a] tick_dac
 Rtick tick_a 0 1meg
 * the host's timer lines (benches/powercycle_host.sv says why): line k returns req k to ack k, so that
 * the host's loop, with d_cosim's 1 ns output delay, lasts 1.1, 4, 4.9, 10, 15, 100, 500, 1000, 10000
-* and 10000 ns. Each line ends in a 20 ps stage, so that the host's input comes 20 ps after a time point
-* that ngspice has already taken (as the oscillator's phase comes to the logic through its adc_bridge):
-* a step on which the co-simulator has moved and which ngspice then rejects is a "time reversal".
-.model tl_settle d_buffer rise_delay=20p fall_delay=20p
-atl0 req0_d lin0_d tl0
-.model tl0 d_buffer rise_delay=0.08n fall_delay=0.08n
-ats0 lin0_d ack0_d tl_settle
-atl1 req1_d lin1_d tl1
-.model tl1 d_buffer rise_delay=2.98n fall_delay=2.98n
-ats1 lin1_d ack1_d tl_settle
-atl2 req2_d lin2_d tl2
-.model tl2 d_buffer rise_delay=3.88n fall_delay=3.88n
-ats2 lin2_d ack2_d tl_settle
-atl3 req3_d lin3_d tl3
-.model tl3 d_buffer rise_delay=8.98n fall_delay=8.98n
-ats3 lin3_d ack3_d tl_settle
-atl4 req4_d lin4_d tl4
-.model tl4 d_buffer rise_delay=13.98n fall_delay=13.98n
-ats4 lin4_d ack4_d tl_settle
-atl5 req5_d lin5_d tl5
-.model tl5 d_buffer rise_delay=98.98n fall_delay=98.98n
-ats5 lin5_d ack5_d tl_settle
-atl6 req6_d lin6_d tl6
-.model tl6 d_buffer rise_delay=498.98n fall_delay=498.98n
-ats6 lin6_d ack6_d tl_settle
-atl7 req7_d lin7_d tl7
-.model tl7 d_buffer rise_delay=998.98n fall_delay=998.98n
-ats7 lin7_d ack7_d tl_settle
-atl8 req8_d lin8_d tl8
-.model tl8 d_buffer rise_delay=9998.98n fall_delay=9998.98n
-ats8 lin8_d ack8_d tl_settle
-atl9 req9_d lin9_d tl9
-.model tl9 d_buffer rise_delay=9998.98n fall_delay=9998.98n
-ats9 lin9_d ack9_d tl_settle
+* and 10000 ns
+atl0 req0_d ack0_d tl0
+.model tl0 d_buffer rise_delay=0.1n fall_delay=0.1n
+atl1 req1_d ack1_d tl1
+.model tl1 d_buffer rise_delay=3n fall_delay=3n
+atl2 req2_d ack2_d tl2
+.model tl2 d_buffer rise_delay=3.9n fall_delay=3.9n
+atl3 req3_d ack3_d tl3
+.model tl3 d_buffer rise_delay=9n fall_delay=9n
+atl4 req4_d ack4_d tl4
+.model tl4 d_buffer rise_delay=14n fall_delay=14n
+atl5 req5_d ack5_d tl5
+.model tl5 d_buffer rise_delay=99n fall_delay=99n
+atl6 req6_d ack6_d tl6
+.model tl6 d_buffer rise_delay=499n fall_delay=499n
+atl7 req7_d ack7_d tl7
+.model tl7 d_buffer rise_delay=999n fall_delay=999n
+atl8 req8_d ack8_d tl8
+.model tl8 d_buffer rise_delay=9999n fall_delay=9999n
+atl9 req9_d ack9_d tl9
+.model tl9 d_buffer rise_delay=9999n fall_delay=9999n
+* a breakpoint at every event into the co-simulation: d_cosim runs it only at the end of an accepted
+* step, and where that step has passed an input event by more than d_cosim's 1 ns output delay, it
+* cuts the step back to the event and ngspice redoes it; a redone step that fails to converge goes
+* behind the co-simulator's time ("time reversal", an error). A bridge's input event posts a
+* breakpoint at its own time, so ngspice ends a step on each. Each output drives only 1 MOhm.
+abkpt [cmp_d rst_d ph1_d ack9_d ack8_d ack7_d ack6_d ack5_d ack4_d ack3_d ack2_d ack1_d ack0_d armed_pin_d]
++ [bk0 bk1 bk2 bk3 bk4 bk5 bk6 bk7 bk8 bk9 bk10 bk11 bk12 bk13] bkpt_dac
+.model bkpt_dac dac_bridge out_low=0 out_high=1 t_rise=0.1n t_fall=0.1n
+Rbk0 bk0 0 1meg
+Rbk1 bk1 0 1meg
+Rbk2 bk2 0 1meg
+Rbk3 bk3 0 1meg
+Rbk4 bk4 0 1meg
+Rbk5 bk5 0 1meg
+Rbk6 bk6 0 1meg
+Rbk7 bk7 0 1meg
+Rbk8 bk8 0 1meg
+Rbk9 bk9 0 1meg
+Rbk10 bk10 0 1meg
+Rbk11 bk11 0 1meg
+Rbk12 bk12 0 1meg
+Rbk13 bk13 0 1meg

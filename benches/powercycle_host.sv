@@ -11,13 +11,15 @@
 // ramp the whole-circuit run stopped at 0.23 us, with the vertices it ran on; a 2 ns step limit alone
 // did not help).
 // Timing: the host has no Verilog delay of its own. Each wait toggles req[k] and waits for ack[k],
-// which the deck returns through an XSPICE d_buffer (macro_pins.sp, the timer lines). A co-simulator
-// output made from its own delay comes "from the future": d_cosim then cuts ngspice's step back to it,
-// and where that step fails too ngspice goes back behind the co-simulator's time ("time reversal",
-// an error). The d_buffers' events are ngspice's own, so ngspice lands a time point on each, and the
-// host acts at that time. The loop of line k lasts line_ns(k): d_cosim's own output delay (1 ns) and
-// the deck's line (line_ns(k) - 1 ns, of which a last stage of 20 ps; tests/test_macro_pins.py checks
-// the deck's lines against this table). Every host output thus comes 1 ns after the event it answers, ARMED included.
+// which the deck returns through an XSPICE d_buffer (macro_pins.sp, the timer lines), and every input
+// event of the co-simulation also posts a breakpoint there, so that ngspice ends a step on it and the
+// host answers at that time. A co-simulator output made from its own delay, or from an input that a
+// step has passed by more than d_cosim's 1 ns output delay, makes d_cosim cut ngspice's step back; where
+// the redone step fails too, ngspice goes behind the co-simulator's time ("time reversal", an error,
+// seen at tt at 0.51 us before these changes). The loop of line k lasts line_ns(k): d_cosim's own
+// output delay (1 ns) and the deck's line (line_ns(k) - 1 ns; tests/test_macro_pins.py checks the
+// deck's lines against this table). Every host output thus comes 1 ns after the event it answers,
+// ARMED included.
 // SCHEDULE 0 (powercycle): power-up, wait for ARMED, the key written and read, first cut (all inputs
 // low), restore, the power-up words read, wait for ARMED, the complement written and read, second cut
 // with RST_N falling as the ramp starts (design review DR-1), restore, the power-up words read.

@@ -30,21 +30,22 @@ class TimerLines(unittest.TestCase):
         loop = {int(names[name]): float(ns) for name, ns in re.findall(r"(L_\w+): return ([0-9.]+);", body)}
         default = float(re.search(r"default: return ([0-9.]+);", body)[1])
         pins = (ROOT / "benches/macro_pins.sp").read_text()
-        lines = re.findall(r"(?m)^atl(\d+) req(\d+)_d lin(\d+)_d tl(\d+)$", pins)
-        settles = re.findall(r"(?m)^ats(\d+) lin(\d+)_d ack(\d+)_d tl_settle$", pins)
-        settle = re.search(r"(?m)^\.model tl_settle d_buffer rise_delay=([0-9.]+)p fall_delay=\1p$", pins)
+        lines = re.findall(r"(?m)^atl(\d+) req(\d+)_d ack(\d+)_d tl(\d+)$", pins)
         models = dict(re.findall(r"(?m)^\.model tl(\d+) d_buffer rise_delay=([0-9.]+)n fall_delay=\2n$", pins))
         self.assertEqual(len(lines), 10)
-        self.assertEqual(len(settles), 10)
         self.assertEqual(len(models), 10)
-        self.assertIsNotNone(settle)
         for k in range(10):
             self.assertEqual(lines[k], (str(k),) * 4)
-            self.assertEqual(settles[k], (str(k),) * 3)
             want = loop.get(k, default)
-            # the host's loop: d_cosim's 1 ns output delay, the line, its settling stage
-            got = 1.0 + float(models[str(k)]) + float(settle[1]) / 1000
-            self.assertAlmostEqual(got, want, places=6, msg=f"line {k}")
+            # the host's loop: d_cosim's 1 ns output delay, then the line
+            self.assertAlmostEqual(1.0 + float(models[str(k)]), want, places=6, msg=f"line {k}")
+
+    def test_every_cosim_input_posts_a_breakpoint(self):
+        pins = (ROOT / "benches/macro_pins.sp").read_text().replace("\n+", " ")
+        cosim_in = re.search(r"(?m)^abench \[([^\]]*)\]", pins)[1].split()
+        bkpt_in = re.search(r"(?m)^abkpt \[([^\]]*)\]", pins)[1].split()
+        self.assertEqual(sorted(cosim_in), sorted(bkpt_in))
+        self.assertIn("bkpt_dac dac_bridge", pins)
 
 if __name__ == "__main__":
     unittest.main()
