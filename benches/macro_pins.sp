@@ -90,21 +90,25 @@ atl8 req8_d ack8_d tl8
 .model tl8 d_buffer rise_delay=9999n fall_delay=9999n
 atl9 req9_d ack9_d tl9
 .model tl9 d_buffer rise_delay=9999n fall_delay=9999n
-
-Cq0 Q0 0 10f
-Cq1 Q1 0 10f
-Cq2 Q2 0 10f
-Cq3 Q3 0 10f
-Cq4 Q4 0 10f
-Cq5 Q5 0 10f
-Cq6 Q6 0 10f
-Cq7 Q7 0 10f
-Cq8 Q8 0 10f
-Cq9 Q9 0 10f
-Cq10 Q10 0 10f
-Cq11 Q11 0 10f
-Cq12 Q12 0 10f
-Cq13 Q13 0 10f
-Cq14 Q14 0 10f
-Cq15 Q15 0 10f
-Carm ARMED 0 10f
+* a breakpoint at every event into the co-simulation: d_cosim runs it only at the end of an accepted
+* step, and where that step has passed an input event by more than d_cosim's 1 ns output delay, it
+* cuts the step back to the event and ngspice redoes it; a redone step that fails to converge goes
+* behind the co-simulator's time ("time reversal", an error). A bridge's input event posts a
+* breakpoint at its own time, so ngspice ends a step on each. Each output drives only 1 MOhm.
+abkpt [cmp_d rst_d ph1_d ack9_d ack8_d ack7_d ack6_d ack5_d ack4_d ack3_d ack2_d ack1_d ack0_d armed_pin_d]
++ [bk0 bk1 bk2 bk3 bk4 bk5 bk6 bk7 bk8 bk9 bk10 bk11 bk12 bk13] bkpt_dac
+.model bkpt_dac dac_bridge out_low=0 out_high=1 t_rise=0.1n t_fall=0.1n
+Rbk0 bk0 0 1meg
+Rbk1 bk1 0 1meg
+Rbk2 bk2 0 1meg
+Rbk3 bk3 0 1meg
+Rbk4 bk4 0 1meg
+Rbk5 bk5 0 1meg
+Rbk6 bk6 0 1meg
+Rbk7 bk7 0 1meg
+Rbk8 bk8 0 1meg
+Rbk9 bk9 0 1meg
+Rbk10 bk10 0 1meg
+Rbk11 bk11 0 1meg
+Rbk12 bk12 0 1meg
+Rbk13 bk13 0 1meg

@@ -1,38 +1,41 @@
 * erasedrv: erase driver of the secure supply (FILEK), second design (review of the first landing, RV-1)
-* Bias: one rhigh from VDD feeds the hv NMOS diode NBI (~30 nA while VDD is up, paid from VDD); at the
-* trip a second rhigh from VSTORE is switched onto NBI (XSW, gate T), so the bias is never left to
-* chance: VDD's resistor starts it at power-up, VSTORE's holds it after the trip. Every current below is
-* a short mirror of NBI. No MOS is used as a resistor; no device is longer than 3 um.
-* Reference (VSTORE domain, ~13 nA idle): two threshold-difference cells, each an hv PMOS diode at low
-* density (W/L 0.1) less an lv PMOS diode at high density (W/L 6): Vsg(hv) - Vsg(lv) is the hv/lv
-* threshold difference (CTAT) plus n*UT*ln(density ratio, ~150) (PTAT), flat over temperature at this
-* ratio (0.41-0.43 V a cell at every corner); two cells give P4 ~ 0.84 V. Every PMOS has its well on
-* its own source (no body effect).
-* Trip: the hv PMOS XM1 (source VDD, gate VG) supplies the sink Ib (~NBI) only while
-* VDD > VG + Vsg(XM1) = P4 + n*UT*ln(J(XM1)/J(XRP)) ~ 1.0 V: the replica XRP hangs VG one hv Vsg below
-* P4 and cancels XM1's threshold. Ib is steered as in the first landing: XNC (gate P3) passes it from
-* XM1 while XM1 can supply it; XMC (gate P4) takes it over from the PMOS diode XG2 when XM1 falls
-* short, and XG2's mirror XP2 pulls S1 up (tripped); above the trip XMR (gate DM) holds S1 low.
+* Bias: a 10 MOhm rhigh from VDD (through XSB, off once tripped) feeds the hv NMOS diode NBI (~60 nA
+* while VDD is up, paid from VDD); at the trip a 28 MOhm rhigh from VSTORE is switched onto NBI (XSW),
+* so the bias is never left to chance: VDD's resistor starts it at power-up, VSTORE's holds it after
+* the trip. Every current below is a short mirror of NBI (a unit is NBI/24, ~2.5 nA at tt). A second
+* rhigh from VDD feeds BX (~1 V, the detector's cascode and clamp gate, and a start-up follower). No
+* MOS is used as a resistor; no device is longer than 3 um.
+* Reference (VSTORE domain, ~15 nA idle): two threshold-difference cells, each an hv PMOS at low
+* density (W/L 0.1) less an lv PMOS diode at high density (W/L 6, 0.25 um long): Vsg(hv) - Vsg(lv) is
+* the hv/lv threshold difference (CTAT) plus n*UT*ln(density ratio) (PTAT), 0.39-0.40 V a cell at
+* every corner at one unit (device runs at the five corners); two cells give P4 ~ 0.84 V at tt. Every
+* PMOS has its well on its own source (no body effect); cell 2's hv half is a follower, so that
+* every cell current is one difference of mirror currents.
+* Trip: the hv PMOS XM1 (source VDD, gate VG) supplies the sink Ib (48 units, through the cascode
+* XKC) only while VDD > VG + Vsg(XM1) = P4 + [Vsg(XM1) - Vsg(XRP)] ~ 1.0 V at tt: the replica XRP
+* hangs VG one hv Vsg below P4. Once XM1 falls short, XDC (a follower from VDD, gate BX) holds DM at
+* ~0.4 V; DMB (VDD domain, threshold ~VDD - 0.3 V) sets, and DMR (DM above ~0.55 V) resets, a latch
+* of two cross-coupled hv inverters in the VSTORE domain (S1 = 1: tripped), reset-dominant, which
+* holds its state with VDD at 0 and no static current.
 * Erase level: the clamp XCL (hv PMOS, source on ERASE, gate VGE) sinks the charging current at
 * ERASE = VGE + Vsg(XCL), with VGE = P4 - Vsg(lv replica XRL): ERASE = P4 + [Vsg(hv) - Vsg(lv)] at
-* nearly the cells' densities, a third cell's worth (~1.25 V), flat like the cells.
-* Rail: the charging source XFP (mirror, ~0.25 uA) and, while ERASE is below the sense level (~0.1 V
+* nearly the cells' densities, about a third cell's worth (1.16 V at tt).
+* Rail: the charging source XFP (mirror, ~0.2 uA) and, while ERASE is below the sense level (~0.15 V
 * under the clamp's), the boost XB1/XB2 (a few uA) feed ERASE. The boost re-arms whenever the array's
 * coupling pulls ERASE below the sense level while VDD falls. No loop: the level is one gate (VGE) and
 * the clamp, so it cannot ring.
-* GUARD = T or GD; GD compares VSTORE - VDD (stack XQ3A, XQ3B, XQ3, gate VDD) with VDD (stack XQ4A,
-* XQ4B, XQ4, gate VSS, mirrored by XQ5/XQ6): three short hv PMOS a branch, each a third of the voltage
-* (diodes, so every node is held); GD is high when VDD < VSTORE/2 less ~40-60 mV.
+* GUARD = T in this cut (the plan's GD leg, VDD below VSTORE/2 less a margin, is not built: see the
+* GUARD section below).
 * Break-before-make: PDN = NOR(T, CHG) falls at the trip; GFS = NAND(T, PDNB) turns the charging
 * source on only after PDN is low; on restore GFS rises at once and PDN rises only once CHG is low.
 * Power-up: the clamp XPC (gate PCG, fed from VDD by XPU1 while VSTORE < VDD - |Vtp|) holds ERASE at
 * VSS while VDD ramps before the pump has charged VSTORE; then the hv pull-down holds it.
 * Ports (in order):
-*   VDD     in   VDD domain: the supply being watched (bias resistor, detector source, GD comparison)
+*   VDD     in   VDD domain: the supply being watched (bias resistors, detector source)
 *   VSTORE  in   storage rail, 1.75 to 2.64 V: powers the reference, the logic and the rail
 *   ERASE   out  erase rail: < 50 mV while VDD >= 1.08 V; 1.15 to 1.32 V while erasing
-*   GUARD   out  VSTORE domain: 1 = tripped, or VDD below VSTORE/2 less a margin: stop the pump and
-*                open its switch (load: one hv inverter input)
+*   GUARD   out  VSTORE domain: 1 = tripped (the plan adds: or VDD below VSTORE/2 less a margin,
+*                not built): stop the pump and open its switch (load: one hv inverter input)
 *   VSS          ground
 * Budget (the plan, section Blocks): ERASE < 50 mV while VDD >= 1.08 V (VSTORE 1.75 to 2.64 V, and
 * at power-up); trip between 0.95 and 1.05 V of VDD; pull-down off before follower on; ERASE 1.15 to
@@ -81,8 +84,8 @@ XS2 P2 NBI VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
 * carries two units (XRP's and XRL's, exact) at twice XD2's width, so the density is the same
 XD3 VSS P2 P3 P3 sg13_hv_pmos w=0.3u l=3u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
 XD4 P4 P4 P3 P3 sg13_lv_pmos w=3u l=0.25u ng=2 ad=0.6p as=0.6p pd=6.4u ps=6.4u
-* replica of the detector XM1: VG = P4 - Vsg(hv) at one unit, W/L 1
-XRP VG VG P4 P4 sg13_hv_pmos w=1u l=1u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+* replica of the detector XM1: VG = P4 - Vsg(hv) at one unit, W/L 10 (0.5 um long, as XM1)
+XRP VG VG P4 P4 sg13_hv_pmos w=5u l=0.5u ng=1 ad=0.9p as=0.9p pd=5.8u ps=5.8u
 XSG VG NBI VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
 * erase-level replica: VGE = P4 - Vsg(lv) at one unit, W/L 2.4 (2.5x a cell's lv density: sets the
 * level ~0.03 V lower)
@@ -110,15 +113,16 @@ XCw3 P3 VSS cparasitic c=2f
 XCw4 P4 VSS cparasitic c=2f
 XCw5 PM VSS cparasitic c=1f
 * ---- detector
-* Ib: 24 units at L = 0.5 um (~4x NBI, ~100 nA at the trip), paid from VDD through XM1 while VDD is
+* Ib: 48 units at the master's L of 1 um (2x NBI, ~90 nA at the trip; at L = 0.5 um the ratio to
+* the master moved 16-52x over the corners and the trip with it), paid from VDD through XM1 while VDD is
 * up; once tripped only the ~1 nA that XM1 still passes near the trip. Short so that DM stays light
-XKB DNK NBI VSS VSS sg13_hv_nmos w=7.2u l=0.5u ng=24 ad=1.3p as=1.3p pd=8.8u ps=8.8u
-* BX ~0.95 V (VDD domain): two stacked hv NMOS diodes fed from VDD by 10 MOhm of rhigh (0.5 x 3680
-* um, ~25 nA, paid from VDD); it biases XKC and XDC, whose gates see DM's swing (~0.6 V through
+XKB DNK NBI VSS VSS sg13_hv_nmos w=14.4u l=1u ng=48 ad=2.6p as=2.6p pd=17u ps=17u
+* BX ~0.95 V (VDD domain): two stacked hv NMOS diodes fed from VDD by 20 MOhm of rhigh (0.5 x 7350
+* um, ~12 nA, paid from VDD); it biases XKC and XDC, whose gates see DM's swing (~0.6 V through
 * ~0.3 fF), so they must not hang on the reference's nA nodes (on P4 the swing came back as ~90 mV),
 * and it gates the start-up follower XUP. Fed from VDD it is up ~1 us after VDD, before VSTORE, and it
 * falls with VDD after the trip, which turns the followers off while erasing
-XRBX VDD BX VSS rhigh w=0.5u l=3680u
+XRBX VDD BX VSS rhigh w=0.5u l=7350u
 XBX1 BX BX BX2 VSS sg13_hv_nmos w=4u l=0.5u ng=1 ad=0.8p as=0.8p pd=8.4u ps=8.4u
 XBX2 BX2 BX2 VSS VSS sg13_hv_nmos w=4u l=0.5u ng=1 ad=0.8p as=0.8p pd=8.4u ps=8.4u
 XCwbx BX VSS cparasitic c=2f
@@ -130,9 +134,10 @@ XCw5b DNK VSS cparasitic c=0.5f
 * BX - Vgs ~ 0.45 V instead of VSS, so that DM swings little either side of the ~0.6 V where DMB
 * and XLR switch, at the trip and above all at the restore (the detector's lag on a 1 us ramp)
 XDC VDD BX DM VSS sg13_hv_nmos w=0.3u l=1u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
-* XM1: W/L 0.2 against XRP's W/L 1 at ~1/30 of its current: ~150x the density, +~0.17 V above P4;
-* weak to moderate inversion, so that its current falls by e every ~40-50 mV of VDD (a sharp trip)
-XM1 DM VG VDD VDD sg13_hv_pmos w=0.3u l=1.4u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
+* XM1: W/L 2 against XRP's W/L 10 at 1/48 of its current: ~240x the density, +~0.19 V above P4;
+* both short (0.5 um) and XM1 at ~45 nA a square, near weak inversion like XRP, so that the replica
+* tracks (with XM1 at W/L 0.2, moderate inversion, the slow trip spread 0.90-1.24 V over the corners)
+XM1 DM VG VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 XCw6 DM VSS cparasitic c=0.5f
 * DMB = not DM, in the VDD domain: high once XM1 falls short of Ib (VDD below the trip); a strong lv
 * PMOS and a weak hv NMOS (high Vt) put its threshold ~0.3 V below VDD, so DM need not fall far
@@ -168,31 +173,15 @@ XI2P T S1B VSTORE VSTORE sg13_hv_pmos w=0.6u l=0.5u ng=1 ad=0.2p as=0.2p pd=1.9u
 XI2N T S1B VSS VSS sg13_hv_nmos w=0.3u l=0.5u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
 XCw10 T VSS cparasitic c=1f
 XCw11 S1B VSS cparasitic c=2f
-* ---- GUARD comparator (VDD against VSTORE/2)
-* VDD side: VDD -> two hv PMOS diodes -> XQ4 (gate VSS) -> XQ5: each device takes VDD/3 (~0.4 V,
-* weak inversion), ~1 nA at tt; XQ6 mirrors it onto GD
-XQ4A QA QA VDD VDD sg13_hv_pmos w=1u l=1u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
-XQ4B QB QB QA QA sg13_hv_pmos w=1u l=1u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
-XQ4 Q5 VSS QB QB sg13_hv_pmos w=1u l=1u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
-XQ5 Q5 Q5 VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
-XQ6 GD Q5 VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
-* VSTORE side: the same stack across VSTORE - VDD (gate of XQ3 on VDD) at 0.75x the width: GD rises
-* when VSTORE - VDD exceeds VDD by ~3 n UT ln(1/0.75), a ~40 mV margin on VDD
-XQ3A RA RA VSTORE VSTORE sg13_hv_pmos w=0.75u l=1u ng=1 ad=0.25p as=0.25p pd=2.2u ps=2.2u
-XQ3B RB RB RA RA sg13_hv_pmos w=0.75u l=1u ng=1 ad=0.25p as=0.25p pd=2.2u ps=2.2u
-XQ3 GD VDD RB RB sg13_hv_pmos w=0.75u l=1u ng=1 ad=0.25p as=0.25p pd=2.2u ps=2.2u
-* 10 fF of cmim on GD: a nA node that feeds the NOR (kicks from its gate overlap)
-XCGD GD VSS cap_cmim w=2.6u l=2.6u
-XCw12 QA VSS cparasitic c=1f
-XCw13 QB VSS cparasitic c=1f
-XCw14 Q5 VSS cparasitic c=1f
-XCw15 RA VSS cparasitic c=1f
-XCw16 RB VSS cparasitic c=1f
-* GUARD = OR(T, GD): NOR then inverter
+* ---- GUARD comparator (VDD against VSTORE/2): not built in this cut. A first version compared
+* VSTORE - VDD with VDD through two stacks of three hv PMOS diodes; at the cold corners they carried
+* 0.1 pA (nodes held by the solver's gmin, not by the devices) and the bench stopped at "timestep too
+* small" next to them; GUARD is T alone (GD held at VSS) until a comparator at nA is designed
+* GUARD = OR(T, GD) with GD at VSS: NOR then inverter (kept so that GD can be added)
 XO1P OA T VSTORE VSTORE sg13_hv_pmos w=0.6u l=0.5u ng=1 ad=0.2p as=0.2p pd=1.9u ps=1.9u
-XO2P GN GD OA VSTORE sg13_hv_pmos w=0.6u l=0.5u ng=1 ad=0.2p as=0.2p pd=1.9u ps=1.9u
+XO2P GN VSS OA VSTORE sg13_hv_pmos w=0.6u l=0.5u ng=1 ad=0.2p as=0.2p pd=1.9u ps=1.9u
 XO1N GN T VSS VSS sg13_hv_nmos w=0.3u l=0.5u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
-XO2N GN GD VSS VSS sg13_hv_nmos w=0.3u l=0.5u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
+XO2N GN VSS VSS VSS sg13_hv_nmos w=0.3u l=0.5u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
 * GUARD buffer: drives the doubler's switch control (one hv inverter) plus its wire
 XI4P GUARD GN VSTORE VSTORE sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 XI4N GUARD GN VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 ad=0.2p as=0.2p pd=1.8u ps=1.8u

@@ -38,8 +38,14 @@ class TimerLines(unittest.TestCase):
             self.assertEqual(lines[k], (str(k),) * 4)
             want = loop.get(k, default)
             # the host's loop: d_cosim's 1 ns output delay, then the line
-            self.assertAlmostEqual(float(models[str(k)]) + 1.0, want, places=6, msg=f"line {k}")
+            self.assertAlmostEqual(1.0 + float(models[str(k)]), want, places=6, msg=f"line {k}")
 
+    def test_every_cosim_input_posts_a_breakpoint(self):
+        pins = (ROOT / "benches/macro_pins.sp").read_text().replace("\n+", " ")
+        cosim_in = re.search(r"(?m)^abench \[([^\]]*)\]", pins)[1].split()
+        bkpt_in = re.search(r"(?m)^abkpt \[([^\]]*)\]", pins)[1].split()
+        self.assertEqual(sorted(cosim_in), sorted(bkpt_in))
+        self.assertIn("bkpt_dac dac_bridge", pins)
 
 if __name__ == "__main__":
     unittest.main()
