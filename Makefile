@@ -4,13 +4,15 @@
 #   make sim     the whole circuit at the typical corner, printing its figures (about 4 CPU-minutes)
 #   make units   the short tests of the project's own measurement code and generators
 #   make signoff `signoff run` whole on each configuration in signoff/ (what CI runs), then the pending list
-#   make test    what CI runs: everything above but sim, ending with a line 'N passed, N failed'
+#   make test    what CI runs: everything above but sim and study, ending with a line 'N passed, N failed'
+#   make study   the solver study's reproducers at tt (signoff/study.toml; outside CI): the secure supply
+#                alone, then the whole macro through power-up, three accesses and arming
 SHELL := /bin/bash
 JOBS ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
-CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+CONFIGS := $(filter-out %.limits.toml signoff/study.toml,$(CONFIGS))
 
-.PHONY: all rtl vec sim units logic signoff test clean check-generated
+.PHONY: all rtl vec sim study units logic signoff test clean check-generated
 
 all: rtl vec
 
@@ -33,6 +35,12 @@ check-generated:
 
 sim: rtl vec
 	signoff sim signoff/filek.toml powercycle --corner tt --samples 0 --out build/sim
+
+# The solver study (the review of the first landing, RV-2): each reproducer once at tt; a stopped run
+# ends signoff sim with its error. benches/solver_study.py reruns a run folder under other settings.
+study: rtl vec
+	-signoff sim signoff/study.toml study_supply --corner tt --samples 0 --out build/study_supply
+	-signoff sim signoff/study.toml study_whole --corner tt --samples 0 --out build/study_whole
 
 units:
 	python3 -m unittest discover -s tests -p 'test_*.py' -v

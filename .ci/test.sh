@@ -17,7 +17,8 @@ step "unit tests of the measurement code" make -s units
 signoff_all() {
   local status=0 config log verdict
   for config in signoff/*.toml; do
-    case $config in *.limits.toml) continue ;; esac
+    # study.toml holds the solver study's reproducers (make study), not a sign-off configuration
+    case $config in *.limits.toml|*/study.toml) continue ;; esac
     log=build/ci-$(basename "$config" .toml).log
     mkdir -p build
     signoff run "$config" -j "$(nproc)" 2>&1 | tee "$log"

@@ -57,6 +57,9 @@ The top-up logic is `rtl/topup.sv`.
 ## Use
 
 - `make sim`: the whole circuit at the typical corner (`powercycle`), printing its figures.
+- `make study`: the solver study's two short reproducers at the typical corner (the secure supply
+  alone, and the whole macro through power-up, three accesses and arming; `signoff/study.toml`, not
+  run by CI); `benches/solver_study.py` reruns one of their run folders under other simulator settings.
 - `make test`: what CI runs (`.ci/run` installs what it can and calls it): builds the logic and the
   stimulus, checks the committed stimulus against its generator, runs the unit tests of the
   measurement code, then `signoff run` whole on each configuration in `signoff/`, and prints

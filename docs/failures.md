@@ -217,3 +217,86 @@ cut" means the circuit of the first issue (whole macro in transistors, typical c
     stacked devices, the clamp, or the bench's new solver settings); not bisected (open:
     erase_headroom).
 
+
+## The solver study (review of the first landing, RV-2, and the first step of RV-3)
+
+Two study decks, run by `make study` outside CI (signoff/study.toml): `study_supply` (osc, doubler,
+erasedrv, cmp, bias, topup_io; the logic's outputs held by sources; no XSPICE device; 3 us) and
+`study_whole` (the whole macro with the logic in d_cosim, powercycle's first 3 us: power-up, three
+accesses before ARMED, arming). Settings were compared by rerunning signoff's tt run folder of each
+deck with plain ngspice (benches/solver_study.py). The supply deck was run with the erase driver out
+(its own redesign, RV-1, is separate) and in seven small perturbations of the same circuit (the deck
+as drawn; 1 mOhm, 0.3 Ohm or 2 Ohm of supply resistance instead of 0.5 Ohm; the comparator or the
+kit buffers replaced by sources; the erase driver in), because one run says little: a stop moves with
+any change. The table (tt; "-" not run):
+
+| setting (supply deck, tt) | us reached: as drawn / 1 mOhm / cmp out / 0.3 Ohm / 2 Ohm / buffers out / driver in | ran 3 us | accepted per us | rejected per us | points per pump cycle | ms CPU per point |
+|---|---|---|---|---|---|---|
+| gear, reltol 1e-3 (present) | 1.01 / 2.73 / 2.16 / 1.54 / 1.18 / 1.43 / 1.55 | 0 of 7 | 1154 | 258 | 21-34 | 3.1 |
+| + itl4=50 | 1.01 / 2.73 / 2.16 / - / - / - / - | 0 of 3 | 1041 | 264 | 21-34 | 3.0 |
+| + newtrunc | 1.01 / 2.73 / 2.16 / - / - / - / - | 0 of 3 | 1041 | 264 | 21-34 | 3.3 |
+| + vntol=1e-7 | 3.00 / 3.00 / 2.93 / 1.03 / 1.06 / 2.02 / 1.87 | 2 of 7 | 1018 | 276 | 20-41 | 3.2 |
+| + abstol=1e-13 | 3.00 / 0.51 / 1.84 / - / - / - / - | 1 of 3 | 1131 | 278 | 20-41 | 3.0 |
+| + abstol=1e-13 vntol=1e-7 chgtol=1e-16 | 2.90 / 3.00 / 3.00 / 1.75 / 0.68 / 0.82 / 1.19 | 2 of 7 | 2335 | 793 | 45-147 | 2.9 |
+| + chgtol=1e-13 | 1.48 / 3.00 / 2.38 / - / - / - / - | 1 of 3 | 807 | 168 | 15-17 | 3.2 |
+| + trtol=14 | 0.74 / 3.00 / 1.72 / - / - / - / - | 1 of 3 | 922 | 220 | 16-18 | 3.0 |
+| reltol 2e-3 | 3.00 / 2.37 / 0.67 / - / - / - / - | 1 of 3 | 874 | 229 | 16 | 3.0 |
+| + cshunt=1e-16 | 2.22 / 3.00 / 3.00 / 3.00 / 3.00 / 2.35 / 1.23 | 4 of 7 | 927 | 278 | 20-35 | 3.5 |
+| + cshunt=1e-15 | 3.00 / 3.00 / 3.00 / 1.89 / 3.00 / 3.00 / 3.00 | 6 of 7 | 866 | 274 | 20-37 | 3.5 |
+| trap, reltol 1e-3 | 3.00 / 1.23 / 3.00 / 0.81 / 2.79 / 3.00 / 3.00 | 4 of 7 | 850 | 190 | 23-30 | 2.8 |
+| trap + vntol=1e-7 | 3.00 / 2.77 / 3.00 / 3.00 / 3.00 / 1.91 / 3.00 | 5 of 7 | 792 | 198 | 22-26 | 3.3 |
+| gear maxord=1 | 2.42 / 2.45 / 0.59 / - / - / - / - | 0 of 3 | 4553 | 2613 | 338-347 | 3.5 |
+| gear, maxstep 2 ns | 2.09 / 0.74 / 3.00 / - / - / - / - | 1 of 3 | 1673 | 403 | 83-84 | 4.0 |
+| gear, maxstep 1 ns | 0.55 / 3.00 / 2.74 / - / - / - / - | 1 of 3 | 2204 | 492 | 131-134 | 2.4 |
+| gear + vntol=1e-7, maxstep 2 ns | 1.96 / 2.35 / 3.00 / - / - / - / - | 1 of 3 | 1593 | 410 | 83-84 | 3.1 |
+| trap, maxstep 2 ns | 2.44 / 3.00 / 2.25 / - / - / - / - | 1 of 3 | 1100 | 136 | 49-52 | 2.8 |
+
+| setting (whole deck, tt; trtol is 1 unless xtrtol is set) | us reached | accepted / rejected | per us | points per pump cycle | CPU-s | ms per point |
+|---|---|---|---|---|---|---|
+| gear, reltol 1e-3 (present) | 3.00 (ran; ARMED 2.224 us) | 8,355 / 3,117 | 2,785 / 1,039 | 190-198 pumping, 435 with accesses | 927 | 111 |
+| + set xtrtol=7 | 0.850 (EN's first edge) | 1,602 / 231 | | 53 | 183 | 114 |
+| + set xtrtol=2 | 0.860 (CLK's first edge) | 2,347 / 529 | | 144 | 244 | 104 |
+| trap + vntol=1e-7 | 1.772 | 4,279 / 1,303 | | 99-114 | 516 | 121 |
+| + cshunt=1e-15 | 0.520 | 1,631 / 242 | | - | 144 | 88 |
+
+55. **The secure supply stops the solver without the erase driver and without any bad node.** The
+    supply deck stopped at 1.55 us with the erase driver (its stack node xdrv.xi0d.n4 at -1.1 to
+    -1.2 V: RV-1) and at 1.01 us (7 CPU-s) without it, "trouble with node vdd". At that stop no node
+    was outside -0.3..2.94 V and no junction of the doubler or oscillator was forward-biased by more
+    than 0.17 V; the stops fall on the oscillator's kick and on the doubler drivers' edges. It stops
+    also with the comparator, bias and buffers out, and (diagnostic copies) with the oscillator's
+    rppd and every cmim replaced by ideal elements: oscillator and doubler alone stopped in 1 of 3
+    perturbations. Newton fails at every step down to 6e-20 s; itl4=50 and newtrunc gave
+    bit-identical runs, so no iteration limit is involved. The kit's PSP103 Verilog-A has no $limit,
+    so ngspice limits no junction or gate voltage of the OSDI devices between Newton iterations.
+    Settings move the stops (table) and none removes them; a 1 fF shunt on every node (cshunt=1e-15)
+    came closest (6 of 7) but moved the access bench's read access from 2.293 to 2.608 ns at tt, and
+    stopped the whole deck at 0.52 us. Open (whole-circuit-stall).
+56. **Any trtol above 1 stops the whole circuit at its first input edge.** With `set xtrtol=7` the
+    whole study deck stopped exactly at the d_source event of EN's first edge (0.850 us), with
+    `set xtrtol=2` at CLK's first edge (0.860 us), both "cause unrecorded" (a device, not a node, held
+    Newton unconverged); ngspice's XSPICE default trtol of 1 ran through. xtrtol is not used.
+57. **A rerun outside signoff ran without the logic.** The first reruns of the whole deck linked only
+    the run folder's .spice files, not the compiled logic that signoff links beside the deck
+    (d_cosim printed "Unable to open input file"); OSC_EN never rose and the pump never ran, yet the
+    run "ran through". Fix: the study script links every file of the run folder; those runs are not
+    in the table.
+58. **The doubler's junctions carry start-up charge.** In the supply deck at tt the p+ sources of the
+    isolation switch XMS (on VP, well on VSTORE), the precharge XMP (on VDD, well on VSTORE) and the
+    output pair M3/M4 (on T1/T2, well on VP) forward-bias into their wells by 1.36, 0.96 and 0.90 V
+    while the pump charges an empty store (item 39's suspicion, measured). A trial with switched
+    wells (each well at the higher of its two rails through hv PMOS well switches and a 1 MOhm rhigh
+    anchor) cut this to 0.48 V at start-up (0.68 V on XMS in each charging cycle) and left
+    doubler_level unchanged (2.384 V tt, 2.148 V ss_cold), but the precharge fell from 0.46 to 0.14 V
+    at tt (0.30 V with XMP 4x wider) and, with XMP 4x wider, the charging constant rose from 0.65 to
+    1.07 us at tt and from 1.17 to 2.90 us at ss_cold: the junctions do part of the pump's start-up work, and the MOS path
+    alone is too weak. Not taken; the stops did not move with it either. Open (doubler-junctions).
+59. **Where the time points go (RV-3).** In the whole deck at tt with the present setting: about 190
+    points a pump cycle (58 ns) while the pump charges the store, 87 % of them within +-5 % of the
+    cycle from the two phase edges; the accesses before ARMED add about 170 points an access cycle (1,020 points
+    from 0.85 to 1.00 us against 513 in the next 150 ns of pumping alone); after arming, with the pump
+    stopped, 3 points in 150 ns. The node with the largest local error at each point (voltage
+    estimate, 1.05-1.20 us) was a doubler node at 63 % of the points (the drivers' middle stages D2
+    and A2, which also drive the gate pump's 0.2 pF; the switch gate SWG, kicked by XMS each cycle;
+    the bottom plates B1/B2), then the oscillator (Y, the dead-time nodes PH1D/PH2D, the NANDs'
+    inner nodes) and the PH1 buffer of topup_io.
