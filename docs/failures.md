@@ -258,24 +258,36 @@ any change. The table (tt; "-" not run):
 | + set xtrtol=2 | 0.860 (CLK's first edge) | 2,347 / 529 | | 144 | 244 | 104 |
 | trap + vntol=1e-7 | 1.772 | 4,279 / 1,303 | | 99-114 | 516 | 121 |
 | + cshunt=1e-15 | 0.520 | 1,631 / 242 | | - | 144 | 88 |
+| + cshunt=1e-16 | 1.109 | 4,210 / 1,331 | | 195 | 436 | 103 |
 
-55. **The secure supply stops the solver without the erase driver and without any bad node.** The
-    supply deck stopped at 1.55 us with the erase driver (its stack node xdrv.xi0d.n4 at -1.1 to
-    -1.2 V: RV-1) and at 1.01 us (7 CPU-s) without it, "trouble with node vdd". At that stop no node
-    was outside -0.3..2.94 V and no junction of the doubler or oscillator was forward-biased by more
-    than 0.17 V; the stops fall on the oscillator's kick and on the doubler drivers' edges. It stops
-    also with the comparator, bias and buffers out, and (diagnostic copies) with the oscillator's
-    rppd and every cmim replaced by ideal elements: oscillator and doubler alone stopped in 1 of 3
-    perturbations. Newton fails at every step down to 6e-20 s; itl4=50 and newtrunc gave
-    bit-identical runs, so no iteration limit is involved. The kit's PSP103 Verilog-A has no $limit,
-    so ngspice limits no junction or gate voltage of the OSDI devices between Newton iterations.
-    Settings move the stops (table) and none removes them; a 1 fF shunt on every node (cshunt=1e-15)
-    came closest (6 of 7) but moved the access bench's read access from 2.293 to 2.608 ns at tt, and
-    stopped the whole deck at 0.52 us. Open (whole-circuit-stall).
+55. **Every stop is a NaN in the Newton solution, and the oscillator alone shows it.** The supply
+    deck stopped at 1.55 us with the erase driver (its stack node xdrv.xi0d.n4 at -1.1 to -1.2 V:
+    RV-1) and at 1.01 us (7 CPU-s) without it, "trouble with node vdd". With ngspice's debug output
+    (`set ngdebug`) each such stop prints "non-convergence, node vdd is nan" ten times: a NaN, not a
+    tolerance, ends Newton, and it then recurs at every smaller step down to 6e-20 s (vdd is only the
+    first node in the matrix; a NaN reaches every node through the solve). The whole deck's "cause
+    unrecorded" stop (set xtrtol=7, 0.850 us) prints the same. At the supply deck's stop no node was
+    outside -0.3..2.94 V and no junction of the doubler or oscillator was forward-biased by more than
+    0.17 V; the stops fall on the oscillator's kick (X through the Y inverter's threshold) and on the
+    doubler drivers' edges. Narrowed on diagnostic copies (benches/solver_study.py --sub): it stops
+    with the comparator, bias and buffers out; with the oscillator's rppd and every cmim replaced by
+    ideal elements; and with the oscillator cell alone (18 lv PSP devices, its own rppd and cmim,
+    20 fF on each phase, OSC_EN held high, the deck's VDD ramp), which stopped with the NaN for 3 of
+    8 supply resistances (0.4-2 Ohm, 1 mOhm) at about 1.4 CPU-s a run. Each of its 18 devices driven
+    alone with the saved terminal waveforms of the last 20 ns gave no NaN, and the gate-current,
+    impact-ionisation and GIDL switches of the kit's PSP cards made no difference; the kit's PSP103
+    Verilog-A has no $limit, so ngspice limits no junction or gate voltage of these devices between
+    Newton iterations. itl4=50 and newtrunc gave bit-identical runs; pivrel=0.1, gmin=1e-10,
+    rshunt=1e12, cshunt=1e-16 and trapezoidal integration each still stopped the lone oscillator for
+    1 or 2 of 8 resistances. Settings move the stops (table) and none removes them; a 1 fF shunt on
+    every node (cshunt=1e-15) came closest on the supply deck (6 of 7) but moved the access bench's
+    read access from 2.293 to 2.608 ns at tt, and stopped the whole deck at 0.52 us. Open
+    (whole-circuit-stall): where the NaN first appears (a device evaluation at an unlimited Newton
+    iterate, or a near-singular matrix) is not found.
 56. **Any trtol above 1 stops the whole circuit at its first input edge.** With `set xtrtol=7` the
     whole study deck stopped exactly at the d_source event of EN's first edge (0.850 us), with
-    `set xtrtol=2` at CLK's first edge (0.860 us), both "cause unrecorded" (a device, not a node, held
-    Newton unconverged); ngspice's XSPICE default trtol of 1 ran through. xtrtol is not used.
+    `set xtrtol=2` at CLK's first edge (0.860 us), both "cause unrecorded" (with debug output: the
+    NaN of item 55); ngspice's XSPICE default trtol of 1 ran through. xtrtol is not used.
 57. **A rerun outside signoff ran without the logic.** The first reruns of the whole deck linked only
     the run folder's .spice files, not the compiled logic that signoff links beside the deck
     (d_cosim printed "Unable to open input file"); OSC_EN never rose and the pump never ran, yet the
