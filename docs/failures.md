@@ -254,6 +254,8 @@ any change. The table (tt; "-" not run):
 | setting (whole deck, tt; trtol is 1 unless xtrtol is set) | us reached | accepted / rejected | per us | points per pump cycle | CPU-s | ms per point |
 |---|---|---|---|---|---|---|
 | gear, reltol 1e-3 (present) | 3.00 (ran; ARMED 2.224 us) | 8,355 / 3,117 | 2,785 / 1,039 | 190-198 pumping, 435 with accesses | 927 | 111 |
+| the same, 0.3 Ohm supply resistance | 1.298 (NaN) | 4,879 / 1,595 | | | 526 | 108 |
+| the same, 1 Ohm supply resistance | 1.170 (NaN) | 4,353 / 1,385 | | | 460 | 106 |
 | + set xtrtol=7 | 0.850 (EN's first edge) | 1,602 / 231 | | 53 | 183 | 114 |
 | + set xtrtol=2 | 0.860 (CLK's first edge) | 2,347 / 529 | | 144 | 244 | 104 |
 | trap + vntol=1e-7 | 1.772 | 4,279 / 1,303 | | 99-114 | 516 | 121 |
@@ -272,16 +274,18 @@ any change. The table (tt; "-" not run):
     doubler drivers' edges. Narrowed on diagnostic copies (benches/solver_study.py --sub): it stops
     with the comparator, bias and buffers out; with the oscillator's rppd and every cmim replaced by
     ideal elements; and with the oscillator cell alone (18 lv PSP devices, its own rppd and cmim,
-    20 fF on each phase, OSC_EN held high, the deck's VDD ramp), which stopped with the NaN for 3 of
-    8 supply resistances (0.4-2 Ohm, 1 mOhm) at about 1.4 CPU-s a run. Each of its 18 devices driven
+    20 fF on each phase, OSC_EN held high, the deck's VDD ramp; every node with a DC path), which
+    stopped with the NaN for 3 of 16 supply resistances from 1 mOhm to 5 Ohm (0.6, 0.9 and 1.5 Ohm) at
+    about 1.4 CPU-s a run. Each of its 18 devices driven
     alone with the saved terminal waveforms of the last 20 ns gave no NaN, and the gate-current,
     impact-ionisation and GIDL switches of the kit's PSP cards made no difference; the kit's PSP103
     Verilog-A has no $limit, so ngspice limits no junction or gate voltage of these devices between
     Newton iterations. itl4=50 and newtrunc gave bit-identical runs; pivrel=0.1, gmin=1e-10,
-    rshunt=1e12, cshunt=1e-16 and trapezoidal integration each still stopped the lone oscillator for
-    1 or 2 of 8 resistances. Settings move the stops (table) and none removes them; a 1 fF shunt on
+    rshunt=1e12, cshunt=1e-16 and trapezoidal integration each still stopped the lone oscillator
+    (its copy with ideal passives) for 1 or 2 of 8 resistances. Settings move the stops (table) and none removes them; a 1 fF shunt on
     every node (cshunt=1e-15) came closest on the supply deck (6 of 7) but moved the access bench's
-    read access from 2.293 to 2.608 ns at tt, and stopped the whole deck at 0.52 us. Open
+    read access from 2.293 to 2.608 ns at tt, and stopped the whole deck at 0.52 us. The present
+    setting ran the whole deck through with 0.5 Ohm of supply resistance but not with 0.3 or 1 Ohm. Open
     (whole-circuit-stall): where the NaN first appears (a device evaluation at an unlimited Newton
     iterate, or a near-singular matrix) is not found.
 56. **Any trtol above 1 stops the whole circuit at its first input edge.** With `set xtrtol=7` the
