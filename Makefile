@@ -4,13 +4,15 @@
 #   make sim     the whole circuit at the typical corner, printing its figures (CPU: see sim below)
 #   make units   the short tests of the project's own measurement code and of the bench host
 #   make signoff `signoff run` whole on each configuration in signoff/ (what CI runs), then the pending list
-#   make test    what CI runs: everything above but sim, ending with a line 'N passed, N failed'
+#   make test    what CI runs: everything above but sim and study, ending with a line 'N passed, N failed'
+#   make study   the solver study's reproducers at tt (signoff/study.toml; outside CI): the secure supply
+#                alone, then the whole macro through power-up, three accesses and arming
 SHELL := /bin/bash
 JOBS ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
-CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+CONFIGS := $(filter-out %.limits.toml signoff/study.toml,$(CONFIGS))
 
-.PHONY: all rtl sim units host-test logic signoff test clean
+.PHONY: all rtl sim study units host-test logic signoff test clean
 
 all: rtl
 
@@ -36,7 +38,14 @@ build/rtl/active_cosim.vvp: $(COSIM_SRC)
 sim: rtl
 	signoff sim signoff/filek.toml powercycle --corner tt --samples 0 --out build/sim
 
-units: host-test
+# The solver study (the review of the first landing, RV-2): each reproducer once at tt, outside CI; a
+# stopped run ends signoff sim with its error. benches/solver_study.py reruns any signoff run folder
+# (a powercycle run's too) under other settings.
+study: rtl
+	-signoff sim signoff/study.toml study_supply --corner tt --samples 0 --out build/study_supply
+	-signoff sim signoff/study.toml erasedrv_supply --corner tt --samples 0 --out build/study_erasedrv_supply
+
+units:
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
 
 # The bench host alone in Icarus, ARMED driven by the test (tests/powercycle_host_tb.sv): each schedule,

@@ -217,3 +217,103 @@ cut" means the circuit of the first issue (whole macro in transistors, typical c
     stacked devices, the clamp, or the bench's new solver settings); not bisected (open:
     erase_headroom).
 
+
+## The solver study (review of the first landing, RV-2, and the first step of RV-3)
+
+Two study decks, run by `make study` outside CI (signoff/study.toml): `study_supply` (osc, doubler,
+erasedrv, cmp, bias, topup_io; the logic's outputs held by sources; no XSPICE device; 3 us) and
+`study_whole` (the whole macro with the logic in d_cosim, powercycle's first 3 us: power-up, three
+accesses before ARMED, arming). Settings were compared by rerunning signoff's tt run folder of each
+deck with plain ngspice (benches/solver_study.py). The supply deck was run with the erase driver out
+(its own redesign, RV-1, is separate) and in seven small perturbations of the same circuit (the deck
+as drawn; 1 mOhm, 0.3 Ohm or 2 Ohm of supply resistance instead of 0.5 Ohm; the comparator or the
+kit buffers replaced by sources; the erase driver in), because one run says little: a stop moves with
+any change. (`study_whole` ran on the first landing's d_source stimulus and went with it when the
+whole-circuit decks moved to the bench host; its figures below are of that deck.) The table (tt; "-" not run):
+
+| setting (supply deck, tt) | us reached: as drawn / 1 mOhm / cmp out / 0.3 Ohm / 2 Ohm / buffers out / driver in | ran 3 us | accepted per us | rejected per us | points per pump cycle | ms CPU per point |
+|---|---|---|---|---|---|---|
+| gear, reltol 1e-3 (present) | 1.01 / 2.73 / 2.16 / 1.54 / 1.18 / 1.43 / 1.55 | 0 of 7 | 1154 | 258 | 21-34 | 3.1 |
+| + itl4=50 | 1.01 / 2.73 / 2.16 / - / - / - / - | 0 of 3 | 1041 | 264 | 21-34 | 3.0 |
+| + newtrunc | 1.01 / 2.73 / 2.16 / - / - / - / - | 0 of 3 | 1041 | 264 | 21-34 | 3.3 |
+| + vntol=1e-7 | 3.00 / 3.00 / 2.93 / 1.03 / 1.06 / 2.02 / 1.87 | 2 of 7 | 1018 | 276 | 20-41 | 3.2 |
+| + abstol=1e-13 | 3.00 / 0.51 / 1.84 / - / - / - / - | 1 of 3 | 1131 | 278 | 20-41 | 3.0 |
+| + abstol=1e-13 vntol=1e-7 chgtol=1e-16 | 2.90 / 3.00 / 3.00 / 1.75 / 0.68 / 0.82 / 1.19 | 2 of 7 | 2335 | 793 | 45-147 | 2.9 |
+| + chgtol=1e-13 | 1.48 / 3.00 / 2.38 / - / - / - / - | 1 of 3 | 807 | 168 | 15-17 | 3.2 |
+| + trtol=14 | 0.74 / 3.00 / 1.72 / - / - / - / - | 1 of 3 | 922 | 220 | 16-18 | 3.0 |
+| reltol 2e-3 | 3.00 / 2.37 / 0.67 / - / - / - / - | 1 of 3 | 874 | 229 | 16 | 3.0 |
+| + cshunt=1e-16 | 2.22 / 3.00 / 3.00 / 3.00 / 3.00 / 2.35 / 1.23 | 4 of 7 | 927 | 278 | 20-35 | 3.5 |
+| + cshunt=1e-15 | 3.00 / 3.00 / 3.00 / 1.89 / 3.00 / 3.00 / 3.00 | 6 of 7 | 866 | 274 | 20-37 | 3.5 |
+| trap, reltol 1e-3 | 3.00 / 1.23 / 3.00 / 0.81 / 2.79 / 3.00 / 3.00 | 4 of 7 | 850 | 190 | 23-30 | 2.8 |
+| trap + vntol=1e-7 | 3.00 / 2.77 / 3.00 / 3.00 / 3.00 / 1.91 / 3.00 | 5 of 7 | 792 | 198 | 22-26 | 3.3 |
+| gear maxord=1 | 2.42 / 2.45 / 0.59 / - / - / - / - | 0 of 3 | 4553 | 2613 | 338-347 | 3.5 |
+| gear, maxstep 2 ns | 2.09 / 0.74 / 3.00 / - / - / - / - | 1 of 3 | 1673 | 403 | 83-84 | 4.0 |
+| gear, maxstep 1 ns | 0.55 / 3.00 / 2.74 / - / - / - / - | 1 of 3 | 2204 | 492 | 131-134 | 2.4 |
+| gear + vntol=1e-7, maxstep 2 ns | 1.96 / 2.35 / 3.00 / - / - / - / - | 1 of 3 | 1593 | 410 | 83-84 | 3.1 |
+| trap, maxstep 2 ns | 2.44 / 3.00 / 2.25 / - / - / - / - | 1 of 3 | 1100 | 136 | 49-52 | 2.8 |
+
+| setting (whole deck, tt; trtol is 1 unless xtrtol is set) | us reached | accepted / rejected | per us | points per pump cycle | CPU-s | ms per point |
+|---|---|---|---|---|---|---|
+| gear, reltol 1e-3 (present) | 3.00 (ran; ARMED 2.224 us) | 8,355 / 3,117 | 2,785 / 1,039 | 190-198 pumping, 435 with accesses | 927 | 111 |
+| the same, 0.3 Ohm supply resistance | 1.298 (NaN) | 4,879 / 1,595 | | | 526 | 108 |
+| the same, 1 Ohm supply resistance | 1.170 (NaN) | 4,353 / 1,385 | | | 460 | 106 |
+| + set xtrtol=7 | 0.850 (EN's first edge) | 1,602 / 231 | | 53 | 183 | 114 |
+| + set xtrtol=2 | 0.860 (CLK's first edge) | 2,347 / 529 | | 144 | 244 | 104 |
+| trap + vntol=1e-7 | 1.772 | 4,279 / 1,303 | | 99-114 | 516 | 121 |
+| + cshunt=1e-15 | 0.520 | 1,631 / 242 | | - | 144 | 88 |
+| + cshunt=1e-16 | 1.109 | 4,210 / 1,331 | | 195 | 436 | 103 |
+
+55. **Every stop is a NaN in the Newton solution, and the oscillator alone shows it.** The supply
+    deck stopped at 1.55 us with the erase driver (its stack node xdrv.xi0d.n4 at -1.1 to -1.2 V:
+    RV-1) and at 1.01 us (7 CPU-s) without it, "trouble with node vdd". With ngspice's debug output
+    (`set ngdebug`) each such stop prints "non-convergence, node vdd is nan" ten times: a NaN, not a
+    tolerance, ends Newton, and it then recurs at every smaller step down to 6e-20 s (vdd is only the
+    first node in the matrix; a NaN reaches every node through the solve). The whole deck's "cause
+    unrecorded" stop (set xtrtol=7, 0.850 us) prints the same. At the supply deck's stop no node was
+    outside -0.3..2.94 V and no junction of the doubler or oscillator was forward-biased by more than
+    0.17 V; the stops fall on the oscillator's kick (X through the Y inverter's threshold) and on the
+    doubler drivers' edges. Narrowed on diagnostic copies (benches/solver_study.py --sub): it stops
+    with the comparator, bias and buffers out; with the oscillator's rppd and every cmim replaced by
+    ideal elements; and with the oscillator cell alone (18 lv PSP devices, its own rppd and cmim,
+    20 fF on each phase, OSC_EN held high, the deck's VDD ramp; every node with a DC path), which
+    stopped with the NaN for 3 of 16 supply resistances from 1 mOhm to 5 Ohm (0.6, 0.9 and 1.5 Ohm) at
+    about 1.4 CPU-s a run. Each of its 18 devices driven
+    alone with the saved terminal waveforms of the last 20 ns gave no NaN, and the gate-current,
+    impact-ionisation and GIDL switches of the kit's PSP cards made no difference; the kit's PSP103
+    Verilog-A has no $limit, so ngspice limits no junction or gate voltage of these devices between
+    Newton iterations. itl4=50 and newtrunc gave bit-identical runs; pivrel=0.1, gmin=1e-10,
+    rshunt=1e12, cshunt=1e-16 and trapezoidal integration each still stopped the lone oscillator
+    (its copy with ideal passives) for 1 or 2 of 8 resistances. Settings move the stops (table) and none removes them; a 1 fF shunt on
+    every node (cshunt=1e-15) came closest on the supply deck (6 of 7) but moved the access bench's
+    read access from 2.293 to 2.608 ns at tt, and stopped the whole deck at 0.52 us. The present
+    setting ran the whole deck through with 0.5 Ohm of supply resistance but not with 0.3 or 1 Ohm. Open
+    (whole-circuit-stall): where the NaN first appears (a device evaluation at an unlimited Newton
+    iterate, or a near-singular matrix) is not found.
+56. **Any trtol above 1 stops the whole circuit at its first input edge.** With `set xtrtol=7` the
+    whole study deck stopped exactly at the d_source event of EN's first edge (0.850 us), with
+    `set xtrtol=2` at CLK's first edge (0.860 us), both "cause unrecorded" (with debug output: the
+    NaN of item 55); ngspice's XSPICE default trtol of 1 ran through. xtrtol is not used.
+57. **A rerun outside signoff ran without the logic.** The first reruns of the whole deck linked only
+    the run folder's .spice files, not the compiled logic that signoff links beside the deck
+    (d_cosim printed "Unable to open input file"); OSC_EN never rose and the pump never ran, yet the
+    run "ran through". Fix: the study script links every file of the run folder; those runs are not
+    in the table.
+58. **The doubler's junctions carry start-up charge.** In the supply deck at tt the p+ sources of the
+    isolation switch XMS (on VP, well on VSTORE), the precharge XMP (on VDD, well on VSTORE) and the
+    output pair M3/M4 (on T1/T2, well on VP) forward-bias into their wells by 1.36, 0.96 and 0.90 V
+    while the pump charges an empty store (item 39's suspicion, measured). A trial with switched
+    wells (each well at the higher of its two rails through hv PMOS well switches and a 1 MOhm rhigh
+    anchor) cut this to 0.48 V at start-up (0.68 V on XMS in each charging cycle) and left
+    doubler_level unchanged (2.384 V tt, 2.148 V ss_cold), but the precharge fell from 0.46 to 0.14 V
+    at tt (0.30 V with XMP 4x wider) and, with XMP 4x wider, the charging constant rose from 0.65 to
+    1.07 us at tt and from 1.17 to 2.90 us at ss_cold: the junctions do part of the pump's start-up work, and the MOS path
+    alone is too weak. Not taken; the stops did not move with it either. Open (doubler-junctions).
+59. **Where the time points go (RV-3).** In the whole deck at tt with the present setting: about 190
+    points a pump cycle (58 ns) while the pump charges the store, 87 % of them within +-5 % of the
+    cycle from the two phase edges; the accesses before ARMED add about 170 points an access cycle (1,020 points
+    from 0.85 to 1.00 us against 513 in the next 150 ns of pumping alone); after arming, with the pump
+    stopped, 3 points in 150 ns. The node with the largest local error at each point (voltage
+    estimate, 1.05-1.20 us) was a doubler node at 63 % of the points (the drivers' middle stages D2
+    and A2, which also drive the gate pump's 0.2 pF; the switch gate SWG, kicked by XMS each cycle;
+    the bottom plates B1/B2), then the oscillator (Y, the dead-time nodes PH1D/PH2D, the NANDs'
+    inner nodes) and the PH1 buffer of topup_io.
