@@ -31,8 +31,9 @@ build/rtl/active_cosim.vvp: $(COSIM_SRC)
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -s powercycle_cosim -Ppowercycle_cosim.SCHEDULE=1 -o $@ $(COSIM_SRC)
 
-# The whole circuit at tt through powercycle. CPU: not yet measured to its end (the run stops early
-# until the erase driver of the review of the first landing, RV-1, is in).
+# The whole circuit at tt through powercycle. CPU: not yet measured to its end: the run stops at
+# "timestep too small" at 1.03 us of 27.5 us after 350 CPU-s (review of the first landing, RV-1, RV-2),
+# and the measurement prints no figure for a run cut off (RV-7), so make sim fails.
 sim: rtl
 	signoff sim signoff/filek.toml powercycle --corner tt --samples 0 --out build/sim
 

@@ -112,7 +112,7 @@ Block budgets from the plan (same runs):
 | cmp | about 70 s (with its power-up run) | - |
 | logic | about 2 s | - |
 | flow | about 60 s (ORFS, one core) | - |
-| powercycle | does not run through: on the bench host it stops at "timestep too small" at 0.733 us at tt (erase driver, review RV-1), 2,573 points in 225 CPU-s (87 ms a point), with the review's solver tolerances in a private configuration (`signoff sim` powercycle, tt); its schedule waits for ARMED, makes 96 accesses at 10 ns and two pumping power-ups, and ends near 10 us at tt (27.5 us stop time, idle after) | 12 min at ss_cold |
+| powercycle | does not run through: on the bench host it stops at "timestep too small" at 1.03 us of 27.5 us at tt after 350 CPU-s (3,447 points, about 100 ms each; `make sim`), and at 0.733 us with the review's solver tolerances (erase driver, review RV-1); its schedule waits for ARMED, makes 96 accesses at 10 ns and two pumping power-ups, and ends near 10 us at tt (idle after) | 12 min at ss_cold |
 | active | not run through (same cause) | 2 min |
 
 The whole-circuit timing of the plan's step 6 (1 us of accesses): the access bench (the same core and
