@@ -20,8 +20,9 @@ FILEK powercycle: the whole macro through two power cuts, the key and then its c
 *   first cut: every input low, the supply off (1 us ramp), RST_N low once VDD is 0, off 1.2 us,
 *   restored; 16 power-up reads (RST_N high with them); wait for ARMED; the complement written and
 *   read; second cut with RST_N falling as the ramp starts, so that the pump runs (a burst) while VDD
-*   falls (design review DR-1); off 1.2 us; restored with the logic held in reset (the pump off: the
-*   rest of the run is idle); 16 power-up reads.
+*   falls (design review DR-1); off 1.2 us; restored (RST_N high as after the first cut; the logic's
+*   settling burst refills the store and the pump stops once it is armed, so the rest is idle); 16
+*   power-up reads.
 *   Off time 1.2 us: erasure is judged from VDD reaching 0 against 1.0 us, so the supply stays off
 *   0.2 us longer than the bar, and a late erasure reads as a figure above the bar instead of being cut
 *   off at it; the restore's power-up words then show whether the cells were left equal. No row needs a

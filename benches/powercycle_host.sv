@@ -184,9 +184,11 @@ module powercycle_host #(
       burst(1'b1, 1'b1);  // the complement
       burst(1'b0, 1'b1);
       cut(1'b1);  // RST_N falls as the ramp starts: the pump runs while VDD falls (DR-1)
-      // The logic stays in reset after this restore: the run ends with the power-up words, and with the
-      // pump off the rest of the run is idle and cheap.
-      power_up(1'b0, -1);
+      // The reset is released after this restore as after the others: the top-up logic runs its
+      // settling burst and stops the pump once the comparator reports the store armed, so the rest of
+      // the run is idle. (Held in reset, the logic would keep the pump running to the stop time:
+      // osc_en is high while rst_n is low, rtl/topup.sv.)
+      power_up(1'b1, -1);
       burst(1'b0, 1'b0);  // power-up words 2
       $display("powercycle_host: done at %0.1f ns, %0d reads", $realtime, reads);
     end else begin

@@ -121,7 +121,7 @@ Block budgets from the plan (same runs):
 The whole-circuit timing of the plan's step 6 (1 us of accesses): the access bench (the same core and
 bias) costs about 9 s of CPU per 10 ns access cycle. `powercycle`'s schedule is driven by a bench host
 (benches/powercycle_host.sv) that waits for ARMED instead of a fixed 10 us and accesses at the access
-bench's 10 ns cycle: 96 accesses, two power-ups that pump (the third restore keeps the logic in reset),
+bench's 10 ns cycle: 96 accesses, three power-ups that pump (each restore releases the reset and refills the store),
 1.2 us off times; the review of the first landing (RV-3) measured about 9,300 time points per us while
 the pump charges the store and 22 per us idle. Its CPU at ss_cold against the 12-minute budget is not
 measured yet: the run stops first (see `signoff/pending`, sim-time).
