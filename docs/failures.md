@@ -317,3 +317,114 @@ whole-circuit decks moved to the bench host; its figures below are of that deck.
     and A2, which also drive the gate pump's 0.2 pF; the switch gate SWG, kicked by XMS each cycle;
     the bottom plates B1/B2), then the oscillator (Y, the dead-time nodes PH1D/PH2D, the NANDs'
     inner nodes) and the PH1 buffer of topup_io.
+
+## Where the NaN comes from (review of the first landing, RV-2; runs outside signoff on the study's lone-oscillator copy)
+
+The lone-oscillator copy of item 55 (benches/solver_study.py's diagnostic copy of the supply deck: the
+oscillator cell, 20 fF on each phase, OSC_EN held high, the power-up ramp behind R; ideal R and C in the
+oscillator, or the kit's rppd and cmim) runs in about 2 CPU-s, so it was run under gdb and over 20 supply
+resistances (0.1-3 Ohm) at a time.
+
+60. **The NaN is made inside the kit's PSP model, from a Newton iterate near 1e9 V, and ngspice cannot
+    leave it.** With floating-point traps on (FE_INVALID, through a preloaded library) the first
+    invalid operation of a stopping run (R = 0.5 Ohm, stop at 2.178 us) is in `eval_0` of
+    psp103.osdi, at 2.1799 us; runs to 2.17 us trap nothing, and neither does a 20 ns run. The
+    solution vector handed to that evaluation holds node voltages of -7.9e8 V (VDD), about 1e9 V on
+    several gates and -8.3e86 V on one device's internal node: a Newton iterate far off, not a bias
+    the circuit reaches. Such iterates are common and mostly recover: at 1.094 us of the same run
+    an iterate had the oscillator's node Y at 143.7 V and VDD at 6.57 V, and the step then converged.
+    Cause: the regenerative kick loop of the oscillator (Z -> Ck -> X -> Y -> Z) has a nearly
+    singular Newton system at its flip, and the kit's PSP103 Verilog-A has no `$limit` (item 55), so no device
+    voltage is limited between iterations (the built-in SPICE MOS models are). Once one iterate gives
+    a NaN, ngspice's transient loop cuts the step by 8 and iterates again from the last iterate, not
+    from the last accepted solution (ngspice's dctran.c and niiter.c, read in a public copy of its
+    sources, not necessarily the installed version's: no restore of the solution on a rejected step), so every retry starts from the NaN down to 6.25e-20 s. This is why
+    no tolerance removes the stops and why any small change moves them (items 55-56).
+61. **A smaller trtol makes the flips rarer to explode, at twice the points.** Lone oscillator, 20
+    supply resistances each, gear, reltol 1e-3, stops within 3 us: trtol 1 (the XSPICE default) 7 and
+    9 of 20 (kit R and C / ideal R and C), 4,800 points a run; trtol 0.5: 6 and 7; trtol 0.2: 2 and 1,
+    8,300-8,650 points; trtol 0.1: 1 and 2, 10,200 points. The default trtol of a deck without XSPICE
+    (7): 2 and 8 of 20. pivtol 1e-6 or 1e-5 (3-6 of 20), 1-10 fF on the oscillator's inner nodes
+    (0-5 of 20) and 2 fF on its stack nodes (2 of 10): no clear change. Not taken as the setting: the
+    whole circuit would cost about twice its CPU, and a 7 % chance of a stop in 3 us of the
+    oscillator alone does not carry a 12 us run with some 2,400 devices. The whole powercycle deck at
+    tt with `set xtrtol=0.2` (`signoff sim` with that line in a copy of the configuration) stopped
+    at its first step, 1e-11 s ("timestep too small", timestep 0), in 7 CPU-s.
+    Open: the repair is in the simulator (restart a rejected step from the last accepted solution)
+    or in the device model (voltage limiting), neither of which is the project's; within the
+    project, only fewer regenerative flips per simulated us (fewer pump cycles) lower the exposure.
+
+## The erase driver, second design (review of the first landing, RV-1)
+
+62. **Bias resistor dumped its body charge.** With the VSTORE-side rhigh switched at its low end, the
+    resistor body (charged to VSTORE) lifted NBI by 0.28 V at the trip. Fix: switch at the
+    resistor's top (XSW), with the body at NBI while off.
+63. **Detector hysteresis and lag from a changing bias.** The first VSTORE resistor gave 3x the trip
+    bias, and the detector never released on restore, even at 1.2 V. Fix: the VDD path opens at the
+    trip, and the VSTORE path is sized to about the bias at the trip (28 MOhm against 10 MOhm).
+64. **Reference cells built as differences of differences.** With cell 2's hv half a diode into P2,
+    a 17 % short sink left XD2 at a fifth of its unit and P4 moved about 40 mV with the bias. Fix:
+    the hv half is a source follower (drain VSS), so each cell current is one difference.
+65. **Narrow-width mirror errors.** Sinks of 0.6 um against a 3.6 um master gave 2.2 units for 2.
+    Fix: every mirror is built from fingers of the unit width (ng).
+66. **Trip lag on the 1 us ramp, 110-225 mV.** The first landing's current steering (XNC, XMC, XG2,
+    XP2) was a chain of nA nodes. Fix: a VDD-domain inverter on DM, a static latch in the VSTORE
+    domain, a cascode and a follower clamp on DM. The lag (slow trip less fast trip) is now 72 mV at
+    tt and 80-110 mV at the cold corners (open: trip_window).
+67. **Restore late (rail_idle).** Resetting the latch at DMB's threshold needed DM to swing 0.3 V on
+    restore (release at about 1.15 V of VDD). Fix: a reset-dominant latch reset by DMR (DM above about
+    0.55 V): release at 1.05-1.07 V in an intermediate state; with the later change of Ib it is back
+    at about 1.10 V (open: erase_rail_idle, rail_idle).
+68. **Reference took tens of us to start.** Cause: lv diodes of 12/2 and 24/2 um (0.2-0.4 pF of gate)
+    charged by nA units, 0.2 pF of cmim on P3 and P4, and NBI's resistor body (about 0.37 pF for
+    20 MOhm: about 5 us, growing as R squared). Fix: lv devices 0.25 um long (3 fF), which also made
+    the cells flatter (0.391-0.395 V), a 10 MOhm XRB, no cmim on NBI, start-up followers XUP and XUG.
+    Still several to tens of us after VSTORE is up (open: erasedrv-startup).
+69. **Start-up followers from VDD drained the reference into the falling VDD.** Followers on VGE and
+    NBI with drains on VDD, gated by BX (which lags VDD's fall by its RC), left ERASE at 0.70 V with
+    3 uA flowing while erasing. Drains on XSB's side, or an lv diode clamping BX to VDD, made the
+    supply-only check stop. Fix: both left out.
+70. **Detector reference in the wrong regime.** XM1 at W/L 0.2 ran in moderate inversion against a
+    deep-weak-inversion replica, and Ib at L 0.5 um against a 1 um master moved 16-52x over the
+    corners: the slow trip spread 0.90-1.24 V. Fix: XRP W/L 10 and XM1 W/L 2, both 0.5 um long, and
+    Ib on the master's length: slow trip 1.029 V (tt) and 1.087 V (ff_hot) in the bench.
+71. **The bench's VDD/2 stand-in kicked the bench's VDD.** The 240 cells' share of gate (0.34 pF) went
+    to a node held by two 20 kOhm resistors; the rail's edge then kicked VDD at the trip of the 100 us
+    ramp and the run stopped (node vdd, tt). Fix: 2 kOhm.
+72. **The whole array as the bench's ERASE load was over the CPU budget** (its first 6 us took over 2
+    CPU-minutes at tt). Replaced by one row of 16 real bitcell7 cells powered from the bench's VDD
+    (alternating data, word line at VSS, bit lines at VDD through rppd) and 0.34 pF of cmim to a
+    VDD/2 node for the other 240 cells.
+73. **GD diode stacks were nodes held by gmin.** At ss_cold and sf_cold the 3-high hv PMOS diode
+    stacks comparing VSTORE - VDD with VDD carried about 0.1 pA, and the 100 us ramp stopped at
+    "timestep too small" (node vdd) at 8.7-8.9 us: RV-1's defect again. Fix: stacks removed, GUARD is
+    the trip alone; both corners then ran all five runs. A GD at nA is still to be designed
+    (open: erasedrv-guard, RV-11).
+
+## The whole-circuit decks on a bench host (review of the first landing, RV-3)
+
+74. **Two Icarus co-simulations in one ngspice.** A second d_cosim instance of ivlng stops with "This
+    VVP simulation has already run and can not be reused" (libvvp is loaded once a process; a copy of
+    libvvp under another name asserted in codespace_init; a Verilator host beside Icarus crashed
+    ngspice). Fix: the deck runs the top-up logic and the host in one Icarus top
+    (benches/powercycle_cosim.sv) and builds the macro from filek_core with filek_top's two bridges
+    (benches/macro_pins.sp; tests/test_macro_pins.py keeps them equal).
+75. **The supply's bare ramp stops the whole circuit at 0.23 us (tt).** With the supply from a bridge
+    (or a one-segment PWL) the run stopped at 0.226 us; a 2 ns step limit alone did not help
+    (0.233 us); 2 ns PWL vertices (breakpoints: order 1 and a cut step after each) let it run to
+    0.84 us. Fix: a ramp ticker (two XSPICE gates gated by the host's ramping bit) whose bridge posts a
+    breakpoint every 2 ns during the ramps, about 3,500 points over 3.5 us of ramps (open:
+    powercycle-ticker).
+76. **"time reversal" in the Icarus shim.** A host output made by its own Verilog delay, or an input
+    event that the step passed by more than d_cosim's 1 ns output delay, makes d_cosim cut ngspice's
+    step back; where the redone step failed too, ngspice went behind the co-simulator's time ("Error:
+    time reversal"), which voids the run. Fix: the host has no Verilog delay (it waits on ten XSPICE
+    d_buffer timer lines), and every co-simulation input also drives a bridge whose input event posts a
+    breakpoint at its own time.
+77. **Icarus 13 has no unpacked or packed array parameters** ("sorry"): the key is one 256-bit
+    localparam, and the timer lines' loop times a function.
+78. **The last restore held the logic in reset, which keeps the pump running.** The first host kept
+    RST_N low after the second cut's restore to make the tail idle; but the top-up logic holds OSC_EN
+    high while RST_N is low (rtl/topup.sv), so the pump would have run to the stop time (about 190
+    points a pump cycle). Fix: the reset is released as after the first cut; the settling burst
+    refills the store and the pump stops once the store is armed.
