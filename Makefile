@@ -46,7 +46,7 @@ study: rtl
 	-signoff sim signoff/study.toml study_supply --corner tt --samples 0 --out build/study_supply
 	-signoff sim signoff/study.toml erasedrv_supply --corner tt --samples 0 --out build/study_erasedrv_supply
 
-units:
+units: host-test
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
 
 # The bench host alone in Icarus, ARMED driven by the test (tests/powercycle_host_tb.sv): each schedule,

@@ -24,7 +24,7 @@ FILEK erasedrv bench: trip (1 us and 100 us ramps), GUARD, rail rise, level, ove
 *                  (each a 400 ns window), of the integral of min(I(charging source + boost),
 *                  I(pull-down)), the current that passes through both; budget <= 0.1 pC (DR-2);
 *                  q_crowbar_trip_pc is the trip edge's alone
-*   rail_idle_mv   highest ERASE while VDD >= 1.08 V (0 to 1 us, and from VDD passing 1.079 V on the
+*   rail_idle_mv   highest ERASE while VDD >= 1.08 V (0 to 1 us, and from VDD passing min(1.079 V, VDD less 5 mV) on the
 *                  restore to the end); row rail_idle (< 50 mV)
 *   i_idle_na      mean current out of Cstore from 0.5 to 1.0 us (VDD steady); budget <= 20 nA
 *   i_vdd_na       mean current from VDD into the driver's VDD pin over the same window (bias and
@@ -87,8 +87,8 @@ Xe VDDX VSTORE ERASE GUARD VSS erasedrv
 * budget: its first 6 us took over 2 CPU-minutes at tt) plus 15 more rows as capacitance: each
 * cell's erase gate is about 1.4 fF (0.35 pF for 256, measured at ff_hot); the 240 cells left out
 * couple through their channels to cell nodes that sit near VDD/2 once equalised, so their share
-* (0.34 pF, 223 um2 of cmim) goes to HV, a node held at VDD/2 by two 2 kOhm rppd from VDD and
-* VSS (stiff, so that the rail's own edge does not kick the bench's VDD through it: with 20 kOhm
+* (0.34 pF, 223 um2 of cmim) goes to HV, a node held at VDD/2 by 2 kOhm from the bench's supply
+* source and 2 kOhm of rppd to VSS (stiff, so that the rail's own edge does not kick the bench's VDD through it: with 20 kOhm
 * the 100 us ramp stopped at 'timestep too small' at the trip); the rail's own wire (80 fF) to VSS. The row's cells are powered from this VDD and hold
 * alternating data; their word line is held at VSS and their bit lines at VDD through 1 kOhm of
 * rppd each (0.5 x 1.9 um)
@@ -143,7 +143,11 @@ XRB15 BL15 VDD VSS rppd w=0.5u l=1.9u
 XRBB15 BLB15 VDD VSS rppd w=0.5u l=1.9u
 .ic v(xc0.q)={vdd*von} v(xc0.qb)=0 v(xc1.q)=0 v(xc1.qb)={vdd*von} v(xc2.q)={vdd*von} v(xc2.qb)=0 v(xc3.q)=0 v(xc3.qb)={vdd*von} v(xc4.q)={vdd*von} v(xc4.qb)=0 v(xc5.q)=0 v(xc5.qb)={vdd*von} v(xc6.q)={vdd*von} v(xc6.qb)=0 v(xc7.q)=0 v(xc7.qb)={vdd*von}
 + v(xc8.q)={vdd*von} v(xc8.qb)=0 v(xc9.q)=0 v(xc9.qb)={vdd*von} v(xc10.q)={vdd*von} v(xc10.qb)=0 v(xc11.q)=0 v(xc11.qb)={vdd*von} v(xc12.q)={vdd*von} v(xc12.qb)=0 v(xc13.q)=0 v(xc13.qb)={vdd*von} v(xc14.q)={vdd*von} v(xc14.qb)=0 v(xc15.q)=0 v(xc15.qb)={vdd*von}
-XRH1 VDD HV VSS rppd w=0.5u l=3.8u
+* the divider's top from the bench's source (VDDS in runs 1-4, VSTPS in run 5, selected as VDD is),
+* not from VDD: 0.27 mA through 2 + 2 kOhm from VDD sagged VDD by 27 mV behind the 100 Ohm, so at the
+* 1.08 V corners VDD settled about 27 mV low and the bench's restore window was empty
+RH1 VDDS HV {2k + vstep*1e12}
+RH1S VSTPS HV {2k + (1-vstep)*1e12}
 XRH2 HV VSS VSS rppd w=0.5u l=3.8u
 XCh ERASE HV cap_cmim w=14.9u l=14.9u
 XCer ERASE VSS cparasitic c=80f
@@ -194,8 +198,14 @@ if qc2 > qc1
   let q_crowbar_pc = 1e12*qc2
 end
 * ---- idle rail and currents
-* the corner's VDD (>= 1.08 V) holds until 1 us; after the restore, from VDD passing 1.079 V
-meas tran tv2 when v(VDD)=1.079 rise=1 from=3u
+* the corner's VDD (>= 1.08 V) holds until 1 us; after the restore, from VDD passing
+* min(1.079 V, the corner's VDD less 5 mV): behind the 100 Ohm, at the 1.08 V corners, VDD settles a
+* few mV under 1.08 V after the restore (1.0783 V at ss_cold) and 1.079 V was never crossed
+let vth2 = vsup - 0.005
+if vth2 gt 1.079
+  let vth2 = 1.079
+end
+meas tran tv2 when v(VDD)=$&vth2 rise=1 from=3u
 meas tran ri1 max v(ERASE) from=0 to=1u
 meas tran ri2 max v(ERASE) from=$&tv2 to=6u
 let rail_idle_mv = 1000*ri1

@@ -56,10 +56,12 @@ The top-up logic is `rtl/topup.sv`.
 
 ## Use
 
-- `make sim`: the whole circuit at the typical corner (`powercycle`), printing its figures.
-- `make study`: the solver study's two short reproducers at the typical corner (the secure supply
-  alone, and the whole macro through power-up, three accesses and arming; `signoff/study.toml`, not
-  run by CI); `benches/solver_study.py` reruns one of their run folders under other simulator settings.
+- `make sim`: the whole circuit at the typical corner (`powercycle`), printing its figures; it prints
+  none while the run stops early (it does now: see "State"), and then fails.
+- `make study`: the solver study's short reproducers at the typical corner (the secure supply alone,
+  and with the erase driver through a power cut; `signoff/study.toml`, not run by CI);
+  `benches/solver_study.py` reruns any signoff run folder (a powercycle run's too) under other
+  simulator settings or as a diagnostic copy.
 - `make test`: what CI runs (`.ci/run` installs what it can and calls it): builds the logic and the
   whole-circuit decks' bench host, runs the unit tests of the measurement code and the host's own
   test in Icarus, then `signoff run` whole on each configuration in `signoff/`, and prints
@@ -70,72 +72,80 @@ The top-up logic is `rtl/topup.sv`.
 ## Results
 
 Every figure names the run that made it. All are schematic (no block is drawn yet) and transistor level.
-"make test" means one `make test` on a clean clone (the CI path), 2026-12-22, whose `signoff run` ended
-SIGNOFF OPEN (its table is `build/signoff/filek/spec/table.md`); "sim" means `signoff sim
-signoff/filek.toml BENCH --corner C` in the same session, nominal unless samples are given.
+"run" means `signoff run signoff/filek.toml -j 6` in the session of 2026-12-23 on this branch's
+sources (verdict: everything that failed is on `signoff/pending`); "sim C" means `signoff sim
+signoff/filek.toml BENCH --corner C --samples 0` in the same session, after the erase driver bench's
+restore-window fix; the CI run of the landing is the one that counts (`issues ci`).
 
 | row (specification) | limit | figure | run, corner | view |
 |---|---|---|---|---|
-| read_access | <= 5 ns | 2.29 (tt) to 3.12 (ss_cold) ns, worst at ss_cold | make test | schematic |
-| wakeup | <= 100 ns | 6.24 (tt) to 7.07 (ss_cold) ns | make test | schematic |
-| read_snm | mean-3 sigma >= 100 mV | 203.0 (tt), 250.6 (ss_cold), 144.0 (ff_hot), 243.1 (sf_cold), 128.4 (fs_hot) mV | make test, 50 samples a corner | schematic |
-| osc_startup | <= 200 ns | 37.1 (tt), worst 47.8 (ss_cold) ns | make test | schematic |
-| driver_stability | <= 10 % | 2.5 (tt), 6.9 (ff_hot), 3.7 (fs_hot) %; at ss_cold and sf_cold the bench's operating point fails (runs outside signoff, on the bench one step earlier, gave 3.5 and 4.5 %) | make test; sim erasedrv | schematic |
-| arming | <= 10 us | 0.899 us, but at VSTORE 1.837 V, below the armed level (design review DR-6) | powercycle deck run outside signoff at tt with a 1 ns step limit, stopped at 10.19 us | schematic |
-| erasure, rail_idle, rail_peak, readwrite, function_typical, function | see the specification | not measured: the whole-circuit run stops before the key is written (rail_idle would fail: ERASE rose to 0.4 V at power-up in the run outside signoff) | sim powercycle, tt; the run outside signoff as above | schematic |
-| active_current | <= 150 uA at tt | not measured (whole circuit, as above) | sim active, tt | schematic |
+| read_access | <= 5 ns | 1.91 to 3.12 ns over the five corners, worst at ss_cold | run | schematic |
+| wakeup | <= 100 ns | 5.86 to 7.07 ns, worst at ss_cold | run | schematic |
+| read_snm | mean-3 sigma >= 100 mV | 128.4 mV at fs_hot (worst) to 282.9 mV, 50 samples a corner | run | schematic |
+| osc_startup | <= 200 ns | 30.3 to 47.8 ns, worst at ss_cold | run | schematic |
+| driver_stability | <= 10 % | 10.7 (tt, run), 11.8 (ss_cold, sim), 13.6 (ff_hot, sim), 12.1 % (sf_cold, run's log); no figure at fs_hot (operating point) | run; sim erasedrv | schematic |
+| erasure, rail_idle, rail_peak, arming, readwrite, function_typical, function | see the specification | not measured: every powercycle run stops at "timestep too small" before arming (0.27-2.05 us; tt 1.59 and 0.86 us): a Newton iterate near 1e9 V at a regenerative flip gives a NaN in the kit's PSP model and ngspice retries from it (docs/failures.md, items 55-61) | run, 10 runs | schematic |
+| active_current | <= 150 uA at tt | not measured: the run stops at 1.88 us (same cause) | run | schematic |
 | pd_current, model_agreement | | the model is not built | - | model |
-| logic_bench, logic_reset | 0 | 0 failures (20 checks), 0 unknown outputs (2,180 samples) | make test | RTL |
-| flow_slack_slow, flow_slack_fast, flow_violations | >= 0, >= 0, 0 | 1.04 ns, 0.15 ns, 0 | make test (flow/run.sh: ORFS, ihp-sg13g2) | routed |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | run | RTL |
+| flow_slack_slow, flow_slack_fast, flow_violations | >= 0, >= 0, 0 | 1.04 ns, 0.15 ns, 0 | run (flow/run.sh: ORFS, ihp-sg13g2) | routed |
 
-Block budgets from the plan (same runs):
+Block budgets from the plan and the project's own rows (same runs):
 
-| block budget | figure |
+| block budget (row) | figure |
 |---|---|
-| doubler: VSTORE >= 2.05 V at ss_cold, 1.08 V, under load | 2.385 V (tt), worst 2.147 V (fs_hot) (make test); charging constant 0.41-1.17 us; arming 0.46-2.11 us from 0 (sim doubler) |
-| doubler: reverse charge per dead time (DR-9) | below 0.001 pC at every corner |
-| osc: 10-20 MHz, non-overlap 0.3-1 ns | 10.74-18.50 MHz, 0.34-0.88 ns over the five corners (make test) |
-| cmp: armed 2.00 V, sag 1.90 V within +-25 mV (3 sigma) | armed 1.995-1.998 V, sag 1.892-1.907 V (nominal, five corners); 20 samples at tt: 1.978-2.017 V and 1.877-1.915 V at 3 sigma, inside the window (make test) |
-| cmp: <= 300 nA from VDD | 166-262 nA (sim cmp, re-centred); its level reference settles 4.4-22 us after VDD |
-| erasedrv: trip 0.95-1.05 V of VDD (second review, case 3) | 0.81-0.89 V on a 1 us ramp, 0.94-0.98 V on a 100 us ramp (make test at tt, ff_hot, fs_hot; sim erasedrv) |
-| erasedrv: ERASE 1.15-1.32 V while erasing | 1.118-1.175 V settled; 1.215-1.257 V from a full store; at power-up 19-49 mV (sim erasedrv, third cut) |
-| erasedrv: <= 20 nA idle, <= 0.1 pC crowbar per edge, charge per erase <= 2.6 pC | 7.9-12.2 nA, 0.007-0.018 pC, 1.83-2.19 pC (sim erasedrv, third cut) |
-| bitcell7: equalises with VDD at 1.0 V and ERASE 1.0 V | every corner, 2 samples, within 0.2-0.52 ns (make test); lowest ERASE 0.70-1.0 V (sim cellerase) |
+| doubler: VSTORE >= 2.05 V under load (doubler_level) | 2.147 (fs_hot, worst) to 2.619 V (run) |
+| doubler: reverse charge per dead time (DR-9) | below 0.001 pC at every corner (first landing's run; the doubler is unchanged) |
+| osc: 10-20 MHz, non-overlap 0.3-1 ns (osc_frequency, osc_nonoverlap) | 10.74-18.50 MHz, 0.34-0.88 ns (run) |
+| cmp: armed 2.00 V, sag 1.90 V within +-25 mV (cmp_armed_level, cmp_sag_level, and the 20-sample spreads at tt) | armed 1.995-1.998 V, sag 1.892-1.907 V (five corners); 3 sigma of 20 samples at tt 1.978-2.017 V and 1.877-1.915 V (run) |
+| cmp: <= 300 nA from VDD (cmp_current); tap lag <= 100 ns (cmp_tap_lag) | 166-262 nA; -2.8 to -2.6 ns (run) |
+| access bench: a write while ARMED is low, clocked writes during PD (refused_write, pd_clock) | 0 bits and 0 bits at every corner (run) |
+| erasedrv, second design (RV-1): trip 0.95-1.05 V on 1 us and 100 us ramps (trip_window, trip_window_slow) | 1 us: 0.957 (tt), 0.862 (ss_cold), 1.030 (ff_hot), 0.890 V (sf_cold); 100 us: 1.029 (tt), 0.973 (ss_cold), 1.087 V (ff_hot); at fs_hot the driver starts tripped |
+| erasedrv: ERASE 1.15-1.32 V while erasing (erase_level, erase_ceiling, erase_low) | settled 1.126-1.157 V; from a full store 1.15-1.16 V; lowest from trip + 200 ns 0.904-1.069 V |
+| erasedrv: lowest erasing VSTORE <= 1.75 V (erase_headroom) | 1.700 (tt), 1.753 (ss_cold), 2.040 V (ff_hot) |
+| erasedrv: <= 20 nA idle, <= 0.2 uA from VDD, <= 0.1 pC crowbar, <= 2.6 pC an erase | 8.8-33.3 nA; 75-380 nA; 0.0012-0.0020 pC; 2.24-3.35 pC |
+| erasedrv: ERASE < 50 mV with VDD in range (erase_rail_idle), after a 1.32 -> 1.08 V step with VSTORE 2.64 V (erase_rail_step) | 0.9 mV (ss_cold) but 1.2 V at tt and ff_hot (released only at about 1.10 V on the restore); step: 3.7 mV (ss_cold), 1.35 V (tt, ff_hot) |
+| bitcell7: equalises with VDD at 1.0 V and ERASE 1.0 V (cell_erase) | 0.2-0.52 ns at every corner, 2 samples (run) |
 
-### CPU time per bench run (one thread, this machine)
+### CPU time per bench run (one thread)
 
-| bench | CPU per run | budget in the plan |
+Wall seconds a run in the run above (`-j 6` on 8 cores, so about the CPU time), from its run folders:
+
+| bench | seconds a run | budget in the plan |
 |---|---|---|
-| snm | under 1 s | 5 s |
-| access | about 45 s (tt, ss_cold) with 5 cycles; 53 s at tt with the refused write and the PD write (6 cycles, `signoff sim` access, tt) | 2 min |
-| cellerase | about 2 s | - |
-| osc | 13-19 s | 2 min |
-| doubler | 50-73 s | - |
-| erasedrv | 1.5-7 min (third cut: reltol 1e-4 in the bench) | 2 min |
-| cmp | about 70 s (with its power-up run) | - |
-| logic | about 2 s | - |
-| flow | about 60 s (ORFS, one core) | - |
-| powercycle | does not run through: on the bench host it stops at "timestep too small" at 1.03 us of 27.5 us at tt after 350 CPU-s (3,447 points, about 100 ms each; `make sim`), and at 0.733 us with the review's solver tolerances (erase driver, review RV-1); its schedule waits for ARMED, makes 96 accesses at 10 ns and two pumping power-ups, and ends near 10 us at tt (idle after) | 12 min at ss_cold |
-| active | not run through (same cause) | 2 min |
+| snm | 0-1 | 5 s |
+| access | 49-57 (6 cycles: the refused write and the PD write added) | 2 min |
+| cellerase | 1-3 | - |
+| osc | 13-14 | 2 min |
+| doubler | 52-64 | - |
+| erasedrv | 60-93 (five runs a corner, no private tolerances; the first landing's third cut took 1.5-7 min) | 2 min |
+| cmp | 45-73 | - |
+| logic, flow | about 2 and 60 (first landing's figures) | - |
+| powercycle | 76-604, each to its stop (0.27-2.05 us of 27.5 us; about 100 ms a point) | 12 min at ss_cold |
+| active | 638, to its stop at 1.88 us | 2 min |
 
-The whole-circuit timing of the plan's step 6 (1 us of accesses): the access bench (the same core and
-bias) costs about 9 s of CPU per 10 ns access cycle. `powercycle`'s schedule is driven by a bench host
-(benches/powercycle_host.sv) that waits for ARMED instead of a fixed 10 us and accesses at the access
-bench's 10 ns cycle: 96 accesses, three power-ups that pump (each restore releases the reset and refills the store),
-1.2 us off times; the review of the first landing (RV-3) measured about 9,300 time points per us while
-the pump charges the store and 22 per us idle. Its CPU at ss_cold against the 12-minute budget is not
-measured yet: the run stops first (see `signoff/pending`, sim-time).
+The run took 18 min wall and 105 CPU-minutes on 8 cores with `-j 6`. Measured in the whole circuit at
+tt (solver study, docs/failures.md item 59): about 190 points a pump cycle, 170 an access cycle, 3
+points in 150 ns once the pump stops. `powercycle`'s schedule is driven by a bench host
+(benches/powercycle_host.sv, with the top-up logic in one Icarus simulation) that waits for ARMED
+instead of a fixed 10 us and accesses at the access bench's 10 ns cycle: 96 accesses, three power-ups
+that pump (each restore releases the reset and the logic refills the store), 1.2 us off times; at tt it
+ends near 10 us and idles to its 27.5 us stop. Its CPU to the end is not measured: every run stops
+first (`signoff/pending`, sim-time).
 
 ## State
 
 What is built and run, and what is not, is listed in `signoff/pending` (one row per open item, with its
-best figure and reason), `docs/review.md` (the design-review findings and their status) and
-`docs/failures.md` (each design failure, its cause and fix). In short: every block is transistors and
-every transistor row has its bench; the block benches run at every corner; the whole-circuit decks
-(`powercycle`, `active`, driven by a bench host in d_cosim) are written but stop at "timestep too
-small" early in the run (0.73 us at tt, at the erase driver's floating stack nodes: review RV-1); two of the four planted faults are written (the oscillator's dead
-time, and arming while the comparator settles); the real-number model, the drawn array, the other two
-faults and the datasheet are not built.
+best figure and reason), `docs/review.md` (the design-review findings, RV-1 to RV-14 included, and
+their status) and `docs/failures.md` (each design failure, its cause and fix). In short: every block is
+transistors and every transistor row has its bench; the block benches run at every corner; the erase
+driver is a second design with no floating node (RV-1), which works at tt and misses most of its rows at
+the corners; the whole-circuit decks (`powercycle`, `active`) run on a bench host in d_cosim and their
+measurement refuses a run that stopped (RV-7, RV-13), but every run stops before arming, on a NaN that
+the kit's PSP model returns at a runaway Newton iterate and from which ngspice does not recover (RV-2,
+docs/failures.md items 55-61); so the main function (function_typical) is not shown yet. Two of the
+four planted faults are written; the real-number model, the drawn array, the other two faults and the
+datasheet are not built.
 
 ## Layout of the repository
 

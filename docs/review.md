@@ -1,7 +1,7 @@
 # FILEK review table
 
-Each finding of the plan's design review (DR-1 to DR-11) and of its second review (cases R2-1 to R2-4),
-with the test or run that covers it and its status. "Covered" stands only where the named run was made
+Each finding of the plan's design review (DR-1 to DR-11), of its second review (cases R2-1 to R2-4)
+and of the review of the first landing (RV-1 to RV-14), with the test or run that covers it and its status. "Covered" stands only where the named run was made
 and read in full; a run named in this table is listed with its figures in the README's table of runs.
 Statuses: covered (the run shows the fix working), partial (a run covers part of it; the rest is on the
 pending list), pending (the part that will cover it is named; it is on the pending list).
@@ -30,3 +30,26 @@ pending list), pending (the part that will cover it is named; it is on the pendi
 | R2-2 ARMED stays low after a warm or long reset | rtl/topup.sv: after every reset release a settling burst of 8 cycles, then ARMED from the synchronised CMP level; `logic` bench case 4 (warm reset with CMP high throughout arms after the burst) | covered (logic bench) |
 | R2-3 a supply lingering above a low trip drains the store | erasedrv: trip between 0.95 and 1.05 V at every corner, oscillator and pump working down to the trip | partial: the trip moved from 0.16-0.47 V to 0.82-0.90 V of VDD on a 1 us ramp and 0.94-0.98 V on a 100 us ramp (rows trip_window, trip_window_slow, pending); the oscillator runs at 1.0 V (9.7 MHz at ss_cold) and the pump refills to 1.99 V at 1.0 V |
 | R2-4 slow power loss: erase energy runs out while VDD holds the cells | `cellerase` bench: the cell equalises with VDD held at 1.0 V and ERASE at 1.0 V, with mismatch, at every corner; ERASE's lowest level to be raised | partial: the cell equalises at every corner with 2 samples (row cell_erase; lowest equalising ERASE 0.70-1.0 V); the erase level was raised to 1.15 V, which the driver's third cut gives at two corners of five (1.118-1.175 V; row erase_level, pending) |
+
+## Review of the first landing (RV-1 to RV-14)
+
+The review of the first landing read its cells, decks, pending list and docs and made runs on copies
+of signoff's own tt deck; its fourteen findings, each with the test or run that covers it here and its
+status. The corners issue takes RV-4 to RV-6 and RV-9 to RV-14 where this table says pending.
+
+| finding | test or run | status |
+|---|---|---|
+| RV-1 the erase driver's series stacks leave floating nodes that the solver drives to -2 V | the erase driver's second design (cells/erasedrv.spice: no MOS as a resistor, no series stacks, no device longer than 3 um, bias from 10 and 28 MOhm of rhigh, a latched trip in the VSTORE domain); its bench at the five corners with the project's solver options and no private tolerances; `powercycle` at tt to its end in CI | partial: no node of the driver is held by gmin alone any more (the diode-stack GUARD leg that was, at 0.1 pA, is out: docs/failures.md, item 73); its bench runs through at tt, ss_cold and sf_cold, stops on its 100 us ramp after the trip at ff_hot, and fails its operating point at fs_hot, where it starts tripped; `powercycle` still stops at tt, now on RV-2's cause (pending: erasure and the other whole-circuit rows) |
+| RV-2 the whole circuit's simulation is fragile beyond the erase driver | the recorded solver study (docs/failures.md, "The solver study" and "Where the NaN comes from", items 55-61): settings against time reached and points per us on the supply deck, the whole deck and the lone oscillator; accuracy against reltol 1e-4 on the doubler bench | partial: the cause is found and recorded: a Newton iterate near 1e9 V at a regenerative flip makes the kit's PSP model return a NaN (trapped in its evaluation), and ngspice retries every cut step from that NaN, so one such iterate ends the run; no setting removes it (the present one, gear and reltol 1e-3, is kept: the only one that carried the whole study deck through 3 us); trtol 0.2 makes the lone oscillator's stops rarer at twice the points, and stops the whole deck at its first step; pending: whole-circuit-stall |
+| RV-3 the whole-circuit run is several times over its CPU budget | the README's CPU table, per bench, from the runs named there | partial: the schedule is cut in the bench (a bench host waits for ARMED; 96 accesses at the access bench's 10 ns cycle; the refused write and the PD clocks moved to the access bench, rows kept; off times 1.2 us; the reset released after each restore); about 190 points a pump cycle (87 % at its two edges) and 170 an access cycle are measured; a whole run's CPU is not (it stops first; pending: sim-time) |
+| RV-4 rail_idle measured on too narrow a window; the second review's case 5 unanswered | `powercycle`'s measurement: rail_idle_mv over every point with VDD at or above min(1.08 V, VDD) less 5 mV, whole run (its unit tests); the erasedrv bench's run 5: VSTORE 2.64 V, VDD stepped from 1.32 to 1.08 V and held, rail_step_mv (row erase_rail_step) | partial: the window is repaired in the measurement (no transistor run has reached it: RV-2); case 5 fails at tt, ff_hot and fs_hot (1.34-1.36 V: the trip rises with VSTORE; pending) |
+| RV-5 the array leaks more than the power-down row allows at ff_hot | bit lines released in PD; a leak bench at 85 C at every corner; the model's pd_current at ff_hot | pending (the corners issue, then the model issue) |
+| RV-6 the comparator's reference settles too slowly to arm in time | `powercycle` rows arming and arm_level at every corner | pending (the corners issue; the whole run does not reach arming yet) |
+| RV-7 a run that stops early still prints figures | `powercycle`'s measurement (benches/powercycle_measure.py, the bench's post) prints no figure and exits non-zero unless the run reached its stop time and every read the host made is in it; unit tests with a cut-off run and one cut off after its last read | covered: the unit tests, and the real runs at tt that stopped (`make sim`: "no figure: the run stopped at 1.0317 us of 27.5000 us") |
+| RV-8 the newcomer's command (`make sim`) does not work | `make sim` prints every figure | pending: `make sim` runs and, as RV-7 asks, prints no figure for a run that stopped; it stops on RV-2's cause |
+| RV-9 the erase driver carries most of the open rows | the erasedrv bench's rows at the five corners (README, "Results") | partial: met at every corner where the bench runs: the crowbar; at some corners: trip, slow trip, erase level, ceiling, headroom, charge, idle drain, rail idle; open: see signoff/pending (the corners issue) |
+| RV-10 the comparator's levels follow VDD: on a slow decay the store may be too low to erase | cmp at VDD 1.00 V printing the sag level in volts beside erasedrv's lowest erasing VSTORE; the ramps target's hold case | pending (the corners issue) |
+| RV-11 GUARD acts no earlier than the trip: a pump enabled at the cut runs backwards | doubler, osc and erasedrv together, OSC_EN held high, VSTORE from the sag level, 1 us ramp: VSTORE lost before the switch opens, every corner | pending (the corners issue); the second design's GUARD is the trip alone (its VDD-below-VSTORE/2 leg, stacks at 0.1 pA, is out: pending erasedrv-guard) |
+| RV-12 no bench switches the isolation switch's level shifter against a charged store | a doubler deck from VSTORE 1.90 V, switch open, OSC_EN pulsed at ss_cold at VDD 1.08 and 1.0 V: SWG's delay each way | pending (the corners issue) |
+| RV-13 the arming figure passes falsely at the three 1.08 V corners | `powercycle`'s measurement: vth = min(1.08 V, VDD) less 5 mV, no figure without both crossings; unit test with VDD ending at exactly 1.08 V behind a resistor | covered by the unit test; no transistor run has reached arming yet (RV-2) |
+| RV-14 the erase driver's bench leaves out the array's coupling into ERASE | the erasedrv bench: ERASE loaded in every run by one row of 16 real bitcell7 cells powered from the bench's VDD and 0.34 pF of cmim to a VDD/2 node for the other 240 cells (the whole array cost over 2 CPU-minutes for 6 us); erase_low_v, the lowest ERASE from the trip plus 200 ns until VDD reaches 0 (row erase_low, bar 1.15 V, the plan's erase level) | partial: in the bench; erase_low_v 0.91-1.07 V against 1.15 V (pending) |
