@@ -354,6 +354,19 @@ resistances (0.1-3 Ohm) at a time.
     or in the device model (voltage limiting), neither of which is the project's; within the
     project, only fewer regenerative flips per simulated us (fewer pump cycles) lower the exposure.
 
+79. **The oscillator's kick loop is the main source of the runaway iterates in the secure supply.**
+    The supply deck without the erase driver (benches/study_supply.sp, 3 us at tt, the project's
+    setting), over 8 supply resistances (0.3-2 Ohm): as drawn, 5 of 8 runs stopped (0.48-1.62 us),
+    with 7.5-10 Newton iterations a point; with the oscillator replaced by two non-overlapping bench
+    pulses at 14 MHz behind 1 kOhm (a diagnostic copy made by benches/solver_study.py --sub), 8 of 8
+    ran the 3 us, at 3.3 iterations a point. The repair this points to is in the circuit: an
+    oscillator whose phases come from a chain of RC-delayed stages with no capacitive kick (a ring of
+    three RC stages gives a period of about 4.2 RC, as insensitive to the gates' threshold as the
+    present astable), so that no Newton system in it is near singular at a flip; the oscillator's
+    rows must then be met again at every corner, and the doubler and the memory's own regenerative
+    stages (the cross-coupled pump, the level shifter, the cells, the sense latches) checked the same
+    way. Not done in this landing.
+
 ## The erase driver, second design (review of the first landing, RV-1)
 
 62. **Bias resistor dumped its body charge.** With the VSTORE-side rhigh switched at its low end, the
