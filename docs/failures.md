@@ -359,13 +359,15 @@ resistances (0.1-3 Ohm) at a time.
     setting), over 8 supply resistances (0.3-2 Ohm): as drawn, 5 of 8 runs stopped (0.48-1.62 us),
     with 7.5-10 Newton iterations a point; with the oscillator replaced by two non-overlapping bench
     pulses at 14 MHz behind 1 kOhm (a diagnostic copy made by benches/solver_study.py --sub), 8 of 8
-    ran the 3 us, at 3.3 iterations a point. The repair this points to is in the circuit: an
-    oscillator whose phases come from a chain of RC-delayed stages with no capacitive kick (a ring of
-    three RC stages gives a period of about 4.2 RC, as insensitive to the gates' threshold as the
-    present astable), so that no Newton system in it is near singular at a flip; the oscillator's
-    rows must then be met again at every corner, and the doubler and the memory's own regenerative
-    stages (the cross-coupled pump, the level shifter, the cells, the sense latches) checked the same
-    way. Not done in this landing.
+    ran the 3 us, at 3.3 iterations a point. A first guess at the repair, tried in a copy and not
+    taken: a ring of three RC stages (NAND and two inverters, each driving 85 kOhm of rppd into
+    0.17 pF of cmim; no capacitive kick) ran at 9.3-21.6 MHz over the five corners (osc bench;
+    against 10-20 MHz) and made it worse: 7 of 8 supply-deck runs stopped (0.92-2.43 us). What the
+    bench pulses take away is not the kick but the oscillator's inverters whose inputs ramp slowly
+    through their high-gain region (one in the astable, three in the ring), where a Newton step on
+    the PSP devices runs away. Open: an oscillator whose every gate sees sharp edges (for example a
+    timing node compared by a bias-limited stage rather than a bare inverter), checked on this
+    reproducer before its rows.
 
 ## The erase driver, second design (review of the first landing, RV-1)
 
