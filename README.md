@@ -84,7 +84,7 @@ restore-window fix; the CI run of the landing is the one that counts (`issues ci
 | read_snm | mean-3 sigma >= 100 mV | 128.4 mV at fs_hot (worst) to 282.9 mV, 50 samples a corner | run | schematic |
 | osc_startup | <= 200 ns | 30.3 to 47.8 ns, worst at ss_cold | run | schematic |
 | driver_stability | <= 10 % | 10.7 (tt, run), 11.8 (ss_cold, sim), 13.6 (ff_hot, sim), 12.1 % (sf_cold, run's log); no figure at fs_hot (operating point) | run; sim erasedrv | schematic |
-| erasure, rail_idle, rail_peak, arming, readwrite, function_typical, function | see the specification | not measured: every powercycle run stops at "timestep too small" before arming (0.27-2.05 us; tt 1.59 and 0.86 us): a Newton iterate near 1e9 V at a regenerative flip gives a NaN in the kit's PSP model and ngspice retries from it (docs/failures.md, items 55-61) | run, 10 runs | schematic |
+| erasure, rail_idle, rail_peak, arming, readwrite, function_typical, function | see the specification | not measured: every powercycle run stops at "timestep too small" before arming (0.27-2.05 us; tt 1.59 and 0.86 us): a Newton iterate near 1e9 V at a flip gives a NaN in the kit's PSP model and ngspice retries from it (docs/failures.md, items 55-61) | run, 10 runs | schematic |
 | active_current | <= 150 uA at tt | not measured: the run stops at 1.88 us (same cause) | run | schematic |
 | pd_current, model_agreement | | the model is not built | - | model |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | run | RTL |

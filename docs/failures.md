@@ -333,8 +333,9 @@ resistances (0.1-3 Ohm) at a time.
     several gates and -8.3e86 V on one device's internal node: a Newton iterate far off, not a bias
     the circuit reaches. Such iterates are common and mostly recover: at 1.094 us of the same run
     an iterate had the oscillator's node Y at 143.7 V and VDD at 6.57 V, and the step then converged.
-    Cause: the regenerative kick loop of the oscillator (Z -> Ck -> X -> Y -> Z) has a nearly
-    singular Newton system at its flip, and the kit's PSP103 Verilog-A has no `$limit` (item 55), so no device
+    Cause: at the oscillator's flip the inverter Y, whose input X ramps slowly through its
+    high-gain region inside the regenerative loop Z -> Ck -> X -> Y -> Z, gives a nearly singular
+    Newton system (item 79), and the kit's PSP103 Verilog-A has no `$limit` (item 55), so no device
     voltage is limited between iterations (the built-in SPICE MOS models are). Once one iterate gives
     a NaN, ngspice's transient loop cuts the step by 8 and iterates again from the last iterate, not
     from the last accepted solution (ngspice's dctran.c and niiter.c, read in a public copy of its
