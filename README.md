@@ -143,7 +143,7 @@ driver is a second design with no floating node (RV-1), which works at tt and mi
 the corners; the whole-circuit decks (`powercycle`, `active`) run on a bench host in d_cosim and their
 measurement refuses a run that stopped (RV-7, RV-13), but every run stops before arming, on a NaN that
 the kit's PSP model returns at a runaway Newton iterate and from which ngspice does not recover (RV-2,
-docs/failures.md items 55-61); so the main function (function_typical) is not shown yet. Two of the
+docs/failures.md items 55-61); so the main function (function_typical) is not shown yet. Diagnostic copies with bench phases in place of the oscillator ran the whole tt run (both samples: ARMED 1.91 us after VDD, 0 read errors) and showed that ERASE never rises in the whole circuit: the erase driver does not erase there yet (docs/failures.md, item 80). Two of the
 four planted faults are written; the real-number model, the drawn array, the other two faults and the
 datasheet are not built.
 

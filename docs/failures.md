@@ -444,3 +444,17 @@ resistances (0.1-3 Ohm) at a time.
     high while RST_N is low (rtl/topup.sv), so the pump would have run to the stop time (about 190
     points a pump cycle). Fix: the reset is released as after the first cut; the settling burst
     refills the store and the pump stops once the store is armed.
+80. **With bench phases in place of the oscillator the whole circuit runs through, and shows that the
+    erase driver does not erase in it.** Diagnostic copies of CI's two tt powercycle run folders
+    (benches/solver_study.py --sub: the oscillator replaced by two non-overlapping 14 MHz pulses,
+    gated by the real OSC_EN, behind 1 kOhm), figures from benches/powercycle_measure.py on their
+    raw files: both ran the 27.5 us (58,135 points, 3,362 CPU-s, 58 ms a point, 3.1 Newton iterations
+    a point), the host done at 9.19 and 9.26 us. Sample 1 (sample 2): t_arm 1.909 us (1.909), arm
+    margin +122 mV (+122), errors 0 (0), rail_idle 6.6 mV (6.5), but rail_peak 0.024 V (0.023):
+    ERASE never rose, so every cell stayed unequal through both off times (t_erase 1.206 us, the
+    whole window; residual 127-134 mV) and diff_bits is 256. These are not sign-off figures (the
+    oscillator is not the product's), but they move the open items: the memory, the doubler, the
+    comparator, the logic and the bench host carry a whole run, and the erase driver's second design
+    fails to trip or to raise ERASE in the whole circuit at tt (its reference starts tens of us after
+    power-up, erasedrv-startup, and the first cut comes about 5 us after arming). Open: both.
+
