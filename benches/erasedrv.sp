@@ -1,4 +1,4 @@
-FILEK erasedrv bench: trip (1 us and 100 us ramps), GUARD, rail rise, level, overshoot, charge, crowbar, drain, lowest VSTORE, power-up, VDD step
+FILEK erasedrv bench: trip (1 us and 100 us ramps), GUARD, rail rise, level, overshoot, charge, crowbar, drain, lowest VSTORE, power-up, VDD step, start-up cut
 * Drives: VDD = PWL {vdd} (held 1 us) -> 0 in 1 us, held at 0 for 2 us, restored to {vdd} in 1 us,
 *   through 100 Ohm (the supply's source impedance); the VDD pin loads it (bias resistor, detector and
 *   GD stack, power-up clamp), with the array's cells and 2 pF (the kit's wire-load element) standing
@@ -46,6 +46,11 @@ FILEK erasedrv bench: trip (1 us and 100 us ramps), GUARD, rail rise, level, ove
 * Run 5 (the second review's case 5, RV-4): Cstore at 2.64 V, VDD stepped from 1.32 V to 1.08 V at
 *   1 us (a 1 ns edge behind the 100 Ohm) and held 2 us: rail_step_mv, the highest ERASE over the run
 *   (< 50 mV: no false trip on a supply step inside the range).
+* Run 6 (start-up): VDD ramped from 0 to {vdd} in 0.5 us while Cstore charges from 0 through 1 kOhm
+*   from a 0 -> 1.9 V PWL over 2.5 us (the pump's rise), the cells starting from 0 V; VDD cut at
+*   4.5 us (2 us after VSTORE is up) in 1 us and held at 0 for 2 us: vtrip_su_v (VDD at the trip; 0
+*   if the driver never trips) and erase_su_v (ERASE 1 us after VDD reaches 0, V). The
+*   bench's source stays on Cstore through the cut (the doubler's switch is not modelled).
 * Solver: the configuration's options only (no private tolerance or step limit).
 * Rows served: trip_window, trip_window_slow, erase_level, erase_ceiling, erase_headroom,
 *   erase_charge, erase_crowbar, erase_idle_drain, erase_rail_idle, driver_stability; the erasedrv
@@ -53,12 +58,14 @@ FILEK erasedrv bench: trip (1 us and 100 us ramps), GUARD, rail rise, level, ove
 .include cells/erasedrv.spice
 .include cells/bitcell7.spice
 .param rdrain=1e12 thold=2u vst0=1.9 tfall=1u rpu=1e12 tpu=20u
+* the cut's start (1 us in runs 1-5; run 6 cuts later)
+.param tcut=1u
 .csparam vsup={vdd}
 * run 4 only (von=0): VDD ramps from 0 at t = 0 to {vdd} at 0.5 us
 .param von=1
 * run 5 only (vstep=1): VDD held at 1.32 V, stepped to 1.08 V at 1 us
 .param vstep=0
-VDDS VDDS 0 PWL(0 {vdd*von} 0.5u {vdd} 1u {vdd} {1u+tfall} 0 {1u+tfall+thold} 0 {2u+tfall+thold} {vdd})
+VDDS VDDS 0 PWL(0 {vdd*von} 0.5u {vdd} {tcut} {vdd} {tcut+tfall} 0 {tcut+tfall+thold} 0 {tcut+1u+tfall+thold} {vdd})
 VSTP VSTPS 0 PWL(0 1.32 1u 1.32 1.001u 1.08)
 * the bench's VDD: VDDS in runs 1-4, VSTPS in run 5 (1e-3 / 1e9 Ohm selectors in series with the 100 Ohm)
 RDD VDDS VDD {100 + vstep*1e12}
@@ -282,6 +289,27 @@ tran 1n 3u
 meas tran estp max v(ERASE) from=0 to=3u
 let rail_step_mv = 1000*estp
 echo "rail_step_mv = $&rail_step_mv"
+rusage cputime
+* ---- run 6: start-up: VSTORE up from 0 in 2.5 us, VDD cut 2 us later
+alterparam von=0
+alterparam vstep=0
+alterparam vst0=0
+alterparam rpu=1k
+alterparam tpu=2.5u
+alterparam tcut=4.5u
+reset
+tran 2n 7.6u
+* no trip prints 0 (a failed measure would void the bench's other figures)
+meas tran tsumax max v(xe.t) from=4.5u to=7.6u
+let vtrip_su_v = 0
+if tsumax > 0.9
+  meas tran vtsu find v(VDD) when v(xe.t)=0.9 rise=1 from=4.5u
+  let vtrip_su_v = vtsu
+end
+echo "vtrip_su_v = $&vtrip_su_v"
+meas tran esu find v(ERASE) at=6.5u
+let erase_su_v = esu
+echo "erase_su_v = $&erase_su_v"
 rusage cputime
 .endc
 .end

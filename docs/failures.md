@@ -458,3 +458,41 @@ resistances (0.1-3 Ohm) at a time.
     fails to trip or to raise ERASE in the whole circuit at tt (its reference starts tens of us after
     power-up, erasedrv-startup, and the first cut comes about 5 us after arming). Open: both.
 
+81. **The erase driver's reference is not up when the first cut comes.** Diagnostic copy of the
+    supply-only check (the oscillator replaced by two non-overlapping 14 MHz bench phases gated by
+    OSC_EN behind 1 kOhm; OSC_EN from the settle burst and from CMP as the top-up logic drives it;
+    ERASE loaded as the erasedrv bench loads it, 16 real bitcell7 cells and the cmim share), tt:
+    CMP rose at 2.29 us (VSTORE 2.33 V); at the first cut (7.0 us) NBI was 0.502 V (0.512 V settled),
+    but P3 0.32 V (1.02), P4 0.19 V (0.83), VG 0.03 V (0.45), VGE 0.07 V (0.61) and BX 0.66 V (1.00);
+    the driver never tripped (DMB reached 0.26 V at VDD 0.24 V; T stayed at 0), ERASE peaked at
+    1 mV in either off time (cuts at 7 and 15 us). Cause, from a lone-driver diagnostic deck (VDD
+    0.5 us ramp, VSTORE 0 -> 2.33 V over 2 us behind 100 Ohm, cut at 7 us; 8 CPU-s a run): (a) NBI
+    carries about 0.9 pF: the VSTORE resistor XRS (10,300 um of rhigh, about 1 pF of body, half of it
+    lumped at its NBI end), XRB's body and the mirror gates, charged by about 100 nA from VDD: NBI
+    0.19 V at 2 us, 0.38 V at 4 us, 0.49 V at 6 us, and the units scale as exp(NBI/nUT), so every
+    mirror starts 3-5 us after VDD; (b) the chain P1-P4, VG and VGE (about 0.13 pF with VGE's 0.1 pF
+    and VG's 30 fF cmim, plus some 35 fC of wells and gates) is charged only by XF3's 3 units less the
+    sinks' 2: tens of us; (c) BX (20 MOhm, 0.35 pF of body at BX) rises 0.1 V/us. The VG lag alone
+    would only lower the trip; the driver does not trip because with VG near 0 XM1 conducts down to
+    a VDD (about 0.6 V) at which DMB no longer turns XLS on. Tried, each on the lone deck at tt and
+    where noted on the erasedrv bench at tt (signoff sim, nominal): (1) XRS moved above XRB
+    (VSTORE -> XSW -> 18 MOhm -> XRB's top, XSB's well on that node): the same currents before and
+    after the trip, NBI's body share 3x smaller: NBI 0.493 V at 2 us; the bench's runs 3-5 then ran
+    through (vtrip_slow 1.028 V, rail_step 1.9 mV, vg_pu 0.443 V) and q_erase fell from 2.740 to
+    2.473 pC, but erase_v fell from 1.157 to 1.147 V, erase_low from 0.970 to 0.896 V, overshoot
+    rose from 10.7 to 12.1 %, and ERASE never reached 1.15 V in run 2 (no vstore_min, the bench's
+    figures void); with XRS' at 14.4 MOhm erase_v was 1.150 V, erase_low still 0.896 V; the lone
+    deck still did not trip at 7 us (VG 0.17 V, VGE 0.26 V), and in the supply copy above the driver
+    did not trip at the cut but tripped on the restore ramp (VDD 0.79 V, ERASE up to 0.71 V) and the
+    run stopped there (10.3 us, "timestep too small", node guard). (2) Followers from VSTORE gated by P4
+    into VG and by P3 into VGE: the chain's diodes clamp P3 - VGE below a follower's threshold
+    (VG 0.14 V at 7 us). (3) A regulator aid: XD3's current into an hv NMOS diode K3, a mirror of it
+    against 0.3 unit from PM on node LA (cmim-coupled to VSTORE so that it starts high), and an hv
+    NMOS follower from VSTORE gated by LA into P3, off once XD3 carries its unit: the driver tripped
+    at a 7 us cut (VDD 0.875 V, ERASE 1.08 V 1 us after VDD reached 0) but not at 4.3 us (2 us after
+    VSTORE was up: VG 0.29 V), because the aid regulates P3 against P2, which dips to 0.01 V at
+    3 us while PM's master (0.8 unit) still lags NBI, and LA then recovers through 0.8 nA; the idle
+    drain rose from 17.46 to 19.03 nA (bench, tt), and erase_v, erase_low and overshoot moved as in
+    (1). None of the three is taken: the erase driver is as before. Open (erasedrv-startup): a
+    start-up that brings P1-P4, VG and VGE within a few mV in about 2 us of VSTORE's rise without
+    idle current, and an NBI that settles in about 2 us without losing the erase level.
