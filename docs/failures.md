@@ -370,6 +370,43 @@ resistances (0.1-3 Ohm) at a time.
     timing node compared by a bias-limited stage rather than a bare inverter), checked on this
     reproducer before its rows.
 
+81. **No redesign of the oscillator removed the stops yet; the trigger is the flip's onset inside a
+    long time step.** Two diagnostic reproducers at tt, outside the repository, the project's setting
+    (gear, reltol 1e-3), 3 us each, counting runs that stop with the NaN: (a) the oscillator cell alone,
+    20 fF on each phase, OSC_EN from a kit sg13g2_buf_1 with its input on VDD, VDD from a 0.5 us PWL
+    ramp (a vertex every 2 ns) behind R for 20 values of R from 0.1 to 3 Ohm, `.tran 1n 3u 0 50n`;
+    (b) signoff's tt run folder of the supply deck (with_drv = 0) with the oscillator subcircuit
+    swapped in its cells file and Rsup set to 0.3, 0.4, 0.5, 0.7, 0.9, 1.2, 1.5 and 2.0 Ohm. As drawn:
+    (a) 2 of 20, (b) 6 of 8. Trials (cells in copies; stops in (a) / (b)):
+    - the Y inverter at L = 1 um (5 of 20); 75 fF of cmim on Y (4 of 20); both (7 of 20); 91 um of
+      rppd (50 kOhm) in each source of the Y inverter, to bound its current (6 of 20);
+    - Y replaced by two resistor-loaded stages (NMOS 0.5/1 with 100 kOhm of rppd to VDD, gated by
+      OSC_EN; PMOS 0.5/0.5 with 100 kOhm to VSS) and a bare inverter: 1 of 20, 5 of 8; with 0.5/2 and
+      0.5/1 devices and 200 kOhm: 12 of 20;
+    - a ring of three RC stages (NAND and two inverters, each driving 100 kOhm of rppd into 0.17 pF of
+      cmim; no kick), its first node buffered into the same NOR pair: 2 of 20, 8 of 8 (14.5 MHz; a
+      first version with a latch-free AND/NOR phase split overlapped its phases by 0.3 ns);
+    - the timing network and its three gates, or the whole cell, on a local supply behind 2 squares of
+      rppd (2 by 4 um) with 0.3 pF of cmim: (b) 4 of 8 and 5 of 8.
+    None is a fix: every count is within the spread that any change gives (items 55, 61). What the
+    reruns show instead: each stop of (b) (stallfind on r = 0.3 and 2.0 Ohm) comes as X nears the Y
+    inverter's threshold and Y has just left its rail, with steps of 3-5 ns; with the doubler driven by
+    bench pulses behind 1 kOhm and the oscillator running free beside it, (b) still stopped 5 of 8, so
+    the trigger is the oscillator's own flip, not the doubler's unannounced edges; and a 0.5 ns
+    maximum step (the deck's `.tran 1n 3u 0 0.5n`, a deck setting, not a solver option) took (a) to
+    0 of 20 and (b) to 1 of 8 at 3.5x the points. The long step also makes the flip come early: in
+    (a) the oscillator's period was 45 ns (35-60 ns from cycle to cycle) at the deck's 50 ns maximum
+    step, 64 ns at 2 ns and 69.3 ns (14.43 MHz, the osc bench's 14.42 MHz) at 0.1 ns: at a step of
+    several ns the discretised loop X -> Y -> Z -> Ck -> X has a loop gain far above one before the
+    flip starts in continuous time, the implicit step has two solutions, and Newton jumps between
+    them from a far predictor, which is where the unlimited PSP iterate runs away (item 60). Any
+    regenerative flip whose gain builds while the step is a few ns long carries this, whatever loads
+    its gates; and a loop without regeneration (the ring) has more slow gates and stopped more in (b).
+    Open (whole-circuit-stall): an oscillator whose flips the simulator enters with a short step
+    (its regeneration slower than the step at the flip's onset, or a precursor that shortens the step
+    before it) has not been found; the osc cell, its header and the osc_no_dead_time fault are
+    unchanged.
+
 ## The erase driver, second design (review of the first landing, RV-1)
 
 62. **Bias resistor dumped its body charge.** With the VSTORE-side rhigh switched at its low end, the
