@@ -388,6 +388,9 @@ resistances (0.1-3 Ohm) at a time.
       first version with a latch-free AND/NOR phase split overlapped its phases by 0.3 ns);
     - the timing network and its three gates, or the whole cell, on a local supply behind 2 squares of
       rppd (2 by 4 um) with 0.3 pF of cmim: (b) 4 of 8 and 5 of 8.
+    - two open-loop precursor inverters on X, skewed to switch about 0.2 V before the Y inverter
+      (NMOS 2/0.13 against PMOS 0.3/0.5, and the mirror), each into 75 fF of cmim, to make the step
+      short before the flip: (b) 6 of 8.
     None is a fix: every count is within the spread that any change gives (items 55, 61). What the
     reruns show instead: each stop of (b) (stallfind on r = 0.3 and 2.0 Ohm) comes as X nears the Y
     inverter's threshold and Y has just left its rail, with steps of 3-5 ns; with the doubler driven by
