@@ -50,7 +50,8 @@ FILEK erasedrv bench: trip (1 us and 100 us ramps), GUARD, rail rise, level, ove
 *   from a 0 -> 1.9 V PWL over 2.5 us (the pump's rise), the cells starting from 0 V; VDD cut at
 *   4.5 us (2 us after VSTORE is up) in 1 us and held at 0 for 2 us: vtrip_su_v (VDD at the trip; 0
 *   if the driver never trips) and erase_su_v (ERASE 1 us after VDD reaches 0, V). The
-*   bench's source stays on Cstore through the cut (the doubler's switch is not modelled).
+*   bench's source stays on Cstore through the cut (the doubler's switch is not modelled). Run 6
+*   resets tfall and thold, which runs 4 and 2 left at 1 s and 20 us.
 * Solver: the configuration's options only (no private tolerance or step limit).
 * Rows served: trip_window, trip_window_slow, erase_level, erase_ceiling, erase_headroom,
 *   erase_charge, erase_crowbar, erase_idle_drain, erase_rail_idle, driver_stability; the erasedrv
@@ -297,6 +298,9 @@ alterparam vst0=0
 alterparam rpu=1k
 alterparam tpu=2.5u
 alterparam tcut=4.5u
+* run 4 left tfall at 1 s (no cut) and run 2 thold at 20 us: run 6 cuts in 1 us as run 1 does
+alterparam tfall=1u
+alterparam thold=2u
 reset
 tran 2n 7.6u
 * no trip prints 0 (a failed measure would void the bench's other figures)

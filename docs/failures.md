@@ -496,3 +496,64 @@ resistances (0.1-3 Ohm) at a time.
     (1). None of the three is taken: the erase driver is as before. Open (erasedrv-startup): a
     start-up that brings P1-P4, VG and VGE within a few mV in about 2 us of VSTORE's rise without
     idle current, and an NBI that settles in about 2 us without losing the erase level.
+
+82. **The erasedrv bench's run 6 never cut VDD.** Run 4 sets tfall to 1 s (its power-up has no cut)
+    and run 2 thold to 20 us; run 6 set only tcut, so its cut at 4.5 us fell over 1 s and VDD was
+    still 1.2 V at the end of the run: vtrip_su_v 0 said nothing about the driver. Fix: run 6 sets
+    tfall 1 us and thold 2 us. With the fix the present driver still does not trip there (sim tt and
+    ss_cold, 2026-12-23, nominal: vtrip_su_v 0, erase_su_v 0.000 V; every other figure unchanged:
+    tt vtrip 0.956 V, erase_v 1.157 V, overshoot 10.65 %, q_erase 2.740 pC; ss_cold vtrip 0.862 V,
+    erase_v 1.153 V, overshoot 11.83 %, vtrip_slow 0.973 V; run 3 still stops at 15.0 us at tt).
+
+83. **A start-up mode for the erase driver's reference: trips in run 6 at tt and ss_cold, not
+    taken.** Candidate (diagnostic copies only; the driver is as before): a start-up latch SU in the
+    VSTORE domain, set as VSTORE rises (cmim to VSTORE on SU, to VSS on its complement) and reset by a
+    ready detector, holding until VSTORE collapses. While SU: a second rhigh from VDD into NBI (5 MOhm,
+    units 3x) and one of 2 MOhm into BX; a boost PMOS master (12 units from NBI) feeds 72 units into
+    P3 and 36 into a replica of cell 1 (14 hv and 12 lv copies at cell 1's densities, node P2R); 18
+    copies of cell 2's hv follower (gates on P2R) and 36 copies of XD4, switched in at their sources
+    by PMOS switches on P3 (wells on P3), run cell 2 at the start-up current at its own densities; a
+    sink master (48 units, pulled to VSS when SU ends) sinks 36 units from P4, so XRP and XRL still
+    carry one unit and VG, VGE are charged from below by the follower's share (about 40 units). The
+    ready detector compares the followers' current (into an hv diode of 3 fingers, mirrored by 2)
+    with one copy of the boost master and ends SU through three inverters once it is back to about
+    half its start-up value, i.e. once VG and VGE no longer draw charge. The PM mirrors are 1.2 um
+    long instead of 2 (2.8x less gate on PM: PM follows VSTORE's rise). NBI is item 81's repair 1
+    (VSTORE resistor above XRB, body off NBI), with XRS' at 9 MOhm (not 18), XRL 0.8 um wide (not
+    0.6) and the charging source's diode and sink doubled (12 units), for the erase level. Start-up
+    levels with SU held (DC, VSTORE 2.33 V): VG +22 mV (tt), -10 (ss_cold), +75 (ff_hot), -7 (sf_cold).
+    Figures: diagnostic lone-driver deck (item 81; VSTORE 2.33 V by 2.3 us): SU ends before 2.3 us
+    (tt), VG 0.473 V at 2.3 us (settled 0.460), NBI 0.525 V at 2.8 us (0.512); a cut at 2.8 us trips
+    at 2.95 us, VDD 1.018 V, ERASE 1.195 V 1 us after VDD reaches 0; ss_cold, cut at 4.5 us: trip at
+    4.65 us, VDD 0.918 V, ERASE 1.16 V. Erasedrv bench on a diagnostic copy of the worktree (sim,
+    2026-12-23, nominal, item 82's fix), candidate against the present driver: tt vtrip_su 0.967 V
+    (none), erase_su 1.158 V (0), vtrip 0.956 (0.956), erase_v 1.171 (1.157), erase_low 0.981
+    (0.970), vstore_min 1.245 (1.700) V, but overshoot 10.78 (10.65) %, q_erase 2.782 (2.740) pC,
+    i_idle 17.64 (17.46) nA, i_erase 283 (241) nA, rail_idle 1236 (1223) mV; ss_cold vtrip_su 0.900 V
+    (none), erase_su 1.140 V (0), vtrip 0.861 (0.862), erase_v 1.153 (1.153), erase_low 0.919
+    (0.904), q_erase 2.111 (2.238) pC, vstore_min 1.231 (1.753) V, vtrip_slow 0.974 (0.973) V, but
+    overshoot 12.84 (11.83) %, q_crowbar 0.0015 (0.0012) pC, i_idle 8.87 (8.80) nA. Not taken: the
+    overshoot (driver_stability), q_erase and the idle drain get worse, erase_su is under 1.15 V at
+    ss_cold, and ff_hot and sf_cold were not run. Trials on the way (lone deck unless noted): (a)
+    NBI alone boosted 15x: every level scales, VG lands about nUT ln 15 low and then creeps back at
+    one unit (VG 0.444 V at 7 us); PM, 0.8 unit on 2 um mirrors, lagged 3 us after the boost. (b)
+    Boosted sources with one-unit sinks: XD3 (W/L 0.1) went into strong inversion, P3 +0.40 V, VG
+    +0.25 V, a false trip at VDD 1.2 V. (c) Boosted sinks on VG and VGE to balance: the balance rests
+    on XD3's moderate inversion, -27 mV (ss_cold) to +85 mV (ff_hot). (d) Density copies switched at
+    their drains: at the end the drain nodes charged from P3 and P2 fell 83 mV in 5 ns; copies with
+    their gates on P2: their channel charge took P2 down 124 mV, 2 us to recover; hence the replica
+    P2R and source switches. (e) NMOS source switches at VSTORE 1.9 V: body effect kept them off,
+    P3 ran to 1.36 V and the driver tripped at VDD 1.2 V in run 6. (f) Ready at 80 % of the
+    followers' current: at ss_cold SU did not end during an erase, the detector sat mid-rail and the
+    first inverter drew 2-7.5 uA. (g) The NBI boost resistor switched at its bottom (body held at
+    VDD): NBI settled at once, but run 6 stopped at 0.26 us ("timestep too small", node vdd) and the
+    trip fell 3 mV; from VSTORE (20 MOhm) its body drew 80 nA for several us after the end; with
+    positive feedback on the detector run 6 (tt) and run 3 (ss_cold) stopped. (h) Repair 1 alone:
+    after the trip NBI sits about 10 mV lower than in the present driver, whose XRB body discharges
+    into NBI; PC, pulled by six units, then takes 1.2 us to turn the charging source on and ERASE
+    sags to 0.905 V (tt); the compensations above trade overshoot against q_erase and the idle
+    drain. The start-up mode on the present bias (XRS on NBI, erase path untouched) keeps the
+    erase figures (diagnostic run 1 copies: tt overshoot 10.75 %, q_erase 2.737 pC; ss_cold 11.36 %,
+    2.249 pC) and trips at tt (run 6 copy: 0.966 V) but not at ss_cold (NBI 0.58 V at 4.5 us). Open
+    (erasedrv-startup): NBI's settling with XRS' body on NBI, or an erase path whose turn-on (PC)
+    does not hang on NBI's level after the trip, so that repair 1 no longer moves the erase figures.
