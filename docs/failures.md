@@ -532,9 +532,13 @@ resistances (0.1-3 Ohm) at a time.
     i_idle 17.64 (17.46) nA, i_erase 283 (241) nA, rail_idle 1236 (1223) mV; ss_cold vtrip_su 0.900 V
     (none), erase_su 1.140 V (0), vtrip 0.861 (0.862), erase_v 1.153 (1.153), erase_low 0.919
     (0.904), q_erase 2.111 (2.238) pC, vstore_min 1.231 (1.753) V, vtrip_slow 0.974 (0.973) V, but
-    overshoot 12.84 (11.83) %, q_crowbar 0.0015 (0.0012) pC, i_idle 8.87 (8.80) nA. Not taken: the
-    overshoot (driver_stability), q_erase and the idle drain get worse, erase_su is under 1.15 V at
-    ss_cold, and ff_hot and sf_cold were not run. Trials on the way (lone deck unless noted): (a)
+    overshoot 12.84 (11.83) %, q_crowbar 0.0015 (0.0012) pC, i_idle 8.87 (8.80) nA; ff_hot (candidate
+    only) vtrip_su 1.045 V, erase_su 1.169 V, overshoot 11.34 %, but i_erase 587 nA against 500. In
+    item 81's supply copy at tt with cuts at 2.8 and 7.0 us it trips at 2.96 us (VDD 1.004 V) and at
+    7.18 us (VDD 0.986 V), ERASE 1.19 V 1.2 us after VDD reaches 0 both times, with peaks of 1.35 and
+    1.36 V just after each trip (the present driver did not trip there). Not taken: the overshoot
+    (driver_stability), q_erase and the idle drain get worse, erase_su is under 1.15 V at ss_cold,
+    i_erase is over budget at ff_hot, and sf_cold was not run. Trials on the way (lone deck unless noted): (a)
     NBI alone boosted 15x: every level scales, VG lands about nUT ln 15 low and then creeps back at
     one unit (VG 0.444 V at 7 us); PM, 0.8 unit on 2 um mirrors, lagged 3 us after the boost. (b)
     Boosted sources with one-unit sinks: XD3 (W/L 0.1) went into strong inversion, P3 +0.40 V, VG
