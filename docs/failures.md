@@ -370,7 +370,7 @@ resistances (0.1-3 Ohm) at a time.
     timing node compared by a bias-limited stage rather than a bare inverter), checked on this
     reproducer before its rows.
 
-82. **No redesign of the oscillator removed the stops yet; the trigger is the flip's onset inside a
+84. **No redesign of the oscillator removed the stops yet; the trigger is the flip's onset inside a
     long time step.** Two diagnostic reproducers at tt, outside the repository, the project's setting
     (gear, reltol 1e-3), 3 us each, counting runs that stop with the NaN: (a) the oscillator cell alone,
     20 fF on each phase, OSC_EN from a kit sg13g2_buf_1 with its input on VDD, VDD from a 0.5 us PWL
