@@ -1,6 +1,6 @@
 * erasedrv: erase driver of the secure supply (FILEK), second design (review of the first landing, RV-1)
 * Bias: a 10 MOhm rhigh from VDD (through XSB, off once tripped) feeds the hv NMOS diode NBI (~60 nA
-* while VDD is up, paid from VDD); at the trip a 28 MOhm rhigh from VSTORE is switched onto NBI (XSW),
+* while VDD is up, paid from VDD); at the trip a 9 MOhm rhigh from VSTORE is switched onto XRB's top (XSW),
 * so the bias is never left to chance: VDD's resistor starts it at power-up, VSTORE's holds it after
 * the trip. Every current below is a short mirror of NBI (a unit is NBI/24, ~2.5 nA at tt). A second
 * rhigh from VDD feeds BX (~1 V, the detector's cascode and clamp gate, and a start-up follower). No
@@ -28,6 +28,15 @@
 * GUARD section below).
 * Break-before-make: PDN = NOR(T, CHG) falls at the trip; GFS = NAND(T, PDNB) turns the charging
 * source on only after PDN is low; on restore GFS rises at once and PDN rises only once CHG is low.
+* Start-up mode (SU = 1, docs/failures.md items 81 and 83): at power-up the reference's nodes carry
+* ~0.13 pF and NBI's resistors ~0.5 pF of body, against units of ~2.5 nA: left alone they settle tens
+* of us after VDD, and a cut soon after arming did not trip. A latch SU in the VSTORE domain is set as
+* VSTORE rises (cmim from VSTORE on SU, to VSS on SUN) and is reset by a ready detector on the
+* reference itself, not by a timer; while SU: a second rhigh from VDD into NBI (units 3x) and one into
+* BX; a boost master (12 units) feeds 72 units into P3 and a replica of cell 1; copies of cell 2's
+* devices at the cells' own densities are switched in at their sources, so VG and VGE charge fast at
+* their final levels; the mode ends once the followers' current falls to about half its start-up
+* value (VG and VGE no longer draw charge), and stays off until VSTORE collapses.
 * Power-up: the clamp XPC (gate PCG, fed from VDD by XPU1 while VSTORE < VDD - |Vtp|) holds ERASE at
 * VSS while VDD ramps before the pump has charged VSTORE; then the hv pull-down holds it.
 * Ports (in order):
@@ -47,18 +56,19 @@
 * XSB/XRB: 10 MOhm of rhigh (0.5 x 3680 um, serpentine) from VDD through XSB (on while T is low, and
 * while the logic is still unpowered at power-up, so the bias starts from VDD): ~60 nA into NBI at
 * VDD 1.2 V, ~45 nA at the trip; off once tripped, so that nothing flows back into the falling VDD.
-* 10 MOhm and not 20: the resistor's own body (~0.2 pF) sets NBI's start-up, ~1 us here against
-* ~5 us (RC grows as R squared), which left the reference dead at a cut 5 us after power-up
-XSB RBT T VDD VDD sg13_hv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.7u ps=1.7u
+* XSB's well is on its drain RBT, the node that XRS also feeds: once tripped, RBT sits above VDD and
+* the well follows it (no forward-biased drain). 10 MOhm and not 20: the resistor's own body (~0.2 pF)
+* sets NBI's start-up (RC grows as R squared)
+XSB RBT T VDD RBT sg13_hv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.7u ps=1.7u
 XRB RBT NBI VSS rhigh w=0.5u l=3680u
-* XSW/XRS: 28 MOhm from VSTORE, switched in at the trip (XSW, gate S1B low when tripped; also on at
-* power-up while the logic is unpowered): ~50 nA at VSTORE 1.9 V, what XRB gives at the trip, so
-* the trip moves the reference and the detector's sink little (the restore comes near the trip). The switch
-* sits at the resistor's top: the body is at NBI while it is off and dumps no charge into NBI at the
-* trip (at the low end, the body's charge lifted NBI by 0.28 V); the body's RC delays its current by
-* some 0.1 us
+* XSW/XRS: 9 MOhm of rhigh from VSTORE into XRB's top (RBT), switched in at the trip (XSW, gate S1B
+* low when tripped; also on at power-up while the logic is unpowered): with XRB's 10 MOhm in series,
+* about what XRB alone gives from VDD at the trip, so the trip moves the reference and the detector's
+* sink little. Above XRB and not on NBI (failures item 81, repair 1): its ~0.3 pF of body no longer
+* loads NBI, which then starts in ~1 us. 9 MOhm and not 18: with the body off NBI, NBI sits ~10 mV
+* lower after the trip and the erase level needs the bias that 9 MOhm gives (item 83)
 XSW RST S1B VSTORE VSTORE sg13_hv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.7u ps=1.7u
-XRS RST NBI VSS rhigh w=0.5u l=10300u
+XRS RST RBT VSS rhigh w=0.5u l=3310u
 * NBI: the master diode, 24 units of 0.3/1 (a unit takes NBI/24, ~2.5 nA idle)
 XNB NBI NBI VSS VSS sg13_hv_nmos w=7.2u l=1u ng=24 ad=1.3p as=1.3p pd=8.8u ps=8.8u
 * no cmim on NBI: with 0.2 pF the bias took ~5 us to start from VDD; its own ~0.1 pF of mirror gates
@@ -66,11 +76,12 @@ XNB NBI NBI VSS VSS sg13_hv_nmos w=7.2u l=1u ng=24 ad=1.3p as=1.3p pd=8.8u ps=8.
 XCNB NBI VSS cparasitic c=5f
 * ---- reference (VSTORE domain)
 * PMOS master: ~0.8 unit from NBI (XNM, 1.3 um long) into the hv PMOS diode XPM; XF1 (2x) and XF3
-* (3x) feed the cells (the idle drain from VSTORE: ~7 such units in all)
+* (3x) feed the cells (the idle drain from VSTORE: ~7 such units in all). 1.2 um long (not 2 um): 2.8x
+* less gate on PM, so that PM follows VSTORE's rise at power-up
 XNM PM NBI VSS VSS sg13_hv_nmos w=0.3u l=1.3u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
-XPM PM PM VSTORE VSTORE sg13_hv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.7u ps=1.7u
-XF1 P1 PM VSTORE VSTORE sg13_hv_pmos w=1u l=2u ng=2 ad=0.3p as=0.3p pd=2.6u ps=2.6u
-XF3 P3 PM VSTORE VSTORE sg13_hv_pmos w=1.5u l=2u ng=3 ad=0.4p as=0.4p pd=3.6u ps=3.6u
+XPM PM PM VSTORE VSTORE sg13_hv_pmos w=0.3u l=1.2u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
+XF1 P1 PM VSTORE VSTORE sg13_hv_pmos w=0.6u l=1.2u ng=2 ad=0.2p as=0.2p pd=1.9u ps=1.9u
+XF3 P3 PM VSTORE VSTORE sg13_hv_pmos w=0.9u l=1.2u ng=3 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 * cell 1: hv diode P1 -> VSS (W/L 0.1, one unit) less lv diode XD2 P1 -> P2 (W/L 6, one unit). The lv
 * devices are 0.25 um long: a cell is then 0.39-0.40 V at every corner (12/2 gave 0.40-0.42 V), and
 * their gates are ~3 fF instead of ~0.2 pF, which the units (~3 nA) took tens of us to charge
@@ -78,18 +89,19 @@ XD1 VSS VSS P1 P1 sg13_hv_pmos w=0.3u l=3u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
 XD2 P2 P2 P1 P1 sg13_lv_pmos w=1.5u l=0.25u ng=1 ad=0.3p as=0.3p pd=3.6u ps=3.6u
 * P2's sink: one unit, XD2's current (XD1 takes the other unit of XF1: one difference of mirrors)
 XS2 P2 NBI VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
-* cell 2: the hv half is a source follower (gate P2, drain VSS): P3 = P2 + Vsg(hv) at one unit, its
+* cell 2: the hv half is a source follower (gate P2, drain K3, the ready detector's diode ~0.5 V): P3 =
+* P2 + Vsg(hv) at one unit, its
 * current to VSS and not into P2 (as a diode into P2, every cell current became a difference of
 * differences, and a 17 % short sink left XD2 at a fifth of its unit); the lv diode XD4 P3 -> P4
 * carries two units (XRP's and XRL's, exact) at twice XD2's width, so the density is the same
-XD3 VSS P2 P3 P3 sg13_hv_pmos w=0.3u l=3u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
+XD3 K3 P2 P3 P3 sg13_hv_pmos w=0.3u l=3u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
 XD4 P4 P4 P3 P3 sg13_lv_pmos w=3u l=0.25u ng=2 ad=0.6p as=0.6p pd=6.4u ps=6.4u
 * replica of the detector XM1: VG = P4 - Vsg(hv) at one unit, W/L 10 (0.5 um long, as XM1)
 XRP VG VG P4 P4 sg13_hv_pmos w=5u l=0.5u ng=1 ad=0.9p as=0.9p pd=5.8u ps=5.8u
 XSG VG NBI VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
-* erase-level replica: VGE = P4 - Vsg(lv) at one unit, W/L 2.4 (2.5x a cell's lv density: sets the
-* level ~0.03 V lower)
-XRL VGE VGE P4 P4 sg13_lv_pmos w=0.6u l=0.25u ng=1 ad=0.2p as=0.2p pd=1.9u ps=1.9u
+* erase-level replica: VGE = P4 - Vsg(lv) at one unit, W/L 3.2 (about 2x a cell's lv density: sets
+* the level ~0.02 V lower; 0.8 um wide, not 0.6, with the bias of XRS above XRB, item 83)
+XRL VGE VGE P4 P4 sg13_lv_pmos w=0.8u l=0.25u ng=1 ad=0.2p as=0.2p pd=1.9u ps=1.9u
 XSE VGE NBI VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
 * 0.1 pF of cmim on VGE: ERASE's rise couples ~7 fF of clamp and sense gate into VGE; XCK (4 fF from
 * GFS, which falls by VSTORE as the charging source turns on) takes the same charge back out, so the
@@ -211,11 +223,13 @@ XCw23 CHG VSS cparasitic c=1f
 XCw24 PN1 VSS cparasitic c=1f
 XCw25 NA1 VSS cparasitic c=1f
 * ---- rail
-* charging source: XPC0 (hv PMOS diode) takes 6 units from NBI through XNC0 while CHG is high (XNCS);
-* XFP mirrors it 12x into ERASE, ~0.2-0.3 uA; XPCU holds PC at VSTORE (XFP off) while CHG is low
-XNC0 NC0 NBI VSS VSS sg13_hv_nmos w=1.8u l=1u ng=6 ad=0.4p as=0.4p pd=3.6u ps=3.6u
+* charging source: XPC0 (hv PMOS diode, two fingers) takes 12 units from NBI through XNC0 while CHG is
+* high (XNCS); XFP mirrors it 6x into ERASE, ~0.2-0.3 uA; XPCU holds PC at VSTORE (XFP off) while CHG
+* is low. 12 units and not 6: PC must turn the source on within ~0.1 us of the trip (with 6, and NBI
+* ~10 mV lower after the trip, PC took 1.2 us and ERASE sagged to 0.905 V at tt, item 83)
+XNC0 NC0 NBI VSS VSS sg13_hv_nmos w=3.6u l=1u ng=12 ad=0.6p as=0.6p pd=6.4u ps=6.4u
 XNCS PC CHG NC0 VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.7u ps=1.7u
-XPC0 PC PC VSTORE VSTORE sg13_hv_pmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.7u ps=1.7u
+XPC0 PC PC VSTORE VSTORE sg13_hv_pmos w=1u l=1u ng=2 ad=0.17p as=0.17p pd=1.7u ps=1.7u
 XPCU PC CHG VSTORE VSTORE sg13_hv_pmos w=0.3u l=0.5u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
 XFP ERASE PC VSTORE VSTORE sg13_hv_pmos w=6u l=1u ng=1 ad=1.1p as=1.1p pd=6.8u ps=6.8u
 XCw26 PC VSS cparasitic c=1f
@@ -256,4 +270,77 @@ XPC ERASE PCG VSS VSS sg13_lv_nmos w=6u l=1u ng=1 ad=1.1p as=1.1p pd=12.4u ps=12
 XCPB VDD PCG cap_cmim w=10u l=10u
 XCw32 PCG VSS cparasitic c=1f
 XCw33 ERASE VSS cparasitic c=10f
+* ---- start-up mode (SU = 1; the header says why). Every device below is off once SU has ended
+* (SUN high): the boost masters' sources are switched by XSUS and XNBD, the copies by XD3S and XD4S,
+* the resistors by XNBS and XBXS.
+* boost master: 12 units from NBI (XNPB) through XSUS into the hv PMOS diode XPMB (PMB), released by
+* XPBU (PMB to VSTORE) when SU ends; XF3B gives 72 units of it into P3 while SU
+XNPB NPB NBI VSS VSS sg13_hv_nmos w=3.6u l=1u ng=12 ad=0.4p as=0.4p pd=3.6u ps=3.6u
+XSUS PMB SU NPB VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.7u ps=1.7u
+XPMB PMB PMB VSTORE VSTORE sg13_hv_pmos w=0.3u l=1.2u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
+XPBU PMB SU VSTORE VSTORE sg13_hv_pmos w=0.3u l=0.5u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
+XF3B P3 PMB VSTORE VSTORE sg13_hv_pmos w=1.8u l=1.2u ng=6 ad=0.4p as=0.4p pd=3.6u ps=3.6u
+* boost sinks: NBB (hv NMOS diode) takes 4 copies of PMB, and XNBD holds it at VSS once SU has ended;
+* XP4B sinks 36 units from P4, so that XRP and XRL still carry one unit each and VG, VGE are
+* charged from below by the followers' share (about 40 units) at their final densities
+XNBQ NBB PMB VSTORE VSTORE sg13_hv_pmos w=1.2u l=1.2u ng=4 ad=0.2p as=0.2p pd=1.9u ps=1.9u
+XNBB NBB NBB VSS VSS sg13_hv_nmos w=3.6u l=1u ng=12 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+XNBD NBB SUN VSS VSS sg13_hv_nmos w=0.3u l=0.5u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
+XP4B P4 NBB VSS VSS sg13_hv_nmos w=2.7u l=1u ng=9 ad=0.2p as=0.2p pd=1.9u ps=1.9u
+* replica of cell 1 at the start-up current (36 units from PMB): 14 hv and 12 lv copies at cell 1's
+* densities, so P2R sits where P2 does; P2R gates the follower copies XD3B (P2 itself is not loaded:
+* copies gated on P2 took it down 124 mV with their channel charge at the switch-over)
+* copies of cell 2 at its densities, switched in at their sources (PMOS switches, wells on P3): 18 of
+* the follower XD3 (drains on K3, so the detector sees their current) and 36 of the lv diode XD4
+XF1R P1R PMB VSTORE VSTORE sg13_hv_pmos w=0.9u l=1.2u ng=3 ad=0.1p as=0.1p pd=1.3u ps=1.3u
+XD1R VSS VSS P1R P1R sg13_hv_pmos w=0.3u l=3u ng=1 m=14 ad=0.1p as=0.1p pd=1.3u ps=1.3u
+XD2R P2R P2R P1R P1R sg13_lv_pmos w=1.5u l=0.25u ng=1 m=12 ad=0.3p as=0.3p pd=3.6u ps=3.6u
+XS2R P2R NBB VSS VSS sg13_hv_nmos w=0.9u l=1u ng=3 ad=0.2p as=0.2p pd=1.9u ps=1.9u
+XCw48 P1R VSS cparasitic c=1f
+XCw49 P2R VSS cparasitic c=1f
+XD3B K3 P2R SD3 P3 sg13_hv_pmos w=0.3u l=3u ng=1 m=18 ad=0.1p as=0.1p pd=1.3u ps=1.3u
+XD3S SD3 SUN P3 P3 sg13_hv_pmos w=0.5u l=0.5u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
+XD4B P4 P4 SD4 P3 sg13_lv_pmos w=1.5u l=0.25u ng=1 m=36 ad=0.3p as=0.3p pd=3.6u ps=3.6u
+XD4S SD4 SUN P3 P3 sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+XCw45 NBB VSS cparasitic c=1f
+* ready detector: the followers' current (XD3 and its copies) into the hv NMOS diode XK3 (3 fingers),
+* mirrored by 2 fingers (XK3M) against one copy of the boost master (XDTP) on DET: DET falls once the
+* followers' current is back to about half its start-up value, i.e. VG and VGE no longer draw
+* charge; XCDT (cmim from VSTORE) starts DET high, XDTD holds it low once SU has ended; three
+* inverters (the first long, 0.3/3, for a low crowbar while DET is mid-rail) give RDY
+XK3 K3 K3 VSS VSS sg13_hv_nmos w=0.9u l=1u ng=3 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+XK3M DET K3 VSS VSS sg13_hv_nmos w=0.6u l=1u ng=2 ad=0.1p as=0.1p pd=1.3u ps=1.3u
+XDTP DET PMB VSTORE VSTORE sg13_hv_pmos w=0.3u l=1.2u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
+XCDT VSTORE DET cap_cmim w=2u l=2u
+XDTD DET SUN VSS VSS sg13_hv_nmos w=0.3u l=0.5u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
+XRAP RDA DET VSTORE VSTORE sg13_hv_pmos w=0.3u l=3u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
+XRAN RDA DET VSS VSS sg13_hv_nmos w=0.3u l=3u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
+XRBP RDB RDA VSTORE VSTORE sg13_hv_pmos w=0.3u l=0.5u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
+XRBN RDB RDA VSS VSS sg13_hv_nmos w=0.3u l=0.5u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
+XRDP RDY RDB VSTORE VSTORE sg13_hv_pmos w=0.3u l=0.5u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
+XRDN RDY RDB VSS VSS sg13_hv_nmos w=0.3u l=0.5u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
+XCw46 RDA VSS cparasitic c=1f
+XCw47 RDB VSS cparasitic c=1f
+* SU latch: two cross-coupled hv inverters, set as VSTORE rises (XCSU couples SU to VSTORE, XCSUN
+* holds SUN at VSS), reset by RDY through XSR; holds with no static current until VSTORE collapses
+XSLP SU SUN VSTORE VSTORE sg13_hv_pmos w=0.3u l=1u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
+XSLN SU SUN VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
+XSMP SUN SU VSTORE VSTORE sg13_hv_pmos w=0.3u l=1u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
+XSMN SUN SU VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
+XSR SU RDY VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+XCSU VSTORE SU cap_cmim w=3u l=3u
+XCSUN SUN VSS cap_cmim w=3u l=3u
+* NBI start-up: 5 MOhm of rhigh from VDD into NBI while SU (switch XNBS, gate SUN): units 3x
+XNBS RNS SUN VDD VDD sg13_hv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.7u ps=1.7u
+XRNS RNS NBI VSS rhigh w=0.5u l=1840u
+XCw50 RNS VSS cparasitic c=1f
+* BX start-up: 2 MOhm of rhigh from VDD into BX while SU (XBXS, gate SUN: on while SUN is low, also
+* before VSTORE is up), so that BX is up with the reference
+XBXS RBX SUN VDD VDD sg13_hv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.7u ps=1.7u
+XRBXB RBX BX VSS rhigh w=0.5u l=735u
+XCw40 NPB VSS cparasitic c=1f
+XCw41 PMB VSS cparasitic c=1f
+XCw42 K3 VSS cparasitic c=1f
+XCw43 DET VSS cparasitic c=1f
+XCw44 RDY VSS cparasitic c=1f
 .ends erasedrv

@@ -601,3 +601,20 @@ resistances (0.1-3 Ohm) at a time.
     2.249 pC) and trips at tt (run 6 copy: 0.966 V) but not at ss_cold (NBI 0.58 V at 4.5 us). Open
     (erasedrv-startup): NBI's settling with XRS' body on NBI, or an erase path whose turn-on (PC)
     does not hang on NBI's level after the trip, so that repair 1 no longer moves the erase figures.
+
+85. **The start-up mode taken into the erase driver.** Item 83's candidate is now cells/erasedrv.spice
+    (its devices unchanged, its comments written out): a driver that trips and raises ERASE on a cut
+    soon after power-up is what the macro needs, and the present driver did not trip at all there.
+    What it costs, against the driver before it (`signoff sim signoff/filek.toml erasedrv --corner C`,
+    nominal, this session): overshoot 10.8 % (10.7) at tt and 12.8 % (11.8) at ss_cold, both already
+    over the 10 % row; q_erase 2.78 pC (2.74) at tt, over 2.6 pC as before, but 2.11 (2.24) at
+    ss_cold; idle drain 17.6 nA (17.5) at tt, under 20 nA; i_erase 587 nA at ff_hot (item 83) over
+    the plan's 0.5 uA while erasing (no row reads it). What it gains besides the start-up: the lowest
+    erasing VSTORE falls to 1.245 V (tt, log), 1.231 (ss_cold), 1.572 (ff_hot), 1.392 V (sf_cold, log),
+    all under the 1.75 V row (1.700, 1.753, 2.040 V before); ERASE settled 1.161 V at ff_hot (1.126
+    before, under 1.15 V); fs_hot's operating point now converges (the driver still starts tripped
+    there). Run 6 (a cut 2 us after VSTORE rises from 0): trip at VDD 0.967 V, ERASE 1.158 V (tt,
+    log); 0.900 V, 1.140 V (ss_cold); 1.045 V, 1.169 V (ff_hot); 0.895 V, 1.135 V (sf_cold, log).
+    Open: ERASE just under 1.15 V after an early cut at the cold corners; the 1.35 V peak just after
+    the trip seen in item 81's supply copy (rail_peak's 1.32 V); the whole circuit with this driver
+    has not run (whole-circuit-stall).
