@@ -545,8 +545,8 @@ resistances (0.1-3 Ohm) at a time.
     tt vtrip 0.956 V, erase_v 1.157 V, overshoot 10.65 %, q_erase 2.740 pC; ss_cold vtrip 0.862 V,
     erase_v 1.153 V, overshoot 11.83 %, vtrip_slow 0.973 V; run 3 still stops at 15.0 us at tt).
 
-83. **A start-up mode for the erase driver's reference: trips in run 6 at tt and ss_cold, not
-    taken.** Candidate (diagnostic copies only; the driver is as before): a start-up latch SU in the
+83. **A start-up mode for the erase driver's reference: trips in run 6 at tt and ss_cold** (first
+    judged not taken; taken in item 85). Candidate (diagnostic copies only; the driver is as before): a start-up latch SU in the
     VSTORE domain, set as VSTORE rises (cmim to VSTORE on SU, to VSS on its complement) and reset by a
     ready detector, holding until VSTORE collapses. While SU: a second rhigh from VDD into NBI (5 MOhm,
     units 3x) and one of 2 MOhm into BX; a boost PMOS master (12 units from NBI) feeds 72 units into
