@@ -75,7 +75,10 @@ Every figure names the run that made it. All are schematic (no block is drawn ye
 "run" means `signoff run signoff/filek.toml -j 6` in the session of 2026-12-23 on this branch's
 sources (verdict: everything that failed is on `signoff/pending`); "sim C" means `signoff sim
 signoff/filek.toml BENCH --corner C --samples 0` in the same session, after the erase driver bench's
-restore-window fix; the CI run of the landing is the one that counts (`issues ci`).
+restore-window fix; the CI run of the landing is the one that counts (`issues ci`). "sim2 C" means the same command
+in the second session of 2026-12-23, on the erase driver with its start-up mode (docs/failures.md,
+item 85); "log" marks a figure that the deck printed in a sim whose 100 us run then stopped, which
+signoff voids (tt and sf_cold).
 
 | row (specification) | limit | figure | run, corner | view |
 |---|---|---|---|---|
@@ -83,7 +86,7 @@ restore-window fix; the CI run of the landing is the one that counts (`issues ci
 | wakeup | <= 100 ns | 5.86 to 7.07 ns, worst at ss_cold | run | schematic |
 | read_snm | mean-3 sigma >= 100 mV | 128.4 mV at fs_hot (worst) to 282.9 mV, 50 samples a corner | run | schematic |
 | osc_startup | <= 200 ns | 30.3 to 47.8 ns, worst at ss_cold | run | schematic |
-| driver_stability | <= 10 % | 10.7 (tt, run), 11.8 (ss_cold, sim), 13.6 (ff_hot, sim), 12.1 % (sf_cold, run's log); no figure at fs_hot (operating point) | run; sim erasedrv | schematic |
+| driver_stability | <= 10 % | 10.8 (tt, log), 12.8 (ss_cold), 11.3 (ff_hot), 12.6 % (sf_cold, log); no figure at fs_hot (starts tripped) | sim2 erasedrv | schematic |
 | erasure, rail_idle, rail_peak, arming, readwrite, function_typical, function | see the specification | not measured: every powercycle run stops at "timestep too small" before arming (0.27-2.05 us; tt 1.59 and 0.86 us): a Newton iterate near 1e9 V at a flip gives a NaN in the kit's PSP model and ngspice retries from it (docs/failures.md, items 55-61) | run, 10 runs | schematic |
 | active_current | <= 150 uA at tt | not measured: the run stops at 1.88 us (same cause) | run | schematic |
 | pd_current, model_agreement | | the model is not built | - | model |
@@ -100,11 +103,11 @@ Block budgets from the plan and the project's own rows (same runs):
 | cmp: armed 2.00 V, sag 1.90 V within +-25 mV (cmp_armed_level, cmp_sag_level, and the 20-sample spreads at tt) | armed 1.995-1.998 V, sag 1.892-1.907 V (five corners); 3 sigma of 20 samples at tt 1.978-2.017 V and 1.877-1.915 V (run) |
 | cmp: <= 300 nA from VDD (cmp_current); tap lag <= 100 ns (cmp_tap_lag) | 166-262 nA; -2.8 to -2.6 ns (run) |
 | access bench: a write while ARMED is low, clocked writes during PD (refused_write, pd_clock) | 0 bits and 0 bits at every corner (run) |
-| erasedrv, second design (RV-1): trip 0.95-1.05 V on 1 us and 100 us ramps (trip_window, trip_window_slow) | 1 us: 0.957 (tt), 0.862 (ss_cold), 1.030 (ff_hot), 0.890 V (sf_cold); 100 us: 1.029 (tt), 0.973 (ss_cold), 1.087 V (ff_hot); at fs_hot the driver starts tripped |
-| erasedrv: ERASE 1.15-1.32 V while erasing (erase_level, erase_ceiling, erase_low) | settled 1.126-1.157 V; from a full store 1.15-1.16 V; lowest from trip + 200 ns 0.904-1.069 V |
-| erasedrv: lowest erasing VSTORE <= 1.75 V (erase_headroom) | 1.700 (tt), 1.753 (ss_cold), 2.040 V (ff_hot) |
-| erasedrv: <= 20 nA idle, <= 0.2 uA from VDD, <= 0.1 pC crowbar, <= 2.6 pC an erase | 8.8-33.3 nA; 75-380 nA; 0.0012-0.0020 pC; 2.24-3.35 pC |
-| erasedrv: ERASE < 50 mV with VDD in range (erase_rail_idle), after a 1.32 -> 1.08 V step with VSTORE 2.64 V (erase_rail_step) | 0.9 mV (ss_cold) but 1.2 V at tt and ff_hot (released only at about 1.10 V on the restore); step: 3.7 mV (ss_cold), 1.35 V (tt, ff_hot) |
+| erasedrv, second design with its start-up mode (RV-1): trip 0.95-1.05 V on 1 us and 100 us ramps (trip_window, trip_window_slow), and on a cut 2 us after VSTORE rises (run 6, no row yet) | 1 us: 0.956 (tt, log), 0.861 (ss_cold), 1.031 (ff_hot), 0.890 V (sf_cold, log); 100 us: 0.974 (ss_cold), 1.094 V (ff_hot), the run stops at tt and sf_cold; run 6: 0.967 (tt, log), 0.900 (ss_cold), 1.045 (ff_hot), 0.895 V (sf_cold, log); at fs_hot the driver starts tripped (sim2) |
+| erasedrv: ERASE 1.15-1.32 V while erasing (erase_level, erase_ceiling, erase_low) | settled 1.153-1.171 V; from a full store 1.167-1.178 V; lowest from trip + 200 ns 0.919-1.025 V; after run 6's early cut 1.135-1.169 V (sim2) |
+| erasedrv: lowest erasing VSTORE <= 1.75 V (erase_headroom) | 1.245 (tt, log), 1.231 (ss_cold), 1.572 (ff_hot), 1.392 V (sf_cold, log) (sim2) |
+| erasedrv: <= 20 nA idle, <= 0.2 uA from VDD, <= 0.1 pC crowbar, <= 2.6 pC an erase | 8.9-33.7 nA; 75-380 nA; 0.0011-0.0018 pC; 2.11-3.25 pC (sim2) |
+| erasedrv: ERASE < 50 mV with VDD in range (erase_rail_idle), after a 1.32 -> 1.08 V step with VSTORE 2.64 V (erase_rail_step) | 1.3 mV (ss_cold), 0.5 mV (sf_cold, log) but 1.2 V at tt and ff_hot (released only at about 1.10 V on the restore); step: 1.9 (tt, log), 3.7 (ss_cold), 4.0 mV (sf_cold, log), 1.39 V (ff_hot) (sim2) |
 | bitcell7: equalises with VDD at 1.0 V and ERASE 1.0 V (cell_erase) | 0.2-0.52 ns at every corner, 2 samples (run) |
 
 ### CPU time per bench run (one thread)
@@ -139,11 +142,12 @@ What is built and run, and what is not, is listed in `signoff/pending` (one row 
 best figure and reason), `docs/review.md` (the design-review findings, RV-1 to RV-14 included, and
 their status) and `docs/failures.md` (each design failure, its cause and fix). In short: every block is
 transistors and every transistor row has its bench; the block benches run at every corner; the erase
-driver is a second design with no floating node (RV-1), which works at tt and misses most of its rows at
-the corners; the whole-circuit decks (`powercycle`, `active`) run on a bench host in d_cosim and their
+driver is a second design with no floating node (RV-1) and a start-up mode that settles its reference
+while the pump charges the store, so that a cut soon after arming trips (docs/failures.md, items 81,
+83, 85); it misses some of its rows at the corners; the whole-circuit decks (`powercycle`, `active`) run on a bench host in d_cosim and their
 measurement refuses a run that stopped (RV-7, RV-13), but every run stops before arming, on a NaN that
 the kit's PSP model returns at a runaway Newton iterate and from which ngspice does not recover (RV-2,
-docs/failures.md items 55-61); so the main function (function_typical) is not shown yet. Diagnostic copies with bench phases in place of the oscillator ran the whole tt run (both samples: ARMED 1.91 us after VDD, 0 read errors) and showed that ERASE never rises in the whole circuit: the erase driver does not erase there yet (docs/failures.md, item 80). Two of the
+docs/failures.md items 55-61); so the main function (function_typical) is not shown yet. Diagnostic copies with bench phases in place of the oscillator ran the whole tt run (both samples: ARMED 1.91 us after VDD, 0 read errors) and showed that ERASE never rises in the whole circuit: the erase driver does not erase there yet (docs/failures.md, item 80). That driver has since had its start-up mode (item 85), which trips in a supply-only diagnostic copy at tt with cuts 0.5 and 4.7 us after arming (item 83); the whole circuit has not run with it. Two of the
 four planted faults are written; the real-number model, the drawn array, the other two faults and the
 datasheet are not built.
 
