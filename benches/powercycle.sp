@@ -58,9 +58,16 @@ Gib 0 IBIAS vsrc 0 {200n/vdd}
 * ---- the pins' drivers and loads, and the macro
 .include macro_pins.sp
 
+* ---- solver: KLU for the matrix (Sparse 1.3 otherwise; same figures, about 1.4 ms less a Newton
+* iteration of about 24: factor and solve), and trtol 7 (the SPICE default) instead of the 1 that
+* ngspice sets whenever XSPICE devices are present, and at which the block benches without XSPICE
+* devices run: 42 % fewer time points and 45 % fewer Newton iterations on diagnostic copies at tt, ARMED
+* one pump cycle later (design failures, item 81). The configuration's .option line applies too.
+.options klu
 .tran 1n {t_stop} 0 50n
 
 .control
+set xtrtol=7
 * ---- save only what is measured
 save v(VDD) v(ARMED) v(erase) v(vstore) v(CLK) v(EN) v(WE)
 foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15

@@ -121,7 +121,7 @@ Wall seconds a run in the run above (`-j 6` on 8 cores, so about the CPU time), 
 | erasedrv | 60-93 (five runs a corner, no private tolerances; the first landing's third cut took 1.5-7 min) | 2 min |
 | cmp | 45-73 | - |
 | logic, flow | about 2 and 60 (first landing's figures) | - |
-| powercycle | 76-604, each to its stop (0.27-2.05 us of 27.5 us; about 100 ms a point) | 12 min at ss_cold |
+| powercycle | 76-604, each to its stop (0.27-2.05 us of 27.5 us; about 100 ms a point); diagnostic copies with bench phases at tt, whole 27.5 us: 5,752 CPU-s with the former setting, 3,195 with KLU and trtol 7 (now in the deck; docs/failures.md item 81) | 12 min at ss_cold |
 | active | 638, to its stop at 1.88 us | 2 min |
 
 The run took 18 min wall and 105 CPU-minutes on 8 cores with `-j 6`. Measured in the whole circuit at
@@ -130,8 +130,12 @@ points in 150 ns once the pump stops. `powercycle`'s schedule is driven by a ben
 (benches/powercycle_host.sv, with the top-up logic in one Icarus simulation) that waits for ARMED
 instead of a fixed 10 us and accesses at the access bench's 10 ns cycle: 96 accesses, three power-ups
 that pump (each restore releases the reset and the logic refills the store), 1.2 us off times; at tt it
-ends near 10 us and idles to its 27.5 us stop. Its CPU to the end is not measured: every run stops
-first (`signoff/pending`, sim-time).
+ends near 10 us and idles to its 27.5 us stop. The deck runs with KLU and trtol 7 (ngspice's XSPICE
+default is 1): on diagnostic copies at tt (bench phases for the oscillator) that cut a whole run from
+5,752 to 3,195 CPU-s on a shared machine (about 45 %), the accesses and the pumping being most of the
+rest; projected without the copies' artefact, about 24 CPU-min at tt and 60 at ss_cold on the machine
+of item 80, against 12 (docs/failures.md, item 81). No run of the deck as drawn reaches its end
+(`signoff/pending`, sim-time).
 
 ## State
 

@@ -458,3 +458,83 @@ resistances (0.1-3 Ohm) at a time.
     fails to trip or to raise ERASE in the whole circuit at tt (its reference starts tens of us after
     power-up, erasedrv-startup, and the first cut comes about 5 us after arming). Open: both.
 
+
+## Where the whole run's CPU goes (review of the first landing, RV-3; diagnostic copies)
+
+81. **A whole run costs 5x its budget; trtol 7 and KLU cut it by 45 %; the accesses, the pumping and
+    the ramp ticker are most of what is left.** Diagnostic copies of the tt powercycle run folder
+    (`signoff sim signoff/filek.toml powercycle --corner tt --samples 0 --out build/pc_tt`, then
+    `benches/solver_study.py build/pc_tt/spec/powercycle/tt --sub '^Xosc OSC_EN PH1 PH2 VDD VSS osc$=>...'`
+    with item 80's bench phases; whole runs with a pause every 0.25 us to read ngspice's counters
+    (`stop when time > T`, `rusage all`, `resume`); windows with `--param t_stop=3.25u`: power-up,
+    pumping from empty, arming, the key written and read, the first 0.5 us of the first cut). One
+    thread each, on a machine shared with other runs: the present setting's whole run took 5,752
+    CPU-s here against item 80's 3,362 CPU-s for the same deck and the same 58,060 points, so compare
+    within this table. Figures from benches/powercycle_measure.py (whole runs) or its functions
+    (windows: the key's 16 reads).
+
+    | run (tt, diagnostic) | to | accepted / rejected | Newton iterations | CPU-s | ms a point | t_arm_us | arm_margin_mv | errors | vstore_cut1 / cut2 V | rail_idle_mv |
+    |---|---|---|---|---|---|---|---|---|---|---|
+    | present (gear, reltol 1e-3, trtol 1, Sparse) | 27.5 us | 58,060 / 12,723 | 218,250 | 5,752 | 99 | 1.909 | 122.1 | 0 | 2.354 / 2.358 | 6.58 |
+    | + KLU, set xtrtol=7 (now in the deck) | 27.5 us | 41,289 / 4,626 | 139,913 | 3,195 | 77 | 1.980 | 132.7 | 0 | 2.361 / 2.373 | 6.31 |
+    | present, window | 3.25 us | 16,478 / 4,907 | 72,276 | 1,776 | 108 | 1.909 | 122.1 | 0 (key) | 2.354 | 6.54 |
+    | + KLU | 3.25 us | 16,778 / 4,834 | 72,845 | 1,739 | 104 | 1.909 | 122.1 | 0 | 2.354 | 6.54 |
+    | + set xtrtol=7 | 3.25 us | 9,510 / 1,775 | 40,299 | 1,020 | 107 | 1.980 | 132.8 | 0 | 2.361 | 6.27 |
+    | + KLU, set xtrtol=7 | 3.25 us | 9,468 / 1,733 | 40,020 | 969 | 102 | 1.980 | 132.7 | 0 | 2.361 | 6.27 |
+    | + xtrtol=7, chgtol=1e-13 | stop at 2.385 us ("cause unrecorded") | 3,678 / 236 | 28,264 | 394 | | 1.909 | 129.2 | | | |
+    | + KLU, xtrtol=7, no ramp ticker | stop at 0.225 us | 227 / 31 | | 45 | | | | | | |
+    | + KLU, xtrtol=7, ticker at 4 ns | stop at 0.231 us | 444 / 23 | | 35 | | | | | | |
+
+    Both whole runs: t_erase 1.206 us (the whole off time: ERASE never rises, item 80), rail_peak
+    0.024 V, diff_bits 256, resid 111.4 mV, identical. KLU gives the same iterations and figures
+    (within 0.03 mV) and halves the matrix's share (factor and solve 2.4 ms an iteration with Sparse,
+    1.1 ms with KLU, of about 24 ms; the device load is 21.6 ms an iteration, 86-89 % of the CPU).
+    trtol 7 (SPICE's default, which every block bench without XSPICE devices runs at: access, snm,
+    cellerase, osc, doubler, cmp) instead of the 1 that ngspice sets when XSPICE devices are present
+    cuts the points by 42 %, the rejected points by 64 % and the iterations by 45 % in the window; it
+    runs through here (item 56's stop at the first input edge was the oscillator's NaN, with the
+    first landing's stimulus). Its cost in accuracy: VSTORE charges 8-10 mV higher at 0.8-1.5 us
+    (about 1 %), ARMED comes one pump cycle later (t_arm +71 ns; the margin +10.6 mV, on the
+    optimistic side of the arm_level bar), and after each restore ARMED comes 4 cycles later (0.78
+    against 0.49 us after VDD at 1.08 V: the comparator's slow restart, cmp-settling, moves with the
+    truncation); the host ends at 9.54 instead of 9.19 us. To be checked with the redrawn oscillator
+    at the corners: if a margin sits within 15 mV of a bar, that run is repeated at trtol 1.
+    chgtol 1e-13 stops the run. The ramp ticker stays: without it, or at half its rate, the copy
+    stopped at 0.23 us even with bench phases (item 75 is not the oscillator's).
+
+    Per phase (whole runs; CPU between pauses shared out by points; present / KLU and trtol 7):
+
+    | phase | us | points | CPU-s | points a us |
+    |---|---|---|---|---|
+    | power-up ramp (ticker) | 0.45 | 1,701 / 1,449 | 127 / 103 | 3,789 / 3,228 |
+    | pumping from empty to ARMED | 1.91 / 1.98 | 5,720 / 3,316 | 609 / 373 | 2,997 / 1,675 |
+    | key written and read (32 accesses) | 0.38 | 7,397 / 3,383 | 941 / 408 | 19,580 / 8,955 |
+    | cut 1 ramp (ticker) | 0.98 | 3,104 / 2,934 | 196 / 178 | 3,170 / 2,996 |
+    | off 1 | 1.21 | 941 / 933 | 53 / 49 | 780 / 773 |
+    | restore 1 ramp (ticker, pumping in reset) | 0.45 | 1,683 / 1,464 | 136 / 103 | 3,775 / 3,284 |
+    | power-up reads 1, pumping to ARMED | 0.49 / 0.78 | 4,885 / 2,805 | 684 / 357 | 9,978 / 3,619 |
+    | complement written and read | 0.38 | 7,495 / 3,501 | 1,075 / 411 | 19,840 / 9,267 |
+    | cut 2 ramp, burst (ticker) | 0.98 | 3,758 / 3,234 | 327 / 207 | 3,838 / 3,303 |
+    | off 2 | 1.21 | 955 / 953 | 53 / 40 | 792 / 790 |
+    | restore 2 ramp | 0.45 | 1,699 / 1,459 | 137 / 82 | 3,811 / 3,272 |
+    | power-up reads 2, settling burst to ARMED | 0.56 / 0.78 | 5,064 / 2,804 | 643 / 304 | 9,027 / 3,617 |
+    | idle to the stop | 18.1 / 17.5 | 13,841 / 13,237 | 760 / 563 | 766 / 756 |
+
+    The 96 access cycles hold 22,090 points (230 a 10 ns cycle) with the present setting and 10,065
+    (105) with trtol 7: the largest share, 52 % and 40 % of the CPU with the bursts during pumping.
+    The off times and the idle tail (about 770 points a us) are the bench phases' own: their two
+    PULSE sources post a breakpoint at each corner, 112 a us, whether OSC_EN is high or not (with the
+    oscillator as drawn and stopped, item 59 counted 3 points in 150 ns). Without them, the real
+    circuit's idle and off times cost about 30 CPU-s, so a stop tied to the host's end would save
+    little at tt; a diagnostic copy is cheaper with `--param t_stop=10u` at tt (the host ends
+    before 9.6 us). The ramp ticker costs about 2,200-2,500 points a us of ramp (3.5 us: about 700
+    CPU-s here with the present setting, 550 with trtol 7) and cannot be thinned (above).
+    Projection (this machine; item 80's machine ran the same deck in 0.59 of its CPU): the whole tt
+    run with the bench phases' artefact taken out, about 4,700 CPU-s with the present
+    setting and 2,450 with KLU and trtol 7 (about 2,800 and 1,450 on item 80's machine, 24 CPU-min,
+    twice the 12 minutes). At ss_cold the pump runs until ARMED at each of the three power-ups and
+    the comparator settles in up to 22 us (cmp-settling): with both waits at their 10 us time-out
+    and the last settling burst running to the stop, about 25 us of pumping at 1,675 points a us,
+    about 6,000 CPU-s here (about 60 CPU-min on item 80's machine). Open (sim-time): the pumping and
+    the accesses are where the rest is; the oscillator's redraw will change the pump's points a
+    cycle, and is to be measured with it.
