@@ -40,8 +40,8 @@ status. The corners issue takes RV-4 to RV-6 and RV-9 to RV-14 where this table 
 | finding | test or run | status |
 |---|---|---|
 | RV-1 the erase driver's series stacks leave floating nodes that the solver drives to -2 V | the erase driver's second design (cells/erasedrv.spice: no MOS as a resistor, no series stacks, no device longer than 3 um, bias from 10 and 28 MOhm of rhigh, a latched trip in the VSTORE domain); its bench at the five corners with the project's solver options and no private tolerances; `powercycle` at tt to its end in CI | partial: no node of the driver is held by gmin alone any more (the diode-stack GUARD leg that was, at 0.1 pA, is out: docs/failures.md, item 73); its bench runs through at tt, ss_cold and sf_cold, stops on its 100 us ramp after the trip at ff_hot, and fails its operating point at fs_hot, where it starts tripped; `powercycle` still stops at tt, now on RV-2's cause; with bench phases in place of the oscillator (diagnostic copies) the whole run goes through, and the second design did not raise ERASE there (docs/failures.md, item 80): its reference took tens of us to settle (item 81); the start-up mode now in the driver settles it while the pump charges the store, and the bench's run 6 (a cut 2 us after VSTORE rises) trips at every corner but fs_hot, where the driver starts tripped (items 83, 85); the whole circuit has not run with it (pending: erasedrv-startup, erasure and the other whole-circuit rows) |
-| RV-2 the whole circuit's simulation is fragile beyond the erase driver | the recorded solver study (docs/failures.md, "The solver study" and "Where the NaN comes from", items 55-61): settings against time reached and points per us on the supply deck, the whole deck and the lone oscillator; accuracy against reltol 1e-4 on the doubler bench | partial: the cause is found and recorded: a Newton iterate near 1e9 V at a flip makes the kit's PSP model return a NaN (trapped in its evaluation), and ngspice retries every cut step from that NaN, so one such iterate ends the run; no setting removes it (the present one, gear and reltol 1e-3, is kept: the only one that carried the whole study deck through 3 us); trtol 0.2 makes the lone oscillator's stops rarer at twice the points, and stops the whole deck at its first step; the oscillator is the main source in the secure supply (the supply deck with bench phases in its place ran 8 of 8 runs, against 3 of 8: item 79), a ring of RC stages in its place was worse (7 of 8 stopped): the runaways come where a PSP inverter's input ramps slowly through its high-gain region; pending: whole-circuit-stall |
-| RV-3 the whole-circuit run is several times over its CPU budget | the README's CPU table, per bench, from the runs named there | partial: the schedule is cut in the bench (a bench host waits for ARMED; 96 accesses at the access bench's 10 ns cycle; the refused write and the PD clocks moved to the access bench, rows kept; off times 1.2 us; the reset released after each restore); about 190 points a pump cycle (87 % at its two edges) and 170 an access cycle are measured; a whole run's CPU is not (it stops first; pending: sim-time) |
+| RV-2 the whole circuit's simulation is fragile beyond the erase driver | the recorded solver study (docs/failures.md, "The solver study" and "Where the NaN comes from", items 55-61): settings against time reached and points per us on the supply deck, the whole deck and the lone oscillator; accuracy against reltol 1e-4 on the doubler bench | partial: the cause is found and recorded: a Newton iterate near 1e9 V at a flip makes the kit's PSP model return a NaN (trapped in its evaluation), and ngspice retries every cut step from that NaN, so one such iterate ends the run; no setting removes it (the present one, gear and reltol 1e-3, is kept: the only one that carried the whole study deck through 3 us); trtol 0.2 makes the lone oscillator's stops rarer at twice the points, and stops the whole deck at its first step; the oscillator is the main source in the secure supply (the supply deck with bench phases in its place ran 8 of 8 runs, against 3 of 8: item 79), a ring of RC stages in its place was worse (7 of 8 stopped): the runaways come where a PSP inverter's input ramps slowly through its high-gain region; nine redesigns of the oscillator tried in this session left the counts within their spread, and the trigger is the flip's onset inside a step of several ns (a 0.5 ns maximum step took the lone oscillator from 2 of 20 stops to 0 and the supply deck from 6 of 8 to 1 of 8, at 3.5x the points; with the deck's 50 ns maximum step the oscillator's period in the whole circuit was also 35 % short: docs/failures.md, item 84); pending: whole-circuit-stall |
+| RV-3 the whole-circuit run is several times over its CPU budget | the README's CPU table, per bench, from the runs named there | partial: the schedule is cut in the bench (a bench host waits for ARMED; 96 accesses at the access bench's 10 ns cycle; the refused write and the PD clocks moved to the access bench, rows kept; off times 1.2 us; the reset released after each restore); about 190 points a pump cycle (87 % at its two edges) and 170 an access cycle are measured; on diagnostic copies with bench phases (item 86) a whole tt run cost 5,752 CPU-s with the former setting and 3,195 with KLU and trtol 7, now in the deck (ARMED one pump cycle later, VSTORE 7-15 mV higher at the cuts, every other figure the same): the accesses (about half) and the pumping are the rest; the deck as drawn stops first (pending: sim-time) |
 | RV-4 rail_idle measured on too narrow a window; the second review's case 5 unanswered | `powercycle`'s measurement: rail_idle_mv over every point with VDD at or above min(1.08 V, VDD) less 5 mV, whole run (its unit tests); the erasedrv bench's run 5: VSTORE 2.64 V, VDD stepped from 1.32 to 1.08 V and held, rail_step_mv (row erase_rail_step) | partial: the window is repaired in the measurement (no transistor run has reached it: RV-2); case 5 fails at tt, ff_hot and fs_hot (1.34-1.36 V: the trip rises with VSTORE; pending) |
 | RV-5 the array leaks more than the power-down row allows at ff_hot | bit lines released in PD; a leak bench at 85 C at every corner; the model's pd_current at ff_hot | pending (the corners issue, then the model issue) |
 | RV-6 the comparator's reference settles too slowly to arm in time | `powercycle` rows arming and arm_level at every corner | pending (the corners issue; the whole run does not reach arming yet) |
