@@ -698,3 +698,16 @@ resistances (0.1-3 Ohm) at a time.
     about 6,000 CPU-s here (about 60 CPU-min on item 80's machine). Open (sim-time): the pumping and
     the accesses are where the rest is; the oscillator's redraw will change the pump's points a
     cycle, and is to be measured with it.
+
+87. **With a 0.5 ns maximum step the whole circuit runs through with its own oscillator.** A
+    diagnostic rerun of a tt powercycle run folder (`benches/solver_study.py FOLDER --param t_stop=12u
+    --tran "1n 12u 0 0.5n"`, nominal, the former setting: no KLU, trtol 1; the erase driver before its
+    start-up mode) ran the 12 us (the host's schedule ends near 9.5 us at tt): 59,421 points, 14,311
+    rejected, 5,811 CPU-s on a shared machine (97.8 ms a point, 3.2 Newton iterations a point). Its
+    figures (benches/powercycle_measure.py on its raw file): t_arm 1.868 us, arm margin +121 mV, errors
+    0, rail_idle 6.6 mV, VSTORE 2.353 and 2.365 V at the cuts, but rail_peak 0.024 V and diff_bits 256:
+    the driver before its start-up mode never tripped, as in item 80. It is the first run of the deck
+    with the oscillator as drawn to its end: the stops of items 55-61 and 84 did not come at this step
+    (item 84: the flip's onset inside a long step). Not yet in the decks: the 0.5 ns step all through
+    costs some 24,000 points for 12 us, over the CPU budget (item 86); a step limit only while the
+    oscillator runs, and the whole circuit with the erase driver's start-up mode, are next.
