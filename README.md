@@ -88,7 +88,7 @@ signoff voids (tt and sf_cold).
 | osc_startup | <= 200 ns | 30.3 to 47.8 ns, worst at ss_cold | run | schematic |
 | driver_stability | <= 10 % | 10.8 (tt, log), 12.8 (ss_cold), 11.3 (ff_hot), 12.6 % (sf_cold, log); no figure at fs_hot (starts tripped) | sim2 erasedrv | schematic |
 | erasure, rail_idle, rail_peak, arming, readwrite, function_typical, function | see the specification | not measured: every powercycle run stops at "timestep too small" before arming (0.27-2.05 us; tt 1.59 and 0.86 us): a Newton iterate near 1e9 V at a flip gives a NaN in the kit's PSP model and ngspice retries from it (docs/failures.md, items 55-61) | run, 10 runs | schematic |
-| active_current | <= 150 uA at tt | not measured: the run stops at 1.88 us (same cause) | run | schematic |
+| active_current | <= 150 uA at tt | 30.3 uA (32 accesses at 20 MHz once ARMED; the run went through with the oscillator as drawn) | CI run of the second session of 2026-12-23 | schematic |
 | pd_current, model_agreement | | the model is not built | - | model |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | run | RTL |
 | flow_slack_slow, flow_slack_fast, flow_violations | >= 0, >= 0, 0 | 1.04 ns, 0.15 ns, 0 | run (flow/run.sh: ORFS, ihp-sg13g2) | routed |
@@ -121,11 +121,11 @@ Wall seconds a run in the run above (`-j 6` on 8 cores, so about the CPU time), 
 | cellerase | 1-3 | - |
 | osc | 13-14 | 2 min |
 | doubler | 52-64 | - |
-| erasedrv | 60-93 (five runs a corner, no private tolerances; the first landing's third cut took 1.5-7 min) | 2 min |
+| erasedrv | 170-184 (six runs a corner with run 6; the start-up mode adds 46 devices; CI run of the second session of 2026-12-23, 9 runs sharing 8 cores); 60-93 before | 2 min |
 | cmp | 45-73 | - |
 | logic, flow | about 2 and 60 (first landing's figures) | - |
-| powercycle | 76-604, each to its stop (0.27-2.05 us of 27.5 us; about 100 ms a point); diagnostic copies with bench phases at tt, whole 27.5 us: 5,752 CPU-s with the former setting, 3,195 with KLU and trtol 7 (now in the deck; docs/failures.md item 86) | 12 min at ss_cold |
-| active | 638, to its stop at 1.88 us | 2 min |
+| powercycle | 88-474, each to its stop (0.25-2.53 us of 27.5 us; CI run of the second session of 2026-12-23); diagnostic copies with bench phases at tt, whole 27.5 us: 5,752 CPU-s with the former setting, 3,195 with KLU and trtol 7 (now in the deck; docs/failures.md item 86) | 12 min at ss_cold |
+| active | 2,008 s at tt, to its end (CI run of the second session of 2026-12-23, 9 runs sharing 8 cores) | 2 min |
 
 The run took 18 min wall and 105 CPU-minutes on 8 cores with `-j 6`. Measured in the whole circuit at
 tt (solver study, docs/failures.md item 59): about 190 points a pump cycle, 170 an access cycle, 3
