@@ -88,7 +88,7 @@ signoff voids (tt and sf_cold).
 | osc_startup | <= 200 ns | 30.3 to 47.8 ns, worst at ss_cold | run | schematic |
 | driver_stability | <= 10 % | 10.8 (tt, log), 12.8 (ss_cold), 11.3 (ff_hot), 12.6 % (sf_cold, log); no figure at fs_hot (starts tripped) | sim2 erasedrv | schematic |
 | erasure, rail_idle, rail_peak, arming, readwrite, function_typical, function | see the specification | not measured: every powercycle run stops at "timestep too small" before arming (0.27-2.05 us; tt 1.59 and 0.86 us): a Newton iterate near 1e9 V at a flip gives a NaN in the kit's PSP model and ngspice retries from it (docs/failures.md, items 55-61) | run, 10 runs | schematic |
-| active_current | <= 150 uA at tt | 30.3 uA (32 accesses at 20 MHz once ARMED; the run went through with the oscillator as drawn) | CI run of the second session of 2026-12-23 | schematic |
+| active_current | <= 150 uA at tt | 30.3 uA in one CI run (32 accesses at 20 MHz once ARMED; through with the oscillator as drawn, 2,008 s); cut off at its 40-minute time-out in the next (pending) | CI runs of the second session of 2026-12-23 | schematic |
 | pd_current, model_agreement | | the model is not built | - | model |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | run | RTL |
 | flow_slack_slow, flow_slack_fast, flow_violations | >= 0, >= 0, 0 | 1.04 ns, 0.15 ns, 0 | run (flow/run.sh: ORFS, ihp-sg13g2) | routed |
