@@ -287,6 +287,9 @@ XNBQ NBB PMB VSTORE VSTORE sg13_hv_pmos w=1.2u l=1.2u ng=4 ad=0.2p as=0.2p pd=1.
 XNBB NBB NBB VSS VSS sg13_hv_nmos w=3.6u l=1u ng=12 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 XNBD NBB SUN VSS VSS sg13_hv_nmos w=0.3u l=0.5u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
 XP4B P4 NBB VSS VSS sg13_hv_nmos w=2.7u l=1u ng=9 ad=0.2p as=0.2p pd=1.9u ps=1.9u
+* m= below: the kit's sg13_hv_pmos and sg13_lv_pmos subcircuits take m as their own parameter
+* (mult='m' on the device inside); an operating point of one 0.3/3 hv PMOS at m=14 against m=1 gave
+* 14.0x the current, so ngspice keeps it; LVS reads m as parallel devices
 * replica of cell 1 at the start-up current (36 units from PMB): 14 hv and 12 lv copies at cell 1's
 * densities, so P2R sits where P2 does; P2R gates the follower copies XD3B (P2 itself is not loaded:
 * copies gated on P2 took it down 124 mV with their channel charge at the switch-over)
