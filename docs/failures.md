@@ -711,3 +711,70 @@ resistances (0.1-3 Ohm) at a time.
     (item 84: the flip's onset inside a long step). Not yet in the decks: the 0.5 ns step all through
     costs some 24,000 points for 12 us, over the CPU budget (item 86); a step limit only while the
     oscillator runs, and the whole circuit with the erase driver's start-up mode, are next.
+
+## The erase driver's trip and restore over the corners (second design, continued)
+
+Diagnostic decks for items 88 and 89 (not sign-off figures): the driver alone at each corner's
+models, temperature and supply, VSTORE from a source behind 1 kOhm on 40 pF, ERASE on 0.5 pF; "DC"
+is a `.dc` sweep of VDD from 1.32 V down (T through 0.9 V), "1 us" the bench's 1 us cut and
+restore; device Vsg at 2.5 nA from `op` on lone diodes.
+
+88. **The trip rose above 1.08 V at the hot corners, and the trip and restore lagged 60-150 mV.**
+    DC trip with VSTORE 1.9 V (2.64 V): 0.983 (1.001) ss_cold, 0.981 (1.001) sf_cold, 1.041 (1.063)
+    tt, 1.089 (1.113) fs_hot, 1.099 (1.127) ff_hot: P4 is flat (0.820-0.843 V at the trip) and the
+    rest, Vsg(XM1) - Vsg(XRP) = n UT ln 240, goes from 0.155 V cold to 0.256 V hot (+0.74 mV/K), so
+    at fs_hot the driver starts tripped and at ff_hot and fs_hot a VDD step to 1.08 V with a full
+    store trips it (rail_step). On the 1 us ramp the trip came 85-120 mV below the DC point and the
+    restore 65-80 mV above it (1.105 V tt, 1.163 V ff_hot). Causes: (a) the density ratio; (b) the
+    reset-dominant latch could only set once DM had fallen under DMR's own threshold (0.55 V at tt,
+    0.31 V at ss_cold, 0.6-0.7 V below VDD), charged by the few tens of nA that XM1 gives up near
+    the trip (DM ~3 fF; Ib 48 nA at ss_cold); (c) after the cut XDC, a follower gated by BX, held
+    DM at BX - Vgs, about 0.1 V once BX had sagged, so the restore needed DM to swing ~0.45 V. Candidate:
+    XRP at XM1's W/L (n UT ln 48: the DC trip 42-67 mV lower); DMR = not DMB, so one threshold sets
+    and resets the latch; XDC a diode from VDD (DM held at VDD - Vgs). DC trip then 0.927 ss_cold,
+    1.015 (1.041) fs_hot, 1.035 (1.061) ff_hot; 1 us trip and restore 0.920 / 1.039 V tt, 0.832 /
+    1.000 ss_cold, 0.990 / 1.084 ff_hot, 0.867 / 1.002 sf_cold, 0.963 / 1.058 fs_hot. Tried and not
+    kept: (d) Ib lowered from 48 to 16 units once tripped (a switch on 32 fingers, gate S1B), for a
+    restore threshold n UT ln 3 below the trip: on the 1 us ramp the restore came 35-50 mV earlier,
+    but that is hysteresis of the wrong sign: at a slow trip XM1 carries all 48 units, so with 16
+    the latch resets and sets in turn; the bench's 100 us ramp stopped at "timestep too small"
+    (node vdd) just after its trip at tt (19.57 us) and fs_hot (8.85 us) (`signoff sim
+    signoff/filek.toml erasedrv --corner C --samples 0`, this session's first commit). (e) DMB's
+    NMOS 0.15/3 instead of 0.15/1 (its threshold nearer VDD): its gate on DM cost more than the
+    threshold gained (1 us trip up to 10 mV lower, 2 mV higher at ss_cold; restore 10-21 mV later).
+    (f) With the second threshold gone the set device alone decides: in the bench's run 2 at ss_cold
+    (full store, 2.64 V) DMB reached VDD (0.85 V) and XLS (1/0.5) pulled S1N from 2.50 to 1.70 V
+    against XLPB and lost as VDD fell (no trip, no vstore_min). Fix: XLS 2/0.5 (a copy of run 2 at
+    ss_cold: trip at VDD 0.851 V); at 4/0.5 its gate slowed DMB and it did not trip. (g) The
+    candidate (XRP W/L 2, DMR = not DMB, XDC a diode from VDD, XLS 2/0.5; branch drv2, commit
+    bdaf0b6) in the bench (`signoff sim signoff/filek.toml erasedrv --corner C --samples 0`,
+    nominal): ff_hot ran all six runs: vtrip 0.990 V, vtrip_slow 1.028, rail_idle 0.7 mV (1221
+    before), rail_step 0.4 mV (1391), erase_pu 28.4 mV, run 6 1.003 V / ERASE 1.166 V, but overshoot
+    11.5 %, q_erase 3.25 pC, i_idle 33.7 nA, i_vdd 380 nA as before; ss_cold stopped in run 6 at
+    0.38 us ("timestep too small", node vdd: with VDD at 0.8 V on the power-up ramp DMB hung at
+    0.3 V, XIDN's hv NMOS barely on at -40 C, and DMR = not DMB and the S1 latch flipped slowly),
+    so signoff voids every figure there (runs 1-5 printed vtrip 0.836, vtrip_slow 0.925,
+    vstore_min 1.220, erase_pu 108.5 mV, rail_step 3.7 mV). With DMR again from DM (XRN1, XRP1) a
+    copy of run 6 ran its first 0.5 us at ss_cold, but the 1 us trip fell 20-25 mV (0.810 ss_cold,
+    0.939 fs_hot) and the restore at ff_hot was 1.080 V. Not taken: the driver is as before this
+    item, since a cell whose bench stops at ss_cold is not handed on. Open: the trip window at
+    the cold corners and at tt (item 89), the restore at ff_hot (1.084 V in the diagnostic deck).
+
+89. **No flat trip near 1.0 V from the present reference: three attempts.** The trip is P4 + n UT
+    ln(density ratio of XM1 to XRP); P4 is two threshold-difference cells (hv PMOS 0.3/3 less lv
+    PMOS 1.5/0.25, 0.391-0.395 V over -40..85 C, flat). Lone-device Vsg at 2.5 nA gave the pieces
+    (value at tt, drift from -40 to 85 C in mV/K): cell 0.394, 0; XM1-XRP term at 48 units (W/L 2
+    against 10) 0.220, +0.74; hv PMOS 3/0.5 less the cell's lv PMOS 0.216, -0.55; hv NMOS 3/0.5
+    less lv NMOS 1.5/0.25 0.283, -0.13; an hv PMOS of 3 um against one of 0.5 um at equal W/L 0.045,
+    -0.14; each density factor e adds n UT (0.034 V, +0.11 mV/K). Every flat sum of these PMOS
+    pieces is a multiple of about 0.39 V (0.79 V with two cells, 1.18 V with three), so the trip,
+    wanted at 1.00-1.04 V, is either two cells with +0.7 mV/K (today: 118 mV DC spread over the
+    corners, 170 mV on the 1 us ramp, where the lag is also largest cold) or needs a new cell.
+    Attempts: (1) the density ratio alone (XRP W/L 10, 5, 2): the whole trip moves, its drift
+    falls only by 0.11 mV/K a factor e (item 88's candidate took W/L 2 for the hot corners); (2) XRP as an lv
+    PMOS (the term becomes hv less lv, 0.417 V, +0.13 mV/K at W/L 6): flat enough, but the trip is
+    1.25 V, and bringing it to 1.02 V needs the lv replica 220x denser (W/L 0.03) at -0.49 mV/K;
+    (3) XRP's well 0.4 V and 0.8 V above its source (body effect, +0.18 and +0.34 V): drifts
+    +0.20 mV/K, the wrong sign. Open (trip_window, trip_window_slow): a reference of about 2.6
+    threshold differences, e.g. one PMOS cell and two NMOS ones (hv NMOS less lv NMOS at a density
+    ratio near 3, flat at about 0.32 V each: 1.03 V), which also means new start-up copies (item 85).
