@@ -20,7 +20,10 @@ signoff_all() {
     case $config in *.limits.toml|*/study.toml) continue ;; esac
     log=build/ci-$(basename "$config" .toml).log
     mkdir -p build
-    signoff run "$config" -j "$(nproc)" 2>&1 | tee "$log"
+    # a quarter more jobs than cores: the first rows submit the ten powercycle runs (five corners,
+    # two samples), which take tens of minutes each; with one job a core two of them would wait for
+    # the first eight to end (README, "CPU time per bench run")
+    signoff run "$config" -j $(( $(nproc) * 5 / 4 > 1 ? $(nproc) * 5 / 4 : 1 )) 2>&1 | tee "$log"
     verdict=$(tail -n 1 "$log")
     case $verdict in
       "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;;

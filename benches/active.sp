@@ -33,9 +33,14 @@ Gib 0 IBIAS vsrc 0 {200n/vdd}
 * ---- the pins' drivers and loads, and the macro
 .include macro_pins.sp
 
+* ---- solver: KLU and trtol 7, as the powercycle deck (the design failures, item 86); the pump pacer in
+* macro_pins.sp keeps the step short while the oscillator runs (item 88). The configuration's .option
+* line applies too.
+.options klu
 .tran 1n {t_stop} 0 20n
 
 .control
+set xtrtol=7
 save v(ARMED) v(CLK) i(Vmeas)
 run
 let half = vddc/2

@@ -67,6 +67,36 @@ atkbuf tickb_d tick_d tick_buf
 atkdac [tick_d] [tick_a] tick_dac
 .model tick_dac dac_bridge out_low=0 out_high=1 t_rise=0.1n t_fall=0.1n
 Rtick tick_a 0 1meg
+* the pump pacer: while the logic's OSC_EN is high and VDD is up, two bench-only nodes, each 1 pF
+* charged by 1 mA of a 333 MHz sine (one sine, one cosine, so that one of them always curves), hold
+* ngspice's time step under about 0.28 ns through its truncation-error control (the period / 10.6,
+* measured on a bare deck). The oscillator's flips are then entered with a short step: a flip whose
+* onset falls inside a longer step makes the kit's PSP model return a NaN that ends the run (design
+* failures, items 84, 87, 90: on the secure-supply reproducer 0 of 16 runs stopped at a 0.35 ns step,
+* 3 of 16 at 0.5 ns, 13 of 16 at 1 ns). The VDD factor (0 below 0.5 V, 1 above 1 V) lets the step
+* grow while the supply is off, when the logic (ideal, in the co-simulation) holds OSC_EN high in reset
+* but the oscillator has no supply. No breakpoint is posted (a breakpoint cuts the next step to a
+* tenth: 4.4 points a ns against 2.5 here). The nodes touch no node of the macro: they pace the solver.
+apace [oscen_d] [pace_en] pace_dac
+.model pace_dac dac_bridge out_low=0 out_high=1 t_rise=10n t_fall=10n
+Bpace1 0 pace1 I = v(pace_en) * min(1, max(0, 2*v(VDD) - 1)) * 1m * sin(2.0943951e9 * time)
+Cpace1 pace1 0 1p
+Rpace1 pace1 0 1meg
+Bpace2 0 pace2 I = v(pace_en) * min(1, max(0, 2*v(VDD) - 1)) * 1m * cos(2.0943951e9 * time)
+Cpace2 pace2 0 1p
+Rpace2 pace2 0 1meg
+* the release pacer: while ERASE is between 0.05 and 1.1 V with VDD above 1.0 V (the erase rail
+* released on a restore), the same pair at 5 GHz holds the step under about 30 ps (period / 6.7 at
+* this amplitude, bare deck): as the rail lets go, the 256 cells and 16 latches, equal until then,
+* resolve at once, each a latch whose flip the step must not outrun (two mismatch samples at tt
+* stopped there, at 5.31 and 9.09 us, with steps of 0.03-0.23 ns: design failures, item 90). The
+* window lasts a few ns a restore; it also opens when a trip comes above 1.0 V.
+Brel1 0 rel1 I = u(v(erase)-0.05) * u(1.1-v(erase)) * u(v(VDD)-1.0) * 1m * sin(3.1415927e10 * time)
+Crel1 rel1 0 1p
+Rrel1 rel1 0 1meg
+Brel2 0 rel2 I = u(v(erase)-0.05) * u(1.1-v(erase)) * u(v(VDD)-1.0) * 1m * cos(3.1415927e10 * time)
+Crel2 rel2 0 1p
+Rrel2 rel2 0 1meg
 * the host's timer lines (benches/powercycle_host.sv says why): line k returns req k to ack k, so that
 * the host's loop, with d_cosim's 1 ns output delay, lasts 1.1, 4, 4.9, 10, 15, 100, 500, 1000, 10000
 * and 10000 ns

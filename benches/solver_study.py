@@ -95,8 +95,9 @@ def main():
         shutil.rmtree(work)
     work.mkdir(parents=True)
     for f in args.folder.iterdir():
-        # the cells, and the links signoff makes beside the deck (d_cosim's compiled logic among them)
-        if f.is_file() and not f.name.startswith(("run.", "study")):
+        # the cells, and the links signoff makes beside the deck (d_cosim's compiled logic among them);
+        # not the run's own outputs (raw and meta files), which the rerun writes afresh in its folder
+        if f.is_file() and not f.name.startswith(("run.", "study")) and f.suffix not in (".raw", ".meta"):
             os.symlink(f.resolve(), work / f.name)
     (work / "run.sp").write_text(text)
     init = next((p for p in args.folder.resolve().parents if (p / "spice" / ".spiceinit").is_file()), None)

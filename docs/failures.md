@@ -778,3 +778,39 @@ restore; device Vsg at 2.5 nA from `op` on lone diodes.
     +0.20 mV/K, the wrong sign. Open (trip_window, trip_window_slow): a reference of about 2.6
     threshold differences, e.g. one PMOS cell and two NMOS ones (hv NMOS less lv NMOS at a density
     ratio near 3, flat at about 0.32 V each: 1.03 V), which also means new start-up copies (item 85).
+
+## The whole circuit runs through: a pump pacer (review of the first landing, RV-2, RV-3)
+
+90. **A short step while the oscillator runs carries the whole circuit through, and it erases.**
+    Cause of the remaining stops (items 55-61, 84): with a step much longer than the gates' own time
+    constants, the implicit step's equation for the oscillator's kick loop (X -> Y -> Z -> Ck -> X)
+    is non-monotone in X near the Y inverter's threshold (Ck times the loop's DC gain exceeds Cg +
+    Ck), so Newton divides by a near-zero slope, an iterate near 1e9 V reaches a PSP device, which
+    returns a NaN, and ngspice retries from it. A step shorter than the flip's build-up keeps the
+    iterates bounded. Reproducer (the secure-supply study deck at tt, `signoff sim signoff/study.toml
+    study_supply --corner tt`, rerun outside signoff with the supply resistance at 16 values from
+    0.25 to 2.5 Ohm and the maximum step set in `.tran`; counts of runs that stopped): 8 of 8 at the
+    deck's 50 ns, 13 of 16 at 1 ns, 3 of 16 at 0.5 ns, 0 of 16 at 0.35 ns (11,400 points in 3 us)
+    and 0 of 16 at 0.25 ns (14,550). In the whole circuit the active deck (KLU, trtol 7) with a
+    0.47 ns step while OSC_EN was high still stopped at 1.91 us at tt, with X ramping through the Y
+    inverter's threshold and Y leaving its rail (steps 0.37-0.47 ns; 6.7 Newton iterations a
+    point); with a 0.19 ns step it ran its first 2.6 us (a diagnostic copy). A 0.35 ns step all
+    through the run would cost some 80,000 points, so the step is held short only while the
+    oscillator runs: benches/macro_pins.sp's pump pacer, two bench-only 1 pF nodes charged by a
+    gated 1 mA sine and cosine, whose truncation error holds the step under period / 10.6 (measured
+    on a bare deck: 0.47 ns at 5 ns, 0.28 ns at 3 ns, with 2.5 points a step-length; a ticker of
+    breakpoints at the same spacing costs 4.4 points a ns, since each breakpoint cuts the next step
+    to a tenth). It is gated by OSC_EN and by VDD (the co-simulated logic holds OSC_EN high in reset
+    while the supply is off). Tried on the tt powercycle run folder (`benches/solver_study.py
+    build/pc_tt/spec/powercycle/tt --sub ...`, nominal, this driver with its start-up mode): with the
+    pacer at 5 ns (0.47 ns steps) and at 10 ns (0.94 ns) both ran the 27.5 us: 41,199 and 31,503
+    points, 2,676 and 2,343 CPU-s; t_arm 1.913 and 1.936 us, arm margin +124 and +129 mV, errors 0,
+    t_erase -0.780 us (every cell equal 0.78 us before VDD reached 0, both cuts), diff_bits 0,
+    VSTORE 2.359 / 2.359 V and 2.362 / 2.368 V at the cuts; but rail_idle 1,267 mV (ERASE released
+    only at about 1.1 V of VDD on the restore: erase_rail_idle) and rail_peak 1.365 V at 6.55 us,
+    just after the second trip (VDD 0.91 V, VSTORE 2.27 V: the peak that erasedrv-startup names).
+    The first 10 us hold the cost (the idle tail has 20 points a us); the off times cost 2,600
+    points a us until the pacer took the VDD factor. Taken: the pacer at 3 ns (0.28 ns), below the
+    reproducer's last stop at 0.5 ns and its clean 0.35 ns; the powercycle time-out raised to 90
+    minutes. Open (sim-time): a whole run costs about four times its 12-minute budget; an
+    oscillator whose flips survive a 1 ns step would halve the pumping's points.
