@@ -33,9 +33,9 @@ build/rtl/active_cosim.vvp: $(COSIM_SRC)
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -s powercycle_cosim -Ppowercycle_cosim.SCHEDULE=1 -o $@ $(COSIM_SRC)
 
-# The whole circuit at tt through powercycle. CPU: not yet measured to its end: the run stops at
-# "timestep too small" at 1.03 us of 27.5 us after 350 CPU-s (review of the first landing, RV-1, RV-2),
-# and the measurement prints no figure for a run cut off (RV-7), so make sim fails.
+# The whole circuit at tt through powercycle, nominal. CPU: about 45 minutes (docs/failures.md,
+# item 90: diagnostic reruns of this run's folder reached its end and printed every figure); a run that
+# stops prints no figure and fails (RV-7).
 sim: rtl
 	signoff sim signoff/filek.toml powercycle --corner tt --samples 0 --out build/sim
 

@@ -56,8 +56,9 @@ The top-up logic is `rtl/topup.sv`.
 
 ## Use
 
-- `make sim`: the whole circuit at the typical corner (`powercycle`), printing its figures; it prints
-  none while the run stops early (it does now: see "State"), and then fails.
+- `make sim`: the whole circuit at the typical corner (`powercycle`, nominal), printing its figures
+  (about 45 CPU-minutes); a run that stops prints none and fails. Its deck with both pacers has not
+  been run as `make sim` yet (see "State" and `signoff/pending`, make-sim).
 - `make study`: the solver study's short reproducers at the typical corner (the secure supply alone,
   and with the erase driver through a power cut; `signoff/study.toml`, not run by CI);
   `benches/solver_study.py` reruns any signoff run folder (a powercycle run's too) under other
@@ -87,8 +88,8 @@ signoff voids (tt and sf_cold).
 | read_snm | mean-3 sigma >= 100 mV | 128.4 mV at fs_hot (worst) to 282.9 mV, 50 samples a corner | run | schematic |
 | osc_startup | <= 200 ns | 30.3 to 47.8 ns, worst at ss_cold | run | schematic |
 | driver_stability | <= 10 % | 10.8 (tt, log), 12.8 (ss_cold), 11.3 (ff_hot), 12.6 % (sf_cold, log); no figure at fs_hot (starts tripped) | sim2 erasedrv | schematic |
-| erasure, rail_idle, rail_peak, arming, readwrite, function_typical, function | see the specification | not measured: every powercycle run stops at "timestep too small" before arming (0.27-2.05 us; tt 1.59 and 0.86 us): a Newton iterate near 1e9 V at a flip gives a NaN in the kit's PSP model and ngspice retries from it (docs/failures.md, items 55-61) | run, 10 runs | schematic |
-| active_current | <= 150 uA at tt | 30.3 uA in one CI run (32 accesses at 20 MHz once ARMED; through with the oscillator as drawn, 2,008 s); cut off at its 40-minute time-out in the next (pending) | CI runs of the second session of 2026-12-23 | schematic |
+| erasure, rail_idle, rail_peak, arming, readwrite, function_typical, function | see the specification | nominal runs to their end (not yet the lock's two samples): tt: t_arm 1.913 us, errors 0, t_erase -0.780 us (both cuts erased before VDD reached 0), rail_idle 1,267 mV, rail_peak 1.365 V, diff_bits 0; ss_cold: t_arm 3.067 us, errors 0, t_erase -0.760 us, rail_idle 1,248 mV, rail_peak 1.339 V, diff_bits 0. With the lock's samples at tt both runs stopped at the release of ERASE on a restore (5.31 and 9.09 us) before the release pacer; ff_hot, sf_cold, fs_hot not run to their end (docs/failures.md, item 90; pending) | third session of 2026-12-23: tt diagnostic rerun of the run folder with the pump pacer at 0.47 ns; ss_cold `signoff sim` with the pump pacer at 0.28 ns | schematic |
+| active_current | <= 150 uA at tt | 28.97 uA (32 accesses at 20 MHz once ARMED; ran through in 18 minutes wall with KLU, trtol 7 and the pump pacer) | sim tt, third session of 2026-12-23 | schematic |
 | pd_current, model_agreement | | the model is not built | - | model |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | run | RTL |
 | flow_slack_slow, flow_slack_fast, flow_violations | >= 0, >= 0, 0 | 1.04 ns, 0.15 ns, 0 | run (flow/run.sh: ORFS, ihp-sg13g2) | routed |
@@ -124,8 +125,8 @@ Wall seconds a run in the run above (`-j 6` on 8 cores, so about the CPU time), 
 | erasedrv | 170-184 (six runs a corner with run 6; the start-up mode adds 46 devices; CI run of the second session of 2026-12-23, 9 runs sharing 8 cores); 60-93 before | 2 min |
 | cmp | 45-73 | - |
 | logic, flow | about 2 and 60 (first landing's figures) | - |
-| powercycle | 88-474, each to its stop (0.25-2.53 us of 27.5 us; CI run of the second session of 2026-12-23); diagnostic copies with bench phases at tt, whole 27.5 us: 5,752 CPU-s with the former setting, 3,195 with KLU and trtol 7 (now in the deck; docs/failures.md item 86) | 12 min at ss_cold |
-| active | 2,008 s at tt, to its end (CI run of the second session of 2026-12-23, 9 runs sharing 8 cores) | 2 min |
+| powercycle | about 2,700 CPU-s at tt (nominal, to its end: 41,199 points; diagnostic rerun with the pump pacer at 0.47 ns), 3,050 s wall at ss_cold (46,253 points, pump pacer at 0.28 ns, other runs sharing the machine); third session of 2026-12-23, docs/failures.md item 90 | 12 min at ss_cold |
+| active | 1,092 s wall at tt, to its end (sim tt, third session of 2026-12-23; 2,008 s in CI before KLU and trtol 7) | 2 min |
 
 The run took 18 min wall and 105 CPU-minutes on 8 cores with `-j 6`. Measured in the whole circuit at
 tt (solver study, docs/failures.md item 59): about 190 points a pump cycle, 170 an access cycle, 3
@@ -137,8 +138,11 @@ ends near 10 us and idles to its 27.5 us stop. The deck runs with KLU and trtol 
 default is 1): on diagnostic copies at tt (bench phases for the oscillator) that cut a whole run from
 5,752 to 3,195 CPU-s on a shared machine (about 45 %), the accesses and the pumping being most of the
 rest; projected without the copies' artefact, about 24 CPU-min at tt and 60 at ss_cold on the machine
-of item 80, against 12 (docs/failures.md, item 86). No run of the deck as drawn reaches its end
-(`signoff/pending`, sim-time).
+of item 80, against 12 (docs/failures.md, item 86). Since the third session of 2026-12-23 the decks hold the step short while the oscillator runs and while
+ERASE is released (the pump and release pacers in benches/macro_pins.sp, docs/failures.md item 90),
+and nominal runs reach their end: about 45 CPU-minutes a run, four times the budget; CI runs the ten
+powercycle runs side by side (a quarter more jobs than cores) with an 80-minute time-out a run, and so
+takes well over its 30 minutes (`signoff/pending`, sim-time).
 
 ## State
 
@@ -149,9 +153,14 @@ transistors and every transistor row has its bench; the block benches run at eve
 driver is a second design with no floating node (RV-1) and a start-up mode that settles its reference
 while the pump charges the store, so that a cut soon after arming trips (docs/failures.md, items 81,
 83, 85); it misses some of its rows at the corners; the whole-circuit decks (`powercycle`, `active`) run on a bench host in d_cosim and their
-measurement refuses a run that stopped (RV-7, RV-13), but every run stops before arming, on a NaN that
-the kit's PSP model returns at a runaway Newton iterate and from which ngspice does not recover (RV-2,
-docs/failures.md items 55-61); so the main function (function_typical) is not shown yet. Diagnostic copies with bench phases in place of the oscillator ran the whole tt run (both samples: ARMED 1.91 us after VDD, 0 read errors) and showed that ERASE never rises in the whole circuit: the erase driver does not erase there yet (docs/failures.md, item 80). That driver has since had its start-up mode (item 85), which trips in a supply-only diagnostic copy at tt with cuts 0.5 and 4.7 us after arming (item 83); the whole circuit has not run with it. Two of the
+measurement refuses a run that stopped (RV-7, RV-13). Runs used to stop on a NaN that the kit's PSP model
+returns at a runaway Newton iterate where a latch or the oscillator flips inside a long step (RV-2,
+docs/failures.md items 55-61, 90); the decks now hold the step short there, and nominal runs at tt and
+ss_cold reach their end and show the main function: every cell equal before VDD reaches 0 at both cuts
+and the power-up words after the key and after its complement identical (diff_bits 0). Not yet shown:
+the lock's two mismatch samples to their end (both stopped at the release of ERASE before the release
+pacer was added), the other corners, and the erase driver's rail rows (released late, a peak of
+1.34-1.37 V after the trip). Two of the
 four planted faults are written; the real-number model, the drawn array, the other two faults and the
 datasheet are not built.
 

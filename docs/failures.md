@@ -811,6 +811,82 @@ restore; device Vsg at 2.5 nA from `op` on lone diodes.
     just after the second trip (VDD 0.91 V, VSTORE 2.27 V: the peak that erasedrv-startup names).
     The first 10 us hold the cost (the idle tail has 20 points a us); the off times cost 2,600
     points a us until the pacer took the VDD factor. Taken: the pacer at 3 ns (0.28 ns), below the
-    reproducer's last stop at 0.5 ns and its clean 0.35 ns; the powercycle time-out raised to 90
-    minutes. Open (sim-time): a whole run costs about four times its 12-minute budget; an
-    oscillator whose flips survive a 1 ns step would halve the pumping's points.
+    reproducer's last stop at 0.5 ns and its clean 0.35 ns. With it, `signoff sim
+    signoff/filek.toml powercycle --corner ss_cold --samples 0` ran the 27.5 us (46,253 points, 51
+    minutes wall with three other runs on the machine): t_arm 3.067 us, arm margin +109 mV, errors 0,
+    t_erase -0.760 us, diff_bits 0, rail_idle 1,248 mV, rail_peak 1.339 V, VSTORE 2.124 / 2.137 V at
+    the cuts; and the active bench at tt ran through in 18 minutes wall (i_active 28.97 uA; 2,008 s
+    before, with trtol 1 and Sparse). But with the lock's two samples at tt (`--corner tt --samples
+    2`) both runs stopped, sample 1 at 9.09 us and sample 2 at 5.31 us, each on a restore as ERASE
+    was released (ERASE 0.62 and 0.83 V, VDD 1.15 and 1.19 V) and the cells' worst |Q-QB| grew from
+    0 (0.4-0.8 V at the last point): the 256 cells and 16 latches, equal until then, resolve at
+    once, each a latch whose flip folds a step of 0.03-0.23 ns (the nominal runs, whose cells are
+    alike, passed there). A second pair of pacer nodes, gated while ERASE is between 0.05 and 1.1 V
+    with VDD above 1.0 V, holds the step under 30 ps (5 GHz) or 75 ps (2 GHz) for the few ns of each
+    release: a rerun of sample 2 to 6 us (`benches/solver_study.py
+    build/pcs/spec/powercycle/tt_sample_2 --param t_stop=6u --sub ...`) ran past 5.31 us with either
+    (25,434 and 25,747 points, 1,903 and 1,967 CPU-s); the 5 GHz pair is taken. Sample 1 with it
+    was not rerun. The powercycle time-out is now 80 minutes, and CI starts a quarter more jobs than
+    cores so that the ten powercycle runs go side by side. Open (sim-time): a whole run costs about
+    four times its 12-minute budget; an oscillator whose flips survive a 1 ns step would halve the
+    pumping's points (a three-stage RC ring ran 0 of 12 at 1 ns, but its phases overlapped);
+    whole-circuit-stall: any other latch flip entered with a long step can still stop a run.
+
+## The oscillator without a regenerative loop (whole-circuit-stall; runs outside signoff)
+
+The stops of items 55-61, 79 and 84 end a Newton solve at an oscillator flip whenever the time step
+there is longer than about 0.35 ns; the whole-circuit decks hold the step near 0.28 ns while the
+oscillator runs. The aim here: an oscillator that meets its rows and lets the secure supply run at a
+1 ns maximum step. Two tools, both outside signoff: (a) the supply reproducer, signoff's tt run
+folder of the supply deck (erase driver in) with the oscillator subcircuit swapped in its cells
+file, `.tran 1n 3u 0 TMAX`, over 16 supply resistances from 0.25 to 2.5 Ohm (0.15 Ohm apart),
+counting runs that stop with "timestep too small" and the accepted points of the runs that end;
+the present cell there: 3 of 16 stops at 0.5 ns, 13 of 16 at 1 ns, 0 of 16 at 0.35 ns with 11,400
+points; (b) the osc bench, as signoff's run folders of each corner (`signoff sim signoff/filek.toml
+osc --corner C --samples 0`) with the subcircuit swapped. The candidates share one core: a ring of
+three RC stages (a NAND with OSC_EN and two inverters, each driving rppd into 0.17 pF of cmim), no
+kick and no latch, so the only loop is the ring's negative feedback.
+
+91. **A ring with a strong sharpening chain stopped at 1 ns, and ran outside 10-20 MHz.** The ring
+    (182 um of rppd, gates 0.5-1 um), A = not R1, B = not A, C = not B (2/4 um), PH1 = NOR(C, CD,
+    ENB), PH2 = NOR(B, BD, ENB), CD and BD through 24 um of rppd into 75 fF: osc bench 9.91 MHz
+    (ss_cold) to 20.17 MHz (ff_hot), non-overlap 0.37 (ff_hot) to 0.72 ns (ss_cold); reproducer at
+    1 ns: 3 stops in the first 9 resistances (run cut there), 6,800 points a run. A rerun of one stop
+    (0.7 Ohm) with the chain saved: R1 fell at 40 mV/ns, A rose 0.08, 0.29, 0.67 V in 1 ns steps, and
+    the stop came in the next step, in which B, C, both phases and the doubler's drivers were all to
+    flip. Cause of the frequency: at ss_cold the rppd and cmim corners take 14 % off (11.55 MHz with
+    typical R and C) and at ff_hot add 20 % (16.75 MHz), and the small ring gates, near their
+    threshold at 1.08 V and -40 C, take 27 % off against tt. Fix (item 92): stronger ring gates, a
+    longer R; and the sharp chain no deeper than needed.
+92. **Stronger ring gates narrow the spread.** Ring gates at 4x (NAND 4/4 um, inverters 2/4 um):
+    12.85-20.50 MHz with 182 um of rppd; with 214 um, 11.03 MHz (ss_cold) to 17.36 MHz (ff_hot),
+    ratio 1.57 against 2.04 in item 91 (osc bench at those two corners).
+93. **A symmetric split without a latch: the phases meet their rows, the stops are fewer but not
+    gone.** C = NAND(B, OSC_EN), D = NAND(C, OSC_EN) (both 1 when stopped, so both phases low),
+    PH1 = NOR(C, CD), PH2 = NOR(D, DD), CD and DD through 22 um of rppd into 75 fF; A and B each
+    slowed by 75 fF (edges about 5 and 1.4 ns at tt). The gaps are d + t_D and d - t_D, d from R and
+    C and t_D one lightly loaded NAND, so the spread follows R and C, not gate speed. Reproducer with
+    182 um ring resistors and 24 um delay resistors (the same circuit before centring): 2 of 16 stops
+    at 1 ns (1.45 Ohm at 2.958 us, 1.9 Ohm at 2.019 us), 6,950-7,020 points a run that ended. A rerun
+    of the 1.45 Ohm stop: B fell 1.198, 1.124, 0.794 V in steps of 1 and 0.8 ns, and the stop came as
+    C, D, the phases and the doubler's drivers were to flip in that step. The candidate is kept in
+    docs/candidates/osc_ring.spice; the cell is unchanged (its 0.5 ns figures: item 95).
+94. **Slowing the node before the sharp chain made it worse.** B through 18 um of rppd into 0.17 pF
+    (edge 4.7 ns instead of 1.4 ns at tt; C 1 ns): 3 stops in the first 10 resistances at 1 ns (run
+    cut there), 6,430 points a run. The guess that the step shrinks before the sharp flips if the
+    node feeding them moves over several steps does not hold: the step stays at the maximum through
+    a smooth 5 ns ramp, and the gates after it still flip inside one step.
+95. **The candidate at 0.5 ns: no stop, 20 % fewer points than the present cell at 0.35 ns.**
+    docs/candidates/osc_ring.spice (item 93 centred: 214 um ring resistors, 22 um delay resistors):
+    reproducer at 0.5 ns, 0 of 16 stops, 9,150-9,194 points a run (mean 9,173), against the present
+    cell's 3 of 16 at 0.5 ns and 11,400 points at 0.35 ns. Osc bench (signoff's run folder of each
+    corner, this subcircuit swapped in; tt, ss_cold, ff_hot, sf_cold, fs_hot): frequency 14.60,
+    11.03, 17.36, 14.11, 14.14 MHz; non-overlap 0.51, 0.70, 0.38, 0.47, 0.52 ns (largest gap 0.61,
+    0.93, 0.43, 0.63, 0.68 ns); start 19.7, 30.2, 14.8, 21.0, 22.2 ns; both phases below 0.01 mV when
+    stopped. In the osc bench at ss_cold the doubler reached 1.947 V at 1.64 us (1.931 V with the
+    present cell). Not run: this candidate at 1 ns and 2 ns (item 93's 2 of 16 at 1 ns is of the
+    same circuit before centring), the osc rows through `signoff sim` with it as the cell, the
+    mismatch samples, the doubler bench and the whole-circuit decks. Open (whole-circuit-stall): no
+    oscillator yet runs the secure supply at 1 ns; every stop seen here comes when a gate chain of
+    four or more stages (the split's NANDs, the phase NORs, the doubler's drivers) flips inside one
+    long step, whether or not the loop regenerates.

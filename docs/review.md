@@ -17,7 +17,7 @@ pending list), pending (the part that will cover it is named; it is on the pendi
 | DR-5 slow ramp or brown-out above the trip | recorded make target with 10 ns, 100 us and 1 ms ramps and a 1 ms hold 20 mV above the trip | pending (not built) |
 | DR-6 ARMED set by an unsettled comparator | `logic` bench case 1: CMP high at reset, ARMED must stay low until CMP rises after the settling burst; `powercycle`: ARMED against VSTORE >= the armed level less 25 mV (row arm_level) | partial: the logic bench covers it (20 checks, 0 failures); in the first whole-circuit run past arming (tt, run outside signoff) ARMED came at VSTORE 1.837 V, below 1.975 V: the comparator's reference had not settled when the settling burst ended (docs/failures.md, item 44; pending) |
 | DR-7 resistive VSTORE divider too slow | `cmp` bench: tap_lag_ns on a VSTORE ramp, tap_drift_mv over 100 us | covered at every corner (lag about -4 ns, drift below 1.7 mV; row cmp_tap_lag) |
-| DR-8 whole-circuit simulation may not fit CI | the README's table of CPU time per bench run | partial: every block bench timed from the run of 2026-12-23 (README); the whole-circuit runs stop before their end, so their CPU is not measured (pending sim-time; RV-3) |
+| DR-8 whole-circuit simulation may not fit CI | the README's table of CPU time per bench run | partial: every block bench timed from the run of 2026-12-23 (README); the whole-circuit runs now reach their end where tried: powercycle about 45 CPU-minutes at tt and 51 minutes wall at ss_cold (nominal), active 18 minutes at tt (docs/failures.md, item 90), over the budget (pending sim-time; RV-3) |
 | DR-9 dead time leaks VSTORE into the flying capacitors | `doubler` bench: vstore_v at 1.08 V and qrev_pc per dead time; `osc` bench: nonoverlap_ns | covered at every corner (qrev below 0.001 pC; non-overlap 0.34-0.88 ns) |
 | DR-10 model's erase time compared near zero | `powercycle` prints t_erase_us signed (listed in as_printed); the model compares from VDD leaving 1.08 V | partial: powercycle prints it signed; the model is not built (pending) |
 | DR-11 burst overhead under-counted | `model` prints charge per burst and burst period from the transistor benches | pending: the doubler bench measured 9.5 pC a refill burst at tt and 14.4 pC at ss_cold, over the plan's 8 pC; the model is not built |
@@ -39,14 +39,14 @@ status. The corners issue takes RV-4 to RV-6 and RV-9 to RV-14 where this table 
 
 | finding | test or run | status |
 |---|---|---|
-| RV-1 the erase driver's series stacks leave floating nodes that the solver drives to -2 V | the erase driver's second design (cells/erasedrv.spice: no MOS as a resistor, no series stacks, no device longer than 3 um, bias from 10 and 28 MOhm of rhigh, a latched trip in the VSTORE domain); its bench at the five corners with the project's solver options and no private tolerances; `powercycle` at tt to its end in CI | partial: no node of the driver is held by gmin alone any more (the diode-stack GUARD leg that was, at 0.1 pA, is out: docs/failures.md, item 73); its bench runs through at tt, ss_cold and sf_cold, stops on its 100 us ramp after the trip at ff_hot, and fails its operating point at fs_hot, where it starts tripped; `powercycle` still stops at tt, now on RV-2's cause; with bench phases in place of the oscillator (diagnostic copies) the whole run goes through, and the second design did not raise ERASE there (docs/failures.md, item 80): its reference took tens of us to settle (item 81); the start-up mode now in the driver settles it while the pump charges the store, and the bench's run 6 (a cut 2 us after VSTORE rises) trips at every corner but fs_hot, where the driver starts tripped (items 83, 85); the whole circuit has not run with it (pending: erasedrv-startup, erasure and the other whole-circuit rows) |
-| RV-2 the whole circuit's simulation is fragile beyond the erase driver | the recorded solver study (docs/failures.md, "The solver study" and "Where the NaN comes from", items 55-61): settings against time reached and points per us on the supply deck, the whole deck and the lone oscillator; accuracy against reltol 1e-4 on the doubler bench | partial: the cause is found and recorded: a Newton iterate near 1e9 V at a flip makes the kit's PSP model return a NaN (trapped in its evaluation), and ngspice retries every cut step from that NaN, so one such iterate ends the run; no setting removes it (the present one, gear and reltol 1e-3, is kept: the only one that carried the whole study deck through 3 us); trtol 0.2 makes the lone oscillator's stops rarer at twice the points, and stops the whole deck at its first step; the oscillator is the main source in the secure supply (the supply deck with bench phases in its place ran 8 of 8 runs, against 3 of 8: item 79), a ring of RC stages in its place was worse (7 of 8 stopped): the runaways come where a PSP inverter's input ramps slowly through its high-gain region; nine redesigns of the oscillator tried in this session left the counts within their spread, and the trigger is the flip's onset inside a step of several ns (a 0.5 ns maximum step took the lone oscillator from 2 of 20 stops to 0 and the supply deck from 6 of 8 to 1 of 8, at 3.5x the points; with the deck's 50 ns maximum step the oscillator's period in the whole circuit was also 35 % short: docs/failures.md, item 84); pending: whole-circuit-stall |
-| RV-3 the whole-circuit run is several times over its CPU budget | the README's CPU table, per bench, from the runs named there | partial: the schedule is cut in the bench (a bench host waits for ARMED; 96 accesses at the access bench's 10 ns cycle; the refused write and the PD clocks moved to the access bench, rows kept; off times 1.2 us; the reset released after each restore); about 190 points a pump cycle (87 % at its two edges) and 170 an access cycle are measured; on diagnostic copies with bench phases (item 86) a whole tt run cost 5,752 CPU-s with the former setting and 3,195 with KLU and trtol 7, now in the deck (ARMED one pump cycle later, VSTORE 7-15 mV higher at the cuts, every other figure the same): the accesses (about half) and the pumping are the rest; the deck as drawn stops first (pending: sim-time) |
+| RV-1 the erase driver's series stacks leave floating nodes that the solver drives to -2 V | the erase driver's second design (cells/erasedrv.spice: no MOS as a resistor, no series stacks, no device longer than 3 um, bias from 10 and 28 MOhm of rhigh, a latched trip in the VSTORE domain); its bench at the five corners with the project's solver options and no private tolerances; `powercycle` at tt to its end in CI | partial: no node of the driver is held by gmin alone (docs/failures.md, item 73); its start-up mode settles the reference while the pump charges the store (items 81, 83, 85); in the whole circuit it now erases: nominal powercycle runs at tt and ss_cold (third session of 2026-12-23, item 90) equalised every cell before VDD reached 0 at both cuts (t_erase -0.78 and -0.76 us) and the power-up words after the key and after its complement were identical (diff_bits 0); open: the runs with the lock's samples, and the driver's own rows (ERASE released late on the restore, rail_idle 1.25-1.27 V; a 1.34-1.37 V peak after the trip, rail_peak; at fs_hot it starts tripped; its bench's 100 us ramp stops at tt and sf_cold; a candidate that fixed the hot corners broke ss_cold: items 88, 89); pending: erasure, rail_idle, rail_peak, erasedrv rows |
+| RV-2 the whole circuit's simulation is fragile beyond the erase driver | the recorded solver study (docs/failures.md, "The solver study" and "Where the NaN comes from", items 55-61): settings against time reached and points per us on the supply deck, the whole deck and the lone oscillator; accuracy against reltol 1e-4 on the doubler bench | partial: the cause is found (items 55-61, 90): with a step much longer than the gates' own time constants, the implicit step of a latch or of the oscillator's kick loop folds, Newton takes an iterate near 1e9 V, the kit's PSP model returns a NaN and ngspice retries from it. The decks now hold the step short where flips come: a pump pacer (under 0.28 ns while OSC_EN is high and VDD up; the secure-supply reproducer stopped 0 of 16 times at 0.35 ns against 13 of 16 at 1 ns) and a release pacer (under 30 ps while ERASE is released, where the cells resolve); with them nominal runs at tt and ss_cold and the active bench at tt ran to their end; the two tt samples stopped at the release before the release pacer, and the rerun of sample 2 with it passed that point (item 90); an oscillator whose flips survive a 1 ns step is not found (item 84; a trial ring ran 0 of 12 at 1 ns but overlapped its phases); pending: whole-circuit-stall |
+| RV-3 the whole-circuit run is several times over its CPU budget | the README's CPU table, per bench, from the runs named there | partial: the schedule is cut in the bench (a bench host waits for ARMED; 96 accesses at the access bench's 10 ns cycle; off times 1.2 us); KLU and trtol 7 in both whole-circuit decks (item 86); a whole powercycle run now costs about 45 CPU-minutes at tt (41,199 points, 2,676 CPU-s, nominal) and 51 minutes wall at ss_cold, four times its 12-minute budget; the active bench 18 minutes wall at tt; CI runs the ten powercycle runs side by side with an 80-minute time-out (pending: sim-time) |
 | RV-4 rail_idle measured on too narrow a window; the second review's case 5 unanswered | `powercycle`'s measurement: rail_idle_mv over every point with VDD at or above min(1.08 V, VDD) less 5 mV, whole run (its unit tests); the erasedrv bench's run 5: VSTORE 2.64 V, VDD stepped from 1.32 to 1.08 V and held, rail_step_mv (row erase_rail_step) | partial: the window is repaired in the measurement (no transistor run has reached it: RV-2); case 5 fails at tt, ff_hot and fs_hot (1.34-1.36 V: the trip rises with VSTORE; pending) |
 | RV-5 the array leaks more than the power-down row allows at ff_hot | bit lines released in PD; a leak bench at 85 C at every corner; the model's pd_current at ff_hot | pending (the corners issue, then the model issue) |
 | RV-6 the comparator's reference settles too slowly to arm in time | `powercycle` rows arming and arm_level at every corner | pending (the corners issue; the whole run does not reach arming yet) |
 | RV-7 a run that stops early still prints figures | `powercycle`'s measurement (benches/powercycle_measure.py, the bench's post) prints no figure and exits non-zero unless the run reached its stop time and every read the host made is in it; unit tests with a cut-off run and one cut off after its last read | covered: the unit tests, and the real runs at tt that stopped (`make sim`: "no figure: the run stopped at 1.0317 us of 27.5000 us") |
-| RV-8 the newcomer's command (`make sim`) does not work | `make sim` prints every figure | pending: `make sim` runs and, as RV-7 asks, prints no figure for a run that stopped; it stops on RV-2's cause |
+| RV-8 the newcomer's command (`make sim`) does not work | `make sim` prints every figure | partial: `make sim` runs the tt powercycle run, which now runs through (the nominal diagnostic reruns of item 90 printed every figure); it has not been run as `make sim` on the deck with both pacers (pending: make-sim) |
 | RV-9 the erase driver carries most of the open rows | the erasedrv bench's rows at the five corners (README, "Results") | partial: met at every corner where the bench runs: the crowbar; at some corners: trip, slow trip, erase level, ceiling, headroom, charge, idle drain, rail idle; open: see signoff/pending (the corners issue) |
 | RV-10 the comparator's levels follow VDD: on a slow decay the store may be too low to erase | cmp at VDD 1.00 V printing the sag level in volts beside erasedrv's lowest erasing VSTORE; the ramps target's hold case | pending (the corners issue) |
 | RV-11 GUARD acts no earlier than the trip: a pump enabled at the cut runs backwards | doubler, osc and erasedrv together, OSC_EN held high, VSTORE from the sag level, 1 us ramp: VSTORE lost before the switch opens, every corner | pending (the corners issue); the second design's GUARD is the trip alone (its VDD-below-VSTORE/2 leg, stacks at 0.1 pA, is out: pending erasedrv-guard) |
