@@ -79,7 +79,9 @@ signoff/filek.toml BENCH --corner C --samples 0` in the same session, after the 
 restore-window fix; the CI run of the landing is the one that counts (`issues ci`). "sim2 C" means the same command
 in the second session of 2026-12-23, on the erase driver with its start-up mode (docs/failures.md,
 item 85); "log" marks a figure that the deck printed in a sim whose 100 us run then stopped, which
-signoff voids (tt and sf_cold).
+signoff voids (tt and sf_cold). "CI3" is CI on a clean clone of fb60e0d in the third session of 2026-12-23 (`.ci/run`: `signoff run
+signoff/filek.toml -j 10` on 8 cores, 80 minutes wall, SIGNOFF OPEN, spec 23 of 45 items passed); its
+powercycle figures were read from its run folders with benches/powercycle_measure.py.
 
 | row (specification) | limit | figure | run, corner | view |
 |---|---|---|---|---|
@@ -88,8 +90,13 @@ signoff voids (tt and sf_cold).
 | read_snm | mean-3 sigma >= 100 mV | 128.4 mV at fs_hot (worst) to 282.9 mV, 50 samples a corner | run | schematic |
 | osc_startup | <= 200 ns | 30.3 to 47.8 ns, worst at ss_cold | run | schematic |
 | driver_stability | <= 10 % | 10.8 (tt, log), 12.8 (ss_cold), 11.3 (ff_hot), 12.6 % (sf_cold, log); no figure at fs_hot (starts tripped) | sim2 erasedrv | schematic |
-| erasure, rail_idle, rail_peak, arming, readwrite, function_typical, function | see the specification | nominal runs to their end (not yet the lock's two samples): tt: t_arm 1.913 us, errors 0, t_erase -0.780 us (both cuts erased before VDD reached 0), rail_idle 1,267 mV, rail_peak 1.365 V, diff_bits 0; ss_cold: t_arm 3.067 us, errors 0, t_erase -0.760 us, rail_idle 1,248 mV, rail_peak 1.339 V, diff_bits 0. With the lock's samples at tt both runs stopped at the release of ERASE on a restore (5.31 and 9.09 us) before the release pacer; ff_hot, sf_cold, fs_hot not run to their end (docs/failures.md, item 90; pending) | third session of 2026-12-23: tt diagnostic rerun of the run folder with the pump pacer at 0.47 ns; ss_cold `signoff sim` with the pump pacer at 0.28 ns | schematic |
-| active_current | <= 150 uA at tt | 28.97 uA (32 accesses at 20 MHz once ARMED; ran through in 18 minutes wall with KLU, trtol 7 and the pump pacer) | sim tt, third session of 2026-12-23 | schematic |
+| function_typical | 0 bits at tt, 2 samples | 0 and 0 bits: the power-up words after the key and after its complement identical | CI3, tt, samples 1 and 2 | schematic |
+| erasure | <= 1.0 us | -0.752 to -0.819 us (every cell equal before VDD reaches 0, both cuts) at tt, ss_cold, ff_hot, sf_cold; fs_hot cut off at the 80-minute time-out (pending) | CI3, 8 of 10 runs | schematic |
+| arming, arm_level | <= 10 us; >= armed level - 25 mV | 1.806-3.371 us (worst ss_cold); margins +69.8 to +127.1 mV; fs_hot no figure (pending) | CI3, 8 of 10 runs | schematic |
+| readwrite | 0 bits | 0 at tt, ss_cold, ff_hot, sf_cold; fs_hot no figure (pending) | CI3, 8 of 10 runs | schematic |
+| function | 0 bits at every corner | 1 bit at ff_hot sample 1, 0 elsewhere; fs_hot no figure (pending) | CI3, 8 of 10 runs | schematic |
+| rail_idle, rail_peak | < 50 mV; <= 1.32 V | 1,203-1,305 mV; 1.321-1.447 V: ERASE released late on the restore, and a peak just after the trip (pending) | CI3, 8 of 10 runs | schematic |
+| active_current | <= 150 uA at tt | 28.97 uA (32 accesses at 20 MHz once ARMED) | CI3, tt (and sim tt, same figure) | schematic |
 | pd_current, model_agreement | | the model is not built | - | model |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | run | RTL |
 | flow_slack_slow, flow_slack_fast, flow_violations | >= 0, >= 0, 0 | 1.04 ns, 0.15 ns, 0 | run (flow/run.sh: ORFS, ihp-sg13g2) | routed |
@@ -125,8 +132,8 @@ Wall seconds a run in the run above (`-j 6` on 8 cores, so about the CPU time), 
 | erasedrv | 170-184 (six runs a corner with run 6; the start-up mode adds 46 devices; CI run of the second session of 2026-12-23, 9 runs sharing 8 cores); 60-93 before | 2 min |
 | cmp | 45-73 | - |
 | logic, flow | about 2 and 60 (first landing's figures) | - |
-| powercycle | about 2,700 CPU-s at tt (nominal, to its end: 41,199 points; diagnostic rerun with the pump pacer at 0.47 ns), 3,050 s wall at ss_cold (46,253 points, pump pacer at 0.28 ns, other runs sharing the machine); third session of 2026-12-23, docs/failures.md item 90 | 12 min at ss_cold |
-| active | 1,092 s wall at tt, to its end (sim tt, third session of 2026-12-23; 2,008 s in CI before KLU and trtol 7) | 2 min |
+| powercycle | 55-67 min wall a run at tt, ss_cold, ff_hot and sf_cold (CI3, ten runs side by side on 8 cores, 38,941-47,007 points); fs_hot cut off at 80 min; alone about 2,700 CPU-s at tt (nominal, docs/failures.md item 90) | 12 min at ss_cold |
+| active | 22 min wall at tt (CI3); 1,092 s alone (sim tt) | 2 min |
 
 The run took 18 min wall and 105 CPU-minutes on 8 cores with `-j 6`. Measured in the whole circuit at
 tt (solver study, docs/failures.md item 59): about 190 points a pump cycle, 170 an access cycle, 3
@@ -140,9 +147,9 @@ default is 1): on diagnostic copies at tt (bench phases for the oscillator) that
 rest; projected without the copies' artefact, about 24 CPU-min at tt and 60 at ss_cold on the machine
 of item 80, against 12 (docs/failures.md, item 86). Since the third session of 2026-12-23 the decks hold the step short while the oscillator runs and while
 ERASE is released (the pump and release pacers in benches/macro_pins.sp, docs/failures.md item 90),
-and nominal runs reach their end: about 45 CPU-minutes a run, four times the budget; CI runs the ten
-powercycle runs side by side (a quarter more jobs than cores) with an 80-minute time-out a run, and so
-takes well over its 30 minutes (`signoff/pending`, sim-time).
+and the runs reach their end: about 45 CPU-minutes a run alone, 55-67 minutes wall in CI3, four to five
+times the budget; CI runs the ten powercycle runs side by side (a quarter more jobs than cores) with an
+80-minute time-out a run, and took 80 minutes against its 30 (`signoff/pending`, sim-time).
 
 ## State
 
@@ -156,11 +163,12 @@ while the pump charges the store, so that a cut soon after arming trips (docs/fa
 measurement refuses a run that stopped (RV-7, RV-13). Runs used to stop on a NaN that the kit's PSP model
 returns at a runaway Newton iterate where a latch or the oscillator flips inside a long step (RV-2,
 docs/failures.md items 55-61, 90); the decks now hold the step short there, and nominal runs at tt and
-ss_cold reach their end and show the main function: every cell equal before VDD reaches 0 at both cuts
-and the power-up words after the key and after its complement identical (diff_bits 0). Not yet shown:
-the lock's two mismatch samples to their end (both stopped at the release of ERASE before the release
-pacer was added), the other corners, and the erase driver's rail rows (released late, a peak of
-1.34-1.37 V after the trip). Two of the
+the runs of CI3 at tt, ss_cold, ff_hot and sf_cold reached their end and show the main function: every
+cell equal before VDD reaches 0 at both cuts, and at tt (function_typical, both samples) the power-up
+words after the key and after its complement identical. Open: fs_hot (both runs cut off at the
+80-minute time-out; the erase driver starts tripped there), one bit at ff_hot sample 1, the erase
+driver's rail rows (ERASE released late on the restore, a peak of 1.32-1.45 V after the trip), and the
+CPU (four to five times the budget). Two of the
 four planted faults are written; the real-number model, the drawn array, the other two faults and the
 datasheet are not built.
 

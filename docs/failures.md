@@ -831,6 +831,13 @@ restore; device Vsg at 2.5 nA from `op` on lone diodes.
     four times its 12-minute budget; an oscillator whose flips survive a 1 ns step would halve the
     pumping's points (a three-stage RC ring ran 0 of 12 at 1 ns, but its phases overlapped);
     whole-circuit-stall: any other latch flip entered with a long step can still stop a run.
+    CI on a clean clone of fb60e0d (both pacers; `.ci/run`, `signoff run -j 10` on 8 cores, 80
+    minutes wall, SIGNOFF OPEN): all eight powercycle runs at tt, ss_cold, ff_hot and sf_cold (two
+    samples each) reached their end in 55-67 minutes (38,941-47,007 points); function_typical passed
+    (0 and 0 bits at tt); t_erase -0.752 to -0.819 us, t_arm 1.806-3.371 us, arm margins +69.8 to
+    +127.1 mV, errors 0 everywhere; diff_bits 1 at ff_hot sample 1 (not traced); rail_idle
+    1,203-1,305 mV and rail_peak 1.321-1.447 V (the erase driver's late release and its peak after
+    the trip); both fs_hot runs were cut off at the 80-minute time-out (no figure).
 
 ## The oscillator without a regenerative loop (whole-circuit-stall; runs outside signoff)
 

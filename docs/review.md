@@ -39,9 +39,9 @@ status. The corners issue takes RV-4 to RV-6 and RV-9 to RV-14 where this table 
 
 | finding | test or run | status |
 |---|---|---|
-| RV-1 the erase driver's series stacks leave floating nodes that the solver drives to -2 V | the erase driver's second design (cells/erasedrv.spice: no MOS as a resistor, no series stacks, no device longer than 3 um, bias from 10 and 28 MOhm of rhigh, a latched trip in the VSTORE domain); its bench at the five corners with the project's solver options and no private tolerances; `powercycle` at tt to its end in CI | partial: no node of the driver is held by gmin alone (docs/failures.md, item 73); its start-up mode settles the reference while the pump charges the store (items 81, 83, 85); in the whole circuit it now erases: nominal powercycle runs at tt and ss_cold (third session of 2026-12-23, item 90) equalised every cell before VDD reached 0 at both cuts (t_erase -0.78 and -0.76 us) and the power-up words after the key and after its complement were identical (diff_bits 0); open: the runs with the lock's samples, and the driver's own rows (ERASE released late on the restore, rail_idle 1.25-1.27 V; a 1.34-1.37 V peak after the trip, rail_peak; at fs_hot it starts tripped; its bench's 100 us ramp stops at tt and sf_cold; a candidate that fixed the hot corners broke ss_cold: items 88, 89); pending: erasure, rail_idle, rail_peak, erasedrv rows |
-| RV-2 the whole circuit's simulation is fragile beyond the erase driver | the recorded solver study (docs/failures.md, "The solver study" and "Where the NaN comes from", items 55-61): settings against time reached and points per us on the supply deck, the whole deck and the lone oscillator; accuracy against reltol 1e-4 on the doubler bench | partial: the cause is found (items 55-61, 90): with a step much longer than the gates' own time constants, the implicit step of a latch or of the oscillator's kick loop folds, Newton takes an iterate near 1e9 V, the kit's PSP model returns a NaN and ngspice retries from it. The decks now hold the step short where flips come: a pump pacer (under 0.28 ns while OSC_EN is high and VDD up; the secure-supply reproducer stopped 0 of 16 times at 0.35 ns against 13 of 16 at 1 ns) and a release pacer (under 30 ps while ERASE is released, where the cells resolve); with them nominal runs at tt and ss_cold and the active bench at tt ran to their end; the two tt samples stopped at the release before the release pacer, and the rerun of sample 2 with it passed that point (item 90); an oscillator whose flips survive a 1 ns step is not found (item 84; a trial ring ran 0 of 12 at 1 ns but overlapped its phases); pending: whole-circuit-stall |
-| RV-3 the whole-circuit run is several times over its CPU budget | the README's CPU table, per bench, from the runs named there | partial: the schedule is cut in the bench (a bench host waits for ARMED; 96 accesses at the access bench's 10 ns cycle; off times 1.2 us); KLU and trtol 7 in both whole-circuit decks (item 86); a whole powercycle run now costs about 45 CPU-minutes at tt (41,199 points, 2,676 CPU-s, nominal) and 51 minutes wall at ss_cold, four times its 12-minute budget; the active bench 18 minutes wall at tt; CI runs the ten powercycle runs side by side with an 80-minute time-out (pending: sim-time) |
+| RV-1 the erase driver's series stacks leave floating nodes that the solver drives to -2 V | the erase driver's second design (cells/erasedrv.spice: no MOS as a resistor, no series stacks, no device longer than 3 um, bias from 10 and 28 MOhm of rhigh, a latched trip in the VSTORE domain); its bench at the five corners with the project's solver options and no private tolerances; `powercycle` at tt to its end in CI | partial: no node of the driver is held by gmin alone (docs/failures.md, item 73); its start-up mode settles the reference while the pump charges the store (items 81, 83, 85); in the whole circuit it now erases: in CI of the third session of 2026-12-23 (clean clone of fb60e0d) every powercycle run at tt, ss_cold, ff_hot and sf_cold, two samples each, equalised every cell before VDD reached 0 at both cuts (t_erase -0.752 to -0.819 us), and function_typical passed (0 bits, both tt samples); open: fs_hot (both runs cut off at the 80-minute time-out; the driver starts tripped there), and the driver's own rows (ERASE released late on the restore, rail_idle 1.25-1.27 V; a 1.34-1.37 V peak after the trip, rail_peak; at fs_hot it starts tripped; its bench's 100 us ramp stops at tt and sf_cold; a candidate that fixed the hot corners broke ss_cold: items 88, 89); pending: erasure, rail_idle, rail_peak, erasedrv rows |
+| RV-2 the whole circuit's simulation is fragile beyond the erase driver | the recorded solver study (docs/failures.md, "The solver study" and "Where the NaN comes from", items 55-61): settings against time reached and points per us on the supply deck, the whole deck and the lone oscillator; accuracy against reltol 1e-4 on the doubler bench | partial: the cause is found (items 55-61, 90): with a step much longer than the gates' own time constants, the implicit step of a latch or of the oscillator's kick loop folds, Newton takes an iterate near 1e9 V, the kit's PSP model returns a NaN and ngspice retries from it. The decks now hold the step short where flips come: a pump pacer (under 0.28 ns while OSC_EN is high and VDD up; the secure-supply reproducer stopped 0 of 16 times at 0.35 ns against 13 of 16 at 1 ns) and a release pacer (under 30 ps while ERASE is released, where the cells resolve); with them every powercycle run of the third session's CI at tt, ss_cold, ff_hot and sf_cold (eight runs) and the active bench ran to their end (before the release pacer the two tt samples had stopped at the release: item 90); fs_hot's two runs were cut off at the time-out, not stopped; an oscillator whose flips survive a 1 ns step is not found (item 84; a trial ring ran 0 of 12 at 1 ns but overlapped its phases); pending: whole-circuit-stall |
+| RV-3 the whole-circuit run is several times over its CPU budget | the README's CPU table, per bench, from the runs named there | partial: the schedule is cut in the bench (a bench host waits for ARMED; 96 accesses at the access bench's 10 ns cycle; off times 1.2 us); KLU and trtol 7 in both whole-circuit decks (item 86); a whole powercycle run now costs about 45 CPU-minutes at tt alone (41,199 points, 2,676 CPU-s, nominal) and took 55-67 minutes wall in the third session's CI (ten side by side on 8 cores), four to five times its 12-minute budget; the active bench 22 minutes wall; that CI took 80 minutes against 30 (pending: sim-time) |
 | RV-4 rail_idle measured on too narrow a window; the second review's case 5 unanswered | `powercycle`'s measurement: rail_idle_mv over every point with VDD at or above min(1.08 V, VDD) less 5 mV, whole run (its unit tests); the erasedrv bench's run 5: VSTORE 2.64 V, VDD stepped from 1.32 to 1.08 V and held, rail_step_mv (row erase_rail_step) | partial: the window is repaired in the measurement (no transistor run has reached it: RV-2); case 5 fails at tt, ff_hot and fs_hot (1.34-1.36 V: the trip rises with VSTORE; pending) |
 | RV-5 the array leaks more than the power-down row allows at ff_hot | bit lines released in PD; a leak bench at 85 C at every corner; the model's pd_current at ff_hot | pending (the corners issue, then the model issue) |
 | RV-6 the comparator's reference settles too slowly to arm in time | `powercycle` rows arming and arm_level at every corner | pending (the corners issue; the whole run does not reach arming yet) |
