@@ -57,8 +57,8 @@ The top-up logic is `rtl/topup.sv`.
 ## Use
 
 - `make sim`: the whole circuit at the typical corner (`powercycle`, nominal), printing its figures
-  (about 45 CPU-minutes); a run that stops prints none and fails. Its deck with both pacers has not
-  been run as `make sim` yet (see "State" and `signoff/pending`, make-sim).
+  (about 47 minutes; third session of 2026-12-23: t_arm 1.866 us, errors 0, t_erase -0.780 us,
+  rail_idle 1,267 mV, rail_peak 1.365 V, diff_bits 0); a run that stops prints none and fails.
 - `make study`: the solver study's short reproducers at the typical corner (the secure supply alone,
   and with the erase driver through a power cut; `signoff/study.toml`, not run by CI);
   `benches/solver_study.py` reruns any signoff run folder (a powercycle run's too) under other

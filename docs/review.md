@@ -46,7 +46,7 @@ status. The corners issue takes RV-4 to RV-6 and RV-9 to RV-14 where this table 
 | RV-5 the array leaks more than the power-down row allows at ff_hot | bit lines released in PD; a leak bench at 85 C at every corner; the model's pd_current at ff_hot | pending (the corners issue, then the model issue) |
 | RV-6 the comparator's reference settles too slowly to arm in time | `powercycle` rows arming and arm_level at every corner | pending (the corners issue; the whole run does not reach arming yet) |
 | RV-7 a run that stops early still prints figures | `powercycle`'s measurement (benches/powercycle_measure.py, the bench's post) prints no figure and exits non-zero unless the run reached its stop time and every read the host made is in it; unit tests with a cut-off run and one cut off after its last read | covered: the unit tests, and the real runs at tt that stopped (`make sim`: "no figure: the run stopped at 1.0317 us of 27.5000 us") |
-| RV-8 the newcomer's command (`make sim`) does not work | `make sim` prints every figure | partial: `make sim` runs the tt powercycle run, which now runs through (the nominal diagnostic reruns of item 90 printed every figure); it has not been run as `make sim` on the deck with both pacers (pending: make-sim) |
+| RV-8 the newcomer's command (`make sim`) does not work | `make sim` prints every figure | covered: `make sim` (nominal tt, the deck with both pacers) ran to its end in the third session of 2026-12-23 in about 47 minutes and printed every figure: t_arm 1.866 us, arm margin +116.7 mV, errors 0, t_erase -0.780 us, rail_idle 1,267 mV, rail_peak 1.365 V, diff_bits 0 |
 | RV-9 the erase driver carries most of the open rows | the erasedrv bench's rows at the five corners (README, "Results") | partial: met at every corner where the bench runs: the crowbar; at some corners: trip, slow trip, erase level, ceiling, headroom, charge, idle drain, rail idle; open: see signoff/pending (the corners issue) |
 | RV-10 the comparator's levels follow VDD: on a slow decay the store may be too low to erase | cmp at VDD 1.00 V printing the sag level in volts beside erasedrv's lowest erasing VSTORE; the ramps target's hold case | pending (the corners issue) |
 | RV-11 GUARD acts no earlier than the trip: a pump enabled at the cut runs backwards | doubler, osc and erasedrv together, OSC_EN held high, VSTORE from the sag level, 1 us ramp: VSTORE lost before the switch opens, every corner | pending (the corners issue); the second design's GUARD is the trip alone (its VDD-below-VSTORE/2 leg, stacks at 0.1 pA, is out: pending erasedrv-guard) |
