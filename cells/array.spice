@@ -4,10 +4,10 @@
 *   internal erase rail, 0 V in use, up to 1.32 V while erasing), VDD, VSS.
 * Budget (the plan, section Blocks): ERASE load <= 0.5 pF. 256 erase gates take about 1.4 fF each
 *   from 0 to 1.32 V (0.35 pF, measured at ff_hot), plus the rail's wiring, 0.08 pF: 0.43 pF.
-* Estimated wire loads until the array is drawn and extracted (a cell of about 3.5 x 2.5 um):
-*   WL: 16 cells x 3.5 um of metal 1/2 at about 0.15 fF/um = 8 fF each.
-*   BL, BLB: 16 cells x 2.5 um at about 0.15 fF/um = 6 fF each.
-*   ERASE: 16 rows of 56 um plus a 40 um spine, narrow metal at about 0.085 fF/um = 80 fF.
+* The subcircuit array holds the 256 cells alone: what layout/array.py draws and what LVS compares
+*   with the drawn array. Its estimated wire loads stand apart in array_wireload (below), which a deck
+*   on the schematic array instantiates beside it; a deck on the extracted array leaves it out, as the
+*   extracted netlist holds the drawn wiring.
 .subckt array
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 BL0 BL1 BL2 BL3 BL4 BL5 BL6
 + BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10
@@ -284,7 +284,17 @@ xr15c12 BL12 BLB12 WL15 ERASE VDD VSS bitcell7
 xr15c13 BL13 BLB13 WL15 ERASE VDD VSS bitcell7
 xr15c14 BL14 BLB14 WL15 ERASE VDD VSS bitcell7
 xr15c15 BL15 BLB15 WL15 ERASE VDD VSS bitcell7
-* estimated wire loads
+.ends array
+
+* array_wireload: the array's estimated wire loads, for the schematic array only (same ports as array).
+* Estimated before the array was drawn (a cell of about 3.5 x 2.5 um):
+*   WL: 16 cells x 3.5 um of metal 1/2 at about 0.15 fF/um = 8 fF each.
+*   BL, BLB: 16 cells x 2.5 um at about 0.15 fF/um = 6 fF each.
+*   ERASE: 16 rows of 56 um plus a 40 um spine, narrow metal at about 0.085 fF/um = 80 fF.
+.subckt array_wireload
++ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 BL0 BL1 BL2 BL3 BL4 BL5 BL6
++ BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10
++ BLB11 BLB12 BLB13 BLB14 BLB15 ERASE VDD VSS
 XCwl0 WL0 VSS cparasitic c=8f
 XCwl1 WL1 VSS cparasitic c=8f
 XCwl2 WL2 VSS cparasitic c=8f
@@ -334,4 +344,4 @@ XCblb14 BLB14 VSS cparasitic c=6f
 XCbl15 BL15 VSS cparasitic c=6f
 XCblb15 BLB15 VSS cparasitic c=6f
 XCer ERASE VSS cparasitic c=80f
-.ends array
+.ends array_wireload
