@@ -1,4 +1,5 @@
 # FILEK: build, simulate and sign off.
+#   make layout  draw the array (build/gds/array.gds from layout/array.py; never committed)
 #   make rtl     compile the top-up logic for d_cosim (build/rtl/topup.vvp), and the logic with the
 #                whole-circuit decks' bench host (build/rtl/powercycle_cosim.vvp, active_cosim.vvp)
 #   make sim     the whole circuit at the typical corner, printing its figures (CPU: see sim below)
@@ -12,9 +13,17 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml signoff/study.toml,$(CONFIGS))
 
-.PHONY: all rtl sim study units host-test logic signoff test clean
+.PHONY: all layout rtl sim study units host-test logic signoff test clean
 
 all: rtl
+
+# The drawn array (signoff/filek_array.toml reads build/gds/array.gds). PYTHON_EXE is the Python
+# that has KLayout's klayout module.
+PYTHON_EXE ?= python3
+layout: build/gds/array.gds
+
+build/gds/array.gds: layout/array.py
+	$(PYTHON_EXE) layout/array.py
 
 rtl: build/rtl/topup.vvp build/rtl/powercycle_cosim.vvp build/rtl/active_cosim.vvp
 
@@ -63,7 +72,7 @@ host-test:
 logic:
 	bash benches/logic.sh
 
-signoff: rtl
+signoff: rtl layout
 	@status=0; for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; signoff run $$c -j $(JOBS) || status=1; \
 	done; \

@@ -12,6 +12,7 @@ step() {
   else failed=$((failed + 1)); echo "==== $name: FAILED"; fi
 }
 step "build: the top-up logic and the bench host" make -s rtl
+step "build: the drawn array's GDS from its script (make layout)" make -s layout
 step "unit tests of the measurement code and the bench host" make -s units
 signoff_all() {
   local status=0 config log verdict

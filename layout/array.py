@@ -244,17 +244,17 @@ def build(path):
     return layout
 
 
-def plots(layout, outdir):
+def plots(gds, outdir):
     """The two layout plots: one cell (docs/layout_cell.png) and the whole array (layout_array.png)."""
     import klayout.lay as lay
     lyp = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
     for cellname, fname, w, hgt in (("bitcell7", "layout_cell.png", 600, 800),
-                                    ("array", "layout_array.png", 800, 1000)):
+                                    ("array", "layout_array.png", 640, 800)):
         view = lay.LayoutView()
         view.set_config("background-color", "#ffffff")
         view.set_config("grid-visible", "false")
         view.set_config("text-visible", "false")
-        cv = view.show_layout(layout, False)
+        cv = view.load_layout(gds, False)
         view.cellview(cv).set_cell_name(cellname)
         if os.path.exists(lyp):
             view.load_layer_props(lyp)
@@ -264,6 +264,6 @@ def plots(layout, outdir):
 
 
 if __name__ == "__main__":
-    out = build("build/gds/array.gds")
+    build("build/gds/array.gds")
     if "--png" in sys.argv:
-        plots(out, sys.argv[sys.argv.index("--png") + 1])
+        plots("build/gds/array.gds", sys.argv[sys.argv.index("--png") + 1])
