@@ -5,7 +5,7 @@ Writes build/gds/array.gds (cells bitcell7, bitcell7_dummy, array); with --png a
 plots docs/layout_cell.png and docs/layout_array.png.
 
 The cell (schematic: cells/bitcell7.spice, sizes as there), in um, origin at the cell's centre line
-(x = 0) and its bit-line edge (y = 0); the vertical-supply edge is at y = H:
+(x = 0) and its bit-line edge (y = 0); its VDD edge is at y = H:
   - one N diffusion across the cell: VSS | MN1 | q | ME | qb | MN2 | VSS, so the erase device ME
     (W 0.8, L 0.13) sits on the centre line between Q and QB, and the VSS contacts on the side edges
     are shared with the column beside;
@@ -18,8 +18,11 @@ The cell (schematic: cells/bitcell7.spice, sizes as there), in um, origin at the
 The two halves are mirror images in diffusion, poly and contacts; the only departure is the cross-
 coupling: P2 reaches q by a poly branch 0.48 um lower than the branch by which P1 reaches qb (two
 crossing wires cannot both lie on the centre line), each branch 1.40 um of 0.16 um poly with one
-contact. Neighbours are mirrored in x and y, so every cell shares its edge contacts and sees the
-same cells around it; a ring of dummy cells gives the outer rows and columns the same surroundings.
+contact. The lower branch passes 0.18 um above the erase gate's contact pad, the upper one 0.66 um,
+so ERASE couples a little more wire capacitance to q than to qb (docs/failures.md, section "The drawn
+array", gives the extracted figures). Neighbours are mirrored in x and y, so every cell shares its
+edge contacts and sees the same cells around it; a ring of dummy cells gives the outer rows and
+columns the same surroundings.
 
 Routing: bit lines and VSS on Metal2 (vertical; VSS on every column edge), word lines on Metal1
 straps over the poly (horizontal), VDD on Metal1 rails on the shared top edges, joined by a Metal2
@@ -27,11 +30,15 @@ bar at the right; the erase rail is a Metal3 strap a row, over every erase gate 
 gate's contact), all straps joined by a Metal3 spine at the left. Labels (pin layers, top cell) carry
 the port names of the subcircuit array in cells/array.spice.
 
-Dummies: the dummy cell has the same diffusion, poly and contacts as bitcell7, but its gate poly is
-cut between the N and P devices, and its Metal1 puts every terminal of each NMOS (gate, source,
-drain, and its bulk, the substrate) on VSS and of each PMOS on VDD. Every dummy device is thus
-shorted on all four terminals, and LVS (signoff's Magic extraction and netgen) drops it as a shorted
-dummy; the dummies neither load a word line, bit line nor the erase rail.
+Dummies: the dummy cell has the same diffusion and poly as bitcell7 but for one cut: its P1 and P2
+stop 0.18 um short of the pull-ups, whose gates are contacted on their own above them. Its contacts
+and Metal1 put every terminal of each NMOS (gate, source, drain, and its bulk, the substrate) on VSS
+and of each PMOS on VDD (the word-line poly by two contacts of its own in place of the strap's).
+Every dummy device is thus shorted on all four terminals, and LVS (signoff's Magic extraction and
+netgen) drops it as a shorted dummy; the extracted netlist still lists them, all four terminals on
+one supply. No dummy device connects to a word line, a bit line or the erase rail: those wires only
+pass over the ring (word-line and erase straps through the dummy columns to their pins and to the
+spine, bit lines through the dummy rows to their pins), and the extraction counts that as wiring.
 """
 import os
 import sys
@@ -70,7 +77,6 @@ def cont(x, y, s=0.16):
 def draw_cell(layout, name, dummy):
     """One bitcell7 (or its dummy); returns the cell."""
     cell = layout.create_cell(name)
-    shapes = {}
 
     def add(layer, b, mirror=True):
         # draws b, and its mirror image about the centre line when mirror is set
@@ -138,7 +144,7 @@ def draw_cell(layout, name, dummy):
         add("Metal1", box(-XQ - 0.09, YN - 0.33, -XQ + 0.09, YP + 0.13))  # q node, bottom to top
         add("Cont", cont(0.0, YWL), mirror=False)                        # word-line strap contact
         add("Via1", cont(0.0, YER, 0.19), mirror=False)                  # erase gate: via stack
-        add("Metal2", box(-0.15, YER - 0.25, 0.15, YER + 0.25), mirror=False)
+        add("Metal2", box(-0.25, YER - 0.145, 0.25, YER + 0.145), mirror=False)
         add("Via2", cont(0.0, YER, 0.19), mirror=False)
     else:
         # every N terminal on VSS: bit-line landing to the tie, word-line poly by its own contacts
@@ -176,7 +182,6 @@ def build(path):
         my = (r % 2) == 0
         x0 = c * CW + XB
         y0 = (r + 1) * H if my else r * H
-        # mirror in y: rotate 180 and mirror in x gives a y mirror; build the transformation directly
         if my and mx:
             t = db.DCplxTrans(1, 180, False, x0, y0)
         elif my:
@@ -234,7 +239,7 @@ def build(path):
     # erase rail: a Metal3 strap a row over every erase gate's via stack, joined by the spine
     ys = [row_y(r, YER) for r in range(16)]
     for y in ys:
-        lay("Metal3").insert(box(x_left - 1.00, y - 0.15, x_right, y + 0.15))
+        lay("Metal3").insert(box(x_left - 1.00, y - 0.11, x_right, y + 0.11))
     lay("Metal3").insert(box(x_left - 1.00, min(ys) - 0.15, x_left - 0.60, max(ys) + 0.15))
     lay("Metal3.pin").insert(box(x_left - 1.00, min(ys) - 0.15, x_left - 0.60, min(ys) + 0.15))
     lay("Metal3.pin").insert(db.DText("ERASE", x_left - 0.80, min(ys)))

@@ -897,3 +897,51 @@ kick and no latch, so the only loop is the ring's negative feedback.
     oscillator yet runs the secure supply at 1 ns; every stop seen here comes when a gate chain of
     four or more stages (the split's NANDs, the phase NORs, the doubler's drivers) flips inside one
     long step, whether or not the loop regenerates.
+
+## The drawn array
+
+Runs: "drawn" is `signoff run signoff/filek_array.toml --only drawn`; "extract" is `signoff extract
+signoff/filek_array.toml array` (capacitance only, the configuration's default); "run" is `signoff
+run signoff/filek_array.toml -j 2` on the final layout (SIGNOFF PASS), session of 2026-12-23.
+
+A1. **LVS refused the array's schematic: its estimated wire loads are elements that can't be drawn.**
+    The first drawn run failed lvs with "the schematic holds ideal elements, which can't be drawn:
+    XCwl0, ..." (the kit's cparasitic loads inside the subcircuit array). The extracted netlist
+    replaces the subcircuit array, wiring included, so the estimates belong only to the schematic
+    array. Fix: the subcircuit array holds the 256 cells alone, and the loads moved, unchanged, into
+    a subcircuit array_wireload (same ports, same file) for decks on the schematic array. Open: the
+    whole-circuit core and the access bench instantiate array alone, so until they add
+    array_wireload beside it they run without the estimated loads; a deck on the extracted array
+    leaves array_wireload out.
+A2. **First DRC of the drawn array: three rules.** Drawn: 352 Act.d (the corner substrate ties and the
+    well ties, 0.30 x 0.30 um = 0.09 um2 against 0.122), 1,296 pSD.i (pSD 0.255 um past the pull-up
+    gates against 0.30), 19 M2.c1 (the VSS lines ended flush with the top row's tie vias). Fix: ties
+    0.45 x 0.30 um, pSD 0.40 um on either side of the P diffusion (the pull-ups moved 30 nm down so
+    that pSD stays 0.18 um from the well tie), VSS lines 0.25 um past the ring. Zero errors since.
+A3. **The estimated wire loads were about half the drawn ones.** Extract: BL and BLB 12.9 fF each
+    (estimate 6), WL 15.9 fF (8), ERASE wiring 163 fF (80); total 1,106 fF. The cell is 3.24 x
+    4.65 um (15.1 um2) against the estimate's 3.5 x 2.5: the pull-ups and the well tie above the N
+    diffusion, with the two cross-coupling branches and the erase gate's via stack between them,
+    take the height. The erase rail's whole load (arrayerase's c_erase_ff in run) is 403-485 fF
+    (ss_cold lowest, ff_hot highest), inside the plan's 0.5 pF but above the 0.43 pF that the erase
+    driver's bench stands in for it; array_wireload still holds the old estimates. A Metal3 strap
+    narrowed from 0.30 to 0.22 um and a Metal2 landing under the erase via made flat cut the rail's
+    wiring from 172 to 163 fF (extract) and c_erase_ff at ff_hot from 496 to 485 fF (run).
+A4. **ERASE couples more to q than to qb.** Extract: ERASE's wiring capacitance to the q nodes is
+    32.5 fF and to the qb nodes 26.4 fF over the 256 cells (0.127 against 0.103 fF a cell); q's
+    whole wiring 1.214 fF against qb's 1.207 fF (cell r7c7), 1.211 against 1.204 fF at the corner
+    cell r0c0, and 1.208-1.216 against 1.201-1.210 fF over the array (the dummy ring gives the edge
+    cells the interior's surroundings to within 0.7 %). Cause: the
+    cross-coupling branches cannot both lie on the centre line, and the lower one (P2's, on q)
+    passes 0.18 um above the erase gate's contact pad against 0.66 um for the upper (on qb); the
+    flat Metal2 landing of A3 did not change it (poly to poly). Not fixed: a systematic pull of the
+    same sign in every cell, independent of the stored data; moving both branches 0.3 um further
+    from the pad costs about 7 % of the cell's height. Its effect on the power-up state after an
+    erase is not simulated.
+A5. **array_erase reads 0 ns in every sample (not a failure).** Run: the cells are equal before the
+    pin reaches 1.15 V. Behind the 1 kOhm source the rail takes 2.88-3.16 ns from the start of the
+    source's edge to 1.145 V (t_rail_ns), while every cell is within 50 mV 0.31-0.73 ns after the
+    pin crosses 0.575 V (t_eq_half_ns: ff_hot fastest, ss_cold slowest), so the row's measure, taken
+    from the pin's arrival, is 0 and moves with nothing. The bench also prints t_eq_half_ns and the
+    largest residual split at the end (dq_end_mv, 0.71-3.14 mV), which move between the two
+    mismatch samples.
