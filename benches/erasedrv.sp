@@ -73,6 +73,43 @@ RDD VDDS VDD {100 + vstep*1e12}
 RDS VSTPS VDD {100 + (1-vstep)*1e12}
 * VDD also carries the rest of the macro (periphery, its wells and wires): 2 pF stands for it
 XCdd VDD VSS cparasitic c=2p
+* the trip pacer (bench only, as the whole-circuit decks' pacers; design failures, items 90 and 96):
+* while the detector is deciding (DM more than 0.1 V under VDD, or DMB, the inverse of DM, above
+* 30 mV; VDD above 0.5 V) and the driver has not tripped (T under 0.9 V), two bench-only 1 pF nodes, each charged by 1 mA of a
+* 333 MHz sine (one sine, one cosine), hold ngspice's step under about 0.28 ns through its
+* truncation-error control. On the 100 us ramp (run 3) the step had grown to 20 ns by the trip, and
+* the latch's flip inside one step made the kit's PSP model return a NaN ("timestep too small",
+* node vdd, at the trip: tt, sf_cold). The window's edge goes through 10 kOhm into 1 pF (TGF), so
+* that the pacer's current grows over tens of ns: a hard edge met by a 20 ns step stopped the run
+* where the window opened (ff_hot); and each step of the gate is a ramp 20 mV wide, not a jump: a
+* gate that jumps as VDD crosses 0.5 V stopped the power-up run at fs_hot right there (Newton met a
+* discontinuous source). Opened at DM 50 mV under VDD the window spanned much of the
+* 100 us ramp at fs_hot, where DM leaves VDD early; opened by DMB alone it came too late at sf_cold,
+* where DMB rises steeply (the 100 us run stopped at its trip). The nodes
+* touch no node of the driver: they pace the solver.
+Btg tg 0 V = min(1, min(1, max(0, 0.5 + (v(VDD)-v(xe.dm)-0.1)/0.02)) + min(1, max(0, 0.5 + (v(xe.dmb)-0.03)/0.02))) * min(1, max(0, 0.5 + (v(VDD)-0.5)/0.02)) * min(1, max(0, 0.5 + (0.9-v(xe.t))/0.02))
+Rtg tg tgf 10k
+Ctg tgf 0 1p
+Btp1 0 tp1 I = v(tgf) * 1m * sin(2.0943951e9 * time)
+Ctp1 tp1 0 1p
+Rtp1 tp1 0 1meg
+Btp2 0 tp2 I = v(tgf) * 1m * cos(2.0943951e9 * time)
+Ctp2 tp2 0 1p
+Rtp2 tp2 0 1meg
+* the release pacer (as the whole-circuit decks' pins give it): while VDD is above 0.9 V, ERASE
+* below 0.8 V and any of the row's 16 cells unresolved (|Q-QB| under VDD/2: from the restore until
+* the cells, equal until the rail let go, have all flipped one way), the same pair at 5 GHz holds
+* the step under about 30 ps (without the ERASE term it also held the erase itself on the 100 us
+* ramp, where VDD stays above 0.9 V for 9 us after the trip, and the run went over 10 minutes). Gated on the rail alone (ERASE between 0.05 and 1.1 V) it closed before the cells,
+* which in a nominal run have no mismatch to decide them, had resolved, and the restore of run 1
+* stopped at sf_cold; with the trip pacer alone it stopped there at tt
+Brg rg 0 V = min(1, max(0, 0.5 + (v(VDD)-0.9)/0.02)) * min(1, max(0, 0.5 + (0.8-v(ERASE))/0.02)) * min(1, min(1, max(0, 0.5 + (0.5*v(VDD)-abs(v(xc0.q)-v(xc0.qb)))/0.02)) + min(1, max(0, 0.5 + (0.5*v(VDD)-abs(v(xc1.q)-v(xc1.qb)))/0.02)) + min(1, max(0, 0.5 + (0.5*v(VDD)-abs(v(xc2.q)-v(xc2.qb)))/0.02)) + min(1, max(0, 0.5 + (0.5*v(VDD)-abs(v(xc3.q)-v(xc3.qb)))/0.02)) + min(1, max(0, 0.5 + (0.5*v(VDD)-abs(v(xc4.q)-v(xc4.qb)))/0.02)) + min(1, max(0, 0.5 + (0.5*v(VDD)-abs(v(xc5.q)-v(xc5.qb)))/0.02)) + min(1, max(0, 0.5 + (0.5*v(VDD)-abs(v(xc6.q)-v(xc6.qb)))/0.02)) + min(1, max(0, 0.5 + (0.5*v(VDD)-abs(v(xc7.q)-v(xc7.qb)))/0.02)) + min(1, max(0, 0.5 + (0.5*v(VDD)-abs(v(xc8.q)-v(xc8.qb)))/0.02)) + min(1, max(0, 0.5 + (0.5*v(VDD)-abs(v(xc9.q)-v(xc9.qb)))/0.02)) + min(1, max(0, 0.5 + (0.5*v(VDD)-abs(v(xc10.q)-v(xc10.qb)))/0.02)) + min(1, max(0, 0.5 + (0.5*v(VDD)-abs(v(xc11.q)-v(xc11.qb)))/0.02)) + min(1, max(0, 0.5 + (0.5*v(VDD)-abs(v(xc12.q)-v(xc12.qb)))/0.02)) + min(1, max(0, 0.5 + (0.5*v(VDD)-abs(v(xc13.q)-v(xc13.qb)))/0.02)) + min(1, max(0, 0.5 + (0.5*v(VDD)-abs(v(xc14.q)-v(xc14.qb)))/0.02)) + min(1, max(0, 0.5 + (0.5*v(VDD)-abs(v(xc15.q)-v(xc15.qb)))/0.02)))
+Brl1 0 rl1 I = v(rg) * 1m * sin(3.1415927e10 * time)
+Crl1 rl1 0 1p
+Rrl1 rl1 0 1meg
+Brl2 0 rl2 I = v(rg) * 1m * cos(3.1415927e10 * time)
+Crl2 rl2 0 1p
+Rrl2 rl2 0 1meg
 VSS VSS 0 0
 * Cstore 40 pF through the ammeter VM (current out of the cap into VSTORE)
 VM CS VSTORE 0
@@ -261,7 +298,9 @@ alterparam rdrain=1e12
 alterparam vst0=1.9
 alterparam tfall=100u
 reset
-tran 20n 40u
+* a 5 ns maximum step (8,000 points at least): with the default 20 ns a flip entered with a long
+* step can stop the run (design failures, items 90 and 96)
+tran 20n 40u 0 5n
 meas tran vts find v(VDD) when v(xe.t)=0.9 rise=1
 let vtrip_slow_v = vts
 echo "vtrip_slow_v = $&vtrip_slow_v"
@@ -272,7 +311,9 @@ alterparam tfall=1
 alterparam vst0=0
 alterparam rpu=100k
 reset
-tran 20n 40u
+* a 5 ns maximum step, as run 3 (at sf_cold this run stopped at "timestep too small" at 16.7 us,
+* VSTORE charging through 1.59 V, with the default 20 ns)
+tran 20n 40u 0 5n
 meas tran epu max v(ERASE) from=0 to=40u
 let erase_pu_mv = 1000*epu
 echo "erase_pu_mv = $&erase_pu_mv"

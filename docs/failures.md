@@ -897,3 +897,84 @@ kick and no latch, so the only loop is the ring's negative feedback.
     oscillator yet runs the secure supply at 1 ns; every stop seen here comes when a gate chain of
     four or more stages (the split's NANDs, the phase NORs, the doubler's drivers) flips inside one
     long step, whether or not the loop regenerates.
+
+## The erase driver's trip lowered for the hot corners; the secure supply's hand-over (the corners issue)
+
+96. **The driver tripped with VDD in range at fs_hot; the trip lowered by 45-70 mV.** Cause (item
+    88): the trip is P4 + n UT ln(density ratio of XM1 to XRP), and at a ratio of 240 the DC trip was
+    1.09-1.10 V at the hot corners. At fs_hot the driver therefore started tripped (ERASE 1.19 V with
+    VDD at 1.08 V: the whole circuit erased itself, and both powercycle runs there ran into their
+    time-out), a step of VDD to 1.08 V with a full store tripped it at ff_hot and fs_hot
+    (rail_step 1.36-1.39 V), and on a 1 us restore it let ERASE go only at about 1.10 V at tt and
+    ff_hot (erase_rail_idle 1.2 V). Repair: XRP at XM1's W/L (2 instead of 10: ratio 48), which lowers
+    the trip by n UT ln 5, more when hot (+0.11 mV/K less drift a factor e); and the latch's set
+    device XLS 2/0.5 instead of 1/0.5: with the lower trip DMB is only ~0.8 V when the trip comes at
+    ss_cold, and at 1/0.5 the bench's run 1 did not trip there at all (DMB 0.76 V, S1N held by XLPB;
+    a copy of run 1, item 88 (f) saw the same with a full store). Item 88's candidate had both of
+    these and two more changes (DMR = not DMB, XDC a diode) and stopped in run 6 at ss_cold; those
+    two are not taken. Bench figures (`signoff sim signoff/filek.toml erasedrv --corner C --samples 0`,
+    the final deck of item 97; tt, ss_cold, ff_hot, sf_cold, fs_hot; before in brackets, from the
+    pending list): trip on the 1 us ramp 0.897, 0.807, 0.965, 0.848, 0.939 V (0.956, 0.861, 1.031,
+    0.890, tripped); on the 100 us ramp 0.976, 0.924, 1.028, 0.933, 1.009 V (stop, 0.974, 1.094,
+    stop, tripped); erase_rail_idle 1.4, 0.5, 74.6, 0.4, 1.9 mV (1236, 1.3, 1221, 0.5, 1344);
+    erase_rail_step 1.9, 3.7, 0.4, 4.0, 3.6 mV (1.9, 3.7, 1391, 4.0, 1364); erase level 1.169,
+    1.150, 1.160, 1.152, 1.155 V; overshoot 10.9, 12.8, 11.5, 13.2, 10.5 %; charge 2.63, 2.09, 3.23,
+    2.54, 2.72 pC; lowest ERASE from the trip plus 200 ns 0.984, 0.937, 1.021, 0.929, 1.000 V;
+    lowest erasing VSTORE 1.242, 1.223, 1.570, 1.389, 1.551 V; idle drain 17.6, 8.9, 33.7, 11.3,
+    18.8 nA; from VDD 177, 75, 380, 98, 202 nA; run 6 (cut 2 us after VSTORE rises) trip 0.907,
+    0.849, 0.978, 0.851, 0.957 V and ERASE 1.152, 1.134, 1.164, 1.129, 1.156 V; ERASE at power-up
+    (run 4) 65.0, 111.9, 30.6, 97.6 and 749 mV (at fs_hot ERASE pulses at power-up in this run; in
+    an earlier run of the same cell with the bench's first pacer it was 36.8 mV: not traced). Every
+    run of the bench reached its end at all five corners, the first time for this driver. The
+    cost: the trip on the 1 us ramp is now under 0.95 V at four corners (trip_window), 45-60 mV
+    lower than before; on that ramp a lower trip erases later, which the whole circuit's erasure
+    figures (0.73-0.82 us before VDD reaches 0) can pay. The whole circuit at tt (`signoff sim
+    signoff/filek.toml powercycle --corner tt --samples 0`, this cell, the array's wire loads before
+    the drawn values): ran through in 2,827 CPU-s; t_arm 1.935 us, arm margin +124.5 mV, 0 errors,
+    t_erase -0.731 us, diff_bits 0, rail_peak 1.359 V, and rail_idle still 1,265 mV (item 98).
+
+97. **The erasedrv bench's stops: pacers and a maximum step.** Before item 96 the bench's 100 us run
+    stopped at its trip at tt and sf_cold; with item 96's cell it stopped at ss_cold, then, as each
+    stop was mended, at the restore of run 1 (tt, sf_cold), in run 4 at 16.7 us (sf_cold) and at
+    0.23 us (fs_hot). Causes, as in item 90: a latch (the driver's S1, the 16 cells on a restore)
+    flipping inside a long step, and, added here, the pacers' own gates: a gate that jumps as VDD
+    crosses a level is a discontinuous source, and Newton fails on it (the 0.23 us stop came exactly
+    where VDD crossed the gate's 0.5 V). Repair in the bench only: a trip pacer (0.28 ns while the
+    detector is deciding: DM 0.1 V under VDD, or DMB above 30 mV; opened at DM 50 mV under VDD it
+    held much of the 100 us ramp at fs_hot and the run went over 10 minutes), a release pacer (30 ps
+    while VDD is above 0.9 V, ERASE below 0.8 V and a cell of the row unresolved; without the ERASE
+    term it also held the erase itself on the 100 us ramp), every gate a 20 mV ramp rather than a
+    jump, the trip pacer's gate through 10 kOhm into 1 pF, and a 5 ns maximum step in runs 3 and 4
+    (the 40 us runs; a rerun of the sf_cold stretch saving every node found no node out of range).
+    CPU: 114-157 s a run at the five corners (item 96's runs), against 170-184 s in CI before.
+
+98. **On the whole circuit's 0.5 us restore ERASE lets go only above 1.08 V (rail_idle).** A copy of
+    the bench's run 1 at tt with the restore in 0.5 us (as powercycle's) saving the detector:
+    DM sits at 0.02 V until VDD reaches 0.96 V (the DC restore threshold, about the trip), rises to
+    0.78 V only at VDD 1.077 V, and ERASE falls at VDD 1.11 V. Cause: XM1 gives Ib only e-fold per
+    n UT of VDD above the threshold, and DM (about 8 fF: XM1's drain, the cascode and four gates)
+    needs ~50 ns to swing to DMR's threshold; at 2.4 V/us that is 0.1-0.15 V of VDD. A lower restore
+    threshold than the trip (Ib cut once tripped) is hysteresis of the wrong sign: on a slow ramp the
+    latch would set and reset in turn (item 88 (d)). Open (rail_idle): a detector ~3x faster on the
+    restore (less capacitance on DM, a DMR threshold nearer the clamp level) or a DC threshold
+    under 0.95 V at every corner with a matching trip window; not tried.
+
+99. **A cut with the pump still enabled loses little of the store (RV-11): the hand-over bench.**
+    benches/handover.sp (osc, doubler with its switch and Cstore, erasedrv; OSC_EN from a kit buffer
+    on VDD, high from 0.2 us before the cut and never lowered; VSTORE charged to the sag level, 1.90
+    V, through a bench NMOS switch opened 2 us before the burst). First versions: with VDD up at t = 0
+    the operating point failed; with VSTORE held at 1.9 V from t = 0 the erase driver's start-up mode
+    never ran and the driver did not trip by the cut (2 us after VDD); charged through a diode the
+    level was 1.61-1.80 V over the corners (ss_cold then missed the row for the bench's sake). Final
+    bench (`signoff sim signoff/filek.toml handover --corner C --samples 0`; tt, ss_cold, ff_hot,
+    sf_cold, fs_hot): the switch opens 1.9-2.5 ns after the trip (t_open_ns 238.7, 238.2, 241.4,
+    220.3, 118.8 from the cut's start), the store loses 30.3, 13.0, 51.2, 20.9 and 6.1 mV between
+    its highest point after the cut and the opening (1.2, 0.5, 2.0, 0.8, 0.2 pC: the review's
+    estimate was 2.5-17 pC), and VSTORE at the opening is 2.026, 1.826, 2.223, 1.876, 1.929 V
+    (row handover_store, >= 1.75 V: met at every corner); ERASE 1 us after VDD reaches 0: 1.178,
+    1.136, 1.192, 1.136, 1.165 V. Also seen: the burst's first 0.2 us take 70, 69 and 40 mV from the
+    store at ss_cold, sf_cold and fs_hot (burst_dip_mv: the switch closes onto the pump's own top,
+    which sits near VDD - Vt after a long idle; 0.6 mV at ff_hot), so a top-up burst starting at the
+    sag level dips the store to about 1.82 V at the cold corners before it raises it. GUARD is still
+    the trip alone (erasedrv-guard); with the trip at 0.81-0.97 V it opens the switch in time here.
+    CPU: 27-34 s a run.
