@@ -52,7 +52,8 @@ FILEK erasedrv bench: trip (1 us and 100 us ramps), GUARD, rail rise, level, ove
 *   if the driver never trips) and erase_su_v (ERASE 1 us after VDD reaches 0, V). The
 *   bench's source stays on Cstore through the cut (the doubler's switch is not modelled). Run 6
 *   resets tfall and thold, which runs 4 and 2 left at 1 s and 20 us.
-* Solver: the configuration's options only (no private tolerance or step limit).
+* Solver: the configuration's options, bench-only pacers (a trip and a release pacer, below) and a
+*   5 ns maximum step in runs 3 and 4 (design failures, item 97); no private tolerance.
 * Rows served: trip_window, trip_window_slow, erase_level, erase_ceiling, erase_headroom,
 *   erase_charge, erase_crowbar, erase_idle_drain, erase_rail_idle, driver_stability; the erasedrv
 *   budgets of the plan (section Blocks and Budgets).
