@@ -14,6 +14,12 @@ FILEK cmp bench: armed and sag levels, hysteresis, tap lag and DC error, supply 
 *   0 -> vdd in 0.5 us; VSTORE2 ramps 0 -> 2.3 k' V at 1 V/us from t = 0 behind 1 kOhm (k' = vdd/1.2,
 *   so it passes the scaled armed level at every corner), as the pump charges the store at power-up;
 *   IBIAS2 is 200 nA pushed from VDD2 through 100 kOhm.
+* At VDD 1.00 V (a third copy: Xc3 with its own bias Xb3 and load Xl3 on VDD3 = 1.00 V, whatever the
+*   corner's VDD; review of the first landing, RV-10): VSTORE3 behind 1 kOhm from 1.70 V (held
+*   2 us), up at 40 mV/us to 1.82 V, at 2.5 mV/us through the armed level to 1.88 V (7-31 us), on
+*   to 1.92 V (32 us) and held; down at 40 mV/us to 1.79 V (34-37.25 us), at 2.5 mV/us through the
+*   sag level to 1.73 V (61.25 us), to 1.70 V and held. The levels are printed in volts, not
+*   divided by VDD, to stand beside the erase driver's lowest erasing VSTORE (erase_headroom).
 * Measures (V, mV, ns, nA):
 *   v_armed_v    VSTORE when CMP rises through VDD/2 on the slow up-ramp, divided by k (referred to
 *                VDD = 1.08 V); budget 2.00 V +-25 mV
@@ -34,6 +40,8 @@ FILEK cmp bench: armed and sag levels, hysteresis, tap lag and DC error, supply 
 *                v_armed_pu_ref_v the same divided by k (to compare with v_armed_v)
 *   i_vstore_na  mean current drawn from the VSTORE source over the last 50 us of the hold at
 *                1.95 k V (the divider's DC drain; planned ~20 nA of the store's 50 nA)
+*   v_armed_1v0_v, v_sag_1v0_v  VSTORE3 in volts when CMP3 rises and falls through 0.50 V, VDD
+*                1.00 V (no row: printed for RV-10)
 * Serves: the plan's cmp budgets (section Blocks; DR-4, DR-7).
 .include cells/cmp.spice
 .include cells/bias.spice
@@ -59,6 +67,15 @@ RB2 NR2 IBIAS2 100k
 Xb2 IBIAS2 IBCMP2 VSS bias
 Xc2 VSTORE2 IBCMP2 CMP2 VDD2 VSS cmp
 Xl2 CMPB2 CMP2 VDD2 VSS sg13g2_buf_1
+VDD3 VDD3 0 1.00
+VST3 VST3 0 PWL(0 1.70 2u 1.70 5u 1.82 29u 1.88 30u 1.92 32u 1.92 35.25u 1.79 59.25u 1.73 60u 1.70 204u 1.70)
+RST3 VST3 VSTORE3 1k
+IB3 VDD3 NR3 200n
+RB3 NR3 IBIAS3 100k
+Xb3 IBIAS3 IBCMP3 VSS bias
+Xc3 VSTORE3 IBCMP3 CMP3 VDD3 VSS cmp
+Xl3 CMPB3 CMP3 VDD3 VSS sg13g2_buf_1
+.save v(VSTORE3) v(CMP3)
 .save v(VSTORE) v(CMP) v(xc.tap) i(VDDC) i(VSTS) v(VDD2) v(VSTORE2) v(CMP2) v(xc2.rh)
 .control
 tran 5n 204u
@@ -99,6 +116,8 @@ if t_ref_settle_ns < 0
 end
 meas tran v_armed_pu_v find v(VSTORE2) when v(CMP2)=$&vh rise=1 from=$&tvdd
 let v_armed_pu_ref_v = v_armed_pu_v/kk
+meas tran v_armed_1v0_v find v(VSTORE3) when v(CMP3)=0.5 rise=1
+meas tran v_sag_1v0_v find v(VSTORE3) when v(CMP3)=0.5 fall=1
 echo "v_armed_v = $&v_armed_v"
 echo "v_sag_v = $&v_sag_v"
 echo "hyst_mv = $&hyst_mv"
@@ -110,5 +129,7 @@ echo "i_vstore_na = $&i_vstore_na"
 echo "t_ref_settle_ns = $&t_ref_settle_ns"
 echo "v_armed_pu_v = $&v_armed_pu_v"
 echo "v_armed_pu_ref_v = $&v_armed_pu_ref_v"
+echo "v_armed_1v0_v = $&v_armed_1v0_v"
+echo "v_sag_1v0_v = $&v_sag_1v0_v"
 .endc
 .end
