@@ -31,6 +31,7 @@ FILEK doubler shifter bench: the isolation switch's level shifter against a char
 *                 vdip2_108_mv, vdip2_100_mv the same in the second burst
 *   vst_108_v, vst_100_v            the store at 1.3 us, after the first burst; vst2_108_v,
 *                 vst2_100_v at 6.3 us, after the second
+* A run takes 42-52 CPU-s (five corners, shared machine).
 * Serves: no row (the plan gives no limit for the shifter's delays); printed and recorded for RV-12.
 .include cells/osc.spice
 .include cells/doubler.spice
