@@ -29,7 +29,12 @@ FILEK leak bench: power-down current of every block at 85 C, armed and retaining
 *   above): the erase driver's latches start from its own power-up (its start-up mode, then armed),
 *   the oscillator stopped, the doubler's switch open. The currents are the means over 30-40 us;
 *   i_drift_na (the whole bench's current over 30-35 us less that over 35-40 us) shows that they
-*   have settled.
+*   have settled. The maximum step is 0.1 us. The start is fragile (the design failures, B4): with
+*   every word holding 0xA5C3 this deck stopped at 1.48 us as the secure supply started ("timestep
+*   too small"), and with a 20 ns maximum step every cell of the array fell to its metastable point
+*   at 1.717 us at tt (q = qb = 0.408 V, the array at 1.16 mA, ERASE never above 1.6 mV): a solver
+*   event at one of the supply's start-up flips, not a circuit's. cell_split_min_v guards against it.
+*   With the checkerboard and 0.1 us the five corners run through with every cell holding its bit.
 * Measures (nA, uA, V), each the mean current drawn from its supply over 30-40 us:
 *   i_array_na          the array: VDDA plus what the columns feed into the bit lines
 *   i_periph_na         columns, row decoder and control (VDDP less the bit lines' share)
@@ -49,9 +54,11 @@ FILEK leak bench: power-down current of every block at 85 C, armed and retaining
 *   i_sum_ua            i_vdd_ua plus i_vstore_na, each counted once as drawn
 *   i_drift_na          the whole bench's current over 30-35 us less that over 35-40 us (settled)
 *   bl_lo_v, bl_hi_v    lowest and highest bit line at the end (where the released lines float)
+*   cell_split_min_v    the smallest |q - qb| of the 16 cells of row 0 at the end (about VDD while
+*                       the array retains its data; near 0 if it was erased or lost)
 *   erase_mv, pre_n_v, cmp_v, swg_v  the state, checked: ERASE near 0, PRE_N high (precharge off),
 *                       CMP high (store above the armed level), SWG at VSTORE (switch open)
-* A run takes 40-50 CPU-s (tt, ff_hot, sf_cold, fs_hot) to 120 CPU-s (ss_cold) on a shared machine.
+* A run takes 35-50 CPU-s (tt, ff_hot, sf_cold, fs_hot) to 120 CPU-s (ss_cold) on a shared machine.
 * Serves: the project's rows leak_array (the plan's array budget, 1.5 uA at 85 C) and its stretch
 *   leak_array_stretch (0.3 uA), leak_cmp_bias, leak_erasedrv_vdd and leak_erasedrv_vstore (the plan's
 *   block budgets); the other figures are printed for the model (pd_current is the model's row).
@@ -217,6 +224,7 @@ xcmp VSTC IBCMP CMP VDDC VSS cmp
 .ic v(BL0)=0.05 v(BLB0)=0.05 v(BL1)=0.05 v(BLB1)=0.05 v(BL2)=0.05 v(BLB2)=0.05 v(BL3)=0.05 v(BLB3)=0.05 v(BL4)=0.05 v(BLB4)=0.05 v(BL5)=0.05 v(BLB5)=0.05 v(BL6)=0.05 v(BLB6)=0.05 v(BL7)=0.05 v(BLB7)=0.05 v(BL8)=0.05 v(BLB8)=0.05 v(BL9)=0.05 v(BLB9)=0.05 v(BL10)=0.05 v(BLB10)=0.05 v(BL11)=0.05 v(BLB11)=0.05 v(BL12)=0.05 v(BLB12)=0.05 v(BL13)=0.05 v(BLB13)=0.05 v(BL14)=0.05 v(BLB14)=0.05 v(BL15)=0.05 v(BLB15)=0.05
 .ic v(xctrl.pdn_l)=0 v(xctrl.pdl)={vdd}
 .ic v(PRE_N)={vdd} v(xctrl.pdb)=0 v(PD)={vdd} v(RST_N)={vdd} v(ARMED_L)={vdd} v(ARMED)={vdd} v(VDDS)={vdd} v(VDDA)={vdd} v(VDDP)={vdd} v(VDDT)={vdd}
+.save v(xarr.xr0c0.q) v(xarr.xr0c0.qb) v(xarr.xr0c1.q) v(xarr.xr0c1.qb) v(xarr.xr0c2.q) v(xarr.xr0c2.qb) v(xarr.xr0c3.q) v(xarr.xr0c3.qb) v(xarr.xr0c4.q) v(xarr.xr0c4.qb) v(xarr.xr0c5.q) v(xarr.xr0c5.qb) v(xarr.xr0c6.q) v(xarr.xr0c6.qb) v(xarr.xr0c7.q) v(xarr.xr0c7.qb) v(xarr.xr0c8.q) v(xarr.xr0c8.qb) v(xarr.xr0c9.q) v(xarr.xr0c9.qb) v(xarr.xr0c10.q) v(xarr.xr0c10.qb) v(xarr.xr0c11.q) v(xarr.xr0c11.qb) v(xarr.xr0c12.q) v(xarr.xr0c12.qb) v(xarr.xr0c13.q) v(xarr.xr0c13.qb) v(xarr.xr0c14.q) v(xarr.xr0c14.qb) v(xarr.xr0c15.q) v(xarr.xr0c15.qb)
 .save i(VDDA) i(VDDP) i(VDDI) i(VDDC) i(VDDE) i(VDDO) i(VDDD) i(VDDT) i(VSTC) i(VSTE) i(VSTD)
 .save i(VBL0) i(VBB0) i(VBL1) i(VBB1) i(VBL2) i(VBB2) i(VBL3) i(VBB3) i(VBL4) i(VBB4) i(VBL5) i(VBB5) i(VBL6) i(VBB6) i(VBL7) i(VBB7) i(VBL8) i(VBB8) i(VBL9) i(VBB9) i(VBL10) i(VBB10) i(VBL11) i(VBB11) i(VBL12) i(VBB12) i(VBL13) i(VBB13) i(VBL14) i(VBB14) i(VBL15) i(VBB15)
 .save v(BL0) v(BLB0) v(BL1) v(BLB1) v(BL2) v(BLB2) v(BL3) v(BLB3) v(BL4) v(BLB4) v(BL5) v(BLB5) v(BL6) v(BLB6) v(BL7) v(BLB7) v(BL8) v(BLB8) v(BL9) v(BLB9) v(BL10) v(BLB10) v(BL11) v(BLB11) v(BL12) v(BLB12) v(BL13) v(BLB13) v(BL14) v(BLB14) v(BL15) v(BLB15) v(ERASE) v(PRE_N) v(CMP) v(xdbl.swg)
@@ -368,6 +376,56 @@ let i_cmp_bias_na = i_cmp_na + i_bias_na
 let i_vdd_ua = 1e-3*(i_array_na + i_periph_na + i_bias_na + i_cmp_na + i_erasedrv_vdd_na + i_osc_na + i_pump_vdd_na + i_io_na)
 let i_vstore_na = i_cmp_vstore_na + i_erasedrv_vstore_na + i_pump_vstore_na
 let i_sum_ua = i_vdd_ua + 1e-3*i_vstore_na
+let spl = vector(16)
+meas tran cq0 find v(xarr.xr0c0.q) at=40u
+meas tran cqb0 find v(xarr.xr0c0.qb) at=40u
+let spl[0] = abs(cq0 - cqb0)
+meas tran cq1 find v(xarr.xr0c1.q) at=40u
+meas tran cqb1 find v(xarr.xr0c1.qb) at=40u
+let spl[1] = abs(cq1 - cqb1)
+meas tran cq2 find v(xarr.xr0c2.q) at=40u
+meas tran cqb2 find v(xarr.xr0c2.qb) at=40u
+let spl[2] = abs(cq2 - cqb2)
+meas tran cq3 find v(xarr.xr0c3.q) at=40u
+meas tran cqb3 find v(xarr.xr0c3.qb) at=40u
+let spl[3] = abs(cq3 - cqb3)
+meas tran cq4 find v(xarr.xr0c4.q) at=40u
+meas tran cqb4 find v(xarr.xr0c4.qb) at=40u
+let spl[4] = abs(cq4 - cqb4)
+meas tran cq5 find v(xarr.xr0c5.q) at=40u
+meas tran cqb5 find v(xarr.xr0c5.qb) at=40u
+let spl[5] = abs(cq5 - cqb5)
+meas tran cq6 find v(xarr.xr0c6.q) at=40u
+meas tran cqb6 find v(xarr.xr0c6.qb) at=40u
+let spl[6] = abs(cq6 - cqb6)
+meas tran cq7 find v(xarr.xr0c7.q) at=40u
+meas tran cqb7 find v(xarr.xr0c7.qb) at=40u
+let spl[7] = abs(cq7 - cqb7)
+meas tran cq8 find v(xarr.xr0c8.q) at=40u
+meas tran cqb8 find v(xarr.xr0c8.qb) at=40u
+let spl[8] = abs(cq8 - cqb8)
+meas tran cq9 find v(xarr.xr0c9.q) at=40u
+meas tran cqb9 find v(xarr.xr0c9.qb) at=40u
+let spl[9] = abs(cq9 - cqb9)
+meas tran cq10 find v(xarr.xr0c10.q) at=40u
+meas tran cqb10 find v(xarr.xr0c10.qb) at=40u
+let spl[10] = abs(cq10 - cqb10)
+meas tran cq11 find v(xarr.xr0c11.q) at=40u
+meas tran cqb11 find v(xarr.xr0c11.qb) at=40u
+let spl[11] = abs(cq11 - cqb11)
+meas tran cq12 find v(xarr.xr0c12.q) at=40u
+meas tran cqb12 find v(xarr.xr0c12.qb) at=40u
+let spl[12] = abs(cq12 - cqb12)
+meas tran cq13 find v(xarr.xr0c13.q) at=40u
+meas tran cqb13 find v(xarr.xr0c13.qb) at=40u
+let spl[13] = abs(cq13 - cqb13)
+meas tran cq14 find v(xarr.xr0c14.q) at=40u
+meas tran cqb14 find v(xarr.xr0c14.qb) at=40u
+let spl[14] = abs(cq14 - cqb14)
+meas tran cq15 find v(xarr.xr0c15.q) at=40u
+meas tran cqb15 find v(xarr.xr0c15.qb) at=40u
+let spl[15] = abs(cq15 - cqb15)
+let cell_split_min_v = vecmin(spl)
 meas tran erase_v find v(ERASE) at=40u
 meas tran pre_n_v find v(PRE_N) at=40u
 meas tran cmp_v find v(CMP) at=40u
@@ -391,6 +449,7 @@ echo "i_vstore_na = $&i_vstore_na"
 echo "i_sum_ua = $&i_sum_ua"
 echo "bl_lo_v = $&bl_lo_v"
 echo "bl_hi_v = $&bl_hi_v"
+echo "cell_split_min_v = $&cell_split_min_v"
 echo "erase_mv = $&erase_mv"
 echo "pre_n_v = $&pre_n_v"
 echo "cmp_v = $&cmp_v"

@@ -933,8 +933,19 @@ B4. **The leak bench's operating point did not converge.** With the released lin
     latch given its state, the memory powered from t = 0 and the secure supply powered up from 0
     (VDD, then VSTORE), averaged over 30-40 us (drift 1.0-2.2 nA). A first uic run stopped at its
     initial time point ("trouble with node pd") with tstep 0.1 us; with tstep 0.1 ns and the maximum
-    step 0.1 us it runs in 40-50 CPU-s, and gives the array the same 2,556.4 nA at ff_hot as the
-    memory's own operating point (copy, memory only).
+    step 0.1 us it ran in 35-50 CPU-s, and gave the array the same 2,556.4 nA at ff_hot as the
+    memory's own operating point (copy, memory only). Still fragile, and not repaired: a copy with
+    every word holding 0xA5C3 (the access bench's data) stopped at 1.48 us, while the secure supply
+    started ("timestep too small", trouble with node pd); with a 20 ns maximum step that copy runs
+    through (array 1,963 nA at ff_hot against the checkerboard's 2,556 nA; 93 CPU-s), but the
+    checkerboard at tt then lost every cell at 1.717 us (all 256 at q = qb = 0.408 V, the array
+    1.16 mA, ERASE never above 1.6 mV, the bit lines and word lines quiet: a copy saving those nodes):
+    a solver event at one of the supply's start-up flips that put the symmetric, mismatch-free
+    latches on their metastable point, not a circuit's. A 1 ns breakpoint ticker over the first 6 us
+    was still running after 3 CPU-minutes (stopped). The bench keeps 0.1 us, with which the five
+    corners run through holding every bit, and prints cell_split_min_v (the smallest |q - qb| of
+    row 0) so that a lost array shows. Repair left: an operating point that converges (the memory's
+    converges alone), or the supply's start-up paced as in the whole-circuit decks.
 B5. **The temperature cannot be set in the deck.** signoff refuses a deck that sets its own (at tt:
     "the deck ran at 85 C, not 27 C: take out its own temperature"); the leak rows say
     `at = {temp = 85}`, and `signoff sim ... leak --corner C` runs at 85 C with the corner's process
@@ -955,14 +966,15 @@ B7. **Released lines do not bring the array within its budget at ff_hot.** leak 
     copy, one device each, ff, 85 C, 1.32 V; lv NMOS 0.15 wide: 0.53 nA at L 0.13, 1.57 at 0.2, 6.13
     at 0.8, 4.69 at 2 um). Two re-sizings tried on a copy of the cells (the project's cell unchanged,
     the array is being drawn from it): (a) pull-downs 0.15/0.13: read SNM 175.0 mV at fs_hot (mean
-    - 3 sigma, 50 samples, against 128.4 mV now), but cell_erase 999 ns (no equalisation) on one of the
-    two samples at ss_cold and both at sf_cold: the stronger pull-downs hold the cell against the erase device at ERASE
-    1.0 V; (b) pull-downs 0.15/0.2 (the same W/L as now, a third of its leakage): array 950 nA at
+    minus 3 sigma, 50 samples, against 128.4 mV now), but cell_erase 999 ns (no equalisation) on one
+    of the two samples at ss_cold and both at sf_cold: the stronger pull-downs hold the cell against
+    the erase device at ERASE 1.0 V; (b) pull-downs 0.15/0.2 (the same W/L as now, a third of its leakage): array 950 nA at
     ff_hot (leak copy), read SNM 133.5 mV at fs_hot, but cell_erase 999 ns on one of the two samples
     at ss_cold and at sf_cold (0.52 and 0.6 ns on the other): a quarter of the gate area doubles the
     mismatch. Neither is a candidate; the array row stays open.
-B8. **The plan's power-down budget leaves blocks out.** leak ff_hot: the periphery (16 columns, row
-    decoder, control) 418 nA, the idle pump's drivers 161 nA from VDD, topup_io's buffers 41 nA, the
+B8. **The plan's power-down budget leaves blocks out.** leak ff_hot: the periphery 418 nA (a copy with
+    one supply each: the columns' own 247 nA, about 15 nA a column, over and above the 154 nA they
+    feed into the bit lines, which count with the array; the control 107 nA; the row decoder 63 nA), the idle pump's drivers 161 nA from VDD, topup_io's buffers 41 nA, the
     stopped oscillator 31 nA: 0.65 uA that the budget (array 1.5, comparator and IBIAS 0.5, detector
     0.2, VSTORE drain 0.2, bursts 0.3 uA) has no line for; the erase driver draws 380 nA from VDD
     against its 0.2 uA. Sum at ff_hot before bursts: 4.12 uA against the 3 uA row (1.17 uA at tt).
