@@ -984,20 +984,22 @@ B9. **The shifter deck's charged stores were lost at its operating point (RV-12)
     closing and a store at 0.78 V: the precharge level, not the case). Fix (bench): tran uic, every
     node at 0 V as the sources are at t = 0, the stores set at VSTORE and at the inner node of each of
     Cstore's five cmim (the kit's 55 mOhm series resistor hides the capacitor behind a node of its
-    own), the shifters open. The case then runs in 44-52 CPU-s (shifter C).
-B10. **Closing the switch on a charged store first gives charge back to the pump.** shifter C (five
-    corners): the shifter itself switches in time, closing in 0.25-0.32 ns at VDD 1.08 V and
-    0.33-0.54 ns at 1.00 V (worst ss_cold), opening in 1.13-1.59 ns and 1.34-1.78 ns (worst fs_hot),
-    SWG within 0.2 mV of 0 closed and 5 mV of VSTORE open. But in the first burst the store falls
-    54-84 mV at 1.08 V and 76-109 mV at 1.00 V below its 1.90 V (worst ss_cold) while the pump's
-    output VP, at about 0.56 V, is refilled through the switch and the output PMOS; after five cycles
-    at 1.00 V the store ends at 1.821 (ss_cold), 1.878 (sf_cold) and 1.898 V (tt), below where it
-    started. In a second burst 4.5 us later (VP still near the store) the dip is under 1 mV and the
-    store gains (1.905-1.968 V at 1.00 V). Cause: VP below the store when the switch closes; how far
-    VP falls over the ~100 us between bursts in the macro was not run (the bench's VP starts at 0 V
-    with uic: the first burst is the bound). Not fixed: the doubler is not in this task; a switch
-    closed only once VP is above the store (as RV-11's repair, which opens it whenever the pump's
-    output is below VSTORE) would remove it.
+    own), the shifters open. The case then runs (shifter C).
+B10. **A burst's first dip was the bench's start, not the macro's.** The first shifter deck (two bursts
+    4.5 us apart, 0.2 ns maximum step) showed the store falling 54-84 mV at 1.08 V and 76-109 mV at
+    1.00 V (worst ss_cold) as the switch closed, and after five cycles at 1.00 V ending at 1.821 V
+    (ss_cold), below its 1.90 V start. Cause: the pump's output VP stood at about 0.56 V, where the
+    uic start left it, and the store refilled it through the switch. In the macro the bursts come
+    about 100 us apart: with the second burst at 100.3 us, VP has idled to 1.40 V (ss_cold, 1.08 V)
+    down to 1.00 V (ff_hot, 1.00 V: about VDD), and the dip is 0.32-0.51 mV at every corner. To
+    reach 100 us the deck takes a 20 ns maximum step; with that step alone the stores after the
+    first burst read 25-45 mV higher than with 0.2 ns (tt, ff_hot), so a pacer as in the
+    whole-circuit decks (two bench-only 1 pF nodes fed 333 MHz, on while OSC_EN is high) holds the
+    step under 0.28 ns in the bursts: the first burst's figures then agree with the 0.2 ns run
+    (ss_cold: store 1.940 and 1.821 V against 1.940 and 1.821 V; delays within 0.004 ns), at 20-25
+    CPU-s a run. The shifter itself (shifter C, five corners): closes in 0.25-0.32 ns at VDD 1.08 V
+    and 0.33-0.54 ns at 1.00 V (worst ss_cold), opens in 1.13-1.59 ns and 1.33-1.77 ns (worst
+    fs_hot); SWG within 0.2 mV of 0 closed and 5 mV of VSTORE open. No failure of the circuit.
 B11. **No failure: the comparator's levels at VDD 1.00 V (RV-10).** cmp C, third copy at VDD 1.00 V:
     sag 1.750 (ss_cold), 1.754 (tt), 1.765 (ff_hot), 1.753 (sf_cold), 1.758 V (fs_hot), armed
     1.847-1.851 V; against
