@@ -944,8 +944,13 @@ B4. **The leak bench's operating point did not converge.** With the released lin
     latches on their metastable point, not a circuit's. A 1 ns breakpoint ticker over the first 6 us
     was still running after 3 CPU-minutes (stopped). The bench keeps 0.1 us, with which the five
     corners run through holding every bit, and prints cell_split_min_v (the smallest |q - qb| of
-    row 0) so that a lost array shows. Repair left: an operating point that converges (the memory's
-    converges alone), or the supply's start-up paced as in the whole-circuit decks.
+    row 0) so that a lost array shows. The operating point does converge once the idle doubler's
+    and oscillator's nodes are given too (.ic on the tops T1/T2, the gate pump's G1/G2 and VP at VDD,
+    the oscillator's X, Z, V at VDD and Y at 0; copies of the bench at ff_hot: the memory with the
+    erase driver converged, with the comparator too, with the oscillator and doubler only once those
+    were set): the whole bench then gives the same figures at ff_hot within 7 nA (the idle pump's
+    154 against 161 nA from VDD; the array 2,556.4 nA either way) but costs 189 CPU-s against 32,
+    nearly all of it gmin stepping. Left as the repair if the uic start fails again.
 B5. **The temperature cannot be set in the deck.** signoff refuses a deck that sets its own (at tt:
     "the deck ran at 85 C, not 27 C: take out its own temperature"); the leak rows say
     `at = {temp = 85}`, and `signoff sim ... leak --corner C` runs at 85 C with the corner's process
