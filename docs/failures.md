@@ -906,108 +906,105 @@ the access, cmp and doubler_shifter benches; "copy" a run of signoff's run folde
 cells outside the project's cells, named with it. The array holds a checkerboard in the leak bench.
 
 B1. **The bit lines held at VDD in power-down fed every cell's off access device (RV-5).** Cause: PRE_N
-    was WLEN buffered, so with PD high the precharge held all 32 lines at VDD; each line faces the
-    cells holding 0 on its side through their 0.15/0.8 access devices (6.1 nA each at ff, 85 C, 1.32 V).
-    Fix: in ctrl, PRE_N = NAND(pn, not PD), from the PD pin itself, so the precharge is off while PD
-    is high and back on as soon as PD falls. Array at ff_hot, 85 C, lines held: 3,408 nA (copy: the
-    leak bench on the former ctrl and column); released: 2,556 nA (leak ff_hot); the sum of all blocks
-    5.03 -> 4.12 uA.
+    was WLEN buffered, so with PD high the precharge held all 32 lines at VDD; each line faces the cells
+    holding 0 on its side through their 0.15/0.8 access devices (6.1 nA each at ff, 85 C, 1.32 V). Fix:
+    in ctrl, PRE_N = NAND(pn, not PD), from the PD pin itself, so the precharge is off while PD is high
+    and back on as soon as PD falls. Array at ff_hot, 85 C, lines held: 3,408 nA (copy: the leak bench
+    on the former ctrl and column); released: 2,556 nA (leak ff_hot); the sum of all blocks 5.03 -> 4.12
+    uA.
 B2. **With the precharge off, the sense amplifier's pull-up pair kept one line of each column at VDD.**
     Cause: the pair (XMP5/XMP6, sources on VDD) is a cross-coupled keeper: as one floating line leaks
-    down, it turns on the other's pull-up. Leak copy at ff_hot with the pair on VDD: array 3,039 nA,
-    one line of each pair at 1.32 V, the other at 44 mV. Fix: the pair's sources through a header
-    (1.5/0.13 lv PMOS, gate SAE_N), on only in the latch phase; both lines then float at 33 mV
-    (leak ff_hot). Cost: 16 more gates on SAE_N (about 25 fF): read access 2.294 -> 2.394 ns (tt),
-    3.121 -> 3.276 ns (ss_cold); wake-up 6.24 -> 6.35 ns (tt), 7.07 -> 7.26 ns (ss_cold); writes no
-    longer have the pair holding the undriven line, and read back right at all five corners (access C,
-    read_errors 0).
-B3. **The access bench's PD was too short to show the released lines.** An 11 ns PD leaves the lines
-    at VDD whatever the control does. Fix (bench): a fixture of one kit NMOS a line empties every line
-    from 43 to 46 ns, inside PD; the read 4 ns after PD falls starts from lines at 0 V. The precharge
-    refills them to 0.9 VDD in 0.25 (ff_hot) to 0.56 ns (ss_cold) after PD falls (t_bl_pre_ns); PRE_N
-    stands at VDD in PD (pd_pre_n_v). Wake-up 5.93 (ff_hot) to 7.26 ns (ss_cold), every bit right.
+    down, it turns on the other's pull-up. Leak copy at ff_hot with the pair on VDD: array 3,039 nA, one
+    line of each pair at 1.32 V, the other at 44 mV. Fix: the pair's sources through a header (1.5/0.13
+    lv PMOS, gate SAE_N), on only in the latch phase; both lines then float at 33 mV (leak ff_hot).
+    Cost: 16 more gates on SAE_N (about 25 fF): read access 2.294 -> 2.394 ns (tt), 3.121 -> 3.276 ns
+    (ss_cold); wake-up 6.24 -> 6.35 ns (tt), 7.07 -> 7.26 ns (ss_cold); writes no longer have the pair
+    holding the undriven line, and read back right at all five corners (access C, read_errors 0).
+B3. **The access bench's PD was too short to show the released lines.** An 11 ns PD leaves the lines at
+    VDD whatever the control does. Fix (bench): a fixture of one kit NMOS a line empties every line from
+    43 to 46 ns, inside PD; the read 4 ns after PD falls starts from lines at 0 V. The precharge refills
+    them to 0.9 VDD in 0.25 (ff_hot) to 0.56 ns (ss_cold) after PD falls (t_bl_pre_ns); PRE_N stands at
+    VDD in PD (pd_pre_n_v). Wake-up 5.93 (ff_hot) to 7.26 ns (ss_cold), every bit right.
 B4. **The leak bench's operating point did not converge.** With the released lines set by nA of leakage
     both ways, the whole bench sat in gmin stepping for more than 3 CPU-minutes at ff_hot (the memory
     alone converged after gmin stepping in about 40 s once the lines were given .ic; the secure supply
     alone at once; together not in 4 minutes, with itl1 = 2000 or KLU either). Fix: tran uic with every
-    latch given its state, the memory powered from t = 0 and the secure supply powered up from 0
-    (VDD, then VSTORE), averaged over 30-40 us (drift 1.0-2.2 nA). A first uic run stopped at its
-    initial time point ("trouble with node pd") with tstep 0.1 us; with tstep 0.1 ns and the maximum
-    step 0.1 us it ran in 35-50 CPU-s, and gave the array the same 2,556.4 nA at ff_hot as the
-    memory's own operating point (copy, memory only). Still fragile, and not repaired: a copy with
-    every word holding 0xA5C3 (the access bench's data) stopped at 1.48 us, while the secure supply
-    started ("timestep too small", trouble with node pd); with a 20 ns maximum step that copy runs
-    through (array 1,963 nA at ff_hot against the checkerboard's 2,556 nA; 93 CPU-s), but the
-    checkerboard at tt then lost every cell at 1.717 us (all 256 at q = qb = 0.408 V, the array
-    1.16 mA, ERASE never above 1.6 mV, the bit lines and word lines quiet: a copy saving those nodes):
-    a solver event at one of the supply's start-up flips that put the symmetric, mismatch-free
-    latches on their metastable point, not a circuit's. A 1 ns breakpoint ticker over the first 6 us
-    was still running after 3 CPU-minutes (stopped). The bench keeps 0.1 us, with which the five
-    corners run through holding every bit, and prints cell_split_min_v (the smallest |q - qb| of
-    row 0) so that a lost array shows. The operating point does converge once the idle doubler's
-    and oscillator's nodes are given too (.ic on the tops T1/T2, the gate pump's G1/G2 and VP at VDD,
-    the oscillator's X, Z, V at VDD and Y at 0; copies of the bench at ff_hot: the memory with the
-    erase driver converged, with the comparator too, with the oscillator and doubler only once those
-    were set): the whole bench then gives the same figures at ff_hot within 7 nA (the idle pump's
-    154 against 161 nA from VDD; the array 2,556.4 nA either way) but costs 189 CPU-s against 32,
-    nearly all of it gmin stepping. Left as the repair if the uic start fails again.
-B5. **The temperature cannot be set in the deck.** signoff refuses a deck that sets its own (at tt:
-    "the deck ran at 85 C, not 27 C: take out its own temperature"); the leak rows say
-    `at = {temp = 85}`, and `signoff sim ... leak --corner C` runs at 85 C with the corner's process
-    and VDD.
+    latch given its state, the memory powered from t = 0 and the secure supply powered up from 0 (VDD,
+    then VSTORE), averaged over 30-40 us (drift 1.0-2.2 nA). A first uic run stopped at its initial time
+    point ("trouble with node pd") with tstep 0.1 us; with tstep 0.1 ns and the maximum step 0.1 us it
+    ran in 35-50 CPU-s, and gave the array the same 2,556.4 nA at ff_hot as the memory's own operating
+    point (copy, memory only). Still fragile, and not repaired: a copy with every word holding 0xA5C3
+    (the access bench's data) stopped at 1.48 us, while the secure supply started ("timestep too small",
+    trouble with node pd); with a 20 ns maximum step that copy runs through (array 1,963 nA at ff_hot
+    against the checkerboard's 2,556 nA; 93 CPU-s), but the checkerboard at tt then lost every cell at
+    1.717 us (all 256 at q = qb = 0.408 V, the array 1.16 mA, ERASE never above 1.6 mV, the bit lines
+    and word lines quiet: a copy saving those nodes): a solver event at one of the supply's start-up
+    flips that put the symmetric, mismatch-free latches on their metastable point, not a circuit's. A 1
+    ns breakpoint ticker over the first 6 us was still running after 3 CPU-minutes (stopped). The bench
+    keeps 0.1 us, with which the five corners run through holding every bit, and prints cell_split_min_v
+    (the smallest |q - qb| of row 0) so that a lost array shows. The operating point does converge once
+    the idle doubler's and oscillator's nodes are given too (.ic on the tops T1/T2, the gate pump's
+    G1/G2 and VP at VDD, the oscillator's X, Z, V at VDD and Y at 0; copies of the bench at ff_hot: the
+    memory with the erase driver converged, with the comparator too, with the oscillator and doubler
+    only once those were set): the whole bench then gives the same figures at ff_hot within 7 nA (the
+    idle pump's 154 against 161 nA from VDD; the array 2,556.4 nA either way) but costs 189 CPU-s
+    against 32, nearly all of it gmin stepping. Left as the repair if the uic start fails again.
+B5. **The temperature cannot be set in the deck.** signoff refuses a deck that sets its own (at tt: "the
+    deck ran at 85 C, not 27 C: take out its own temperature"); the leak rows say `at = {temp = 85}`,
+    and `signoff sim ... leak --corner C` runs at 85 C with the corner's process and VDD.
 B6. **At 85 C and 1.08 V the erase driver trips with VDD in range (ss, sf, fs).** leak ss_cold, sf_cold,
     fs_hot: ERASE 1,225, 1,233, 1,211 mV; the array, equalising, draws 441, 798 and 774 uA; the driver
-    785-1,123 nA from VSTORE. At ss, 85 C and VDD 1.2 V it does not trip (leak ss_cold with
-    `--at vdd=1.2`: array 48.4 nA, driver 18.6 nA from VSTORE): its trip at 85 C lies between 1.08
-    and 1.2 V at ss, as at fs_hot in the erasedrv bench (erasedrv-op-fs_hot). Not fixed here (the
-    erase driver is not in this task). With ERASE held at 0 V behind 1 kOhm instead of by the driver
-    (copies of the three run folders), the retaining macro's figures: array 43.0 (ss), 147.7 (sf),
-    856.6 nA (fs); periphery 6.2, 78.2, 73.7 nA; sums 1.39, 2.02, 2.57 uA, of which the tripped
-    driver's 784-1,122 nA from VSTORE.
-B7. **Released lines do not bring the array within its budget at ff_hot.** leak ff_hot: 2,556 nA
-    against 1.5 uA (the plan); about 10 nA a cell: the off pull-down (0.3/0.4) 4.93 nA, the erase
-    device 1.45 nA, the access devices (lines floating at 33 mV, so the 0 side still sees about 30 mV
-    and the 1 side only -33 mV of gate drive) most of the rest; the pull-up 0.1 nA (off currents from a
-    copy, one device each, ff, 85 C, 1.32 V; lv NMOS 0.15 wide: 0.53 nA at L 0.13, 1.57 at 0.2, 6.13
-    at 0.8, 4.69 at 2 um). Two re-sizings tried on a copy of the cells (the project's cell unchanged,
-    the array is being drawn from it): (a) pull-downs 0.15/0.13: read SNM 175.0 mV at fs_hot (mean
-    minus 3 sigma, 50 samples, against 128.4 mV now), but cell_erase 999 ns (no equalisation) on one
-    of the two samples at ss_cold and both at sf_cold: the stronger pull-downs hold the cell against
-    the erase device at ERASE 1.0 V; (b) pull-downs 0.15/0.2 (the same W/L as now, a third of its leakage): array 950 nA at
-    ff_hot (leak copy), read SNM 133.5 mV at fs_hot, but cell_erase 999 ns on one of the two samples
-    at ss_cold and at sf_cold (0.52 and 0.6 ns on the other): a quarter of the gate area doubles the
-    mismatch. Neither is a candidate; the array row stays open.
+    785-1,123 nA from VSTORE. At ss, 85 C and VDD 1.2 V it does not trip (leak ss_cold with `--at
+    vdd=1.2`: array 48.4 nA, driver 18.6 nA from VSTORE): its trip at 85 C lies between 1.08 and 1.2 V
+    at ss, as at fs_hot in the erasedrv bench (erasedrv-op-fs_hot). Not fixed here (the erase driver is
+    not in this task). With ERASE held at 0 V behind 1 kOhm instead of by the driver (copies of the
+    three run folders), the retaining macro's figures: array 43.0 (ss), 147.7 (sf), 856.6 nA (fs);
+    periphery 6.2, 78.2, 73.7 nA; sums 1.39, 2.02, 2.57 uA, of which the tripped driver's 784-1,122 nA
+    from VSTORE.
+B7. **Released lines do not bring the array within its budget at ff_hot.** leak ff_hot: 2,556 nA against
+    1.5 uA (the plan); about 10 nA a cell: the off pull-down (0.3/0.4) 4.93 nA, the erase device 1.45
+    nA, the access devices (lines floating at 33 mV, so the 0 side still sees about 30 mV and the 1 side
+    only -33 mV of gate drive) most of the rest; the pull-up 0.1 nA (off currents from a copy, one
+    device each, ff, 85 C, 1.32 V; lv NMOS 0.15 wide: 0.53 nA at L 0.13, 1.57 at 0.2, 6.13 at 0.8, 4.69
+    at 2 um). Two re-sizings tried on a copy of the cells (the project's cell unchanged, the array is
+    being drawn from it): (a) pull-downs 0.15/0.13: read SNM 175.0 mV at fs_hot (mean minus 3 sigma, 50
+    samples, against 128.4 mV now), but cell_erase 999 ns (no equalisation) on one of the two samples at
+    ss_cold and both at sf_cold: the stronger pull-downs hold the cell against the erase device at ERASE
+    1.0 V; (b) pull-downs 0.15/0.2 (the same W/L as now, a third of its leakage): array 950 nA at ff_hot
+    (leak copy), read SNM 133.5 mV at fs_hot, but cell_erase 999 ns on one of the two samples at ss_cold
+    and at sf_cold (0.52 and 0.6 ns on the other): a quarter of the gate area doubles the mismatch.
+    Neither is a candidate; the array row stays open.
 B8. **The plan's power-down budget leaves blocks out.** leak ff_hot: the periphery 418 nA (a copy with
-    one supply each: the columns' own 247 nA, about 15 nA a column, over and above the 154 nA they
-    feed into the bit lines, which count with the array; the control 107 nA; the row decoder 63 nA), the idle pump's drivers 161 nA from VDD, topup_io's buffers 41 nA, the
-    stopped oscillator 31 nA: 0.65 uA that the budget (array 1.5, comparator and IBIAS 0.5, detector
-    0.2, VSTORE drain 0.2, bursts 0.3 uA) has no line for; the erase driver draws 380 nA from VDD
-    against its 0.2 uA. Sum at ff_hot before bursts: 4.12 uA against the 3 uA row (1.17 uA at tt).
+    one supply each: the columns' own 247 nA, about 15 nA a column, over and above the 154 nA they feed
+    into the bit lines, which count with the array; the control 107 nA; the row decoder 63 nA), the idle
+    pump's drivers 161 nA from VDD, topup_io's buffers 41 nA, the stopped oscillator 31 nA: 0.65 uA that
+    the budget (array 1.5, comparator and IBIAS 0.5, detector 0.2, VSTORE drain 0.2, bursts 0.3 uA) has
+    no line for; the erase driver draws 380 nA from VDD against its 0.2 uA. Sum at ff_hot before bursts:
+    4.12 uA against the 3 uA row (1.17 uA at tt).
 B9. **The shifter deck's charged stores were lost at its operating point (RV-12).** With the copies'
     stores held at 1.90 V by .ic and an operating point, gmin and source stepping failed and the
-    simulator's transient operating point left the stores at 0 V (the first run printed a 478 ns
-    closing and a store at 0.78 V: the precharge level, not the case). Fix (bench): tran uic, every
-    node at 0 V as the sources are at t = 0, the stores set at VSTORE and at the inner node of each of
-    Cstore's five cmim (the kit's 55 mOhm series resistor hides the capacitor behind a node of its
-    own), the shifters open. The case then runs (shifter C).
+    simulator's transient operating point left the stores at 0 V (the first run printed a 478 ns closing
+    and a store at 0.78 V: the precharge level, not the case). Fix (bench): tran uic, every node at 0 V
+    as the sources are at t = 0, the stores set at VSTORE and at the inner node of each of Cstore's five
+    cmim (the kit's 55 mOhm series resistor hides the capacitor behind a node of its own), the shifters
+    open. The case then runs (shifter C).
 B10. **A burst's first dip was the bench's start, not the macro's.** The first shifter deck (two bursts
-    4.5 us apart, 0.2 ns maximum step) showed the store falling 54-84 mV at 1.08 V and 76-109 mV at
-    1.00 V (worst ss_cold) as the switch closed, and after five cycles at 1.00 V ending at 1.821 V
-    (ss_cold), below its 1.90 V start. Cause: the pump's output VP stood at about 0.56 V, where the
-    uic start left it, and the store refilled it through the switch. In the macro the bursts come
-    about 100 us apart: with the second burst at 100.3 us, VP has idled to 1.40 V (ss_cold, 1.08 V)
-    down to 1.00 V (ff_hot, 1.00 V: about VDD), and the dip is 0.32-0.51 mV at every corner. To
-    reach 100 us the deck takes a 20 ns maximum step; with that step alone the stores after the
-    first burst read 25-45 mV higher than with 0.2 ns (tt, ff_hot), so a pacer as in the
-    whole-circuit decks (two bench-only 1 pF nodes fed 333 MHz, on while OSC_EN is high) holds the
-    step under 0.28 ns in the bursts: the first burst's figures then agree with the 0.2 ns run
-    (ss_cold: store 1.940 and 1.821 V against 1.940 and 1.821 V; delays within 0.004 ns), at 20-25
-    CPU-s a run. The shifter itself (shifter C, five corners): closes in 0.25-0.32 ns at VDD 1.08 V
-    and 0.33-0.54 ns at 1.00 V (worst ss_cold), opens in 1.13-1.59 ns and 1.33-1.77 ns (worst
-    fs_hot); SWG within 0.2 mV of 0 closed and 5 mV of VSTORE open. No failure of the circuit.
-B11. **No failure: the comparator's levels at VDD 1.00 V (RV-10).** cmp C, third copy at VDD 1.00 V:
-    sag 1.750 (ss_cold), 1.754 (tt), 1.765 (ff_hot), 1.753 (sf_cold), 1.758 V (fs_hot), armed
-    1.847-1.851 V; against
-    the erase driver's lowest erasing VSTORE 1.231-1.572 V (erase_headroom, second session of
-    2026-12-23) the store is topped up at least 0.19 V (ff_hot) above what the driver needs at that
-    VDD. The third copy adds to the bench's CPU: 80-115 CPU-s a run against 45-73 before.
+    4.5 us apart, 0.2 ns maximum step) showed the store falling 54-84 mV at 1.08 V and 76-109 mV at 1.00
+    V (worst ss_cold) as the switch closed, and after five cycles at 1.00 V ending at 1.821 V (ss_cold),
+    below its 1.90 V start. Cause: the pump's output VP stood at about 0.56 V, where the uic start left
+    it, and the store refilled it through the switch. In the macro the bursts come about 100 us apart:
+    with the second burst at 100.3 us, VP has idled to 1.40 V (ss_cold, 1.08 V) down to 1.00 V (ff_hot,
+    1.00 V: about VDD), and the dip is 0.32-0.51 mV at every corner. To reach 100 us the deck takes a 20
+    ns maximum step; with that step alone the stores after the first burst read 25-45 mV higher than
+    with 0.2 ns (tt, ff_hot), so a pacer as in the whole-circuit decks (two bench-only 1 pF nodes fed
+    333 MHz, on while OSC_EN is high) holds the step under 0.28 ns in the bursts: the first burst's
+    figures then agree with the 0.2 ns run (ss_cold: store 1.940 and 1.821 V against 1.940 and 1.821 V;
+    delays within 0.004 ns), at 20-25 CPU-s a run. The shifter itself (shifter C, five corners): closes
+    in 0.25-0.32 ns at VDD 1.08 V and 0.33-0.54 ns at 1.00 V (worst ss_cold), opens in 1.13-1.59 ns and
+    1.33-1.77 ns (worst fs_hot); SWG within 0.2 mV of 0 closed and 5 mV of VSTORE open. No failure of
+    the circuit.
+B11. **No failure: the comparator's levels at VDD 1.00 V (RV-10).** cmp C, third copy at VDD 1.00 V: sag
+    1.750 (ss_cold), 1.754 (tt), 1.765 (ff_hot), 1.753 (sf_cold), 1.758 V (fs_hot), armed 1.847-1.851 V;
+    against the erase driver's lowest erasing VSTORE 1.231-1.572 V (erase_headroom, second session of
+    2026-12-23) the store is topped up at least 0.19 V (ff_hot) above what the driver needs at that VDD.
+    The third copy adds to the bench's CPU: 80-115 CPU-s a run against 45-73 before.
