@@ -7,12 +7,16 @@
 #   make test    what CI runs: everything above but sim and study, ending with a line 'N passed, N failed'
 #   make study   the solver study's reproducers at tt (signoff/study.toml; outside CI): the secure supply
 #                alone, then the whole macro through power-up, three accesses and arming
+#   make crossings  each block's bench once at the crossings of the ranges (signoff/crossings.toml;
+#                outside CI), collected into build/crossings/table.md (docs/crossings.md)
+#   make ramps   the erase driver, Cstore and a row of cells through slow power losses (benches/ramps.sp;
+#                outside CI, design review DR-5), figures in build/ramps/ (docs/ramps.md)
 SHELL := /bin/bash
 JOBS ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
-CONFIGS := $(filter-out %.limits.toml signoff/study.toml,$(CONFIGS))
+CONFIGS := $(filter-out %.limits.toml signoff/study.toml signoff/crossings.toml,$(CONFIGS))
 
-.PHONY: all rtl sim study units host-test logic signoff test clean
+.PHONY: all rtl sim study crossings crossings-runs ramps units host-test logic signoff test clean FORCE
 
 all: rtl
 
@@ -45,6 +49,64 @@ sim: rtl
 study: rtl
 	-signoff sim signoff/study.toml study_supply --corner tt --samples 0 --out build/study_supply
 	-signoff sim signoff/study.toml erasedrv_supply --corner tt --samples 0 --out build/study_erasedrv_supply
+
+# The crossings of the ranges (the specification, "Before the corners count as closed"): each block's
+# bench once, nominal, at each corner of signoff/crossings.toml that the five ordinary corners leave out,
+# CROSS_JOBS runs side by side (one ngspice thread each). A run that stops is a result: its signoff
+# output, exit status and CPU time are kept beside its folder, and benches/crossings_table.py collects
+# every run's figures with signoff's verdict on each row (the project's rows are repeated in
+# signoff/crossings.toml) into build/crossings/table.md; a run that signoff voided is held to the rows
+# from its log; a run whose log holds no figure at all could not run, and fails the target.
+CROSS_CORNERS := ss_cold_hv ff_hot_lv ff_hot_rcw ss_cold_rcb
+CROSS_BENCHES := snm cellerase osc cmp access doubler erasedrv
+CROSS_JOBS ?= 2
+CROSS_RUNS := $(foreach c,$(CROSS_CORNERS),$(foreach b,$(CROSS_BENCHES),build/crossings/$(b)_$(c).sim))
+
+crossings:
+	$(MAKE) -j$(CROSS_JOBS) --no-print-directory crossings-runs
+	python3 benches/crossings_table.py --config signoff/crossings.toml $(CROSS_RUNS) > build/crossings/table.md
+	cat build/crossings/table.md
+
+crossings-runs: $(CROSS_RUNS)
+
+# one run: BENCH_CORNER (bench names hold no underscore); signoff's stdout and stderr, its exit status and
+# the CPU time of signoff and its simulator go to build/crossings/BENCH_CORNER.sim
+build/crossings/%.sim: FORCE
+	@mkdir -p build/crossings
+	@b=$(firstword $(subst _, ,$*)); c=$(patsubst $(firstword $(subst _, ,$*))_%,%,$*); \
+	echo "signoff sim signoff/crossings.toml $$b --corner $$c --samples 0 --out build/crossings/$*"; \
+	start=$$(date +%s); \
+	/usr/bin/time -f 'cpu_s = %U %S' -o $@.time \
+	  signoff sim signoff/crossings.toml $$b --corner $$c --samples 0 --out build/crossings/$* > $@.tmp 2>&1; \
+	rc=$$?; { echo "command = signoff sim signoff/crossings.toml $$b --corner $$c --samples 0 --out build/crossings/$*"; \
+	  echo "bench = $$b"; echo "corner = $$c"; echo "exit = $$rc"; echo "wall_s = $$(( $$(date +%s) - start ))"; \
+	  grep '^cpu_s' $@.time; echo "---- output"; cat $@.tmp; } > $@; rm -f $@.tmp $@.time; \
+	echo "$$b $$c: exit $$rc"
+
+FORCE:
+
+# The ramps (design review DR-5): benches/ramps.sp at tt and ss_cold side by side, each one signoff sim
+# (four transients: 10 ns, 100 us and 1 ms ramps, and a 1 ms hold 20 mV above the trip); the record of
+# each run goes to build/ramps/CORNER.sim as for the crossings, and its figures are printed from the run's
+# log (a run that stops still prints what it measured; a run with no figure fails the target).
+RAMP_CORNERS := tt ss_cold
+ramps:
+	$(MAKE) -j2 --no-print-directory $(foreach c,$(RAMP_CORNERS),build/ramps/$(c).sim)
+	@status=0; for c in $(RAMP_CORNERS); do \
+	  echo "== ramps at $$c: $$(grep -E '^(exit|wall_s|cpu_s) = ' build/ramps/$$c.sim | tr '\n' ' ')"; \
+	  grep -E '^[a-z0-9_]+_(r10n|r100u|r1m|hold) = ' build/ramps/$$c/spec/ramps/$$c/run.log || status=1; \
+	done; exit $$status
+
+build/ramps/%.sim: FORCE
+	@mkdir -p build/ramps
+	@echo "signoff sim signoff/crossings.toml ramps --corner $* --samples 0 --out build/ramps/$*"; \
+	start=$$(date +%s); \
+	/usr/bin/time -f 'cpu_s = %U %S' -o $@.time \
+	  signoff sim signoff/crossings.toml ramps --corner $* --samples 0 --out build/ramps/$* > $@.tmp 2>&1; \
+	rc=$$?; { echo "command = signoff sim signoff/crossings.toml ramps --corner $* --samples 0 --out build/ramps/$*"; \
+	  echo "bench = ramps"; echo "corner = $*"; echo "exit = $$rc"; echo "wall_s = $$(( $$(date +%s) - start ))"; \
+	  grep '^cpu_s' $@.time; echo "---- output"; cat $@.tmp; } > $@; rm -f $@.tmp $@.time; \
+	echo "ramps $*: exit $$rc"
 
 units: host-test
 	python3 -m unittest discover -s tests -p 'test_*.py' -v

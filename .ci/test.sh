@@ -16,8 +16,9 @@ step "unit tests of the measurement code and the bench host" make -s units
 signoff_all() {
   local status=0 config log verdict
   for config in signoff/*.toml; do
-    # study.toml holds the solver study's reproducers (make study), not a sign-off configuration
-    case $config in *.limits.toml|*/study.toml) continue ;; esac
+    # study.toml holds the solver study's reproducers (make study) and crossings.toml the crossings of
+    # the ranges (make crossings): neither is a sign-off configuration
+    case $config in *.limits.toml|*/study.toml|*/crossings.toml) continue ;; esac
     log=build/ci-$(basename "$config" .toml).log
     mkdir -p build
     # a quarter more jobs than cores: the first rows submit the ten powercycle runs (five corners,
