@@ -897,3 +897,44 @@ kick and no latch, so the only loop is the ring's negative feedback.
     oscillator yet runs the secure supply at 1 ns; every stop seen here comes when a gate chain of
     four or more stages (the split's NANDs, the phase NORs, the doubler's drivers) flips inside one
     long step, whether or not the loop regenerates.
+
+## Crossings and ramps
+
+The crossings of the ranges (docs/crossings.md: `make crossings`, signoff/crossings.toml) and the
+slow power losses of design review DR-5 (docs/ramps.md: `make ramps`, benches/ramps.sp). Every block
+but the erase driver met every row it was held to at the four crossings (nominal runs); the erase
+driver fails at all four, and on every ramp but 100 us.
+
+C1. **Slow and cold at 1.32 V, the erase driver does not trip on the 1 us cut.** ss_cold_hv (ss,
+    -40 C, VDD 1.32 V, passives wcs), erasedrv bench run 1 (diagnostic copy of the run folder saving
+    the detector's nodes): DM falls at VDD ~0.9 V and DMB, the set input, rises to 0.80 V, but the
+    reset input DMR stays at VDD all the way down: DRB, which must rise to release it, is pulled up
+    only by XRP1 (lv PMOS 0.15/1, weak by design), and reaches 0.22 V at most before VDD is gone. The
+    latch is reset-dominant, so it never sets: ERASE stays at 0 V through the cut (erase_v 0, erase_hi
+    0 from the full store in run 2), and the cells keep their data. On the restore, at VDD 0.84 V, T
+    rises for 170 ns and ERASE pulses to 1.30 V (the run's vtrip_v, 0.837 V, is that pulse). Run 6
+    (the cut 2 us after VSTORE rises) trips at 0.868 V; not traced why. At ss_cold (1.08 V) the same
+    bench trips at 0.861 V: the faster ramp from 1.32 V leaves DRB less time. Not mended (cells are
+    not this task's). Proposed: a reset stage that releases fast at -40 C with VDD near 0.8 V: XRP1
+    wider and shorter with XRN1 re-sized to keep DMR's 0.55 V threshold, or the reset gated off by the
+    set input (DMB high forces DRB high through an lv PMOS of its own); keep ss_cold_hv as a row
+    (trip_window and erase_level at that corner).
+C2. **Fast and hot at 1.08 V, the erase driver starts tripped.** ff_hot_lv (ff, 85 C, 1.08 V,
+    passives bcs): the detector's trip is above 1.08 V (trip_window_slow was 1.094 V at ff_hot), so
+    the driver is tripped from the start, as at fs_hot (erasedrv-op-fs_hot): ERASE 1.36 V with VDD at
+    1.08 V (rail_idle 1,361 mV), 589 nA from the store (erase_idle_drain), no trip to measure
+    (trip_window, trip_window_slow, erase_charge, erase_crowbar, erase_low, driver_stability print
+    nothing). Proposed: the trip's hot, fast end must sit below 1.08 V less a margin; the slow trip
+    spans 0.97 (ss_cold, ss_cold_hv) to 1.094 V (ff_hot), 125 mV against the plan's 100 mV window;
+    the detector's replica (XRP against XM1) is the first place to look.
+C3. **Passives at their worst case with fast devices: the erase level falls to 1.07 V.** ff_hot_rcw
+    (ff, 85 C, 1.32 V, res and cap wcs): erase_v 1.069 V (ff_hot 1.161 V), erase_low 0.912 V,
+    overshoot 19.3 %, charge 3.87 pC, no lowest-VSTORE figure (ERASE never reaches 1.15 V from the
+    full store: erase_hi 1.105 V). Not traced; the bias units come from rhigh (10 and 9 MOhm), which
+    wcs raises, and the level is a difference of Vsg at those units. Proposed: a level that does not
+    rest on the units' absolute current (or a bias whose current tracks the devices, not the
+    resistor), and ff_hot_rcw as a row for erase_level.
+C4. **Passives at their best case with slow devices: the trip low, the 100 us run stops.** ss_cold_rcb
+    (ss, -40 C, 1.08 V, res and cap bcs): vtrip_v 0.909 V (ss_cold 0.861 V: both under 0.95 V),
+    erase_low 0.98 V, overshoot 10.1 %; the 100 us run stops at 9.3 us ("timestep too small", node
+    vdd, as at tt and sf_cold), so trip_window_slow has no figure and signoff voids the run.
