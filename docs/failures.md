@@ -938,3 +938,37 @@ C4. **Passives at their best case with slow devices: the trip low, the 100 us ru
     (ss, -40 C, 1.08 V, res and cap bcs): vtrip_v 0.909 V (ss_cold 0.861 V: both under 0.95 V),
     erase_low 0.98 V, overshoot 10.1 %; the 100 us run stops at 9.3 us ("timestep too small", node
     vdd, as at tt and sf_cold), so trip_window_slow has no figure and signoff voids the run.
+C5. **A 10 ns power loss does not trip the erase driver.** benches/ramps.sp, r10n at tt and ss_cold:
+    the detector (XM1, DM) and the latch's set input DMB are in the VDD domain; VDD is gone before DMB
+    can rise, and with VDD at 0 both latch inputs are low, so the latch keeps its untripped state:
+    ERASE 0 V, the store untouched (2.22 V at tt), and the cells keep their data (|Q-QB| 81 mV at tt,
+    243 mV at ss_cold, 2 us after VDD reaches 0). Proposed: a set path that needs no VDD, e.g. a small
+    cmim from VDD onto the latch's S1N (a fast fall of VDD kicks the latch set; slow falls are the
+    detector's), or the plan's GUARD comparator in the VSTORE domain (VDD below VSTORE/2 less a margin)
+    setting the latch as well as stopping the pump; keep r10n as a row.
+C6. **On a 1 ms ramp the trip's latch drains the store before the trip.** While DM crosses from ~0.75
+    to ~0.55 V, DMB (set) and DMR (reset) are both partly on and the reset-dominant latch sits with S1
+    and S1N both low: its weak PMOS XLPA and XLPB carry 0.57 and 0.68 uA out of the store (diagnostic
+    copy at tt, mean over 132-148 us of the 1 ms ramp; 1.25 uA against ~45 nA idle). At tt DM dwells
+    there ~30 us: the store falls from 2.10 to 1.15 V, the trip comes at VDD 1.009 V with ERASE reaching
+    only 0.57 V, and 4 us later the trip (which falls with the store) passes under VDD and the latch lets
+    go with VDD at 1.0 V. At ss_cold the store is at 1.745 V at the trip and ERASE does not hold to VDD
+    = 0 either. On a 1 us ramp the same overlap lasts tens of ns (a few tens of fC), which is why the
+    erasedrv bench does not show it. Proposed: no static fight in the latch: derive set and reset from
+    one comparator output with hysteresis (reset = not set), or starve the latch's PMOS from a unit of
+    NBI (nA, not uA, while both inputs are on); and a trip that does not fall with the store (C7).
+C7. **The trip falls with the store, and the idle drain spends half of it in a 1 ms hold.** The trip
+    was 1.043 V with the store at 2.18 V (tt, r100u) and 0.928 V at 1.26 V (tt, hold); 0.976 and 0.829 V
+    at ss_cold. Held 1 ms 20 mV above the first trip, the store falls from 2.22 to 1.26 V (tt; ss_cold
+    2.00 to 1.31 V: ~40-50 nA with the 70 MOhm standing for the comparator and leakage), the trip comes
+    on the final 1 us ramp at 0.93 V (tt), and ERASE reaches 1.12-1.13 V (1 us after VDD reaches 0),
+    under 1.15 V; the cells still equalise before VDD reaches 0 at both corners (nominal). DR-5's own
+    fix (idle drain <= 50 nA) is met and does not suffice for a 1 ms hold with a 40 pF store: 1 ms at
+    45 nA is 1.1 V of it. Proposed: a trip referred to a bandgap-like level that does not follow the
+    store, and the pump kept running while VDD is above the trip (GUARD at VDD below VSTORE/2 stops it
+    too early on a slow fall); or a longer-lived store budget written into the plan.
+C8. **With mismatch the trip comes within 20 mV of 1.08 V at ss_cold.** One mismatch sample at ss_cold
+    (signoff sim --samples 2, sample 1): trip 1.060 V on the 100 us ramp against 0.976 V nominal; on the
+    1 ms ramp the latch's fight (C6) starts with VDD only 35 mV under its start, the store is at 1.27 V
+    at the trip (1.045 V) and the run stops at 33.6 us. The trip_window rows are run nominally only; a
+    mismatch row on the trip is proposed.

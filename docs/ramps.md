@@ -1,0 +1,113 @@
+# Slow power losses: the ramps (design review DR-5)
+
+Design review DR-5: a slow ramp, or a brown-out held just above the trip, can leave the key, because
+nothing refills the store while VDD falls and the trip may come with too little charge. The review asks
+for a recorded make target with 10 ns, 100 us and 1 ms ramps and a 1 ms hold 20 mV above the trip, and the
+longest ramp that still erases for the datasheet. This file records that run; design failures found here
+are items C5-C8 of docs/failures.md (section "Crossings and ramps").
+
+## The deck
+
+benches/ramps.sp (its header gives every detail): the erase driver (cells/erasedrv.spice) powered from a
+40 pF store (five 8 pF cmim, as in the doubler), charged by .ic to the armed level, 2.00 V x VDD/1.08
+(2.22 V at tt, 2.00 V at ss_cold: where a top-up burst leaves the store); 70 MOhm beside the driver for
+the rest of the store's power-down load (comparator divider and leakage, the plan's budget); no pump (the
+plan's GUARD stops it as soon as VDD falls). ERASE carries one row of 16 bitcell7 cells holding
+alternating data from this VDD, the other 240 cells' erase gates lumped as in the erasedrv bench (0.34 pF
+to a VDD/2 node), the rail's wire and the 16 output latches' gates. VDD comes from the bench's source
+through 100 Ohm with 2 pF for the rest of the macro. Four transients in one run:
+
+| case | VDD |
+|---|---|
+| r10n | from the corner's VDD to 0 in 10 ns, held at 0 for 2 us |
+| r100u | to 0 in 100 us |
+| r1m | to 0 in 1 ms |
+| hold | to vtrip_v_r100u + 20 mV in 1 us (the trip that r100u measured with this store, whose level moves the trip), held 1 ms, then to 0 in 1 us (the specification's ramp) |
+
+Figures for each case (the case's name ends the figure's name): erased (1 when every cell's |Q-QB| is
+below 50 mV within 1 us of VDD reaching 0, i.e. VDD falling through 5 mV, and stays so to the end),
+t_erase_us (from VDD reaching 0 to the last time the worst |Q-QB| falls through 50 mV; negative: before),
+vtrip_v and t_trip_us (VDD at the trip, T rising through 0.9 V, and its time against VDD reaching 0),
+erase_low_v (ERASE's lowest from the trip plus 200 ns, the plan's rise budget, until VDD reaches 0),
+erase_1us_v (ERASE 1 us after VDD reaches 0), vstore_trip_v, vstore_end_v, dq_end_mv.
+
+Step: the longest step is 0.5 ns on the 10 ns ramp, 50 ns on the 100 us ramp and 0.5 us on the 1 ms
+ramp and the hold; bench-only pacer nodes (as in the whole-circuit decks) hold it near 10 ns while the
+detector's output DM leaves VDD on a falling ramp, and near 1 ns while the trip's latch decides and while
+it lets go. Without them the 100 us ramp, the 1 ms ramp and the way down to the hold stopped at
+"timestep too small" at tt with VDD at 1.04-1.05 V, where the latch's set input rises (the erasedrv
+bench's own 100 us run stops there at tt too). Breakpoints: only the source's PWL corners.
+
+## Command
+
+    make ramps
+
+runs `signoff sim signoff/crossings.toml ramps --corner C --samples 0 --out build/ramps/C` for C = tt and
+ss_cold side by side (one thread each) and prints each run's figures from its log. Recorded: session of
+2026-12-23, 23:14 UTC, on this branch's cells.
+
+## Results
+
+| case | corner | erased | t_erase (us) | trip (V) | trip before VDD = 0 (us) | VSTORE at trip (V) | ERASE lowest, trip + 200 ns to VDD = 0 (V) | ERASE 1 us after (V) | VSTORE at end (V) | worst \|Q-QB\| at end (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| r10n | tt | 0 | - | no trip | - | - | - | 0.000 | 2.219 | 80.9 |
+| r10n | ss_cold | 0 | - | no trip | - | - | - | 0.000 | 1.998 | 242.9 |
+| r100u | tt | 1 | -86.5 | 1.043 | 86.6 | 2.178 | 1.158 | 1.170 | 1.476 | 0.0 |
+| r100u | ss_cold | 1 | -89.8 | 0.976 | 89.9 | 1.982 | 1.126 | 1.178 | 1.613 | 0.0 |
+| r1m | tt | run stopped at 361 us (VDD 0.77 V) | - | 1.009 | - | 1.151 | below 0.6 (ERASE peaked at 0.57 V at 160 us, released by 168 us) | - | - | - |
+| r1m | ss_cold | 1 (nominal; see below) | -893.9 | 0.975 | 897.7 | 1.745 | -0.003 | 0.704 | 0.702 | 0.0 |
+| hold | tt (held at 1.063 V) | 1 | -0.621 | 0.928 | 0.869 | 1.263 | 0.819 | 1.125 | 1.236 | 0.0 |
+| hold | ss_cold (held at 0.996 V) | 1 | -0.521 | 0.829 | 0.827 | 1.311 | 0.572 | 1.118 | 1.287 | 0.0 |
+
+CPU (one thread a run, `/usr/bin/time` on signoff sim): ss_cold 80 s in all (r10n 18, r100u 9, r1m 44,
+hold 7.5); tt 960 s (r10n 17, r100u 8, r1m 928 until its stop, hold 7). The tt r1m cost is the latch pacer:
+after the latch let go, DM hung between 0.5 and 0.85 V, more than 30 mV under VDD, for 200 us of ramp, at
+1 ns steps.
+
+What the figures say:
+
+- **10 ns: no trip at either corner.** The detector and the latch's set input live in the VDD domain;
+  when VDD collapses in 10 ns, DMB never rises and the latch keeps its untripped state with no supply.
+  ERASE stays at 0 V, the store keeps its charge (2.22 V), and the cells keep their data: 81 mV (tt)
+  and 243 mV (ss_cold) between Q and QB 2 us after VDD reaches 0, and falling slowly (item C5).
+- **100 us: erased at both corners**, every cell equal 87-90 us before VDD reaches 0; at ss_cold ERASE's
+  lowest is 1.126 V, under the plan's 1.15 V, yet the cells equalise at it.
+- **1 ms: the store is drained before the trip.** While DM is in its transition, the trip's latch sits
+  with set and reset both partly on, and its two weak PMOS (XLPA, XLPB) carry 0.57 and 0.68 uA out of the
+  store (diagnostic copy of the tt run, mean over 132-148 us). At tt the store falls from 2.10 V (100 us)
+  to 1.15 V at the trip (VDD 1.009 V): ERASE rises only to 0.57 V, the cells equalise, and 4 us later the
+  trip, which falls with the store, passes under VDD: the latch lets go with VDD still at 1.0 V and the run
+  stops at 361 us (item C6). At ss_cold the drain is shorter (the store at 1.745 V at the trip) and the
+  cells equalise 894 us before VDD reaches 0, but ERASE falls to 0 V on the way down (lowest -0.003 V:
+  the pull-down on again) and sits at the store's own level, 0.70 V, 1 us after VDD reaches 0: the rail
+  does not hold to VDD = 0 at the erase level (not traced further). "erased" there is
+  nominal only: with no mismatch, a cell equalised stays balanced when ERASE falls; a real cell would
+  resolve again while VDD is still up (by its own mismatch, not by the old data).
+- **1 ms hold 20 mV above the trip: erased, from a store half spent.** The idle drain (driver ~18 nA
+  and the 70 MOhm, ~45-50 nA in all) takes the store from 2.22 to 1.26 V (tt) and 2.00 to 1.31 V
+  (ss_cold) in the hold; the trip falls with the store (0.93 and 0.83 V on the final 1 us ramp), and ERASE
+  reaches only 1.12-1.13 V (under 1.15 V) but the cells still equalise before VDD reaches 0 (item C7).
+
+**Longest ramp that still erases: 100 us** (both corners, nominal). The 1 ms ramp does not erase at tt
+(the run stopped after the latch let go with VDD at 1.0 V and the cells unpowered by ERASE) and erases at
+ss_cold only nominally, with the rail collapsed before VDD reaches 0. The 10 ns ramp does not erase at
+either corner. The datasheet's figure is therefore "100 us" with both limits stated, not a range.
+
+## Mismatch, one sample (outside the recorded target)
+
+`signoff sim signoff/crossings.toml ramps --corner ss_cold --samples 2 --out build/ramps_mm/ss_cold`,
+sample 1 only (sample 2's simulator was ended to keep within two cores): r10n no trip (|Q-QB| 255 mV at
+the end); r100u trip 1.060 V (84 mV above the nominal 0.976 V), erased 97.6 us before VDD reaches 0,
+ERASE's lowest 1.188 V; r1m trip 1.045 V with the store already at 1.27 V (the latch's fight starts with
+VDD only 35 mV under its start) and the run stops at 33.6 us; hold at 1.080 V: the store at 1.17 V at the
+trip (0.866 V), ERASE's lowest 0.45 V, cells equal 0.27 us before VDD reaches 0. With mismatch the trip
+comes within 20 mV of 1.08 V at ss_cold.
+
+## Not run
+
+- Corners other than tt and ss_cold, and mismatch beyond the one sample above.
+- A store at the sag level (1.90 V x VDD/1.08) rather than the armed level; ramps between 100 us and 1 ms
+  (the longest erasing ramp is bracketed, not found).
+- The real doubler (its switch and leakage) on the store, and the real comparator's divider (70 MOhm
+  stands for both).
+- The 1 ms ramp at tt to its end (the run stops at 361 us, after the failure it shows).
