@@ -64,8 +64,8 @@ CROSS_RUNS := $(foreach c,$(CROSS_CORNERS),$(foreach b,$(CROSS_BENCHES),build/cr
 
 crossings:
 	$(MAKE) -j$(CROSS_JOBS) --no-print-directory crossings-runs
-	python3 benches/crossings_table.py --config signoff/crossings.toml $(CROSS_RUNS) > build/crossings/table.md
-	cat build/crossings/table.md
+	@python3 benches/crossings_table.py --config signoff/crossings.toml $(CROSS_RUNS) > build/crossings/table.md; \
+	status=$$?; cat build/crossings/table.md; exit $$status
 
 crossings-runs: $(CROSS_RUNS)
 

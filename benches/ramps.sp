@@ -40,10 +40,12 @@ FILEK ramps bench: the erase driver, Cstore and a row of cells through slow powe
 *   vstore_trip_v_C  VSTORE at the trip (0 if no trip); vstore_end_v_C  VSTORE at the end of the run
 *   dq_end_mv_C    the worst |Q-QB| at the end of the run (mV)
 * Solver: the configuration's options; the longest step is set for each case (tmax below: 0.5 ns while
-*   the 10 ns ramp runs, 50 ns on the 100 us ramp, 0.5 us on the 1 ms ramp and the hold); the solver's
-*   truncation-error control shortens it at the trip and while ERASE rises. The only breakpoints are the
-*   source's PWL corners.
-* CPU: see docs/ramps.md (about a minute for r10n and r100u, a few minutes for r1m and hold).
+*   the 10 ns ramp runs, 50 ns on the 100 us ramp, 0.5 us on the 1 ms ramp and the hold), and the pacers
+*   below hold it near 10 ns or 1 ns only where the detector and its latch switch; the solver's
+*   truncation-error control shortens it while ERASE rises. The only breakpoints are the source's PWL
+*   corners.
+* CPU: docs/ramps.md gives each case's (ss_cold: about 80 s in all; tt: minutes, most of it the 1 ms ramp
+*   after its latch lets go).
 .include cells/erasedrv.spice
 .include cells/bitcell7.spice
 .param t0=1u tdn=1n vhold={vdd} thold=1n tfall=10n
@@ -156,11 +158,12 @@ Rpl2 pl2 0 1meg
 * release: once tripped, while DM is between 0.5 and 0.85 V and more than 30 mV under VDD (the reset
 *   input DMR rising and the set input DMB falling: a store drained low lowers the trip under VDD and
 *   the latch lets go, at tt on the 1 ms ramp 3 us after the trip, where a 0.26 us step stopped the
-*   run; once let go DM follows VDD and the window closes): the same pair at 100 MHz
-Bpr1 0 pr1 I = u(v(tripped) - 0.5) * u(v(xe.dm) - 0.5) * u(0.85 - v(xe.dm)) * u(v(VDD) - v(xe.dm) - 0.03) * u(v(VDD) - 0.3) * 0.314m * sin(6.2831853e8 * time)
+*   run): 10 MHz, a step of about 10 ns (at 100 MHz the tt run took 15 CPU-minutes, DM hanging in the
+*   window for 200 us, and stopped at the same place, 361 against 355 us)
+Bpr1 0 pr1 I = u(v(tripped) - 0.5) * u(v(xe.dm) - 0.5) * u(0.85 - v(xe.dm)) * u(v(VDD) - v(xe.dm) - 0.03) * u(v(VDD) - 0.3) * 31.4u * sin(6.2831853e7 * time)
 Cpr1 pr1 0 1p
 Rpr1 pr1 0 1meg
-Bpr2 0 pr2 I = u(v(tripped) - 0.5) * u(v(xe.dm) - 0.5) * u(0.85 - v(xe.dm)) * u(v(VDD) - v(xe.dm) - 0.03) * u(v(VDD) - 0.3) * 0.314m * cos(6.2831853e8 * time)
+Bpr2 0 pr2 I = u(v(tripped) - 0.5) * u(v(xe.dm) - 0.5) * u(0.85 - v(xe.dm)) * u(v(VDD) - v(xe.dm) - 0.03) * u(v(VDD) - 0.3) * 31.4u * cos(6.2831853e7 * time)
 Cpr2 pr2 0 1p
 Rpr2 pr2 0 1meg
 .save v(VDD) v(ERASE) v(VSTORE) v(xe.t) v(xc0.q) v(xc0.qb) v(xc1.q) v(xc1.qb) v(xc2.q) v(xc2.qb) v(xc3.q) v(xc3.qb) v(xc4.q) v(xc4.qb) v(xc5.q) v(xc5.qb) v(xc6.q) v(xc6.qb) v(xc7.q) v(xc7.qb) v(xc8.q) v(xc8.qb) v(xc9.q) v(xc9.qb) v(xc10.q) v(xc10.qb) v(xc11.q) v(xc11.qb) v(xc12.q) v(xc12.qb) v(xc13.q) v(xc13.qb) v(xc14.q) v(xc14.qb) v(xc15.q) v(xc15.qb)

@@ -952,7 +952,8 @@ C6. **On a 1 ms ramp the trip's latch drains the store before the trip.** While 
     copy at tt, mean over 132-148 us of the 1 ms ramp; 1.25 uA against ~45 nA idle). At tt DM dwells
     there ~30 us: the store falls from 2.10 to 1.15 V, the trip comes at VDD 1.009 V with ERASE reaching
     only 0.57 V, and 4 us later the trip (which falls with the store) passes under VDD and the latch lets
-    go with VDD at 1.0 V. At ss_cold the store is at 1.745 V at the trip and ERASE does not hold to VDD
+    go with VDD at 1.0 V (the run then stops at 355 us, VDD 0.77 V, as the latch is set again from a
+    0.74 V store). At ss_cold the store is at 1.745 V at the trip and ERASE does not hold to VDD
     = 0 either. On a 1 us ramp the same overlap lasts tens of ns (a few tens of fC), which is why the
     erasedrv bench does not show it. Proposed: no static fight in the latch: derive set and reset from
     one comparator output with hysteresis (reset = not set), or starve the latch's PMOS from a unit of

@@ -43,8 +43,10 @@ bench's own 100 us run stops there at tt too). Breakpoints: only the source's PW
     make ramps
 
 runs `signoff sim signoff/crossings.toml ramps --corner C --samples 0 --out build/ramps/C` for C = tt and
-ss_cold side by side (one thread each) and prints each run's figures from its log. Recorded: session of
-2026-12-23, 23:14 UTC, on this branch's cells.
+ss_cold side by side (one thread each; the targets build/ramps/tt.sim and build/ramps/ss_cold.sim) and
+prints each run's figures from its log. Recorded: session of 2026-12-23, 23:38-23:43 UTC, on this
+branch's cells, the two targets made one after the other (`make build/ramps/tt.sim`, then `make
+build/ramps/ss_cold.sim`: `make crossings` held the other core), figures read as make ramps prints them.
 
 ## Results
 
@@ -54,15 +56,16 @@ ss_cold side by side (one thread each) and prints each run's figures from its lo
 | r10n | ss_cold | 0 | - | no trip | - | - | - | 0.000 | 1.998 | 242.9 |
 | r100u | tt | 1 | -86.5 | 1.043 | 86.6 | 2.178 | 1.158 | 1.170 | 1.476 | 0.0 |
 | r100u | ss_cold | 1 | -89.8 | 0.976 | 89.9 | 1.982 | 1.126 | 1.178 | 1.613 | 0.0 |
-| r1m | tt | run stopped at 361 us (VDD 0.77 V) | - | 1.009 | - | 1.151 | below 0.6 (ERASE peaked at 0.57 V at 160 us, released by 168 us) | - | - | - |
-| r1m | ss_cold | 1 (nominal; see below) | -893.9 | 0.975 | 897.7 | 1.745 | -0.003 | 0.704 | 0.702 | 0.0 |
+| r1m | tt | run stopped at 355 us (VDD 0.77 V) | - | 1.009 | - | 1.151 | 0 (ERASE peaked at 0.57 V at 160 us, released by 165 us) | - | - | - |
+| r1m | ss_cold | 1 (nominal; see below) | -897.6 | 0.975 | 897.7 | 1.745 | -0.001 | 0.704 | 0.702 | 0.0 |
 | hold | tt (held at 1.063 V) | 1 | -0.621 | 0.928 | 0.869 | 1.263 | 0.819 | 1.125 | 1.236 | 0.0 |
 | hold | ss_cold (held at 0.996 V) | 1 | -0.521 | 0.829 | 0.827 | 1.311 | 0.572 | 1.118 | 1.287 | 0.0 |
 
-CPU (one thread a run, `/usr/bin/time` on signoff sim): ss_cold 80 s in all (r10n 18, r100u 9, r1m 44,
-hold 7.5); tt 960 s (r10n 17, r100u 8, r1m 928 until its stop, hold 7). The tt r1m cost is the latch pacer:
-after the latch let go, DM hung between 0.5 and 0.85 V, more than 30 mV under VDD, for 200 us of ramp, at
-1 ns steps.
+CPU (one thread a run, `/usr/bin/time` on signoff sim; the cases from ngspice's own timer): tt 206 s
+(r10n 16, r100u 8, r1m 175 until its stop, hold 6); ss_cold 59 s (r10n 15, r100u 9, r1m 26, hold 7). Most
+of tt's r1m is after the latch lets go: DM hangs between 0.5 and 0.85 V, more than 30 mV under VDD, for
+about 200 us of ramp, at the release pacer's 10 ns (at 1 ns, an earlier run of the same deck took 928 s
+and stopped at 361 us).
 
 What the figures say:
 
@@ -77,8 +80,9 @@ What the figures say:
   store (diagnostic copy of the tt run, mean over 132-148 us). At tt the store falls from 2.10 V (100 us)
   to 1.15 V at the trip (VDD 1.009 V): ERASE rises only to 0.57 V, the cells equalise, and 4 us later the
   trip, which falls with the store, passes under VDD: the latch lets go with VDD still at 1.0 V and the run
-  stops at 361 us (item C6). At ss_cold the drain is shorter (the store at 1.745 V at the trip) and the
-  cells equalise 894 us before VDD reaches 0, but ERASE falls to 0 V on the way down (lowest -0.003 V:
+  stops at 355 us, VDD 0.77 V, as DMB rises again (the trip, falling with a 0.74 V store, meets VDD
+  once more) and the latch cannot set from so low a store (item C6). At ss_cold the drain is shorter (the store at 1.745 V at the trip) and the
+  cells equalise 898 us before VDD reaches 0, but ERASE falls to 0 V on the way down (lowest -0.001 V:
   the pull-down on again) and sits at the store's own level, 0.70 V, 1 us after VDD reaches 0: the rail
   does not hold to VDD = 0 at the erase level (not traced further). "erased" there is
   nominal only: with no mismatch, a cell equalised stays balanced when ERASE falls; a real cell would
@@ -110,4 +114,4 @@ comes within 20 mV of 1.08 V at ss_cold.
   (the longest erasing ramp is bracketed, not found).
 - The real doubler (its switch and leakage) on the store, and the real comparator's divider (70 MOhm
   stands for both).
-- The 1 ms ramp at tt to its end (the run stops at 361 us, after the failure it shows).
+- The 1 ms ramp at tt to its end (the run stops at 355 us, after the failure it shows).
