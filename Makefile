@@ -86,15 +86,16 @@ build/crossings/%.sim: FORCE
 FORCE:
 
 # The ramps (design review DR-5): benches/ramps.sp at tt and ss_cold side by side, each one signoff sim
-# (four transients: 10 ns, 100 us and 1 ms ramps, and a 1 ms hold 20 mV above the trip); the record of
-# each run goes to build/ramps/CORNER.sim as for the crossings, and its figures are printed from the run's
-# log (a run that stops still prints what it measured; a run with no figure fails the target).
+# (six transients: 10 ns, 100, 300 and 500 us and 1 ms ramps, and a 1 ms hold 20 mV above the trip);
+# the record of each run goes to build/ramps/CORNER.sim as for the crossings, and its figures are
+# printed from the run's log (a run that stops still prints what it measured; a run with no figure
+# fails the target). CPU: about 4 minutes at tt, 1.5 at ss_cold.
 RAMP_CORNERS := tt ss_cold
 ramps:
 	$(MAKE) -j2 --no-print-directory $(foreach c,$(RAMP_CORNERS),build/ramps/$(c).sim)
 	@status=0; for c in $(RAMP_CORNERS); do \
 	  echo "== ramps at $$c: $$(grep -E '^(exit|wall_s|cpu_s) = ' build/ramps/$$c.sim | tr '\n' ' ')"; \
-	  grep -E '^[a-z0-9_]+_(r10n|r100u|r1m|hold) = ' build/ramps/$$c/spec/ramps/$$c/run.log || status=1; \
+	  grep -E '^[a-z0-9_]+_(r10n|r100u|r300u|r500u|r1m|hold) = ' build/ramps/$$c/spec/ramps/$$c/run.log || status=1; \
 	done; exit $$status
 
 build/ramps/%.sim: FORCE

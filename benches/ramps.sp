@@ -5,9 +5,11 @@ FILEK ramps bench: the erase driver, Cstore and a row of cells through slow powe
 * the trip drains VSTORE until the trip comes with too little charge, and the cells keep their data.
 * Drives: VDD = PWL from the bench's source VDDS through 100 Ohm (the supply's source impedance), with
 *   2 pF (the kit's wire-load element) for the rest of the macro on VDD, as in the erasedrv bench.
-*   Runs (one deck, four transients; the case's name ends each figure):
+*   Runs (one deck, six transients; the case's name ends each figure):
 *     r10n   VDD {vdd} -> 0 in 10 ns at 1 us, held at 0 for 2 us
 *     r100u  VDD {vdd} -> 0 in 100 us at 1 us, held at 0 for 2 us
+*     r300u, r500u  the same in 300 us and 500 us (between the two ramps of the review, to bracket the
+*            longest ramp that erases)
 *     r1m    VDD {vdd} -> 0 in 1 ms at 1 us, held at 0 for 2 us
 *     hold   VDD {vdd} -> vtrip_v_r100u + 20 mV in 1 us at 1 us (the trip that r100u measured: the
 *            detector's trip with this store, whose level moves it, on a ramp slow against its lag),
@@ -40,7 +42,7 @@ FILEK ramps bench: the erase driver, Cstore and a row of cells through slow powe
 *   vstore_trip_v_C  VSTORE at the trip (0 if no trip); vstore_end_v_C  VSTORE at the end of the run
 *   dq_end_mv_C    the worst |Q-QB| at the end of the run (mV)
 * Solver: the configuration's options; the longest step is set for each case (tmax below: 0.5 ns while
-*   the 10 ns ramp runs, 50 ns on the 100 us ramp, 0.5 us on the 1 ms ramp and the hold), and the pacers
+*   the 10 ns ramp runs, 50 ns on the 100 us ramp, 0.5 us on the longer ramps and the hold), and the pacers
 *   below hold it near 10 ns or 1 ns only where the detector and its latch switch; the solver's
 *   truncation-error control shortens it while ERASE rises. The only breakpoints are the source's PWL
 *   corners.
@@ -357,6 +359,186 @@ if vtrip_v_r100u eq 0
 end
 set vhold_set = $&vh
 echo "vhold_v = $&vh"
+rusage cputime
+* ---- case r300u
+let tdnv = 1n
+let tholdv = 1n
+alterparam tfall = 300u
+reset
+let tstopv = 1u + tdnv + tholdv + 3e-4 + 2u
+tran 1n $&tstopv 0 0.5u
+let d0 = abs(v(xc0.q) - v(xc0.qb))
+let d1 = abs(v(xc1.q) - v(xc1.qb))
+let d2 = abs(v(xc2.q) - v(xc2.qb))
+let d3 = abs(v(xc3.q) - v(xc3.qb))
+let d4 = abs(v(xc4.q) - v(xc4.qb))
+let d5 = abs(v(xc5.q) - v(xc5.qb))
+let d6 = abs(v(xc6.q) - v(xc6.qb))
+let d7 = abs(v(xc7.q) - v(xc7.qb))
+let d8 = abs(v(xc8.q) - v(xc8.qb))
+let d9 = abs(v(xc9.q) - v(xc9.qb))
+let d10 = abs(v(xc10.q) - v(xc10.qb))
+let d11 = abs(v(xc11.q) - v(xc11.qb))
+let d12 = abs(v(xc12.q) - v(xc12.qb))
+let d13 = abs(v(xc13.q) - v(xc13.qb))
+let d14 = abs(v(xc14.q) - v(xc14.qb))
+let d15 = abs(v(xc15.q) - v(xc15.qb))
+let dmax = d0
+let dmax = 0.5*(dmax + d1 + abs(dmax - d1))
+let dmax = 0.5*(dmax + d2 + abs(dmax - d2))
+let dmax = 0.5*(dmax + d3 + abs(dmax - d3))
+let dmax = 0.5*(dmax + d4 + abs(dmax - d4))
+let dmax = 0.5*(dmax + d5 + abs(dmax - d5))
+let dmax = 0.5*(dmax + d6 + abs(dmax - d6))
+let dmax = 0.5*(dmax + d7 + abs(dmax - d7))
+let dmax = 0.5*(dmax + d8 + abs(dmax - d8))
+let dmax = 0.5*(dmax + d9 + abs(dmax - d9))
+let dmax = 0.5*(dmax + d10 + abs(dmax - d10))
+let dmax = 0.5*(dmax + d11 + abs(dmax - d11))
+let dmax = 0.5*(dmax + d12 + abs(dmax - d12))
+let dmax = 0.5*(dmax + d13 + abs(dmax - d13))
+let dmax = 0.5*(dmax + d14 + abs(dmax - d14))
+let dmax = 0.5*(dmax + d15 + abs(dmax - d15))
+meas tran tz when v(VDD)=0.005 fall=1
+let tzv = tz
+let tendv = tstopv - 1n
+meas tran dend find dmax at=$&tendv
+let dq_end_mv_r300u = 1000*dend
+let t_erase_us_r300u = 9.99
+let erased_r300u = 0
+if dend < 0.05
+  meas tran tl when dmax=0.05 fall=LAST
+  let t_erase_us_r300u = (tl - tzv)*1e6
+  if tl le tzv + 1u
+    let erased_r300u = 1
+  end
+end
+meas tran tmx max v(xe.t)
+let vtrip_v_r300u = 0
+let t_trip_us_r300u = 9.99
+let erase_low_v_r300u = 0
+let vstore_trip_v_r300u = 0
+if tmx > 0.9
+  meas tran ttr when v(xe.t)=0.9 rise=1
+  meas tran vtr find v(VDD) when v(xe.t)=0.9 rise=1
+  meas tran vstr find v(VSTORE) when v(xe.t)=0.9 rise=1
+  let vtrip_v_r300u = vtr
+  let vstore_trip_v_r300u = vstr
+  let t_trip_us_r300u = (ttr - tzv)*1e6
+  let tl1 = ttr + 200n
+  let tl2 = tzv
+  if tl2 le tl1 + 1n
+    let tl2 = tzv + 1u
+  end
+  if tl2 > tl1 + 1n
+    meas tran elw min v(ERASE) from=$&tl1 to=$&tl2
+    let erase_low_v_r300u = elw
+  end
+end
+let t1v = tzv + 1u
+meas tran e1 find v(ERASE) at=$&t1v
+let erase_1us_v_r300u = e1
+meas tran vse find v(VSTORE) at=$&tendv
+let vstore_end_v_r300u = vse
+echo "erased_r300u = $&erased_r300u"
+echo "t_erase_us_r300u = $&t_erase_us_r300u"
+echo "vtrip_v_r300u = $&vtrip_v_r300u"
+echo "t_trip_us_r300u = $&t_trip_us_r300u"
+echo "erase_low_v_r300u = $&erase_low_v_r300u"
+echo "erase_1us_v_r300u = $&erase_1us_v_r300u"
+echo "vstore_trip_v_r300u = $&vstore_trip_v_r300u"
+echo "vstore_end_v_r300u = $&vstore_end_v_r300u"
+echo "dq_end_mv_r300u = $&dq_end_mv_r300u"
+rusage cputime
+* ---- case r500u
+let tdnv = 1n
+let tholdv = 1n
+alterparam tfall = 500u
+reset
+let tstopv = 1u + tdnv + tholdv + 5e-4 + 2u
+tran 1n $&tstopv 0 0.5u
+let d0 = abs(v(xc0.q) - v(xc0.qb))
+let d1 = abs(v(xc1.q) - v(xc1.qb))
+let d2 = abs(v(xc2.q) - v(xc2.qb))
+let d3 = abs(v(xc3.q) - v(xc3.qb))
+let d4 = abs(v(xc4.q) - v(xc4.qb))
+let d5 = abs(v(xc5.q) - v(xc5.qb))
+let d6 = abs(v(xc6.q) - v(xc6.qb))
+let d7 = abs(v(xc7.q) - v(xc7.qb))
+let d8 = abs(v(xc8.q) - v(xc8.qb))
+let d9 = abs(v(xc9.q) - v(xc9.qb))
+let d10 = abs(v(xc10.q) - v(xc10.qb))
+let d11 = abs(v(xc11.q) - v(xc11.qb))
+let d12 = abs(v(xc12.q) - v(xc12.qb))
+let d13 = abs(v(xc13.q) - v(xc13.qb))
+let d14 = abs(v(xc14.q) - v(xc14.qb))
+let d15 = abs(v(xc15.q) - v(xc15.qb))
+let dmax = d0
+let dmax = 0.5*(dmax + d1 + abs(dmax - d1))
+let dmax = 0.5*(dmax + d2 + abs(dmax - d2))
+let dmax = 0.5*(dmax + d3 + abs(dmax - d3))
+let dmax = 0.5*(dmax + d4 + abs(dmax - d4))
+let dmax = 0.5*(dmax + d5 + abs(dmax - d5))
+let dmax = 0.5*(dmax + d6 + abs(dmax - d6))
+let dmax = 0.5*(dmax + d7 + abs(dmax - d7))
+let dmax = 0.5*(dmax + d8 + abs(dmax - d8))
+let dmax = 0.5*(dmax + d9 + abs(dmax - d9))
+let dmax = 0.5*(dmax + d10 + abs(dmax - d10))
+let dmax = 0.5*(dmax + d11 + abs(dmax - d11))
+let dmax = 0.5*(dmax + d12 + abs(dmax - d12))
+let dmax = 0.5*(dmax + d13 + abs(dmax - d13))
+let dmax = 0.5*(dmax + d14 + abs(dmax - d14))
+let dmax = 0.5*(dmax + d15 + abs(dmax - d15))
+meas tran tz when v(VDD)=0.005 fall=1
+let tzv = tz
+let tendv = tstopv - 1n
+meas tran dend find dmax at=$&tendv
+let dq_end_mv_r500u = 1000*dend
+let t_erase_us_r500u = 9.99
+let erased_r500u = 0
+if dend < 0.05
+  meas tran tl when dmax=0.05 fall=LAST
+  let t_erase_us_r500u = (tl - tzv)*1e6
+  if tl le tzv + 1u
+    let erased_r500u = 1
+  end
+end
+meas tran tmx max v(xe.t)
+let vtrip_v_r500u = 0
+let t_trip_us_r500u = 9.99
+let erase_low_v_r500u = 0
+let vstore_trip_v_r500u = 0
+if tmx > 0.9
+  meas tran ttr when v(xe.t)=0.9 rise=1
+  meas tran vtr find v(VDD) when v(xe.t)=0.9 rise=1
+  meas tran vstr find v(VSTORE) when v(xe.t)=0.9 rise=1
+  let vtrip_v_r500u = vtr
+  let vstore_trip_v_r500u = vstr
+  let t_trip_us_r500u = (ttr - tzv)*1e6
+  let tl1 = ttr + 200n
+  let tl2 = tzv
+  if tl2 le tl1 + 1n
+    let tl2 = tzv + 1u
+  end
+  if tl2 > tl1 + 1n
+    meas tran elw min v(ERASE) from=$&tl1 to=$&tl2
+    let erase_low_v_r500u = elw
+  end
+end
+let t1v = tzv + 1u
+meas tran e1 find v(ERASE) at=$&t1v
+let erase_1us_v_r500u = e1
+meas tran vse find v(VSTORE) at=$&tendv
+let vstore_end_v_r500u = vse
+echo "erased_r500u = $&erased_r500u"
+echo "t_erase_us_r500u = $&t_erase_us_r500u"
+echo "vtrip_v_r500u = $&vtrip_v_r500u"
+echo "t_trip_us_r500u = $&t_trip_us_r500u"
+echo "erase_low_v_r500u = $&erase_low_v_r500u"
+echo "erase_1us_v_r500u = $&erase_1us_v_r500u"
+echo "vstore_trip_v_r500u = $&vstore_trip_v_r500u"
+echo "vstore_end_v_r500u = $&vstore_end_v_r500u"
+echo "dq_end_mv_r500u = $&dq_end_mv_r500u"
 rusage cputime
 * ---- case r1m
 let tdnv = 1n

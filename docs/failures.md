@@ -955,7 +955,8 @@ C6. **On a 1 ms ramp the trip's latch drains the store before the trip.** While 
     go with VDD at 1.0 V (the run then stops at 355 us, VDD 0.77 V, as the latch is set again from a
     0.74 V store). At ss_cold the store is at 1.745 V at the trip and ERASE does not hold to VDD
     = 0 either. On a 1 us ramp the same overlap lasts tens of ns (a few tens of fC), which is why the
-    erasedrv bench does not show it. Proposed: no static fight in the latch: derive set and reset from
+    erasedrv bench does not show it. On 300 and 500 us ramps at tt the store is at 1.865 and 1.368 V at
+    the trip; 300 us is the longest ramp that erases with ERASE held to VDD = 0 (docs/ramps.md). Proposed: no static fight in the latch: derive set and reset from
     one comparator output with hysteresis (reset = not set), or starve the latch's PMOS from a unit of
     NBI (nA, not uA, while both inputs are on); and a trip that does not fall with the store (C7).
 C7. **The trip falls with the store, and the idle drain spends half of it in a 1 ms hold.** The trip

@@ -15,12 +15,13 @@ the rest of the store's power-down load (comparator divider and leakage, the pla
 plan's GUARD stops it as soon as VDD falls). ERASE carries one row of 16 bitcell7 cells holding
 alternating data from this VDD, the other 240 cells' erase gates lumped as in the erasedrv bench (0.34 pF
 to a VDD/2 node), the rail's wire and the 16 output latches' gates. VDD comes from the bench's source
-through 100 Ohm with 2 pF for the rest of the macro. Four transients in one run:
+through 100 Ohm with 2 pF for the rest of the macro. Six transients in one run:
 
 | case | VDD |
 |---|---|
 | r10n | from the corner's VDD to 0 in 10 ns, held at 0 for 2 us |
 | r100u | to 0 in 100 us |
+| r300u, r500u | to 0 in 300 us, 500 us (between the review's ramps, to bracket the longest one that erases) |
 | r1m | to 0 in 1 ms |
 | hold | to vtrip_v_r100u + 20 mV in 1 us (the trip that r100u measured with this store, whose level moves the trip), held 1 ms, then to 0 in 1 us (the specification's ramp) |
 
@@ -44,7 +45,7 @@ bench's own 100 us run stops there at tt too). Breakpoints: only the source's PW
 
 runs `signoff sim signoff/crossings.toml ramps --corner C --samples 0 --out build/ramps/C` for C = tt and
 ss_cold side by side (one thread each; the targets build/ramps/tt.sim and build/ramps/ss_cold.sim) and
-prints each run's figures from its log. Recorded: session of 2026-12-23, 23:38-23:43 UTC, on this
+prints each run's figures from its log. Recorded: session of 2026-12-23, 23:48-00:00 UTC, on this
 branch's cells, the two targets made one after the other (`make build/ramps/tt.sim`, then `make
 build/ramps/ss_cold.sim`: `make crossings` held the other core), figures read as make ramps prints them.
 
@@ -56,16 +57,20 @@ build/ramps/ss_cold.sim`: `make crossings` held the other core), figures read as
 | r10n | ss_cold | 0 | - | no trip | - | - | - | 0.000 | 1.998 | 242.9 |
 | r100u | tt | 1 | -86.5 | 1.043 | 86.6 | 2.178 | 1.158 | 1.170 | 1.476 | 0.0 |
 | r100u | ss_cold | 1 | -89.8 | 0.976 | 89.9 | 1.982 | 1.126 | 1.178 | 1.613 | 0.0 |
+| r300u | tt | 1 | -256.7 | 1.032 | 256.8 | 1.865 | 0.964 | 0.962 | 0.960 | 0.0 |
+| r300u | ss_cold | 1 | -270.6 | 0.980 | 270.7 | 1.957 | 1.119 | 1.142 | 1.177 | 0.0 |
+| r500u | tt | 1 (nominal; see below) | -420.1 | 1.014 | 420.3 | 1.368 | -0.001 | 0.694 | 0.694 | 0.0 |
+| r500u | ss_cold | 1 | -451.4 | 0.980 | 451.5 | 1.932 | 0.981 | 0.980 | 0.980 | 0.0 |
 | r1m | tt | run stopped at 355 us (VDD 0.77 V) | - | 1.009 | - | 1.151 | 0 (ERASE peaked at 0.57 V at 160 us, released by 165 us) | - | - | - |
 | r1m | ss_cold | 1 (nominal; see below) | -897.6 | 0.975 | 897.7 | 1.745 | -0.001 | 0.704 | 0.702 | 0.0 |
 | hold | tt (held at 1.063 V) | 1 | -0.621 | 0.928 | 0.869 | 1.263 | 0.819 | 1.125 | 1.236 | 0.0 |
 | hold | ss_cold (held at 0.996 V) | 1 | -0.521 | 0.829 | 0.827 | 1.311 | 0.572 | 1.118 | 1.287 | 0.0 |
 
-CPU (one thread a run, `/usr/bin/time` on signoff sim; the cases from ngspice's own timer): tt 206 s
-(r10n 16, r100u 8, r1m 175 until its stop, hold 6); ss_cold 59 s (r10n 15, r100u 9, r1m 26, hold 7). Most
-of tt's r1m is after the latch lets go: DM hangs between 0.5 and 0.85 V, more than 30 mV under VDD, for
-about 200 us of ramp, at the release pacer's 10 ns (at 1 ns, an earlier run of the same deck took 928 s
-and stopped at 361 us).
+CPU (one thread a run, `/usr/bin/time` on signoff sim; the cases from ngspice's own timer): tt 309 s
+(r10n 17, r100u 8, r300u 17, r500u 63, r1m 195 until its stop, hold 7); ss_cold 83 s (r10n 16, r100u 10, r300u 7, r500u 10, r1m 30, hold 8). Most of tt's r1m
+is after the latch lets go: DM hangs between 0.5 and 0.85 V, more than 30 mV under VDD, for about 200 us
+of ramp, at the release pacer's 10 ns (at 1 ns, an earlier run of the deck took 928 s there and stopped
+at 361 us).
 
 What the figures say:
 
@@ -75,6 +80,12 @@ What the figures say:
   and 243 mV (ss_cold) between Q and QB 2 us after VDD reaches 0, and falling slowly (item C5).
 - **100 us: erased at both corners**, every cell equal 87-90 us before VDD reaches 0; at ss_cold ERASE's
   lowest is 1.126 V, under the plan's 1.15 V, yet the cells equalise at it.
+- **300 us: erased at both corners, the rail held to VDD = 0 at 0.96 V (tt) and 1.12 V (ss_cold).** The
+  latch's fight (below) already costs the store 0.3 V at tt before the trip (1.865 V at 1.032 V of VDD),
+  and the erase current, ~0.3 uA for 257 us, takes it down to 0.96 V, where ERASE follows it.
+- **500 us: erased at ss_cold (ERASE 0.98 V at VDD = 0); at tt only nominally:** the store is at 1.37 V at
+  the trip and ERASE is released before VDD reaches 0 (lowest -0.001 V), as on the 1 ms ramp at
+  ss_cold.
 - **1 ms: the store is drained before the trip.** While DM is in its transition, the trip's latch sits
   with set and reset both partly on, and its two weak PMOS (XLPA, XLPB) carry 0.57 and 0.68 uA out of the
   store (diagnostic copy of the tt run, mean over 132-148 us). At tt the store falls from 2.10 V (100 us)
@@ -92,15 +103,21 @@ What the figures say:
   (ss_cold) in the hold; the trip falls with the store (0.93 and 0.83 V on the final 1 us ramp), and ERASE
   reaches only 1.12-1.13 V (under 1.15 V) but the cells still equalise before VDD reaches 0 (item C7).
 
-**Longest ramp that still erases: 100 us** (both corners, nominal). The 1 ms ramp does not erase at tt
-(the run stopped after the latch let go with VDD at 1.0 V and the cells unpowered by ERASE) and erases at
-ss_cold only nominally, with the rail collapsed before VDD reaches 0. The 10 ns ramp does not erase at
-either corner. The datasheet's figure is therefore "100 us" with both limits stated, not a range.
+**Longest ramp that still erases: 300 us** (tt and ss_cold, nominal: every cell equal within the
+specification's 1 us, and ERASE held until VDD reaches 0, at 0.96 V at tt, under the plan's 1.15 V). At
+500 us tt keeps the cells equal only because a nominal cell stays balanced once ERASE lets go; the 1 ms ramp
+does not erase at tt (the latch lets go with VDD at 1.0 V and the run stops) and erases at ss_cold only in
+that nominal sense. With ERASE at or above 1.15 V until VDD reaches 0, the longest is 100 us at tt and
+none at ss_cold (1.126 V on the 100 us ramp). The 10 ns ramp does not erase at either corner, so the
+datasheet's figure needs both ends: erases for ramps from somewhere above 10 ns up to 300 us; the fast
+end is not bracketed here (10 ns fails; the specification's 1 us ramp erases in the whole-circuit runs
+of the README's results).
 
 ## Mismatch, one sample (outside the recorded target)
 
-`signoff sim signoff/crossings.toml ramps --corner ss_cold --samples 2 --out build/ramps_mm/ss_cold`,
-sample 1 only (sample 2's simulator was ended to keep within two cores): r10n no trip (|Q-QB| 255 mV at
+`signoff sim signoff/crossings.toml ramps --corner ss_cold --samples 2 --out build/ramps_mm/ss_cold`, on
+the deck before its 300 and 500 us cases and with the release pacer at 1 ns, sample 1 only (sample 2's
+simulator was ended to keep within two cores): r10n no trip (|Q-QB| 255 mV at
 the end); r100u trip 1.060 V (84 mV above the nominal 0.976 V), erased 97.6 us before VDD reaches 0,
 ERASE's lowest 1.188 V; r1m trip 1.045 V with the store already at 1.27 V (the latch's fight starts with
 VDD only 35 mV under its start) and the run stops at 33.6 us; hold at 1.080 V: the store at 1.17 V at the
@@ -110,8 +127,8 @@ comes within 20 mV of 1.08 V at ss_cold.
 ## Not run
 
 - Corners other than tt and ss_cold, and mismatch beyond the one sample above.
-- A store at the sag level (1.90 V x VDD/1.08) rather than the armed level; ramps between 100 us and 1 ms
-  (the longest erasing ramp is bracketed, not found).
+- A store at the sag level (1.90 V x VDD/1.08) rather than the armed level; ramps between 10 ns and 1 us
+  and between 300 and 500 us (the longest erasing ramp is bracketed, not found).
 - The real doubler (its switch and leakage) on the store, and the real comparator's divider (70 MOhm
   stands for both).
 - The 1 ms ramp at tt to its end (the run stops at 355 us, after the failure it shows).
