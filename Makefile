@@ -89,7 +89,7 @@ FORCE:
 # (six transients: 10 ns, 100, 300 and 500 us and 1 ms ramps, and a 1 ms hold 20 mV above the trip);
 # the record of each run goes to build/ramps/CORNER.sim as for the crossings, and its figures are
 # printed from the run's log (a run that stops still prints what it measured; a run with no figure
-# fails the target). CPU: about 4 minutes at tt, 1.5 at ss_cold.
+# fails the target). CPU: about 5 minutes at tt, 1.5 at ss_cold.
 RAMP_CORNERS := tt ss_cold
 ramps:
 	$(MAKE) -j2 --no-print-directory $(foreach c,$(RAMP_CORNERS),build/ramps/$(c).sim)

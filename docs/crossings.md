@@ -185,8 +185,7 @@ its copy.
 
 One thread a run; CPU is user and system seconds of signoff and its simulator (`/usr/bin/time`). 28
 runs, 1,145 CPU-s in all (erasedrv 344, doubler 264, cmp 235, access 221, osc 63, cellerase 12, snm 7);
-the same runs made earlier in the session took 1,328 CPU-s, with the same
-figures.
+the same runs made earlier in the session took 1,328 CPU-s, with the same figures.
 
 | bench | crossing | run | exit | wall s | CPU s (user sys) | simulator's note |
 |---|---|---|---|---|---|---|

@@ -45,9 +45,10 @@ bench's own 100 us run stops there at tt too). Breakpoints: only the source's PW
 
 runs `signoff sim signoff/crossings.toml ramps --corner C --samples 0 --out build/ramps/C` for C = tt and
 ss_cold side by side (one thread each; the targets build/ramps/tt.sim and build/ramps/ss_cold.sim) and
-prints each run's figures from its log. Recorded: session of 2026-12-23, 23:48-00:00 UTC, on this
-branch's cells, the two targets made one after the other (`make build/ramps/tt.sim`, then `make
-build/ramps/ss_cold.sim`: `make crossings` held the other core), figures read as make ramps prints them.
+prints each run's figures from its log (the target exits 0 when both runs printed figures; tt's run
+itself exits 1, its 1 ms ramp stopping). Recorded: session of 2026-12-23, `make ramps` from 23:57 to
+00:02 UTC (the two corners side by side), on this branch's cells; an earlier pass of the same two
+targets, one after the other, printed the same figures.
 
 ## Results
 
@@ -66,8 +67,9 @@ build/ramps/ss_cold.sim`: `make crossings` held the other core), figures read as
 | hold | tt (held at 1.063 V) | 1 | -0.621 | 0.928 | 0.869 | 1.263 | 0.819 | 1.125 | 1.236 | 0.0 |
 | hold | ss_cold (held at 0.996 V) | 1 | -0.521 | 0.829 | 0.827 | 1.311 | 0.572 | 1.118 | 1.287 | 0.0 |
 
-CPU (one thread a run, `/usr/bin/time` on signoff sim; the cases from ngspice's own timer): tt 309 s
-(r10n 17, r100u 8, r300u 17, r500u 63, r1m 195 until its stop, hold 7); ss_cold 83 s (r10n 16, r100u 10, r300u 7, r500u 10, r1m 30, hold 8). Most of tt's r1m
+CPU (one thread a run, `/usr/bin/time` on signoff sim; the cases from ngspice's own timer): tt 281 s
+(r10n 17, r100u 8, r300u 17, r500u 57, r1m 173 until its stop, hold 6); ss_cold 84 s (r10n 18, r100u 9,
+r300u 8, r500u 11, r1m 27, hold 8). Most of tt's r1m
 is after the latch lets go: DM hangs between 0.5 and 0.85 V, more than 30 mV under VDD, for about 200 us
 of ramp, at the release pacer's 10 ns (at 1 ns, an earlier run of the deck took 928 s there and stopped
 at 361 us).
