@@ -32,10 +32,14 @@ vtrip_v and t_trip_us (VDD at the trip, T rising through 0.9 V, and its time aga
 erase_low_v (ERASE's lowest from the trip plus 200 ns, the plan's rise budget, until VDD reaches 0),
 erase_1us_v (ERASE 1 us after VDD reaches 0), vstore_trip_v, vstore_end_v, dq_end_mv.
 
-Step: the longest step is 0.5 ns on the 10 ns ramp, 50 ns on the 100 us ramp and 0.5 us on the 1 ms
-ramp and the hold; bench-only pacer nodes (as in the whole-circuit decks) hold it near 10 ns while the
-detector's output DM leaves VDD on a falling ramp, and near 1 ns while the trip's latch decides and while
-it lets go. Without them the 100 us ramp, the 1 ms ramp and the way down to the hold stopped at
+The hold's level comes from the deck's own 100 us ramp, not from the erasedrv bench: the trip moves with
+the store (C7), the erasedrv bench starts from the sag level (1.90 V) and its 100 us run stops at tt. At
+ss_cold the two agree: 0.974 V in the erasedrv bench (trip_window_slow, signoff/pending) and 0.976 V here.
+
+Step: the longest step is 0.5 ns on the 10 ns ramp, 50 ns on the 100 us ramp and 0.5 us on the longer
+ramps and the hold; bench-only pacer nodes (as in the whole-circuit decks) hold it near 10 ns while the
+detector's output DM leaves VDD on a falling ramp and while the latch lets go, and near 1 ns while the
+trip's latch decides. Without them the 100 us ramp, the 1 ms ramp and the way down to the hold stopped at
 "timestep too small" at tt with VDD at 1.04-1.05 V, where the latch's set input rises (the erasedrv
 bench's own 100 us run stops there at tt too). Breakpoints: only the source's PWL corners.
 
@@ -46,8 +50,8 @@ bench's own 100 us run stops there at tt too). Breakpoints: only the source's PW
 runs `signoff sim signoff/crossings.toml ramps --corner C --samples 0 --out build/ramps/C` for C = tt and
 ss_cold side by side (one thread each; the targets build/ramps/tt.sim and build/ramps/ss_cold.sim) and
 prints each run's figures from its log (the target exits 0 when both runs printed figures; tt's run
-itself exits 1, its 1 ms ramp stopping). Recorded: session of 2026-12-23, `make ramps` from 23:57 to
-00:02 UTC (the two corners side by side), on this branch's cells; an earlier pass of the same two
+itself exits 1, its 1 ms ramp stopping). Recorded: session of 2026-12-23, `make ramps` from 23:57 (2026-12-23) to
+00:02 UTC (2026-12-24) (the two corners side by side), on this branch's cells; an earlier pass of the same two
 targets, one after the other, printed the same figures.
 
 ## Results
