@@ -1137,3 +1137,80 @@ B11. **No failure: the comparator's levels at VDD 1.00 V (RV-10).** cmp C, third
     against the erase driver's lowest erasing VSTORE 1.231-1.572 V (erase_headroom, second session of
     2026-12-23) the store is topped up at least 0.19 V (ff_hot) above what the driver needs at that VDD.
     The third copy adds to the bench's CPU: 80-115 CPU-s a run against 45-73 before.
+
+## Crossings and ramps
+
+The crossings of the ranges (docs/crossings.md: `make crossings`, signoff/crossings.toml) and the
+slow power losses of design review DR-5 (docs/ramps.md: `make ramps`, benches/ramps.sp). Every block
+but the erase driver met every row it was held to at the four crossings (nominal runs); the erase
+driver fails at all four, and on every ramp but 100 us.
+
+C1. **Slow and cold at 1.32 V, the erase driver does not trip on the 1 us cut.** ss_cold_hv (ss,
+    -40 C, VDD 1.32 V, passives wcs), erasedrv bench run 1 (diagnostic copy of the run folder saving
+    the detector's nodes): DM falls at VDD ~0.9 V and DMB, the set input, rises to 0.80 V, but the
+    reset input DMR stays at VDD all the way down: DRB, which must rise to release it, is pulled up
+    only by XRP1 (lv PMOS 0.15/1, weak by design), and reaches 0.22 V at most before VDD is gone. The
+    latch is reset-dominant, so it never sets: ERASE stays at 0 V through the cut (erase_v 0, erase_hi
+    0 from the full store in run 2), and the cells keep their data. On the restore, at VDD 0.84 V, T
+    rises for 170 ns and ERASE pulses to 1.30 V (the run's vtrip_v, 0.837 V, is that pulse). Run 6
+    (the cut 2 us after VSTORE rises) trips at 0.868 V; not traced why. At ss_cold (1.08 V) the same
+    bench trips at 0.861 V: the faster ramp from 1.32 V leaves DRB less time. Not mended (cells are
+    not this task's). Proposed: a reset stage that releases fast at -40 C with VDD near 0.8 V: XRP1
+    wider and shorter with XRN1 re-sized to keep DMR's 0.55 V threshold, or the reset gated off by the
+    set input (DMB high forces DRB high through an lv PMOS of its own); keep ss_cold_hv as a row
+    (trip_window and erase_level at that corner).
+C2. **Fast and hot at 1.08 V, the erase driver starts tripped.** ff_hot_lv (ff, 85 C, 1.08 V,
+    passives bcs): the detector's trip is above 1.08 V (trip_window_slow was 1.094 V at ff_hot), so
+    the driver is tripped from the start, as at fs_hot (erasedrv-op-fs_hot): ERASE 1.36 V with VDD at
+    1.08 V (rail_idle 1,361 mV), 589 nA from the store (erase_idle_drain), no trip to measure
+    (trip_window, trip_window_slow, erase_charge, erase_crowbar, erase_low, driver_stability print
+    nothing). Proposed: the trip's hot, fast end must sit below 1.08 V less a margin; the slow trip
+    spans 0.97 (ss_cold, ss_cold_hv) to 1.094 V (ff_hot), 125 mV against the plan's 100 mV window;
+    the detector's replica (XRP against XM1) is the first place to look.
+C3. **Passives at their worst case with fast devices: the erase level falls to 1.07 V.** ff_hot_rcw
+    (ff, 85 C, 1.32 V, res and cap wcs): erase_v 1.069 V (ff_hot 1.161 V), erase_low 0.912 V,
+    overshoot 19.3 %, charge 3.87 pC, no lowest-VSTORE figure (ERASE never reaches 1.15 V from the
+    full store: erase_hi 1.105 V). Not traced; the bias units come from rhigh (10 and 9 MOhm), which
+    wcs raises, and the level is a difference of Vsg at those units. Proposed: a level that does not
+    rest on the units' absolute current (or a bias whose current tracks the devices, not the
+    resistor), and ff_hot_rcw as a row for erase_level.
+C4. **Passives at their best case with slow devices: the trip low, the 100 us run stops.** ss_cold_rcb
+    (ss, -40 C, 1.08 V, res and cap bcs): vtrip_v 0.909 V (ss_cold 0.861 V: both under 0.95 V),
+    erase_low 0.98 V, overshoot 10.1 %; the 100 us run stops at 9.3 us ("timestep too small", node
+    vdd, as at tt and sf_cold), so trip_window_slow has no figure and signoff voids the run.
+C5. **A 10 ns power loss does not trip the erase driver.** benches/ramps.sp, r10n at tt and ss_cold:
+    the detector (XM1, DM) and the latch's set input DMB are in the VDD domain; VDD is gone before DMB
+    can rise, and with VDD at 0 both latch inputs are low, so the latch keeps its untripped state:
+    ERASE 0 V, the store untouched (2.22 V at tt), and the cells keep their data (|Q-QB| 81 mV at tt,
+    243 mV at ss_cold, 2 us after VDD reaches 0). Proposed: a set path that needs no VDD, e.g. a small
+    cmim from VDD onto the latch's S1N (a fast fall of VDD kicks the latch set; slow falls are the
+    detector's), or the plan's GUARD comparator in the VSTORE domain (VDD below VSTORE/2 less a margin)
+    setting the latch as well as stopping the pump; keep r10n as a row.
+C6. **On a 1 ms ramp the trip's latch drains the store before the trip.** While DM crosses from ~0.75
+    to ~0.55 V, DMB (set) and DMR (reset) are both partly on and the reset-dominant latch sits with S1
+    and S1N both low: its weak PMOS XLPA and XLPB carry 0.57 and 0.68 uA out of the store (diagnostic
+    copy at tt, mean over 132-148 us of the 1 ms ramp; 1.25 uA against ~45 nA idle). At tt DM dwells
+    there ~30 us: the store falls from 2.10 to 1.15 V, the trip comes at VDD 1.009 V with ERASE reaching
+    only 0.57 V, and 4 us later the trip (which falls with the store) passes under VDD and the latch lets
+    go with VDD at 1.0 V (the run then stops at 355 us, VDD 0.77 V, as the latch is set again from a
+    0.74 V store). At ss_cold the store is at 1.745 V at the trip and ERASE does not hold to VDD
+    = 0 either. On a 1 us ramp the same overlap lasts tens of ns (a few tens of fC), which is why the
+    erasedrv bench does not show it. On 300 and 500 us ramps at tt the store is at 1.865 and 1.368 V at
+    the trip; 300 us is the longest ramp that erases with ERASE held to VDD = 0 (docs/ramps.md). Proposed: no static fight in the latch: derive set and reset from
+    one comparator output with hysteresis (reset = not set), or starve the latch's PMOS from a unit of
+    NBI (nA, not uA, while both inputs are on); and a trip that does not fall with the store (C7).
+C7. **The trip falls with the store, and the idle drain spends half of it in a 1 ms hold.** The trip
+    was 1.043 V with the store at 2.18 V (tt, r100u) and 0.928 V at 1.26 V (tt, hold); 0.976 and 0.829 V
+    at ss_cold. Held 1 ms 20 mV above the first trip, the store falls from 2.22 to 1.26 V (tt; ss_cold
+    2.00 to 1.31 V: ~40-50 nA with the 70 MOhm standing for the comparator and leakage), the trip comes
+    on the final 1 us ramp at 0.93 V (tt), and ERASE reaches 1.12-1.13 V (1 us after VDD reaches 0),
+    under 1.15 V; the cells still equalise before VDD reaches 0 at both corners (nominal). DR-5's own
+    fix (idle drain <= 50 nA) is met and does not suffice for a 1 ms hold with a 40 pF store: 1 ms at
+    45 nA is 1.1 V of it. Proposed: a trip referred to a bandgap-like level that does not follow the
+    store, and the pump kept running while VDD is above the trip (GUARD at VDD below VSTORE/2 stops it
+    too early on a slow fall); or a longer-lived store budget written into the plan.
+C8. **With mismatch the trip comes within 20 mV of 1.08 V at ss_cold.** One mismatch sample at ss_cold
+    (signoff sim --samples 2, sample 1): trip 1.060 V on the 100 us ramp against 0.976 V nominal; on the
+    1 ms ramp the latch's fight (C6) starts with VDD only 35 mV under its start, the store is at 1.27 V
+    at the trip (1.045 V) and the run stops at 33.6 us. The trip_window rows are run nominally only; a
+    mismatch row on the trip is proposed.
