@@ -10,8 +10,10 @@ until the macro is ARMED, so a key is never loaded into a macro that could not e
 follows Yu Kai et al., "Security strategy of powered-off SRAM for resisting physical attack to data
 remanence", Journal of Semiconductors 30(9), 2009.
 
-This is the first cut (issue: the whole FILEK circuit in transistors): every block exists as transistors
-and has its bench; the whole-circuit run does not yet run through (see "State" below).
+State (see "State" below): every block exists as transistors and has its bench at the five corners;
+the whole circuit runs through and erases at the corners where it has been run; the 16 x 16 array is
+drawn by a script and signed off extracted (DRC, LVS, capacitance, its erase row at five corners); the
+real-number model and the datasheet are not built yet.
 
 ## Block diagram
 
@@ -52,19 +54,27 @@ The top-up logic is `rtl/topup.sv`.
   `signoff/pending`, which is the list of what is not met or not built yet.
 - ngspice 45 with XSPICE and d_cosim's `ivlng` (Icarus co-simulation), Icarus Verilog 13, the IHP SG13G2
   kit under `$PDK_ROOT` (models for ngspice, standard cells), OpenROAD-flow-scripts (`$FLOW_HOME`) for
-  the logic's flow, Python 3.
+  the logic's flow, Python 3; KLayout's Python module (`$PYTHON_EXE`) to draw the array, and the Magic,
+  netgen and KLayout DRC that `signoff` runs on it.
 
 ## Use
 
 - `make sim`: the whole circuit at the typical corner (`powercycle`, nominal), printing its figures
   (about 47 minutes; third session of 2026-12-23: t_arm 1.866 us, errors 0, t_erase -0.780 us,
   rail_idle 1,267 mV, rail_peak 1.365 V, diff_bits 0); a run that stops prints none and fails.
+- `make layout`: draws the array (`layout/array.py`, KLayout's Python module: `$PYTHON_EXE`) into
+  `build/gds/array.gds`, which `signoff/filek_array.toml` signs off (DRC, LVS, extraction and the
+  `arrayerase` bench on the extracted netlist); `layout/array.py --png docs` redraws the two layout
+  plots (`docs/layout_cell.png`, `docs/layout_array.png`).
+- `make crossings` and `make ramps` (outside CI): each block's bench at the crossings of the ranges
+  (`signoff/crossings.toml`; results in `docs/crossings.md`), and the erase driver with the store and a
+  row of cells through 10 ns to 1 ms losses of VDD and a 1 ms hold above the trip (`docs/ramps.md`).
 - `make study`: the solver study's short reproducers at the typical corner (the secure supply alone,
   and with the erase driver through a power cut; `signoff/study.toml`, not run by CI);
   `benches/solver_study.py` reruns any signoff run folder (a powercycle run's too) under other
   simulator settings or as a diagnostic copy.
-- `make test`: what CI runs (`.ci/run` installs what it can and calls it): builds the logic and the
-  whole-circuit decks' bench host, runs the unit tests of the measurement code and the host's own
+- `make test`: what CI runs (`.ci/run` installs what it can and calls it): builds the logic, the
+  whole-circuit decks' bench host and the drawn array's GDS, runs the unit tests of the measurement code and the host's own
   test in Icarus, then `signoff run` whole on each configuration in `signoff/`, and prints
   `signoff/pending`. Its last line is `N passed, N failed`.
 - One bench at one corner while designing:
@@ -72,7 +82,8 @@ The top-up logic is `rtl/topup.sv`.
 
 ## Results
 
-Every figure names the run that made it. All are schematic (no block is drawn yet) and transistor level.
+Every figure names the run that made it. All are transistor level and schematic, but array_erase, which is
+the drawn array's extracted netlist.
 "run" means `signoff run signoff/filek.toml -j 6` in the session of 2026-12-23 on this branch's
 sources (verdict: everything that failed is on `signoff/pending`); "sim C" means `signoff sim
 signoff/filek.toml BENCH --corner C --samples 0` in the same session, after the erase driver bench's
@@ -81,7 +92,10 @@ in the second session of 2026-12-23, on the erase driver with its start-up mode 
 item 85); "log" marks a figure that the deck printed in a sim whose 100 us run then stopped, which
 signoff voids (tt and sf_cold). "CI3" is CI on a clean clone of fb60e0d in the third session of 2026-12-23 (`.ci/run`: `signoff run
 signoff/filek.toml -j 10` on 8 cores, 80 minutes wall, SIGNOFF OPEN, spec 23 of 45 items passed); its
-powercycle figures were read from its run folders with benches/powercycle_measure.py.
+powercycle figures were read from its run folders with benches/powercycle_measure.py. "sim4" is `signoff sim
+signoff/filek.toml BENCH --corner C --samples 0` in the fourth session of 2026-12-23 (the erase driver with the
+lowered trip, the bit lines released in power-down); "pc4" is `signoff sim signoff/filek.toml powercycle
+--corner C --samples 2` in that session (both mismatch samples, as CI runs them).
 
 | row (specification) | limit | figure | run, corner | view |
 |---|---|---|---|---|
@@ -111,12 +125,17 @@ Block budgets from the plan and the project's own rows (same runs):
 | cmp: armed 2.00 V, sag 1.90 V within +-25 mV (cmp_armed_level, cmp_sag_level, and the 20-sample spreads at tt) | armed 1.995-1.998 V, sag 1.892-1.907 V (five corners); 3 sigma of 20 samples at tt 1.978-2.017 V and 1.877-1.915 V (run) |
 | cmp: <= 300 nA from VDD (cmp_current); tap lag <= 100 ns (cmp_tap_lag) | 166-262 nA; -2.8 to -2.6 ns (run) |
 | access bench: a write while ARMED is low, clocked writes during PD (refused_write, pd_clock) | 0 bits and 0 bits at every corner (run) |
-| erasedrv, second design with its start-up mode (RV-1): trip 0.95-1.05 V on 1 us and 100 us ramps (trip_window, trip_window_slow), and on a cut 2 us after VSTORE rises (run 6, no row yet) | 1 us: 0.956 (tt, log), 0.861 (ss_cold), 1.031 (ff_hot), 0.890 V (sf_cold, log); 100 us: 0.974 (ss_cold), 1.094 V (ff_hot), the run stops at tt and sf_cold; run 6: 0.967 (tt, log), 0.900 (ss_cold), 1.045 (ff_hot), 0.895 V (sf_cold, log); at fs_hot the driver starts tripped (sim2) |
-| erasedrv: ERASE 1.15-1.32 V while erasing (erase_level, erase_ceiling, erase_low) | settled 1.153-1.171 V; from a full store 1.167-1.178 V; lowest from trip + 200 ns 0.919-1.025 V; after run 6's early cut 1.135-1.169 V (sim2) |
-| erasedrv: lowest erasing VSTORE <= 1.75 V (erase_headroom) | 1.245 (tt, log), 1.231 (ss_cold), 1.572 (ff_hot), 1.392 V (sf_cold, log) (sim2) |
-| erasedrv: <= 20 nA idle, <= 0.2 uA from VDD, <= 0.1 pC crowbar, <= 2.6 pC an erase | 8.9-33.7 nA; 75-380 nA; 0.0011-0.0018 pC; 2.11-3.25 pC (sim2) |
-| erasedrv: ERASE < 50 mV with VDD in range (erase_rail_idle), after a 1.32 -> 1.08 V step with VSTORE 2.64 V (erase_rail_step) | 1.3 mV (ss_cold), 0.5 mV (sf_cold, log) but 1.2 V at tt and ff_hot (released only at about 1.10 V on the restore); step: 1.9 (tt, log), 3.7 (ss_cold), 4.0 mV (sf_cold, log), 1.39 V (ff_hot) (sim2) |
+| erasedrv, second design with its start-up mode and the lowered trip (items 96-97): trip 0.95-1.05 V on 1 us and 100 us ramps (trip_window, trip_window_slow), and on a cut 2 us after VSTORE rises (run 6, no row yet) | 1 us: 0.897 (tt), 0.807 (ss_cold), 0.965 (ff_hot), 0.848 (sf_cold), 0.939 V (fs_hot); 100 us: 0.976, 0.924, 1.028, 0.933, 1.009 V; run 6: 0.907, 0.849, 0.978, 0.851, 0.957 V (sim4) |
+| erasedrv: ERASE 1.15-1.32 V while erasing (erase_level, erase_ceiling, erase_low) | settled 1.150-1.169 V; from a full store at most 1.177 V; lowest from trip + 200 ns 0.929-1.021 V (missed); after run 6's early cut 1.129-1.164 V (sim4) |
+| erasedrv: lowest erasing VSTORE <= 1.75 V (erase_headroom) | 1.242, 1.223, 1.570, 1.389, 1.551 V (sim4) |
+| erasedrv: <= 20 nA idle, <= 0.2 uA from VDD, <= 0.1 pC crowbar, <= 2.6 pC an erase, overshoot <= 10 % | 8.9-33.7 nA; 75-380 nA; 0.0013-0.0019 pC; 2.09-3.23 pC; 10.5-13.2 % (sim4) |
+| erasedrv: ERASE < 50 mV with VDD in range (erase_rail_idle), after a 1.32 -> 1.08 V step with VSTORE 2.64 V (erase_rail_step) | 0.4-1.9 mV, but 74.6 mV at ff_hot (released at about 1.08 V on the 1 us restore); step 0.4-4.0 mV at all five (sim4) |
 | bitcell7: equalises with VDD at 1.0 V and ERASE 1.0 V (cell_erase) | 0.2-0.52 ns at every corner, 2 samples (run) |
+| handover: a cut with the pump still enabled, the store at the sag level: VSTORE as the switch opens >= 1.75 V (handover_store, RV-11) | 2.026 (tt), 1.826 (ss_cold), 2.223 (ff_hot), 1.876 (sf_cold), 1.929 V (fs_hot); store lost before the switch opens 6-51 mV (sim4) |
+| leak (85 C, armed, bit lines released in PD): array <= 1.5 uA (leak_array), comparator and IBIAS <= 0.5 uA (leak_cmp_bias), erase driver <= 0.2 uA from VDD and <= 20 nA from VSTORE | array 378 nA (tt), 43 nA (ss_cold), 2,556 nA (ff_hot: missed); comparator and IBIAS 401-474 nA; erase driver 143-380 nA and 15.3-37.4 nA; sum 1.18 uA (tt), 4.12 uA (ff_hot) before bursts; sf_cold no figure (run stopped), fs_hot array equalised at the supply's power-up (sim4; signoff/pending) |
+| doubler_shifter: the switch's level shifter against a charged store (RV-12, no limit in the plan) | closes in 0.25-0.54 ns, opens in 1.13-1.77 ns over the five corners, VDD 1.08 and 1.00 V (sim4) |
+| cmp: the sag level in volts at VDD 1.00 V (RV-10, printed) | 1.750-1.765 V, against the lowest erasing VSTORE of 1.22-1.57 V (sim4) |
+| array_erase (drawn array, extracted; its own configuration signoff/filek_array.toml): every cell equal within 10 ns of ERASE reaching 1.15 V | 0 ns at every corner and both samples: the cells are equal before the pin reaches 1.15 V (0.31-0.73 ns after it crosses half the level); DRC clean, LVS match, 5,194 um2, 1,106 fF of wiring (sim4 of the array configuration, `signoff run signoff/filek_array.toml -j 2`: SIGNOFF PASS) |
 
 ### CPU time per bench run (one thread)
 
@@ -174,7 +193,9 @@ datasheet are not built.
 
 ## Layout of the repository
 
-`cells/` one subcircuit a block; `benches/` decks and command benches; `rtl/` the logic; `flow/` the
-logic's ORFS script; `signoff/` the configuration, the locked limits copy and `pending`; `tests/` the
-planted faults, the unit tests of the measurement code and the bench host's test; `docs/` the review table and the failures.
-`model/` and `layout/` are not written yet.
+`cells/` one subcircuit a block; `benches/` decks and command benches (and the crossings' collector);
+`rtl/` the logic; `flow/` the logic's ORFS script; `layout/` the array's klayout.db script;
+`signoff/` the configurations (`filek.toml` for the macro, `filek_array.toml` for the drawn array,
+`study.toml` and `crossings.toml` outside CI), the locked limits copies and `pending`; `tests/` the
+planted faults, the unit tests of the measurement code and the bench host's test; `docs/` the review
+table, the failures, the crossings and ramps records, and the layout plots. `model/` is not written yet.

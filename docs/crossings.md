@@ -239,6 +239,28 @@ Proposed (the lead decides; docs/failures.md C1-C4): keep ss_cold_hv as a row fo
 level, and ff_hot_lv for the idle rail; mend the detector's reset stage (C1) and the trip's fast-hot end (C2)
 first, since at those crossings the macro does not erase or erases all the time.
 
+## The erase driver again, with the lowered trip (design failures, item 96)
+
+After the run above the erase driver's trip was lowered 45-70 mV (docs/failures.md, items 96-97: XRP at
+XM1's W/L, the latch's set device doubled; the erasedrv bench's pacers and maximum step). Its four
+crossings were run again, in the fourth session of 2026-12-23: `make build/crossings/erasedrv_C.sim` for
+the four crossings (four side by side on a loaded machine), then the collector on those four runs. The
+other blocks' runs above are unchanged (their cells and benches did not change, except the access bench,
+whose bit lines are now released in power-down and whose array carries the drawn wire loads: not rerun
+here).
+
+| crossing | trip 1 us / 100 us (V) | erase level, lowest (V) | overshoot, charge | idle rail, step (mV) | idle, from VDD (nA) | run |
+|---|---|---|---|---|---|---|
+| ss_cold_hv | 0.791 / 0.923 | ERASE stays at 0: no erase on the 1 us cut | - | 0.6, 0.4 | 13.3, 117 | voided (a failed measure) |
+| ff_hot_lv | 0.972 / 1.028 | 1.159, 1.024 | 11.5 %, 3.48 pC | 17.5, 3.8 | 25.4, 284 | every run to its end |
+| ff_hot_rcw | 0.920 / 0.997 | 1.059, 0.924 | 20.4 %, 3.95 pC | 106.7, 0.1 | 20.9, 237 | voided (a failed measure) |
+| ss_cold_rcb | 0.858 / 0.940 | 1.190, 0.979 | 10.1 %, 1.94 pC | 0.4, 4.0 | 14.3, 120 | every run to its end |
+
+What changed: ff_hot_lv no longer starts tripped (C2 is mended: trip 0.972 V, idle rail 17.5 mV), and the
+100 us run at ss_cold_rcb no longer stops. Still failing: at ss_cold_hv the driver does not erase on the
+1 us cut (C1: the reset stage; unchanged by item 96), and at ff_hot_rcw the erase level, overshoot and
+charge (C3). Both stay on signoff/pending (erasedrv-crossings).
+
 ## Not run
 
 - Mismatch at the crossings: read_snm (50 samples, mean - 3 sigma), cell_erase (2 samples) and the

@@ -119,6 +119,35 @@ datasheet's figure needs both ends: erases for ramps from somewhere above 10 ns 
 end is not bracketed here (10 ns fails; the specification's 1 us ramp erases in the whole-circuit runs
 of the README's results).
 
+## Again with the lowered trip (design failures, item 96)
+
+`make ramps` again in the fourth session of 2026-12-23, after the erase driver's trip was lowered (XRP
+at XM1's W/L, the latch's set device doubled; the deck unchanged), both corners side by side on a loaded
+machine (tt 267 CPU-s, ss_cold 92 CPU-s):
+
+| case | corner | erased | trip (V) | VSTORE at trip (V) | ERASE lowest, trip + 200 ns to VDD = 0 (V) | ERASE 1 us after (V) | \|Q-QB\| at end (mV) |
+|---|---|---|---|---|---|---|---|
+| r10n | tt | 0 (no trip) | - | - | - | 0.000 | 80.9 |
+| r10n | ss_cold | 0 (no trip) | - | - | - | 0.000 | 242.9 |
+| r100u | tt | 1 | 0.985 | 2.174 | 1.152 | 1.172 | 0.0 |
+| r100u | ss_cold | 1 | 0.927 | 1.982 | 1.121 | 1.180 | 0.0 |
+| r300u | tt | 1 | 0.979 | 1.974 | 1.000 | 0.998 | 0.0 |
+| r300u | ss_cold | run stopped at 42.7 us ("timestep too small", before the trip) | 0.930 | 1.955 | - | - | - |
+| r500u | tt | 1 | 0.971 | 1.734 | 0.780 | 0.779 | 0.0 |
+| r500u | ss_cold | 1 | 0.931 | 1.929 | 0.999 | 0.998 | 0.0 |
+| r1m | tt | run stopped at 376 us (VDD 0.75 V) | 0.952 | 1.161 | - | - | - |
+| r1m | ss_cold | 1 (nominal) | 0.931 | 1.863 | 0.739 | 0.739 | 0.0 |
+| hold | tt | 1 | 0.874 | 1.290 | 0.766 | 1.121 | 0.0 |
+| hold | ss_cold | 1 | 0.778 | 1.327 | 0.925 | 1.092 | 0.0 |
+
+With the lower trip the rail now holds to VDD = 0 on the 500 us ramp at tt (0.78 V, the store's level;
+before, ERASE let go before VDD reached 0) and at the erase level on the 100 us ramp at tt (1.152 V).
+Unchanged: no trip on the 10 ns loss (C5), and the store drained by the latch's fight on the slow ramps
+(C6: at tt the store is at 1.16 V when the 1 ms ramp trips, and the run stops at 376 us). The 300 us run
+at ss_cold stopped before its trip (this deck's pacers; not traced). The longest ramp that erased here is
+500 us at tt and ss_cold (nominal, ERASE held at the store's level, 0.78-1.0 V, under the plan's 1.15 V);
+with ERASE at or above 1.15 V until VDD reaches 0, 100 us at tt.
+
 ## Mismatch, one sample (outside the recorded target)
 
 `signoff sim signoff/crossings.toml ramps --corner ss_cold --samples 2 --out build/ramps_mm/ss_cold`, on
