@@ -17,17 +17,8 @@ FILEK read access and wake-up of the memory core (array, rowdec, 16 columns, ctr
 * refused_write_bits, bits of word 5 read at 22 ns that differ from P (a write while ARMED is low
 * leaves the word unchanged); pd_clock_bits, bits of word 5 read at 52 ns that differ from P (a clocked
 * write during PD changes nothing).
-* Power-down and the released bit lines (review of the first landing, RV-5): in PD the control turns
-* the precharge off and the lines float, drooping over microseconds to tens of mV as the cells leak
-* (the leak bench: 33 mV at ff_hot). This 11 ns PD stands for a long one: from 43 to 46 ns a bench
-* fixture (one kit NMOS 1/0.13 um from each line to VSS, gate from a PULSE behind 300 Ohm) empties
-* every line, and it is off 2 ns before PD falls, so the read at 52 ns, 4 ns after PD's release,
-* starts from lines the precharge must refill from 0 V. pd_pre_n_v is PRE_N at 42.9 ns (VDD: the
-* precharge off in PD); pd_bl_mv the highest line at 47.9 ns (near 0: nothing refills the lines
-* while PD is high; the fixture's gate edge leaves them some 45 mV below 0); t_bl_pre_ns from PD falling through VDD/2 until the slower of BL0 and BLB0
-* reaches 0.9 VDD (the refill, which the first CLK after PD must follow).
 * A run takes about 45 CPU-s (tt and ss_cold) for 5 cycles; this 6-cycle run (57 ns, 2,380 devices)
-* about a fifth more; with the PD fixture (2,460 devices) 71-74 s (tt, ss_cold, shared machine).
+* about a fifth more.
 * Serves the rows read_access (<= 5 ns), wakeup (<= 100 ns), refused_write and pd_clock (0 bits).
 .include cells/bitcell7.spice
 .include cells/array.spice
@@ -50,41 +41,6 @@ RPD pds PD 300
 * ARMED low for the first cycle (the refused write), high from 7.5 ns
 VAR ars 0 pwl(0 0 7.5n 0 7.6n {vdd})
 RAR ars ARMED 2k
-* the bench's discharge fixture, on only while PD is high (43-46 ns)
-VDIS diss 0 pwl(0 0 43n 0 43.1n {vdd} 46n {vdd} 46.1n 0)
-RDIS diss DIS 300
-XMD0 BL0 DIS VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMDB0 BLB0 DIS VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMD1 BL1 DIS VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMDB1 BLB1 DIS VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMD2 BL2 DIS VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMDB2 BLB2 DIS VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMD3 BL3 DIS VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMDB3 BLB3 DIS VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMD4 BL4 DIS VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMDB4 BLB4 DIS VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMD5 BL5 DIS VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMDB5 BLB5 DIS VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMD6 BL6 DIS VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMDB6 BLB6 DIS VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMD7 BL7 DIS VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMDB7 BLB7 DIS VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMD8 BL8 DIS VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMDB8 BLB8 DIS VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMD9 BL9 DIS VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMDB9 BLB9 DIS VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMD10 BL10 DIS VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMDB10 BLB10 DIS VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMD11 BL11 DIS VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMDB11 BLB11 DIS VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMD12 BL12 DIS VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMDB12 BLB12 DIS VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMD13 BL13 DIS VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMDB13 BLB13 DIS VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMD14 BL14 DIS VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMDB14 BLB14 DIS VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMD15 BL15 DIS VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMDB15 BLB15 DIS VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 VER ers 0 0
 RER ers ERASE 1k
 IBI VDD IBIAS 200n
@@ -215,7 +171,6 @@ XCq15 Q15 VSS cparasitic c=10f
 .ic v(xcol15.lq)=0 v(xcol15.lqb)={vdd}
 .ic v(xctrl.pdn_l)={vdd} v(xctrl.pdl)=0
 .ic v(BL0)={vdd} v(BLB0)={vdd} v(BL1)={vdd} v(BLB1)={vdd} v(BL2)={vdd} v(BLB2)={vdd} v(BL3)={vdd} v(BLB3)={vdd} v(BL4)={vdd} v(BLB4)={vdd} v(BL5)={vdd} v(BLB5)={vdd} v(BL6)={vdd} v(BLB6)={vdd} v(BL7)={vdd} v(BLB7)={vdd} v(BL8)={vdd} v(BLB8)={vdd} v(BL9)={vdd} v(BLB9)={vdd} v(BL10)={vdd} v(BLB10)={vdd} v(BL11)={vdd} v(BLB11)={vdd} v(BL12)={vdd} v(BLB12)={vdd} v(BL13)={vdd} v(BLB13)={vdd} v(BL14)={vdd} v(BLB14)={vdd} v(BL15)={vdd} v(BLB15)={vdd}
-.save v(PRE_N) v(BL0) v(BLB0) v(BL1) v(BLB1) v(BL2) v(BLB2) v(BL3) v(BLB3) v(BL4) v(BLB4) v(BL5) v(BLB5) v(BL6) v(BLB6) v(BL7) v(BLB7) v(BL8) v(BLB8) v(BL9) v(BLB9) v(BL10) v(BLB10) v(BL11) v(BLB11) v(BL12) v(BLB12) v(BL13) v(BLB13) v(BL14) v(BLB14) v(BL15) v(BLB15)
 .save v(CLK) v(PD) v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13) v(Q14) v(Q15)
 .control
 tran 0.5n 57n uic
@@ -615,84 +570,6 @@ let errs = e26 + e36 + e46 + e56
 echo "read_errors = $&errs"
 echo "refused_write_bits = $&e26"
 echo "pd_clock_bits = $&e56"
-meas tran pd_pre_n_v find v(PRE_N) at=42.9n
-let blv = vector(32)
-meas tran pb0 find v(BL0) at=47.9n
-meas tran pbb0 find v(BLB0) at=47.9n
-let blv[0] = pb0
-let blv[1] = pbb0
-meas tran pb1 find v(BL1) at=47.9n
-meas tran pbb1 find v(BLB1) at=47.9n
-let blv[2] = pb1
-let blv[3] = pbb1
-meas tran pb2 find v(BL2) at=47.9n
-meas tran pbb2 find v(BLB2) at=47.9n
-let blv[4] = pb2
-let blv[5] = pbb2
-meas tran pb3 find v(BL3) at=47.9n
-meas tran pbb3 find v(BLB3) at=47.9n
-let blv[6] = pb3
-let blv[7] = pbb3
-meas tran pb4 find v(BL4) at=47.9n
-meas tran pbb4 find v(BLB4) at=47.9n
-let blv[8] = pb4
-let blv[9] = pbb4
-meas tran pb5 find v(BL5) at=47.9n
-meas tran pbb5 find v(BLB5) at=47.9n
-let blv[10] = pb5
-let blv[11] = pbb5
-meas tran pb6 find v(BL6) at=47.9n
-meas tran pbb6 find v(BLB6) at=47.9n
-let blv[12] = pb6
-let blv[13] = pbb6
-meas tran pb7 find v(BL7) at=47.9n
-meas tran pbb7 find v(BLB7) at=47.9n
-let blv[14] = pb7
-let blv[15] = pbb7
-meas tran pb8 find v(BL8) at=47.9n
-meas tran pbb8 find v(BLB8) at=47.9n
-let blv[16] = pb8
-let blv[17] = pbb8
-meas tran pb9 find v(BL9) at=47.9n
-meas tran pbb9 find v(BLB9) at=47.9n
-let blv[18] = pb9
-let blv[19] = pbb9
-meas tran pb10 find v(BL10) at=47.9n
-meas tran pbb10 find v(BLB10) at=47.9n
-let blv[20] = pb10
-let blv[21] = pbb10
-meas tran pb11 find v(BL11) at=47.9n
-meas tran pbb11 find v(BLB11) at=47.9n
-let blv[22] = pb11
-let blv[23] = pbb11
-meas tran pb12 find v(BL12) at=47.9n
-meas tran pbb12 find v(BLB12) at=47.9n
-let blv[24] = pb12
-let blv[25] = pbb12
-meas tran pb13 find v(BL13) at=47.9n
-meas tran pbb13 find v(BLB13) at=47.9n
-let blv[26] = pb13
-let blv[27] = pbb13
-meas tran pb14 find v(BL14) at=47.9n
-meas tran pbb14 find v(BLB14) at=47.9n
-let blv[28] = pb14
-let blv[29] = pbb14
-meas tran pb15 find v(BL15) at=47.9n
-meas tran pbb15 find v(BLB15) at=47.9n
-let blv[30] = pb15
-let blv[31] = pbb15
-let pd_bl_mv = 1000*vecmax(blv)
-let v90 = 0.9*vh
-meas tran tbl0 when v(BL0)=$&v90 rise=1 from=48n
-meas tran tblb0 when v(BLB0)=$&v90 rise=1 from=48n
-let tblx = tbl0
-if tblb0 > tblx
-  let tblx = tblb0
-end
-let t_bl_pre_ns = (tblx - tpd)*1e9
-echo "pd_pre_n_v = $&pd_pre_n_v"
-echo "pd_bl_mv = $&pd_bl_mv"
-echo "t_bl_pre_ns = $&t_bl_pre_ns"
 rusage totcputime
 .endc
 .end

@@ -1,13 +1,14 @@
 FILEK leak bench: power-down current of every block at 85 C, armed and retaining its key
 * The state: the macro armed and in power-down, as it sits between top-up bursts. PD is high (the
-*   bit lines released: precharge and write drivers off, RV-5), CLK, EN, WE, A0..A3 and D0..D15 low,
+*   precharge and write drivers off, RV-5; the sense amplifier's pull-up pair still holds the higher
+*   line of each column at VDD, docs/failures.md item 100), CLK, EN, WE, A0..A3 and D0..D15 low,
 *   RST_N high, the logic's OSC_EN_L low and ARMED_L high (through topup_io's kit buffers, as in the
 *   macro), so the oscillator is stopped and the pump idle with its isolation switch open; VSTORE
 *   at 2 VDD (the pumped level, from 2.5 us; the top-up bursts keep it between the sag and armed levels,
 *   1.76-1.85 VDD, so 2 VDD is the leakier end); IBIAS 200 nA pushed into the pin from a bench supply
 *   through 100 kOhm (the bench's bias, as in the cmp bench); ERASE held by the erase driver itself.
 *   Where the driver trips with VDD in range (its trip above the corner's VDD at 85 C: ss, sf and fs
-*   at 1.08 V, in the runs of 2026-12-23), ERASE rises, the array erases and draws hundreds of uA:
+*   at 1.08 V, in the first runs of 2026-12-23, before the trip was lowered: item 96), ERASE rises, the array erases and draws hundreds of uA:
 *   erase_mv shows it, and the figures are then those of a macro erasing itself, not retaining.
 * Temperature: 85 C at every corner (the power-down row of the specification is at 85 C). signoff
 *   refuses a deck that sets its own temperature, so the rows on this bench say at = {temp = 85}
@@ -19,12 +20,12 @@ FILEK leak bench: power-down current of every block at 85 C, armed and retaining
 *   the oscillator (VDDO), the doubler (VDDD; VSTD) and topup_io (VDDT). The bit lines pass from
 *   the columns to the array through 0 V sources (VBLc, VBBc), so what the columns feed into the
 *   bit lines is counted with the array, as the review of the first landing (RV-5) counted a cell.
-* Start (tran uic, no operating point: with the released bit lines, whose level is set by nA of
+* Start (tran uic, no operating point: with the precharge off, the bit lines' level is set by nA of
 *   leakage both ways, the whole bench's operating point did not converge in 3 CPU-minutes at ff_hot,
 *   and a failed one would leave latches undefined): the memory is powered from t = 0 with every
 *   latch given its state (.ic): the array a checkerboard (cell r, c holds 1 where r + c is even, so
 *   every bit line faces eight 1s and eight 0s, the case where leakage sets the floating level both
-*   ways), the output latches 0, the PD latch 'in PD', PRE_N high; the released bit lines start at
+*   ways), the output latches 0, the PD latch 'in PD', PRE_N high; the bit lines start at
 *   50 mV and settle at their own level. The secure supply powers up from 0 (VDD, then VSTORE, as
 *   above): the erase driver's latches start from its own power-up (its start-up mode, then armed),
 *   the oscillator stopped, the doubler's switch open. The currents are the means over 30-40 us;
@@ -53,7 +54,7 @@ FILEK leak bench: power-down current of every block at 85 C, armed and retaining
 *                       refill; the model turns it into bursts with the measured burst charge)
 *   i_sum_ua            i_vdd_ua plus i_vstore_na, each counted once as drawn
 *   i_drift_na          the whole bench's current over 30-35 us less that over 35-40 us (settled)
-*   bl_lo_v, bl_hi_v    lowest and highest bit line at the end (where the released lines float)
+*   bl_lo_v, bl_hi_v    lowest and highest bit line at the end (the keeper's line near VDD, the other where leakage leaves it)
 *   cell_split_min_v    the smallest |q - qb| of the 16 cells of row 0 at the end (about VDD while
 *                       the array retains its data; near 0 if it was erased or lost)
 *   erase_mv, pre_n_v, cmp_v, swg_v  the state, checked: ERASE near 0, PRE_N high (precharge off),

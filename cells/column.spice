@@ -11,10 +11,12 @@
 * The sense amplifier is a cross-coupled latch directly on the bit lines (no isolation): SAE switches
 * its tail, the lower line is pulled to 0 and the cell's own data is restored through the open word
 * line. The output latch is set through PMOS pairs gated by the discharged line and SAE_N, so it only
-* changes in the latch phase of a read. In power-down (PRE_N and SAE_N high, WEN and SAE low) nothing
-* drives the bit lines: precharge, write stacks, SA tail and the SA's pull-up header are all off, so
-* the lines float at the level where the cells' leakage in and out balances (review of the first
-* landing, RV-5). No bias current: SAE's switch is the tail (a mirror-fed tail
+* changes in the latch phase of a read. In power-down the precharge is off (ctrl) and only the
+* sense amplifier's pull-up pair, a keeper, holds the higher line of each column at VDD: a header that
+* released the pair too (on only while SAE_N is low) left its source node floating between reads,
+* and the whole circuit stopped at the sense phase of a read at ss_cold and sf_cold (docs/failures.md,
+* item 100), so it is not taken (review of the first landing, RV-5: the array's leakage stays
+* pending). No bias current: SAE's switch is the tail (a mirror-fed tail
 * would need about 20 uA a column to latch in 1 ns, see the bias block's header).
 .subckt column BL BLB PRE_N SAE SAE_N WEN D Q ERASE VDD VSS
 * precharge and equalise: 16 cells' lines (about 12 fF) to VDD well inside the 20 MHz half period
@@ -34,13 +36,8 @@ XMN5 wb D VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u 
 XMN6 BL BLB st VSS sg13_lv_nmos w=1u l=0.25u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ SA pair
 XMN7 BLB BL st VSS sg13_lv_nmos w=1u l=0.25u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ SA pair
 XMN8 st SAE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ SA tail switch, shared by both sides
-XMP5 BL BLB sp VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ SA pull-up pair: holds the high line at VDD
-XMP6 BLB BL sp VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ SA pull-up pair
-* the pair's header, on only in the latch phase (SAE_N low): left on VDD, the pair is a keeper that
-* holds one line of every column at VDD once the precharge is off in PD, and that line then feeds
-* the off access devices of every cell holding 0 on its side (RV-5). Idle, the precharge holds both
-* lines; in a write the driven line needs no pull-up on the other, which stays precharged
-XMP14 sp SAE_N VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ 3x a pair device: adds little to the latch's pull-up
+XMP5 BL BLB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ SA pull-up pair: holds the high line at VDD
+XMP6 BLB BL VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ SA pull-up pair
 * output latch (lq = data, lqb): weak long-L inverters, overwritten by the set pairs in SAE
 XMN9 lq lqb VSS VSS sg13_lv_nmos w=0.15u l=0.4u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ weak latch: set pairs win by 4x
 XMP7 lq lqb VDD VDD sg13_lv_pmos w=0.15u l=0.4u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ weak latch

@@ -15,8 +15,7 @@
 *   PD falls makes a normal access: the precharge refills the lines from 0 V to 0.9 VDD in 0.25-0.56 ns
 *   after PD falls, over the corners: the access bench's t_bl_pre_ns).
 * Loads: WLEN 4 NAND3 inputs in rowdec and 40 um of wire (10 fF); PRE_N 48 precharge gates (50 fF) and
-*   100 um of wire (15 fF); SAE 16 tail switches (60 fF) plus wire; SAE_N 32 set-pair gates and
-*   16 SA pull-up headers (60 fF: the headers cost 0.10 ns of read access at tt, 0.16 ns at ss_cold);
+*   100 um of wire (15 fF); SAE 16 tail switches (60 fF) plus wire; SAE_N 32 set-pair gates (35 fF);
 *   WEN 32 write-stack gates (45 fF) plus wire.
 .subckt ctrl CLK EN WE PD ARMED WLEN PRE_N SAE SAE_N WEN VDD VSS
 * clock input: ckb and ck for the PD latch and the gate

@@ -144,12 +144,16 @@ Wall seconds a run in the run above (`-j 6` on 8 cores, so about the CPU time), 
 | bench | seconds a run | budget in the plan |
 |---|---|---|
 | snm | 0-1 | 5 s |
-| access | 49-57 (6 cycles: the refused write and the PD write added) | 2 min |
+| access | 49-57 (6 cycles: the refused write and the PD write added); 64-74 with the bit lines released in PD (sim4, one thread on a shared machine) | 2 min |
 | cellerase | 1-3 | - |
 | osc | 13-14 | 2 min |
 | doubler | 52-64 | - |
-| erasedrv | 170-184 (six runs a corner with run 6; the start-up mode adds 46 devices; CI run of the second session of 2026-12-23, 9 runs sharing 8 cores); 60-93 before | 2 min |
-| cmp | 45-73 | - |
+| erasedrv | 114-157 CPU-s with the lowered trip, its pacers and maximum step (sim4, items 96-97); 170-184 in the CI run of the second session of 2026-12-23 (9 runs sharing 8 cores) | 2 min |
+| cmp | 45-73; 80-115 with the sag level at VDD 1.00 V (sim4) | - |
+| handover | 27-34 (sim4) | - |
+| leak | 32-53; 101 at ss_cold (sim4, its first runs) | - |
+| doubler_shifter | 20-25 (sim4) | - |
+| arrayerase (drawn array, extracted) | about 90 a run; the whole array configuration (DRC 14 s, LVS and extraction 4 s each, ten bench runs) 15 CPU-minutes, 8 minutes wall at `-j 2` | - |
 | logic, flow | about 2 and 60 (first landing's figures) | - |
 | powercycle | 55-67 min wall a run at tt, ss_cold, ff_hot and sf_cold (CI3, ten runs side by side on 8 cores, 38,941-47,007 points); fs_hot cut off at 80 min; alone about 2,700 CPU-s at tt (nominal, docs/failures.md item 90) | 12 min at ss_cold |
 | active | 22 min wall at tt (CI3); 1,092 s alone (sim tt) | 2 min |

@@ -979,6 +979,21 @@ kick and no latch, so the only loop is the ring's negative feedback.
     the trip alone (erasedrv-guard); with the trip at 0.81-0.97 V it opens the switch in time here.
     CPU: 27-34 s a run.
 
+100. **The whole circuit with the lowered trip and the released bit lines stopped in 4 of 10 runs.**
+    `signoff sim signoff/filek.toml powercycle --corner C --samples 2` at the five corners (ten runs side
+    by side with other jobs, this session): ss_cold samples 1 and 2 and sf_cold sample 2 stopped at 4.05,
+    3.87 and 2.88 us ("timestep too small", cause unrecorded), each about 1 ns after CLK rose on a read,
+    in the sense phase, VDD up and ERASE at 0; ff_hot sample 2 stopped at 4.65 us on the first restore,
+    VDD at 0.909 V and ERASE falling through 0.66 V. Causes: (a) the sense amplifier's pull-up header
+    (item B2: on only while SAE_N is low) left the pair's source node floating between reads, a node
+    with no DC path at every access (RV-1's kind), switched onto VDD as SAE rises; (b) with the trip
+    lowered the driver lets go of ERASE at about 0.9 V of VDD at ff_hot, under the release pacer's 1.0 V
+    gate, so the 256 cells resolved in an unpaced step (item 90). Repair: the header is not taken (the
+    pair sits on VDD again, a keeper in power-down too: the array's leakage at ff_hot is then the 3,039
+    nA of item B2, not 2,556); the access bench's PD fixture (item B3) went with it; the release pacer
+    opens from 0.8 V of VDD. The precharge off in PD (ctrl) stays. Not rerun before the final CI: the
+    whole circuit with these two repairs (CI is its run).
+
 ## The drawn array
 
 Runs: "drawn" is `signoff run signoff/filek_array.toml --only drawn`; "extract" is `signoff extract
