@@ -99,8 +99,8 @@ lowered trip, the bit lines released in power-down); "pc4" is `signoff sim signo
 
 | row (specification) | limit | figure | run, corner | view |
 |---|---|---|---|---|
-| read_access | <= 5 ns | 1.91 to 3.12 ns over the five corners, worst at ss_cold | run | schematic |
-| wakeup | <= 100 ns | 5.86 to 7.07 ns, worst at ss_cold | run | schematic |
+| read_access | <= 5 ns | 1.91 to 3.12 ns over the five corners, worst at ss_cold (run); with the drawn array's wire loads and the precharge off in PD: 2.288 ns (tt), 3.108 ns (ss_cold) | run; sim4 | schematic |
+| wakeup | <= 100 ns | 5.86 to 7.07 ns, worst at ss_cold (run); 6.238 ns (tt), 7.058 ns (ss_cold) (sim4) | run; sim4 | schematic |
 | read_snm | mean-3 sigma >= 100 mV | 128.4 mV at fs_hot (worst) to 282.9 mV, 50 samples a corner | run | schematic |
 | osc_startup | <= 200 ns | 30.3 to 47.8 ns, worst at ss_cold | run | schematic |
 | driver_stability | <= 10 % | 10.8 (tt, log), 12.8 (ss_cold), 11.3 (ff_hot), 12.6 % (sf_cold, log); no figure at fs_hot (starts tripped) | sim2 erasedrv | schematic |
