@@ -178,22 +178,29 @@ times the budget; CI runs the ten powercycle runs side by side (a quarter more j
 
 What is built and run, and what is not, is listed in `signoff/pending` (one row per open item, with its
 best figure and reason), `docs/review.md` (the design-review findings, RV-1 to RV-14 included, and
-their status) and `docs/failures.md` (each design failure, its cause and fix). In short: every block is
-transistors and every transistor row has its bench; the block benches run at every corner; the erase
-driver is a second design with no floating node (RV-1) and a start-up mode that settles its reference
-while the pump charges the store, so that a cut soon after arming trips (docs/failures.md, items 81,
-83, 85); it misses some of its rows at the corners; the whole-circuit decks (`powercycle`, `active`) run on a bench host in d_cosim and their
-measurement refuses a run that stopped (RV-7, RV-13). Runs used to stop on a NaN that the kit's PSP model
-returns at a runaway Newton iterate where a latch or the oscillator flips inside a long step (RV-2,
-docs/failures.md items 55-61, 90); the decks now hold the step short there, and nominal runs at tt and
-the runs of CI3 at tt, ss_cold, ff_hot and sf_cold reached their end and show the main function: every
-cell equal before VDD reaches 0 at both cuts, and at tt (function_typical, both samples) the power-up
-words after the key and after its complement identical. Open: fs_hot (both runs cut off at the
-80-minute time-out; the erase driver starts tripped there), one bit at ff_hot sample 1, the erase
-driver's rail rows (ERASE released late on the restore, a peak of 1.32-1.45 V after the trip), and the
-CPU (four to five times the budget). Two of the
-four planted faults are written; the real-number model, the drawn array, the other two faults and the
-datasheet are not built.
+their status) and `docs/failures.md` (each design failure, its cause and fix). In short:
+
+- Every block is transistors and every transistor row has its bench; the block benches run at the
+  five corners, and at the crossings of the ranges outside CI (`docs/crossings.md`).
+- The erase driver (second design, no floating node, a start-up mode) has its trip lowered 45-70 mV
+  (docs/failures.md, item 96), so that it no longer starts tripped at fs_hot or trips on a supply step
+  inside the range; its bench now runs to its end at all five corners. Open: its trip on the 1 us
+  ramp (0.81-0.97 V against 0.95-1.05 V), overshoot, charge, the lowest rail while VDD falls, and its
+  release on the whole circuit's 0.5 us restore, which comes only above 1.08 V (rail_idle, item 98);
+  at the crossing ss_cold_hv it does not erase (C1); a 10 ns loss does not trip it (`docs/ramps.md`).
+- The secure supply's hand-overs have their benches: the pump enabled at a cut loses 6-51 mV of the
+  store before its switch opens (handover, RV-11), the switch's level shifter against a charged store
+  (doubler_shifter, RV-12), the comparator's sag level at VDD 1.00 V (RV-10).
+- Power-down: the precharge is off in PD; the leak bench prints each block's current at 85 C; the
+  array misses its 1.5 uA budget at ff_hot (3.0 uA), and the plan's budget leaves out blocks that the
+  bench measures (pending).
+- The array is drawn (`layout/array.py`), DRC and LVS clean, extracted, and its erase row met at five
+  corners (`signoff/filek_array.toml`); the whole-circuit decks take its extracted wiring as lumped
+  loads, not yet its extracted netlist (pending: whole-circuit-extracted).
+- The whole circuit runs on a bench host in d_cosim with pacers that keep the solver's step short at
+  the flips (RV-2), and erases at every corner where it has run; it costs four to five times its CPU
+  budget (sim-time). Three of the four planted faults are written (a circuit, the logic, the layout);
+  the real-number model, the fault that must move it, and the datasheet are not built.
 
 ## Layout of the repository
 
