@@ -12,12 +12,11 @@
 * PMOS has its well on its own source (no body effect); cell 2's hv half is a follower, so that
 * every cell current is one difference of mirror currents.
 * Trip: the hv PMOS XM1 (source VDD, gate VG) supplies the sink Ib (48 units, through the cascode
-* XKC) only while VDD > VG + Vsg(XM1) = P4 + [Vsg(XM1) - Vsg(XRP)] ~ 0.98 V at tt (DC): the
-* replica XRP, at XM1's W/L, hangs VG one hv Vsg below P4, so the bracket is n UT ln 48. Once
-* XM1 falls short, XDC (a follower from VDD, gate BX) holds DM at ~0.4 V; DMB (VDD domain,
-* threshold ~VDD - 0.3 V) sets, and DMR (DM above ~0.55 V) resets, a latch of two cross-coupled hv
-* inverters in the VSTORE domain (S1 = 1: tripped), reset-dominant, which holds its state with VDD
-* at 0 and no static current.
+* XKC) only while VDD > VG + Vsg(XM1) = P4 + [Vsg(XM1) - Vsg(XRP)] ~ 1.0 V at tt: the replica XRP
+* hangs VG one hv Vsg below P4. Once XM1 falls short, XDC (a follower from VDD, gate BX) holds DM at
+* ~0.4 V; DMB (VDD domain, threshold ~VDD - 0.3 V) sets, and DMR (DM above ~0.55 V) resets, a latch
+* of two cross-coupled hv inverters in the VSTORE domain (S1 = 1: tripped), reset-dominant, which
+* holds its state with VDD at 0 and no static current.
 * Erase level: the clamp XCL (hv PMOS, source on ERASE, gate VGE) sinks the charging current at
 * ERASE = VGE + Vsg(XCL), with VGE = P4 - Vsg(lv replica XRL): ERASE = P4 + [Vsg(hv) - Vsg(lv)] at
 * nearly the cells' densities, about a third cell's worth (1.16 V at tt).
@@ -97,11 +96,8 @@ XS2 P2 NBI VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
 * carries two units (XRP's and XRL's, exact) at twice XD2's width, so the density is the same
 XD3 K3 P2 P3 P3 sg13_hv_pmos w=0.3u l=3u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
 XD4 P4 P4 P3 P3 sg13_lv_pmos w=3u l=0.25u ng=2 ad=0.6p as=0.6p pd=6.4u ps=6.4u
-* replica of the detector XM1: VG = P4 - Vsg(hv) at one unit, W/L 2 (XM1's own W/L and length):
-* the trip is P4 + n UT ln 48. At W/L 10 (n UT ln 240, +0.74 mV/K) the DC trip was 1.09-1.10 V at
-* the hot corners: at fs_hot the driver started tripped with VDD in range, and on a restore it let
-* ERASE go only at about 1.10 V at tt and ff_hot (docs/failures.md, items 88 and 96)
-XRP VG VG P4 P4 sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+* replica of the detector XM1: VG = P4 - Vsg(hv) at one unit, W/L 10 (0.5 um long, as XM1)
+XRP VG VG P4 P4 sg13_hv_pmos w=5u l=0.5u ng=1 ad=0.9p as=0.9p pd=5.8u ps=5.8u
 XSG VG NBI VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
 * erase-level replica: VGE = P4 - Vsg(lv) at one unit, W/L 3.2 (about 2x a cell's lv density: sets
 * the level ~0.02 V lower; 0.8 um wide, not 0.6, with the bias of XRS above XRB, item 83)
@@ -150,7 +146,7 @@ XCw5b DNK VSS cparasitic c=0.5f
 * BX - Vgs ~ 0.45 V instead of VSS, so that DM swings little either side of the ~0.6 V where DMB
 * and XLR switch, at the trip and above all at the restore (the detector's lag on a 1 us ramp)
 XDC VDD BX DM VSS sg13_hv_nmos w=0.3u l=1u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
-* XM1: W/L 2 as XRP at 48x its current: 48x the density, +~0.14 V above P4 at tt (item 96);
+* XM1: W/L 2 against XRP's W/L 10 at 1/48 of its current: ~240x the density, +~0.19 V above P4;
 * both short (0.5 um) and XM1 at ~45 nA a square, near weak inversion like XRP, so that the replica
 * tracks (with XM1 at W/L 0.2, moderate inversion, the slow trip spread 0.90-1.24 V over the corners)
 XM1 DM VG VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
@@ -175,10 +171,7 @@ XCwr2 DMR VSS cparasitic c=0.5f
 * ramp was ~70 mV with reset at DMB's threshold). No static current in either state, both nodes
 * driven in both states; with VDD at 0 both inputs are low and the latch holds (tripped)
 XLR S1 DMR VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
-* XLS 2/0.5: with the lower trip DMB is only VDD, ~0.8 V, at the trip at ss_cold; at 1/0.5 it
-* pulled S1N down too little against XLPB (Vsg 1.9 V) and the bench's run 1 never tripped there
-* (item 96; item 88 saw the same with a full store); at 4/0.5 its gate slowed DMB (item 88)
-XLS S1N DMB VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 ad=0.4p as=0.4p pd=4.4u ps=4.4u
+XLS S1N DMB VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 XLPA S1 S1N VSTORE VSTORE sg13_hv_pmos w=0.3u l=3u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
 XLNA S1 S1N VSS VSS sg13_hv_nmos w=0.3u l=0.5u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
 XLPB S1N S1 VSTORE VSTORE sg13_hv_pmos w=0.3u l=3u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u

@@ -92,10 +92,7 @@ in the second session of 2026-12-23, on the erase driver with its start-up mode 
 item 85); "log" marks a figure that the deck printed in a sim whose 100 us run then stopped, which
 signoff voids (tt and sf_cold). "CI3" is CI on a clean clone of fb60e0d in the third session of 2026-12-23 (`.ci/run`: `signoff run
 signoff/filek.toml -j 10` on 8 cores, 80 minutes wall, SIGNOFF OPEN, spec 23 of 45 items passed); its
-powercycle figures were read from its run folders with benches/powercycle_measure.py. "sim4" is `signoff sim
-signoff/filek.toml BENCH --corner C --samples 0` in the fourth session of 2026-12-23 (the erase driver with the
-lowered trip, the bit lines released in power-down); "pc4" is `signoff sim signoff/filek.toml powercycle
---corner C --samples 2` in that session (both mismatch samples, as CI runs them).
+powercycle figures were read from its run folders with benches/powercycle_measure.py. "sim4" is `signoff sim signoff/filek.toml BENCH --corner C --samples 0` in the fourth session of 2026-12-23 (this erase driver, the precharge off in power-down, the drawn wire loads). "CI4" is CI on a clean clone of 757c5d4 in that session, with the candidate driver of items 96-101 (not taken).
 
 | row (specification) | limit | figure | run, corner | view |
 |---|---|---|---|---|
@@ -125,13 +122,13 @@ Block budgets from the plan and the project's own rows (same runs):
 | cmp: armed 2.00 V, sag 1.90 V within +-25 mV (cmp_armed_level, cmp_sag_level, and the 20-sample spreads at tt) | armed 1.995-1.998 V, sag 1.892-1.907 V (five corners); 3 sigma of 20 samples at tt 1.978-2.017 V and 1.877-1.915 V (run) |
 | cmp: <= 300 nA from VDD (cmp_current); tap lag <= 100 ns (cmp_tap_lag) | 166-262 nA; -2.8 to -2.6 ns (run) |
 | access bench: a write while ARMED is low, clocked writes during PD (refused_write, pd_clock) | 0 bits and 0 bits at every corner (run) |
-| erasedrv, second design with its start-up mode and the lowered trip (items 96-97): trip 0.95-1.05 V on 1 us and 100 us ramps (trip_window, trip_window_slow), and on a cut 2 us after VSTORE rises (run 6, no row yet) | 1 us: 0.897 (tt), 0.807 (ss_cold), 0.965 (ff_hot), 0.848 (sf_cold), 0.939 V (fs_hot); 100 us: 0.976, 0.924, 1.028, 0.933, 1.009 V; run 6: 0.907, 0.849, 0.978, 0.851, 0.957 V (sim4) |
-| erasedrv: ERASE 1.15-1.32 V while erasing (erase_level, erase_ceiling, erase_low) | settled 1.150-1.169 V; from a full store at most 1.177 V; lowest from trip + 200 ns 0.929-1.021 V (missed); after run 6's early cut 1.129-1.164 V (sim4) |
-| erasedrv: lowest erasing VSTORE <= 1.75 V (erase_headroom) | 1.242, 1.223, 1.570, 1.389, 1.551 V (sim4) |
-| erasedrv: <= 20 nA idle, <= 0.2 uA from VDD, <= 0.1 pC crowbar, <= 2.6 pC an erase, overshoot <= 10 % | 8.9-33.7 nA; 75-380 nA; 0.0013-0.0019 pC; 2.09-3.23 pC; 10.5-13.2 % (sim4) |
-| erasedrv: ERASE < 50 mV with VDD in range (erase_rail_idle), after a 1.32 -> 1.08 V step with VSTORE 2.64 V (erase_rail_step) | 0.4-1.9 mV, but 74.6 mV at ff_hot (released at about 1.08 V on the 1 us restore); step 0.4-4.0 mV at all five (sim4) |
+| erasedrv, second design with its start-up mode (RV-1): trip 0.95-1.05 V on 1 us and 100 us ramps (trip_window, trip_window_slow) | 1 us: 0.956 (tt), 0.861 (ss_cold), 1.031 (ff_hot), 0.890 V (sf_cold); 100 us: 1.034, 0.974, 1.094, 0.974 V; at fs_hot the driver starts tripped (sim4). A candidate with the trip 45-70 mV lower (docs/candidates/erasedrv_lowtrip.spice, items 96-101) met the slow trip at three corners and ran at fs_hot, but the whole circuit with it missed function_typical: not taken |
+| erasedrv: ERASE 1.15-1.32 V while erasing (erase_level, erase_ceiling, erase_low) | settled 1.153-1.171 V; from a full store at most 1.179 V; lowest from trip + 200 ns 0.919-1.026 V (missed) (sim4) |
+| erasedrv: lowest erasing VSTORE <= 1.75 V (erase_headroom) | 1.245, 1.231, 1.572, 1.392 V (sim4) |
+| erasedrv: <= 20 nA idle, <= 0.2 uA from VDD, <= 0.1 pC crowbar, <= 2.6 pC an erase, overshoot <= 10 % | 8.9-33.7 nA; 75-380 nA; 0.0013-0.0019 pC; 2.12-3.27 pC; 10.9-12.8 % (sim4) |
+| erasedrv: ERASE < 50 mV with VDD in range (erase_rail_idle), after a 1.32 -> 1.08 V step with VSTORE 2.64 V (erase_rail_step) | 1.4-2.0 mV at the cold corners but 1.2 V at tt and ff_hot (released only at about 1.10 V on the restore); step 1.9-4.0 mV, but 1.39 V at ff_hot (sim4) |
 | bitcell7: equalises with VDD at 1.0 V and ERASE 1.0 V (cell_erase) | 0.2-0.52 ns at every corner, 2 samples (run) |
-| handover: a cut with the pump still enabled, the store at the sag level: VSTORE as the switch opens >= 1.75 V (handover_store, RV-11) | 2.026 (tt), 1.826 (ss_cold), 2.223 (ff_hot), 1.876 (sf_cold), 1.929 V (fs_hot); store lost before the switch opens 6-51 mV (sim4) |
+| handover: a cut with the pump still enabled, the store at the sag level: VSTORE as the switch opens >= 1.75 V (handover_store, RV-11) | 2.044 (tt), 1.832 V (ss_cold), store lost before the switch opens 6-51 mV; fs_hot no figure (the driver starts tripped) (sim4) |
 | leak (85 C, armed, precharge off in PD): array <= 1.5 uA (leak_array), comparator and IBIAS <= 0.5 uA (leak_cmp_bias), erase driver <= 0.2 uA from VDD and <= 20 nA from VSTORE | array 430 nA (tt), 3,039 nA (ff_hot: missed); at sf_cold and fs_hot the array is equalised at the secure supply's power-up in this bench (pending); comparator and IBIAS 401-474 nA (met at all five); erase driver 143-380 nA and 15.3-37.4 nA (missed at tt and ff_hot); sum 4.12 uA at ff_hot before bursts with the lines fully released (sim4) |
 | doubler_shifter: the switch's level shifter against a charged store (RV-12, no limit in the plan) | closes in 0.25-0.54 ns, opens in 1.13-1.77 ns over the five corners, VDD 1.08 and 1.00 V (sim4) |
 | cmp: the sag level in volts at VDD 1.00 V (RV-10, printed) | 1.750-1.765 V, against the lowest erasing VSTORE of 1.22-1.57 V (sim4) |
@@ -148,7 +145,7 @@ Wall seconds a run in the run above (`-j 6` on 8 cores, so about the CPU time), 
 | cellerase | 1-3 | - |
 | osc | 13-14 | 2 min |
 | doubler | 52-64 | - |
-| erasedrv | 114-157 CPU-s with the lowered trip, its pacers and maximum step (sim4, items 96-97); 170-184 in the CI run of the second session of 2026-12-23 (9 runs sharing 8 cores) | 2 min |
+| erasedrv | 114-157 CPU-s with its pacers and maximum step (sim4 of the candidate of item 96, items 96-97); 170-184 in the CI run of the second session of 2026-12-23 (9 runs sharing 8 cores) | 2 min |
 | cmp | 45-73; 80-115 with the sag level at VDD 1.00 V (sim4) | - |
 | handover | 27-34 (sim4) | - |
 | leak | 32-53; 101 at ss_cold (sim4, its first runs) | - |
@@ -182,12 +179,12 @@ their status) and `docs/failures.md` (each design failure, its cause and fix). I
 
 - Every block is transistors and every transistor row has its bench; the block benches run at the
   five corners, and at the crossings of the ranges outside CI (`docs/crossings.md`).
-- The erase driver (second design, no floating node, a start-up mode) has its trip lowered 45-70 mV
-  (docs/failures.md, item 96), so that it no longer starts tripped at fs_hot or trips on a supply step
-  inside the range; its bench now runs to its end at all five corners. Open: its trip on the 1 us
-  ramp (0.81-0.97 V against 0.95-1.05 V), overshoot, charge, the lowest rail while VDD falls, and its
-  release on the whole circuit's 0.5 us restore, which comes only above 1.08 V (rail_idle, item 98);
-  at the crossing ss_cold_hv it does not erase (C1); a 10 ns loss does not trip it (`docs/ramps.md`).
+- The erase driver (second design, no floating node, a start-up mode) misses several of its rows: its
+  trip is above 1.08 V at fs_hot (it starts tripped there), lags on the 1 us ramp, and on the whole
+  circuit's 0.5 us restore lets ERASE go only above 1.08 V (rail_idle, item 98); at the crossing
+  ss_cold_hv it does not erase (C1); a 10 ns loss does not trip it (`docs/ramps.md`). A candidate with
+  the trip lowered 45-70 mV (items 96-101) mended fs_hot but the whole circuit with it came up with 4
+  bits data-dependent at tt: not taken. Its bench now runs to its end at four corners (item 97).
 - The secure supply's hand-overs have their benches: the pump enabled at a cut loses 6-51 mV of the
   store before its switch opens (handover, RV-11), the switch's level shifter against a charged store
   (doubler_shifter, RV-12), the comparator's sag level at VDD 1.00 V (RV-10).

@@ -241,6 +241,10 @@ first, since at those crossings the macro does not erase or erases all the time.
 
 ## The erase driver again, with the lowered trip (design failures, item 96)
 
+This is the candidate driver of items 96-101 (docs/candidates/erasedrv_lowtrip.spice), which was not taken:
+the whole circuit with it missed function_typical at tt (item 101). The table above is the driver in
+cells/erasedrv.spice.
+
 After the run above the erase driver's trip was lowered 45-70 mV (docs/failures.md, items 96-97: XRP at
 XM1's W/L, the latch's set device doubled; the erasedrv bench's pacers and maximum step). Its four
 crossings were run again, in the fourth session of 2026-12-23: `make build/crossings/erasedrv_C.sim` for

@@ -994,6 +994,32 @@ kick and no latch, so the only loop is the ring's negative feedback.
     opens from 0.8 V of VDD. The precharge off in PD (ctrl) stays. Not rerun before the final CI: the
     whole circuit with these two repairs (CI is its run).
 
+101. **CI with the lowered trip: fs_hot runs through, but function_typical misses 4 bits at tt; the trip
+    is not taken.** CI on a clean clone of 757c5d4 (`.ci/run`, the lowered trip of item 96, the header
+    of item 100 taken out, the release pacer from 0.8 V): 3 passed, 1 failed; filek_array SIGNOFF PASS;
+    filek SIGNOFF FAIL on one row not on the pending list: function_typical, 4 bits at tt sample 1 (0 at
+    sample 2). Powercycle figures (benches/powercycle_measure.py in the runs' folders; sample 1 / 2):
+    tt t_arm 1.865 / 1.881 us, arm margin +108.1 / +117.5 mV, 0 errors, t_erase -0.656 / -0.741 us,
+    rail_idle 5.0 / 1,276 mV, rail_peak 1.210 / 1.365 V, diff_bits 4 / 0; ff_hot 1.335 / 1.286 us,
+    +102.0 / +117.6 mV, 0 errors, -0.609 / -0.732 us, rail_idle 5.6 / 1,279 mV, rail_peak 1.317 /
+    1.409 V, diff_bits 0 / 1; fs_hot (for the first time to its end) 2.035 / 2.835 us, +94.8 / +98.3 mV,
+    0 errors, -0.848 / -0.838 us, rail_idle 3.8 / 1,318 mV, rail_peak 1.247 / 1.340 V, diff_bits 0 / 0;
+    ss_cold and sf_cold, all four runs, stopped 1.7-2.2 ns after CLK rose on a read (the sense phase),
+    after 27-72 reads (2.90-7.62 us), "timestep too small", cause unrecorded: not the header of item
+    100, then, or not it alone; in CI3 the same corners ran through, so the precharge driver's change
+    for PD (ctrl), the doubled bit- and word-line loads (the drawn array's extraction) or the erase
+    driver made a sense latch's flip fall inside one step there. What the samples show: where ERASE
+    let go below 1.08 V on the restores (rail_idle under 6 mV: tt, ff_hot and fs_hot sample 1) the rail
+    rows are met, and at tt sample 1 four cells came up one way after the key and the other after its
+    complement, although every cell was equal before VDD reached 0 at both cuts (t_erase -0.656 us):
+    so a release at a lower VDD let those cells resolve by what was left of the data rather than by
+    their mismatch; not traced (the residual split after the erase was 0.56 uV). Decision: the earlier
+    driver goes back into cells/erasedrv.spice (the lowered one is docs/candidates/erasedrv_lowtrip.spice),
+    since the main function at the typical corner outweighs fs_hot, which stays pending; the bench's
+    pacers and maximum step (item 97), the ctrl change and the wire loads stay. Open: why an early
+    release leaves data (a restore that holds ERASE until VDD is up, with a release threshold of its own
+    below 1.08 V, is the next attempt) and a read pacer for the cold corners' sense phase.
+
 ## The drawn array
 
 Runs: "drawn" is `signoff run signoff/filek_array.toml --only drawn`; "extract" is `signoff extract

@@ -121,6 +121,10 @@ of the README's results).
 
 ## Again with the lowered trip (design failures, item 96)
 
+This is the candidate driver of items 96-101 (docs/candidates/erasedrv_lowtrip.spice), which was not taken:
+the whole circuit with it missed function_typical at tt (item 101). The results above are the driver in
+cells/erasedrv.spice.
+
 `make ramps` again in the fourth session of 2026-12-23, after the erase driver's trip was lowered (XRP
 at XM1's W/L, the latch's set device doubled; the deck unchanged), both corners side by side on a loaded
 machine (tt 267 CPU-s, ss_cold 92 CPU-s):
