@@ -195,8 +195,10 @@ their status) and `docs/failures.md` (each design failure, its cause and fix). I
   corners (`signoff/filek_array.toml`); the whole-circuit decks take its extracted wiring as lumped
   loads, not yet its extracted netlist (pending: whole-circuit-extracted).
 - The whole circuit runs on a bench host in d_cosim with pacers that keep the solver's step short at
-  the flips (RV-2), and erases at every corner where it has run; it costs four to five times its CPU
-  budget (sim-time). Three of the four planted faults are written (a circuit, the logic, the layout);
+  the flips (RV-2); in CI3 it ran through and erased at tt, ss_cold, ff_hot and sf_cold; on the final
+  deck (precharge off in PD, the drawn wire loads) runs at ss_cold and sf_cold stop at reads, and in
+  one sf_cold sample the erase driver tripped with VDD in range (docs/failures.md items 101-102, not
+  traced); it costs four to five times its CPU budget (sim-time). Three of the four planted faults are written (a circuit, the logic, the layout);
   the real-number model, the fault that must move it, and the datasheet are not built.
 
 ## Layout of the repository
