@@ -1022,14 +1022,14 @@ kick and no latch, so the only loop is the ring's negative feedback.
 
 102. **With the earlier driver back, the cold corners still stop.** `signoff sim signoff/filek.toml
     powercycle --corner C --samples 2` on the final deck (this driver, the precharge off in PD, the drawn
-    wire loads, the release pacer from 0.8 V), ss_cold and sf_cold: three of four runs stopped ("timestep
+    wire loads, the release pacer from 0.8 V), ss_cold and sf_cold: all four runs stopped ("timestep
     too small"): ss_cold sample 1 at 3.85 us, 2.0 ns after CLK rose on a read (as in CI4); ss_cold sample 2
     at 3.74 us and sf_cold sample 2 at 2.84 us with ERASE at 1.25-1.27 V and VDD at 1.08 V: in sf_cold
     sample 2 ERASE began to rise at 2.568 us, just after arming, with VDD steady at 1.08 V, so the driver
     tripped with VDD in range in that mismatch sample (in CI3, with the precharge on in PD, the estimated
     wire loads and the release pacer from 1.0 V, all four ran through). So the read stops of item 101 are
     not the candidate driver's alone; which of the three changes moves them, and why the driver trips at
-    sf_cold sample 2, is not traced. sf_cold sample 1 was still running at the end of the session.
+    sf_cold sample 2, is not traced. sf_cold sample 1 stopped at 9.43 us, 1.9 ns after CLK rose on its 93rd read.
 
 ## The drawn array
 
