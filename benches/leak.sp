@@ -1,7 +1,7 @@
 FILEK leak bench: power-down current of every block at 85 C, armed and retaining its key
 * The state: the macro armed and in power-down, as it sits between top-up bursts. PD is high (the
-*   precharge and write drivers off, RV-5; the sense amplifier's pull-up pair still holds the higher
-*   line of each column at VDD, docs/failures.md item 100), CLK, EN, WE, A0..A3 and D0..D15 low,
+*   write drivers off; the precharge and the sense amplifier's pull-up pair still hold the lines at
+*   VDD: the precharge's PD change was not kept, docs/failures.md items 100-103; RV-5), CLK, EN, WE, A0..A3 and D0..D15 low,
 *   RST_N high, the logic's OSC_EN_L low and ARMED_L high (through topup_io's kit buffers, as in the
 *   macro), so the oscillator is stopped and the pump idle with its isolation switch open; VSTORE
 *   at 2 VDD (the pumped level, from 2.5 us; the top-up bursts keep it between the sag and armed levels,

@@ -85,17 +85,16 @@ Rpace1 pace1 0 1meg
 Bpace2 0 pace2 I = v(pace_en) * min(1, max(0, 2*v(VDD) - 1)) * 1m * cos(2.0943951e9 * time)
 Cpace2 pace2 0 1p
 Rpace2 pace2 0 1meg
-* the release pacer: while ERASE is between 0.05 and 1.1 V with VDD above 0.8 V (the erase rail
-* released on a restore; 0.8 V and not 1.0 V since the erase driver's trip was lowered: at ff_hot it
-* lets go at about 0.9 V, and a run stopped there unpaced, design failures item 100), the same pair at 5 GHz holds the step under about 30 ps (period / 6.7 at
+* the release pacer: while ERASE is between 0.05 and 1.1 V with VDD above 1.0 V (the erase rail
+* released on a restore; opened from 0.8 V for a candidate driver that let go lower, items 100-103), the same pair at 5 GHz holds the step under about 30 ps (period / 6.7 at
 * this amplitude, bare deck): as the rail lets go, the 256 cells and 16 latches, equal until then,
 * resolve at once, each a latch whose flip the step must not outrun (two mismatch samples at tt
 * stopped there, at 5.31 and 9.09 us, with steps of 0.03-0.23 ns: design failures, item 90). The
 * window lasts a few ns a restore; it also opens when a trip comes above 1.0 V.
-Brel1 0 rel1 I = u(v(erase)-0.05) * u(1.1-v(erase)) * u(v(VDD)-0.8) * 1m * sin(3.1415927e10 * time)
+Brel1 0 rel1 I = u(v(erase)-0.05) * u(1.1-v(erase)) * u(v(VDD)-1.0) * 1m * sin(3.1415927e10 * time)
 Crel1 rel1 0 1p
 Rrel1 rel1 0 1meg
-Brel2 0 rel2 I = u(v(erase)-0.05) * u(1.1-v(erase)) * u(v(VDD)-0.8) * 1m * cos(3.1415927e10 * time)
+Brel2 0 rel2 I = u(v(erase)-0.05) * u(1.1-v(erase)) * u(v(VDD)-1.0) * 1m * cos(3.1415927e10 * time)
 Crel2 rel2 0 1p
 Rrel2 rel2 0 1meg
 * the host's timer lines (benches/powercycle_host.sv says why): line k returns req k to ack k, so that

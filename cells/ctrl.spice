@@ -3,17 +3,14 @@
 * An access starts on CLK rising: cg = CLK and not PD (PD latched while CLK is low, so PD moving while
 * CLK is high makes no runt pulse); a delay chain on cg gives the sense tap ts and the pulse end te_n.
 *   WLEN  = cg . te_n . EN           (word-line pulse, 3.5 ns at ss_cold)
-*   PRE_N = WLEN + PD, buffered      (precharge off, PMOS gates high, while the pulse runs and in PD:
-*                                     the bit lines float in power-down, RV-5)
+*   PRE_N = WLEN, buffered           (precharge off, PMOS gates high, while the pulse runs)
 *   SAE   = WLEN . ts . not WE       (read only: latch when the bit lines have split)
 *   WEN   = WLEN . WE . ARMED        (write only, and only once ARMED: the write lockout)
 * EN, WE, A and D are sampled by the pulse: set up before CLK rises, held until the pulse ends.
 * Ports (in order, all VDD domain): CLK EN WE PD ARMED (inputs), WLEN PRE_N SAE SAE_N WEN (outputs),
 *   VDD VSS.
-* Budget (the plan, section Blocks): access <= 4 ns at ss_cold; wake <= 50 ns (PD gates the clock and
-*   releases the bit lines; PD falling turns the precharge back on at once, and the first CLK after
-*   PD falls makes a normal access: the precharge refills the lines from 0 V to 0.9 VDD in 0.25-0.56 ns
-*   after PD falls, over the corners: the access bench's t_bl_pre_ns).
+* Budget (the plan, section Blocks): access <= 4 ns at ss_cold; wake <= 50 ns (PD only gates the clock:
+*   nothing restarts, the first CLK after PD falls makes a normal access).
 * Loads: WLEN 4 NAND3 inputs in rowdec and 40 um of wire (10 fF); PRE_N 48 precharge gates (50 fF) and
 *   100 um of wire (15 fF); SAE 16 tail switches (60 fF) plus wire; SAE_N 32 set-pair gates (35 fF);
 *   WEN 32 write-stack gates (45 fF) plus wire.
@@ -78,18 +75,8 @@ XMPp2 pn d13 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.8
 XMPp3 pn EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XMNp4 WLEN pn VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ WLEN driver: 4 NAND3 inputs (5 fF) and 10 fF of wire
 XMPp4 WLEN pn VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* PRE_N driver = NAND(pn, pdb): high (precharge off) while the pulse runs, and also while PD is high,
-* so that in power-down the bit lines float and leak down instead of feeding every cell's off access
-* device from VDD (review of the first landing, RV-5: 12.2 of a cell's 19.4 nA at ff_hot came in
-* from the bit line held at VDD). pdb is the PD pin itself (not the CLK-latched copy), inverted: the
-* precharge turns back on as soon as PD falls, so the lines are full before the first CLK after it
-XMNp5 PRE_N pn xp5 VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ PRE_N driver: two in series at 2x the old 1.5u, 65 fF in about 0.15 ns
-XMNp6 xp5 pdb VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-XMPp5 PRE_N pn VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ the access edge: unchanged
-XMPp6 PRE_N pdb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ holds PRE_N high in PD (no timing)
-* pdb = not PD: drives the two NAND gates above (about 9 fF) in about 0.1 ns
-XMNpd pdb PD VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ PD pin inverter
-XMPpd pdb PD VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+XMNp5 PRE_N pn VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ PRE_N driver: 65 fF in about 0.15 ns
+XMPp5 PRE_N pn VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 * sense enable SAE = WLEN . d6 . not WE
 XMNs0 rd WE VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ read = not WE
 XMPs0 rd WE VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u

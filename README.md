@@ -129,7 +129,7 @@ Block budgets from the plan and the project's own rows (same runs):
 | erasedrv: ERASE < 50 mV with VDD in range (erase_rail_idle), after a 1.32 -> 1.08 V step with VSTORE 2.64 V (erase_rail_step) | 1.4-2.0 mV at the cold corners but 1.2 V at tt and ff_hot (released only at about 1.10 V on the restore); step 1.9-4.0 mV, but 1.39 V at ff_hot (sim4) |
 | bitcell7: equalises with VDD at 1.0 V and ERASE 1.0 V (cell_erase) | 0.2-0.52 ns at every corner, 2 samples (run) |
 | handover: a cut with the pump still enabled, the store at the sag level: VSTORE as the switch opens >= 1.75 V (handover_store, RV-11) | 2.044 (tt), 1.832 V (ss_cold), store lost before the switch opens 6-51 mV; fs_hot no figure (the driver starts tripped) (sim4) |
-| leak (85 C, armed, precharge off in PD): array <= 1.5 uA (leak_array), comparator and IBIAS <= 0.5 uA (leak_cmp_bias), erase driver <= 0.2 uA from VDD and <= 20 nA from VSTORE | array 430 nA (tt), 3,039 nA (ff_hot: missed); at ss_cold, sf_cold and fs_hot (85 C, 1.08 V) the erase driver trips and the array erases (441-798 uA); comparator and IBIAS 401-474 nA (met at all five); erase driver 134-380 nA and 23-1,123 nA (missed); sum 4.12 uA at ff_hot before bursts with the lines fully released (sim4) |
+| leak (85 C, armed; figures with the precharge off in PD, which was not kept): array <= 1.5 uA (leak_array), comparator and IBIAS <= 0.5 uA (leak_cmp_bias), erase driver <= 0.2 uA from VDD and <= 20 nA from VSTORE | array 430 nA (tt), 3,039 nA (ff_hot: missed); at ss_cold, sf_cold and fs_hot (85 C, 1.08 V) the erase driver trips and the array erases (441-798 uA); comparator and IBIAS 401-474 nA (met at all five); erase driver 134-380 nA and 23-1,123 nA (missed); sum 4.12 uA at ff_hot before bursts with the lines fully released (sim4) |
 | doubler_shifter: the switch's level shifter against a charged store (RV-12, no limit in the plan) | closes in 0.25-0.54 ns, opens in 1.13-1.77 ns over the five corners, VDD 1.08 and 1.00 V (sim4) |
 | cmp: the sag level in volts at VDD 1.00 V (RV-10, printed) | 1.750-1.765 V, against the lowest erasing VSTORE of 1.22-1.57 V (sim4) |
 | array_erase (drawn array, extracted; its own configuration signoff/filek_array.toml): every cell equal within 10 ns of ERASE reaching 1.15 V | 0 ns at every corner and both samples: the cells are equal before the pin reaches 1.15 V (0.31-0.73 ns after it crosses half the level); DRC clean, LVS match, 5,194 um2, 1,106 fF of wiring (sim4 of the array configuration, `signoff run signoff/filek_array.toml -j 2`: SIGNOFF PASS) |
@@ -188,17 +188,17 @@ their status) and `docs/failures.md` (each design failure, its cause and fix). I
 - The secure supply's hand-overs have their benches: the pump enabled at a cut loses 6-51 mV of the
   store before its switch opens (handover, RV-11), the switch's level shifter against a charged store
   (doubler_shifter, RV-12), the comparator's sag level at VDD 1.00 V (RV-10).
-- Power-down: the precharge is off in PD; the leak bench prints each block's current at 85 C; the
-  array misses its 1.5 uA budget at ff_hot (3.0 uA), and the plan's budget leaves out blocks that the
-  bench measures (pending).
+- Power-down: the leak bench prints each block's current at 85 C; the array misses its 1.5 uA budget at
+  ff_hot (3.0-3.4 uA), and the plan's budget leaves out blocks that the bench measures (pending); the
+  precharge off in PD was tried and not kept (docs/failures.md items 100-103).
 - The array is drawn (`layout/array.py`), DRC and LVS clean, extracted, and its erase row met at five
-  corners (`signoff/filek_array.toml`); the whole-circuit decks take its extracted wiring as lumped
-  loads, not yet its extracted netlist (pending: whole-circuit-extracted).
+  corners (`signoff/filek_array.toml`); the whole-circuit decks keep the estimated wire loads (the
+  drawn values were tried and not kept, items 101-103) and not yet its extracted netlist (pending:
+  whole-circuit-extracted).
 - The whole circuit runs on a bench host in d_cosim with pacers that keep the solver's step short at
-  the flips (RV-2); in CI3 it ran through and erased at tt, ss_cold, ff_hot and sf_cold; on the final
-  deck (precharge off in PD, the drawn wire loads) runs at ss_cold and sf_cold stop at reads, and in
-  one sf_cold sample the erase driver tripped with VDD in range (docs/failures.md items 101-102, not
-  traced); it costs four to five times its CPU budget (sim-time). Three of the four planted faults are written (a circuit, the logic, the layout);
+  the flips (RV-2); in CI3 it ran through and erased at tt, ss_cold, ff_hot and sf_cold, and this deck is CI3's
+  again; with the precharge off in PD and the drawn wire loads, runs at ss_cold and sf_cold stopped at
+  reads and tt sample 1 came up with a data-dependent bit (docs/failures.md items 101-103, not traced); it costs four to five times its CPU budget (sim-time). Three of the four planted faults are written (a circuit, the logic, the layout);
   the real-number model, the fault that must move it, and the datasheet are not built.
 
 ## Layout of the repository

@@ -1031,6 +1031,19 @@ kick and no latch, so the only loop is the ring's negative feedback.
     not the candidate driver's alone; which of the three changes moves them, and why the driver trips at
     sf_cold sample 2, is not traced. sf_cold sample 1 stopped at 9.43 us, 1.9 ns after CLK rose on its 93rd read.
 
+103. **The final deck of items 101-102 also missed function_typical at tt; the whole circuit goes back
+    to CI3's deck.** `signoff sim signoff/filek.toml powercycle --corner tt --samples 2` on it (the
+    earlier driver, the precharge off in PD, the drawn wire loads, the release pacer from 0.8 V):
+    sample 1 diff_bits 1, rail_idle 5.0 mV, t_erase -0.714 us, rail_peak 1.216 V; sample 2 diff_bits 0,
+    rail_idle 1,276 mV, t_erase -0.793 us. So the data-dependent bit of item 101 comes with the deck,
+    not the candidate driver: in both, sample 1 let ERASE go below 1.08 V on its restores (rail_idle
+    ~5 mV) and some cell then came up by its old data. With no time left for a run, the whole circuit
+    goes back to CI3's deck, which passed function_typical at tt (0 and 0 bits) and ran through at the
+    cold corners: the precharge's PD change (ctrl) and the drawn wire loads (array_wireload back at
+    the estimates) are not kept, and the release pacer opens from 1.0 V again. This final commit was not
+    run (neither CI nor a powercycle run). Open: why a release below 1.08 V leaves data in a cell (the
+    erasure's main question now), the precharge off in PD (RV-5), the drawn loads in the whole circuit.
+
 ## The drawn array
 
 Runs: "drawn" is `signoff run signoff/filek_array.toml --only drawn`; "extract" is `signoff extract

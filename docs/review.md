@@ -43,7 +43,7 @@ status. The corners issue takes RV-4 to RV-6 and RV-9 to RV-14 where this table 
 | RV-2 the whole circuit's simulation is fragile beyond the erase driver | the recorded solver study (docs/failures.md, "The solver study" and "Where the NaN comes from", items 55-61): settings against time reached and points per us on the supply deck, the whole deck and the lone oscillator; accuracy against reltol 1e-4 on the doubler bench | partial: the cause is found (items 55-61, 90): with a step much longer than the gates' own time constants, the implicit step of a latch or of the oscillator's kick loop folds, Newton takes an iterate near 1e9 V, the kit's PSP model returns a NaN and ngspice retries from it. The decks now hold the step short where flips come: a pump pacer (under 0.28 ns while OSC_EN is high and VDD up; the secure-supply reproducer stopped 0 of 16 times at 0.35 ns against 13 of 16 at 1 ns) and a release pacer (under 30 ps while ERASE is released, where the cells resolve); with them every powercycle run of the third session's CI at tt, ss_cold, ff_hot and sf_cold (eight runs) and the active bench ran to their end (before the release pacer the two tt samples had stopped at the release: item 90); fs_hot's two runs were cut off at the time-out, not stopped; an oscillator whose flips survive a 1 ns step is not found (item 84; a trial ring ran 0 of 12 at 1 ns but overlapped its phases); pending: whole-circuit-stall |
 | RV-3 the whole-circuit run is several times over its CPU budget | the README's CPU table, per bench, from the runs named there | partial: the schedule is cut in the bench (a bench host waits for ARMED; 96 accesses at the access bench's 10 ns cycle; off times 1.2 us); KLU and trtol 7 in both whole-circuit decks (item 86); a whole powercycle run now costs about 45 CPU-minutes at tt alone (41,199 points, 2,676 CPU-s, nominal) and took 55-67 minutes wall in the third session's CI (ten side by side on 8 cores), four to five times its 12-minute budget; the active bench 22 minutes wall; that CI took 80 minutes against 30 (pending: sim-time) |
 | RV-4 rail_idle measured on too narrow a window; the second review's case 5 unanswered | `powercycle`'s measurement: rail_idle_mv over every point with VDD at or above min(1.08 V, VDD) less 5 mV, whole run (its unit tests); the erasedrv bench's run 5: VSTORE 2.64 V, VDD stepped from 1.32 to 1.08 V and held, rail_step_mv (row erase_rail_step) | partial: the window is repaired in the measurement, and in the whole circuit it shows ERASE let go only above 1.08 V on the 0.5 us restore (rail_idle 1.2-1.3 V, CI3; docs/failures.md item 98; pending); case 5 (erase_rail_step) fails at ff_hot (1.39 V) and fs_hot (starts tripped); a candidate with the trip lowered met it at all five (item 96) but was not taken (item 101) |
-| RV-5 the array leaks more than the power-down row allows at ff_hot | bit lines released in PD; a leak bench at 85 C at every corner; the model's pd_current at ff_hot | partial: the precharge is off in PD (ctrl); a header that also released the sense amplifier's pull-up pair left a floating node and stopped the whole circuit at reads, so the pair still holds one line of each column at VDD (docs/failures.md, items B1-B2, 100); the `leak` bench prints every block's current at 85 C at the five corners: the array 3,039 nA at ff_hot against the plan's 1.5 uA (2,556 nA with the lines fully released), 430 nA at tt; the leak bench's sum 4.12 uA at ff_hot before bursts with the lines released; the cell is not re-sized (two sizings failed cell_erase at the cold corners, item B7); the model's pd_current is not built (the model issue); pending: leak rows |
+| RV-5 the array leaks more than the power-down row allows at ff_hot | bit lines released in PD; a leak bench at 85 C at every corner; the model's pd_current at ff_hot | partial: the precharge off in PD (ctrl) was built and measured (docs/failures.md items B1-B2), but not kept: a header that also released the sense amplifier's pull-up pair left a floating node (item 100), and with the precharge change and the drawn wire loads the whole circuit missed function_typical at tt and stopped at reads at the cold corners (items 101-103); the `leak` bench prints every block's current at 85 C at the five corners: the array 3,039 nA at ff_hot against the plan's 1.5 uA (2,556 nA with the lines fully released), 430 nA at tt; the leak bench's sum 4.12 uA at ff_hot before bursts with the lines released; the cell is not re-sized (two sizings failed cell_erase at the cold corners, item B7); the model's pd_current is not built (the model issue); pending: leak rows |
 | RV-6 the comparator's reference settles too slowly to arm in time | `powercycle` rows arming and arm_level at every corner | pending (the corners issue; the whole run does not reach arming yet) |
 | RV-7 a run that stops early still prints figures | `powercycle`'s measurement (benches/powercycle_measure.py, the bench's post) prints no figure and exits non-zero unless the run reached its stop time and every read the host made is in it; unit tests with a cut-off run and one cut off after its last read | covered: the unit tests, and the real runs at tt that stopped (`make sim`: "no figure: the run stopped at 1.0317 us of 27.5000 us") |
 | RV-8 the newcomer's command (`make sim`) does not work | `make sim` prints every figure | covered: `make sim` (nominal tt, the deck with both pacers) ran to its end in the third session of 2026-12-23 in about 47 minutes and printed every figure: t_arm 1.866 us, arm margin +116.7 mV, errors 0, t_erase -0.780 us, rail_idle 1,267 mV, rail_peak 1.365 V, diff_bits 0 |
