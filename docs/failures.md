@@ -1044,6 +1044,24 @@ kick and no latch, so the only loop is the ring's negative feedback.
     run (neither CI nor a powercycle run). Open: why a release below 1.08 V leaves data in a cell (the
     erasure's main question now), the precharge off in PD (RV-5), the drawn loads in the whole circuit.
 
+104. **The differing bit of items 101 and 103 is not data: the two restores of one run let ERASE go at
+    different VDD.** Read from the raw waveforms of item 103's run at tt (`signoff sim
+    signoff/filek.toml powercycle --corner tt --samples 2`, run folders' powercycle.raw, VDD, ERASE and
+    VSTORE; the read words decoded as benches/powercycle_measure.py does). Sample 1: the differing bit
+    is word 13, bit 2; the key holds a 1 there and the cell came up 0 after the key and 1 after the
+    complement, i.e. against its last data both times. Before either restore every cell was equal
+    within 0.7 uV (resid1_mv, resid2_mv), so no cell carried data into the restore. What differed is
+    the restore: ERASE fell through 0.6 V at VDD 0.949 V on the first restore and at 0.906 V on the
+    second (VSTORE at the restore's start 2.174 and 2.099 V); in sample 2, with no differing bit, at
+    1.182 and 1.174 V. A cell whose offset is set by its threshold mismatch at one overdrive and by
+    its gain mismatch at another can prefer a different state at two release levels 43 mV apart, and
+    with 256 cells one such cell in a run is to be expected. So the main function needs a release at
+    the same VDD on every restore (within a few mV, whatever VSTORE and the off time), and the
+    erasure row needs it below 1.08 V: the present driver's release follows VSTORE-fed bias and the
+    detector's slow DM node (item 98). Repair: not made in this item; the erase driver's restore is
+    being redesigned for a release that is fast and carries no state from before the cut (a
+    helper's branch this session, section below if taken).
+
 ## The drawn array
 
 Runs: "drawn" is `signoff run signoff/filek_array.toml --only drawn`; "extract" is `signoff extract
