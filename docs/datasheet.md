@@ -1,0 +1,87 @@
+# FILEK datasheet (first draft)
+
+FILEK is a 16-word x 16-bit key store for a secure microcontroller on IHP SG13G2, VDD 1.08 to 1.32 V,
+-40 to 85 C. It reads and writes like a small synchronous SRAM and keeps no key across a loss of supply:
+an on-chip secure supply (RC oscillator, voltage doubler charging a 40 pF storage capacitor to about twice
+VDD, a hysteretic comparator and a small top-up logic) holds enough charge to drive an erase rail when VDD
+collapses, and the rail turns on a seventh transistor between Q and QB in every cell. The cells come back
+from the next power-up in the state their own mismatch gives them, not in the key's. Writes are refused
+until the macro reports ARMED, so a key is never loaded into a macro that could not erase it.
+
+This draft gives the pins, the timing and the protocol. The figures stand in the README's table of results
+(each naming its run, corner and view) until the table below is generated from the CI run; the real-number
+model and the main curves are not built yet (see "Not met or not built").
+
+## Pins (cell filek_top)
+
+| pin | dir | function |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V, the only supply. The storage rail and the erase rail are internal, never pins |
+| CLK | in | up to 20 MHz; an access starts on the rising edge |
+| EN, WE | in | EN = 1: this cycle accesses the word at A; WE = 1 writes D, WE = 0 reads into Q |
+| A[3:0], D[15:0] | in | word address and write data: set up before CLK rises, held until the word-line pulse ends |
+| Q[15:0] | out | read data, valid at most 5 ns after CLK rises, held until the next read |
+| PD | in | 1: power-down. Data kept, CLK ignored, periphery idle; the secure supply keeps topping up |
+| RST_N | in | the microcontroller's reset: low clears ARMED and the top-up logic |
+| IBIAS | in | 200 nA into the pin, for the comparator's bias (counted in every current row); nothing that acts after a loss of supply uses it |
+| ARMED | out | 1 from the first rising comparator edge after reset that follows a real top-up burst, until reset or loss of supply |
+
+## Timing
+
+Read (EN = 1, WE = 0). One access a CLK period; Q changes only in the latch phase of a read.
+
+```
+CLK     ____/~~~~~~~~~\________/~~~~~~~~~\____
+EN, A   XX==  valid  ==XXXXXXXX== valid ==XXXX      set up 4 ns before CLK rises (bench cycle)
+WL      _____/~~~~~~\___________/~~~~~~\______      word-line pulse from the internal delay chain
+Q       ========X==== word A ============X=====     valid <= 5 ns after CLK rises (read_access)
+```
+
+Write (EN = 1, WE = 1, ARMED = 1). A write while ARMED is low leaves the word unchanged (refused_write).
+
+```
+CLK     ____/~~~~~~~~~\________
+EN, WE  XX== valid  ==XXXXXXXXX
+A, D    XX== valid  ==XXXXXXXXX      held until the word-line pulse ends
+ARMED   ~~~~~~~~~~~~~~~~~~~~~~~     must be 1, or the word is not written
+```
+
+Power-down (PD). PD is latched while CLK is low, so PD moving while CLK is high makes no runt pulse.
+Clocks during PD change nothing (pd_clock); the first CLK after PD falls makes a normal access
+(wakeup <= 100 ns from PD falling to the first correct read).
+
+```
+PD      ____/~~~~~~~~~~~~~~~~~~~~~~~\__________
+CLK     _/~\_/~\_/~\_/~\_/~\_/~\_/~\_/~\_/~\_
+access  ok   ----- ignored -----      ok (first read correct within 100 ns)
+```
+
+Power-up with arming. VDD rises; the pump charges the storage rail; the comparator's rising edge after
+a burst sets ARMED (within 10 us of VDD reaching 1.08 V: the arming row). RST_N may rise any time after
+VDD is up; while it is low ARMED stays low.
+
+```
+VDD     __/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+RST_N   ______/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+VSTORE  ___/''''''''''''''''''~~~~~~~~~~~~~~~~~   pumped towards 2 x VDD, armed level 2.00 V
+ARMED   __________________________/~~~~~~~~~~~   writes accepted from here
+```
+
+Loss of supply and erasure. When VDD falls below the trip (0.95 to 1.05 V), the erase driver, powered
+from the storage rail, raises ERASE to 1.15-1.32 V; every cell's Q and QB are equal within 50 mV within
+1 us of VDD reaching 0 (the erasure row). On the next power-up ERASE is released and the cells resolve
+by their mismatch; ARMED is low until the store is charged again.
+
+```
+VDD     ~~~~~~~~\______________________/~~~~~~~
+ERASE   _________/~~~~~~~~~~~~~~~~~~~~~\_______   up from the trip, released on the restore
+|Q-QB|  ~~~~~~~~~~~\____________________/~~~~~~   equal before VDD reaches 0 (every corner run)
+ARMED   ~~~~~~~~\_____________________________/   armed again after the restore's top-up
+```
+
+## Protocol for the host
+
+- After power-up, wait for ARMED before loading a key; writes before ARMED are refused.
+- Keep IBIAS at 200 nA while VDD is up. RST_N low clears ARMED.
+- PD keeps the key and the secure supply: the store is topped up in bursts.
+- After any loss of supply the key is gone: the words read back are the cells' power-up states.
