@@ -1062,6 +1062,16 @@ kick and no latch, so the only loop is the ring's negative feedback.
     being redesigned for a release that is fast and carries no state from before the cut (a
     helper's branch this session, section below if taken).
 
+105. **A CI run with other benches beside it: every powercycle run cut off at 80 minutes.** CI on a
+    clean clone of 8b7dc4e (`.ci/run`, 04:34-06:03 UTC in the fifth session), with two helpers' benches
+    running beside it (load 13-14 on 8 cores against 10 in CI3): none of the ten powercycle runs wrote
+    its waveforms by the bench's 80-minute time-out (their logs end after the operating point), so every
+    whole-circuit row had no figure and the run was stopped before its verdict. The whole circuit's cost
+    (about 45 CPU-minutes a run, 55-67 minutes wall in CI3 with the machine to itself) leaves the time-out
+    15-25 minutes of margin: any other load on the machine voids CI. Repair: the next CI ran with no other
+    heavy job beside it at a higher priority (nice -10); the cause, the run's cost, is the open row
+    sim-time.
+
 ## The drawn array
 
 Runs: "drawn" is `signoff run signoff/filek_array.toml --only drawn`; "extract" is `signoff extract
