@@ -85,3 +85,30 @@ ARMED   ~~~~~~~~\_____________________________/   armed again after the restore'
 - Keep IBIAS at 200 nA while VDD is up. RST_N low clears ARMED.
 - PD keeps the key and the secure supply: the store is topped up in bursts.
 - After any loss of supply the key is gone: the words read back are the cells' power-up states.
+
+## Not met or not built (plain words)
+
+The full list, with every best figure and its run, is `signoff/pending`, which CI prints. In short, as of
+the fifth session of 2026-12-23's sources (schematic view unless said):
+
+- **The erase rail while the supply is in range.** On the restore after a loss of supply, the erase
+  driver lets go of ERASE only at about 1.1-1.2 V of VDD at most corners, so the rail is still up while
+  VDD is already above 1.08 V (rail_idle, erase_rail_idle). Where a version let go below 1.08 V, the two
+  restores of one run let go 43 mV apart and one cell in 256 came up differently (docs/failures.md
+  item 104): the release must be both earlier and the same on every restore. Being redesigned.
+- **The erase driver at the fast-slow hot corner.** At fs_hot (85 C, 1.08 V) the driver's trip is above
+  1.08 V: it erases with the supply in range, so no figure of the whole circuit or of the driver exists
+  there. The trip window (0.95-1.05 V) is missed at the cold corners (0.86-0.89 V on a 1 us cut) and
+  on slow ramps at ff_hot; the erase rail overshoots 11-13 % against 10 %, and dips to 0.92-1.03 V
+  against 1.15 V while the array's coupling pulls it as VDD falls.
+- **The main function at every corner.** The key and its complement read back identical power-up words at
+  the typical corner in both mismatch samples (CI3); at ff_hot one bit of 256 differed in one sample.
+- **Power-down current.** The array alone leaks about 3.4 uA at ff_hot and 85 C against 1.5 uA of its
+  budget; the sum of the blocks' leakage at ff_hot is about 4.1 uA before the top-up bursts, against the
+  3 uA row. The real-number model that the row is judged on is not built yet.
+- **Simulation time.** A whole-circuit run costs about 45 CPU-minutes against its 12-minute budget, and CI
+  takes about 85 minutes on 8 cores against 30.
+- **Not built:** the real-number model and its bench (pd_current, model_agreement), the logic's bench
+  around the model, the circuit fault that moves a model figure, the whole circuit on the drawn array's
+  extracted netlist (the array alone is signed off extracted), this datasheet's table of every row and its
+  curves from a CI run.
