@@ -88,8 +88,8 @@ ARMED   ~~~~~~~~\_____________________________/   armed again after the restore'
 
 ## Not met or not built (plain words)
 
-The full list, with every best figure and its run, is `signoff/pending`, which CI prints. In short, as of
-the fifth session of 2026-12-23's sources (schematic view unless said):
+The full list, with every best figure and its run, is `signoff/pending`, which CI prints. In short, for the sources
+of the session of 2026-12-24 (schematic view unless said):
 
 - **The erase rail while the supply is in range.** On the restore after a loss of supply, the erase
   driver lets go of ERASE only at about 1.1-1.2 V of VDD at most corners, so the rail is still up while

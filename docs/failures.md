@@ -1063,7 +1063,7 @@ kick and no latch, so the only loop is the ring's negative feedback.
     helper's branch this session, section below if taken).
 
 105. **A CI run with other benches beside it: every powercycle run cut off at 80 minutes.** CI on a
-    clean clone of 8b7dc4e (`.ci/run`, 04:34-06:03 UTC in the fifth session), with two helpers' benches
+    clean clone of 8b7dc4e (`.ci/run`, 04:34-06:03 UTC in the session of 2026-12-24), with two helpers' benches
     running beside it (load 13-14 on 8 cores against 10 in CI3): none of the ten powercycle runs wrote
     its waveforms by the bench's 80-minute time-out (their logs end after the operating point), so every
     whole-circuit row had no figure and the run was stopped before its verdict. The whole circuit's cost
