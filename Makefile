@@ -3,6 +3,9 @@
 #   make rtl     compile the top-up logic for d_cosim (build/rtl/topup.vvp), and the logic with the
 #                whole-circuit decks' bench host (build/rtl/powercycle_cosim.vvp, active_cosim.vvp)
 #   make sim     the whole circuit at the typical corner, printing its figures (CPU: see sim below)
+#   make model   the real-number model (model/filek.sv) alone with its default parameters, in Icarus and
+#                in Verilator (build/model/); its command bench with parameters from the transistor decks
+#                is `signoff sim signoff/filek.toml model --corner C --samples 0 --out build/m_C`
 #   make units   the short tests of the project's own measurement code and of the bench host
 #   make signoff `signoff run` whole on each configuration in signoff/ (what CI runs), then the pending list
 #   make test    what CI runs: everything above but sim and study, ending with a line 'N passed, N failed'
@@ -17,7 +20,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml signoff/study.toml signoff/crossings.toml,$(CONFIGS))
 
-.PHONY: all layout rtl sim study crossings crossings-runs ramps units host-test logic signoff test clean FORCE
+.PHONY: all layout rtl model sim study crossings crossings-runs ramps units host-test logic signoff test clean FORCE
 
 all: rtl
 
@@ -117,6 +120,19 @@ build/ramps/%.sim: FORCE
 	  echo "bench = ramps"; echo "corner = $*"; echo "exit = $$rc"; echo "wall_s = $$(( $$(date +%s) - start ))"; \
 	  grep '^cpu_s' $@.time; echo "---- output"; cat $@.tmp; } > $@; rm -f $@.tmp $@.time; \
 	echo "ramps $*: exit $$rc"
+
+# The model with its defaults (the typical corner's figures in model/filek.sv), in both simulators; each
+# run must reach its end and print its figures. Verilator builds on one job.
+MODEL_SRC := model/filek_tb.sv model/filek.sv rtl/topup.sv
+model:
+	@mkdir -p build/model
+	iverilog -g2012 -Wall -I model -o build/model/filek_tb.vvp $(MODEL_SRC)
+	vvp -n build/model/filek_tb.vvp | tee build/model/icarus.log
+	@grep -q '^model_tb: end' build/model/icarus.log
+	verilator --binary --timing --build-jobs 1 -Wno-fatal -Wno-BLKSEQ -O2 --Mdir build/model/verilator \
+	  -Imodel --top-module filek_tb -o filek_tb $(MODEL_SRC) > build/model/verilator_build.log
+	build/model/verilator/filek_tb | tee build/model/verilator.log
+	@grep -q '^model_tb: end' build/model/verilator.log
 
 units: host-test
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
