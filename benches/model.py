@@ -20,7 +20,8 @@ The decks (benches/model_*.sp; each deck's header says what drives and loads it)
                  level V_PUMP_K, per-cycle factor A_PUMP, first-cycle share F_FIRST), frequency and start
                  (F_OSC_MHZ, T_OSC_START_NS), the burst's charge from VDD (Q_SW_PC) and Cstore
                  (C_STORE_PF)
-  model_leak.sp  every block in power-down, armed and retaining, at the temperature given: the current
+  model_leak.sp  every block in power-down, armed and retaining, at 85 C only (the power-down row's run;
+                 at another temperature it is not run and the model runs the cut alone): the current
                  from VDD with IBIAS (I_LEAK_VDD_UA) and the store's drain (R_STORE_MOHM = 2 VDD / drain)
   model_cut.sp   the comparison: the erase driver, Cstore and the whole array of real cells on the same
                  cut ramp: t_erase_tr_us, from VDD falling through min(1.08 V, VDD) to every cell's
@@ -39,10 +40,14 @@ simulators' for the whole run, 1 ms of power-down and its bursts being nearly al
 figure, not a timed test).
 
 Exit status: 1 when a deck or a simulator fails, a figure cannot be read, or the two simulators
-disagree; what could be measured is printed first, and what could not is said on stderr. A corner
-where the erase driver has tripped with VDD in range (fs_hot; the 1.08 V corners at 85 C) gets no
-model figures: the model's erase and power-down figures describe an armed, retaining macro, and that
-corner has none.
+disagree; what could be measured is printed first, and what could not is said on stderr. Where the
+driver deck shows the erase driver tripped with VDD in range (fs_hot; the 1.08 V corners at 85 C), the
+exit is 1 and no model figure is printed: the model describes an armed, retaining macro, and that
+corner has none. Where only the leak deck's array does not retain (the driver tripped there, or its
+cells lost their state in the deck's start), the model runs the cut alone, with no drain and no
+leakage (the erase time does not depend on them over its few microseconds), prints the erase figures,
+leaves out i_pd_ua, q_burst_pc and t_burst_us, says why on stderr and exits 0: the power-down row
+then fails at that run with no figure, and the agreement row is still judged.
 """
 import math
 import os
@@ -60,6 +65,7 @@ CELL_VDD = 0.95        # V: the cell deck's VDD
 SPLIT_LIMIT = 0.05     # V: |Q-QB| of an erased cell (specification)
 T_EQ_MAX_NS = 50.0     # ns: a level equalises the cell if it does so within this (plan: bitcell7 budget)
 PD_US = 1000.0         # us: the model's power-down window
+PD_TEMP = 85.0         # C: the power-down row's temperature (specification: at 85 C)
 AGREE_PCT = 1.0        # %: Icarus and Verilator must agree this closely on i_pd_ua
 
 
@@ -224,26 +230,31 @@ def params_from(figs, vdd):
     p["T_OSC_START_NS"] = max(need(pump, "t_osc_start_ns", "pump"), 0.0)
     p["C_STORE_PF"] = c_store
     dv = need(pump, "v_end_v", "pump") - need(pump, "v_start_v", "pump")
-    cycles = freq * 1.0  # PH1 cycles in the deck's 1 us burst
+    cycles = freq * 1.5  # PH1 cycles in the deck's 1.5 us burst
     p["Q_SW_PC"] = (need(pump, "q_burst_pc", "pump") - 2.0 * c_store * dv) / cycles
-    leak = figs["leak"]
-    p["I_LEAK_VDD_UA"] = need(leak, "i_vdd_ua", "leak")
-    i_vs = need(leak, "i_vstore_na", "leak")
-    if i_vs <= 0.0:
-        raise BenchError(f"leak: the store's drain {i_vs} nA is not positive")
-    p["R_STORE_MOHM"] = 2.0 * vdd / (i_vs * 1e-9) / 1e6
+    leak = figs.get("leak")
+    if leak is None:
+        # no power-down figures: the model runs the cut alone, with no drain and no leakage (over its
+        # few microseconds the erase time does not depend on them)
+        p["I_LEAK_VDD_UA"], p["R_STORE_MOHM"] = 0.0, 1.0e9
+    else:
+        p["I_LEAK_VDD_UA"] = need(leak, "i_vdd_ua", "leak")
+        i_vs = need(leak, "i_vstore_na", "leak")
+        if i_vs <= 0.0:
+            raise BenchError(f"leak: the store's drain {i_vs} nA is not positive")
+        p["R_STORE_MOHM"] = 2.0 * vdd / (i_vs * 1e-9) / 1e6
     for k, v in p.items():
         if not math.isfinite(v):
             raise BenchError(f"parameter {k} is not a number")
     return p
 
 
-def write_params(path, p, vdd):
+def write_params(path, p, vdd, pd_us):
     body = ", ".join(f".{k}({v:.6g})" for k, v in sorted(p.items()))
     Path(path).write_text(
         "// Written by benches/model.py (the model bench) at this run's corner: the model's parameters\n"
         "// from the transistor decks, the bench's VDD and power-down window.\n"
-        f"`define FILEK_PARAMS {body}\n`define TB_VDD {vdd:.6g}\n`define TB_PD_US {PD_US:.1f}\n")
+        f"`define FILEK_PARAMS {body}\n`define TB_VDD {vdd:.6g}\n`define TB_PD_US {pd_us:.1f}\n")
 
 
 def main():
@@ -262,7 +273,19 @@ def main():
     failures = []
     figs, cpu = {}, {}
     subs = array_lines()
+    temp = float(env.get("SIGNOFF_TEMP", "nan"))
     for name in DECKS:
+        drv = figs.get("drv")
+        if name == "leak" and temp != PD_TEMP:
+            print(f"model: leak deck not run at {temp} C: the power-down figures are the specification's at "
+                  f"{PD_TEMP:.0f} C (signoff runs this bench there for the power-down row); the model runs the "
+                  "cut alone", file=sys.stderr)
+            figs[name] = None
+            continue
+        if name == "cut" and drv is not None and drv.get("erase_pre_mv", 0.0) >= 50.0:
+            print("model: cut deck not run: the driver deck's ERASE was up before the cut", file=sys.stderr)
+            figs[name] = None
+            continue
         try:
             figs[name], cpu[name] = run_deck(name, work, header, netlist, subs)
         except BenchError as exc:
@@ -278,11 +301,18 @@ def main():
     if drv is not None and drv.get("erase_pre_mv", 0.0) >= 50.0:
         failures.append(f"drv: ERASE at {drv['erase_pre_mv']:.0f} mV before the cut: the erase driver has "
                         "tripped with VDD in range, so there is no armed macro to model here")
-    if leak is not None and (leak.get("erase_mv", 0.0) >= 50.0 or leak.get("cell_split_min_v", 0.0) < 0.5 * vdd):
-        failures.append(f"leak: ERASE {leak.get('erase_mv', float('nan')):.0f} mV, smallest cell split "
-                        f"{leak.get('cell_split_min_v', float('nan')):.3f} V: the array does not retain in "
-                        f"power-down here (the driver trips); its current is {leak.get('i_sum_ua', float('nan')):.1f} uA "
-                        "(leak_i_sum_ua), not a power-down current")
+    # the leak deck's state: armed and retaining, or no power-down figures (printed as absent, so the
+    # power-down row fails plainly with 'no line i_pd_ua'; the erase figures are still made)
+    pd_ok = leak is not None
+    if leak is None and temp == PD_TEMP:
+        failures.append("leak: no figures")
+    if leak is not None and (leak.get("erase_mv", 1e9) >= 50.0 or leak.get("cell_split_min_v", 0.0) < 0.5 * vdd):
+        pd_ok = False
+        print(f"model: leak: ERASE {leak.get('erase_mv', float('nan')):.0f} mV, smallest cell split "
+              f"{leak.get('cell_split_min_v', float('nan')):.3f} V: the array does not retain in power-down in "
+              f"this deck (the driver tripped, or the cells lost their state); its current, "
+              f"{leak.get('i_sum_ua', float('nan')):.1f} uA (leak_i_sum_ua), is not a power-down current: "
+              "no i_pd_ua, q_burst_pc or t_burst_us at this run", file=sys.stderr)
     if cut is not None and cut.get("erase_pre_mv", 0.0) >= 50.0:
         failures.append("cut: ERASE up before the cut (the driver has tripped with VDD in range)")
 
@@ -298,19 +328,19 @@ def main():
             t_tr = None
 
     if failures:
+        print(f"cpu_spice_s = {sum(cpu.values()):.1f}", flush=True)
         for f in failures:
             print(f"model: {f}", file=sys.stderr)
-        print(f"cpu_spice_s = {sum(cpu.values()):.1f}")
         return 1
 
     try:
-        p = params_from(figs, vdd)
+        p = params_from(figs if pd_ok else {k: v for k, v in figs.items() if k != "leak"}, vdd)
     except BenchError as exc:
         print(f"model: {exc}", file=sys.stderr)
         return 1
     for k, v in sorted(p.items()):
         print(f"p_{k.lower()} = {v:.6g}")
-    write_params(work / "filek_params.svh", p, vdd)
+    write_params(work / "filek_params.svh", p, vdd, PD_US if pd_ok else 0.0)
 
     # the model in both simulators
     srcs = [str(work / "filek_tb_top.sv")]
@@ -343,26 +373,31 @@ def main():
     status = 0
     try:
         ic, vl = results["icarus"], results["verilator"]
-        i_pd = need(ic, "i_pd_ua", "icarus")
         t_mod = need(ic, "t_erase_model_us", "icarus")
-        i_pd_v = need(vl, "i_pd_ua", "verilator")
         t_mod_v = need(vl, "t_erase_model_us", "verilator")
-        print(f"i_pd_ua = {i_pd:.5g}")
         print(f"t_erase_model_us = {t_mod:.5f}")
         print(f"erase_err_pct = {100.0 * abs(t_mod - t_tr) / abs(t_tr):.3f}")
         print(f"erase_err_signed_pct = {100.0 * (t_mod - t_tr) / abs(t_tr):.3f}")
-        for k in ("q_burst_pc", "t_burst_us", "n_bursts_pd", "t_arm_us", "errors", "key_words_left",
-                  "refused_write_fails", "writes_refused", "bad_input_fails", "vstore_pd_min_v", "vstore_pd_max_v"):
+        for k in ("t_arm_us", "errors", "key_words_left", "refused_write_fails", "writes_refused",
+                  "bad_input_fails"):
             print(f"{k} = {need(ic, k, 'icarus'):.6g}")
-        print(f"i_pd_verilator_ua = {i_pd_v:.5g}")
         print(f"t_erase_model_verilator_us = {t_mod_v:.5f}")
-        if abs(i_pd - i_pd_v) > AGREE_PCT / 100.0 * abs(i_pd) or abs(t_mod - t_mod_v) > 0.005:
-            print(f"model: Icarus and Verilator disagree (i_pd {i_pd} and {i_pd_v} uA, erase "
-                  f"{t_mod} and {t_mod_v} us)", file=sys.stderr)
+        if abs(t_mod - t_mod_v) > 0.005:
+            print(f"model: Icarus and Verilator disagree on the erase time ({t_mod} and {t_mod_v} us)",
+                  file=sys.stderr)
             status = 1
-        if ic["n_bursts_pd"] < 2:
-            print("model: fewer than two bursts in the power-down window: no burst figures", file=sys.stderr)
-            status = 1
+        if pd_ok:
+            i_pd = need(ic, "i_pd_ua", "icarus")
+            i_pd_v = need(vl, "i_pd_ua", "verilator")
+            if need(ic, "n_bursts_pd", "icarus") < 2:
+                raise BenchError("fewer than two bursts in the power-down window: no burst figures")
+            print(f"i_pd_ua = {i_pd:.5g}")
+            for k in ("q_burst_pc", "t_burst_us", "n_bursts_pd", "vstore_pd_min_v", "vstore_pd_max_v"):
+                print(f"{k} = {need(ic, k, 'icarus'):.6g}")
+            print(f"i_pd_verilator_ua = {i_pd_v:.5g}")
+            if abs(i_pd - i_pd_v) > AGREE_PCT / 100.0 * abs(i_pd):
+                print(f"model: Icarus and Verilator disagree on i_pd ({i_pd} and {i_pd_v} uA)", file=sys.stderr)
+                status = 1
     except BenchError as exc:
         print(f"model: {exc}", file=sys.stderr)
         status = 1

@@ -8,6 +8,11 @@ FILEK model deck: power-down leakage of every block, armed and retaining, at the
 *   with its isolation switch open, VSTORE held at 2 VDD by the bench (0 -> 2 VDD over 0.5-2.5 us,
 *   after VDD), IBIAS 200 nA from a bench supply through 100 kOhm, the array a checkerboard, the bit
 *   lines released to the precharge's hold; every block on its own supply source.
+* Start: an operating point with every latch held at its state by .ic (the cells, the output latches,
+*   the PD latch), then the transient. The leak bench starts with tran uic, since with the precharge
+*   off in PD its operating point did not converge; with the lines held at VDD it converges, and this
+*   deck's first runs with uic lost the array's state (every cell at its metastable point, mA drawn)
+*   at ff_hot 85 C and at ss_cold -40 C, and left the periphery drawing 125 uA at tt 27 C.
 * Measured (nA, uA, V): the mean current of each block over 30-40 us (i_*_na), their sums from VDD
 *   (i_vdd_ua, IBIAS included) and from VSTORE (i_vstore_na: the drain that the top-up bursts refill),
 *   i_drift_na (30-35 us less 35-40 us: settled), and the state: cell_split_min_v (the smallest
@@ -154,7 +159,7 @@ xcmp VSTC IBCMP CMP VDDC VSS cmp
 .save i(VBL0) i(VBB0) i(VBL1) i(VBB1) i(VBL2) i(VBB2) i(VBL3) i(VBB3) i(VBL4) i(VBB4) i(VBL5) i(VBB5) i(VBL6) i(VBB6) i(VBL7) i(VBB7) i(VBL8) i(VBB8) i(VBL9) i(VBB9) i(VBL10) i(VBB10) i(VBL11) i(VBB11) i(VBL12) i(VBB12) i(VBL13) i(VBB13) i(VBL14) i(VBB14) i(VBL15) i(VBB15)
 .save v(BL0) v(BLB0) v(BL1) v(BLB1) v(BL2) v(BLB2) v(BL3) v(BLB3) v(BL4) v(BLB4) v(BL5) v(BLB5) v(BL6) v(BLB6) v(BL7) v(BLB7) v(BL8) v(BLB8) v(BL9) v(BLB9) v(BL10) v(BLB10) v(BL11) v(BLB11) v(BL12) v(BLB12) v(BL13) v(BLB13) v(BL14) v(BLB14) v(BL15) v(BLB15) v(ERASE) v(PRE_N) v(CMP) v(xdbl.swg)
 .control
-tran 0.1n 40u 0 0.1u uic
+tran 0.1n 40u 0 0.1u
 meas tran ia avg i(VDDA) from=30u to=40u
 meas tran ip avg i(VDDP) from=30u to=40u
 meas tran ii avg i(VDDI) from=30u to=40u

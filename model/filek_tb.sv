@@ -5,7 +5,7 @@
 // be refused); ARMED awaited (t_arm_us, from VDD reaching min(1.08 V, TB_VDD)); the key written to the
 // 16 words and read back (errors); PD high for TB_PD_US with a write tried in it (must be refused):
 // the bursts in PD give i_pd_ua, q_burst_pc and t_burst_us; PD low, the key read back (errors, data
-// kept); at the next sag (CMP falling) VDD is cut to 0 in 1 us (the specification's ramp) and held 1 us:
+// kept); at the next sag (CMP falling; at once with no power-down) VDD is cut to 0 in 1 us (the specification's ramp) and held 1 us:
 // t_erase_model_us, from VDD falling through min(1.08 V, TB_VDD) less 1 mV until every cell's |Q-QB|
 // is below 50 mV (design review DR-10); VDD restored, RST_N as at power-up, the words read
 // (key_words_left: words still holding the key); then bad input: an X address (Icarus only, since
@@ -104,35 +104,41 @@ module filek_tb;
       access(1'b0, 4'(w), 16'h0000, q);
       if (q !== key(w)) errors = errors + 1;
     end
-    // power-down: a write tried in it, then the bursts
-    PD = 1'b1;
-    access(1'b1, 4'd0, ~key(0), q);
-    $display("model_tb: %0.3f us: power-down", $realtime / 1000.0);
-    in_pd = 1'b1; t_pd0 = $realtime; q_pd0 = dut.q_vdd_pc;
-    #(T_PD_NS);
-    in_pd = 1'b0;
-    n_bursts_pd = nb;
-    if (nb >= 2) begin
-      // whole burst periods: from the first burst's start to the last's
-      i_pd_ua    = 1000.0 * (qb1 - qb0) / (tb1 - tb0);
-      t_burst_us = (tb1 - tb0) / 1000.0 / (nb - 1);
-      q_burst_pc = (qb1 - qb0) / (nb - 1) - dut.I_LEAK_VDD_UA * 1.0e-3 * (tb1 - tb0) / (nb - 1);
-    end else begin
-      // fewer than two bursts in the window: its mean, and no burst figures
-      i_pd_ua    = 1000.0 * (dut.q_vdd_pc - q_pd0) / ($realtime - t_pd0);
-      t_burst_us = -1.0;
-      q_burst_pc = -1.0;
+    // power-down: a write tried in it, then the bursts (none when TB_PD_US is 0: the bench had no
+    // leakage figures to give the model)
+    if (T_PD_NS > 0.0) begin
+      PD = 1'b1;
+      access(1'b1, 4'd0, ~key(0), q);
+      $display("model_tb: %0.3f us: power-down", $realtime / 1000.0);
+      in_pd = 1'b1; t_pd0 = $realtime; q_pd0 = dut.q_vdd_pc;
+      #(T_PD_NS);
+      in_pd = 1'b0;
+      n_bursts_pd = nb;
+      if (nb >= 2) begin
+        // whole burst periods: from the first burst's start to the last's
+        i_pd_ua    = 1000.0 * (qb1 - qb0) / (tb1 - tb0);
+        t_burst_us = (tb1 - tb0) / 1000.0 / (nb - 1);
+        q_burst_pc = (qb1 - qb0) / (nb - 1) - dut.I_LEAK_VDD_UA * 1.0e-3 * (tb1 - tb0) / (nb - 1);
+      end else begin
+        // fewer than two bursts in the window: its mean, and no burst figures
+        i_pd_ua    = 1000.0 * (dut.q_vdd_pc - q_pd0) / ($realtime - t_pd0);
+        t_burst_us = -1.0;
+        q_burst_pc = -1.0;
+      end
+      PD = 1'b0;
+      #100;
+      for (int w = 0; w < 16; w++) begin
+        access(1'b0, 4'(w), 16'h0000, q);
+        if (q !== key(w)) errors_pd = errors_pd + 1;
+      end
+      $display("model_tb: %0.3f us: power-down released, key read", $realtime / 1000.0);
     end
-    PD = 1'b0;
-    #100;
-    for (int w = 0; w < 16; w++) begin
-      access(1'b0, 4'(w), 16'h0000, q);
-      if (q !== key(w)) errors_pd = errors_pd + 1;
+    // the cut, at the next sag: past a burst still running, then CMP falling (2 ms at most); with no
+    // power-down (no leakage figures) at once
+    if (T_PD_NS > 0.0) begin
+      for (int i = 0; i < 2000000 && dut.cmp === 1'b0; i++) #1;
+      for (int i = 0; i < 2000000 && dut.cmp === 1'b1; i++) #1;
     end
-    $display("model_tb: %0.3f us: power-down released, key read", $realtime / 1000.0);
-    // the cut, at the next sag: past a burst still running, then CMP falling (2 ms at most)
-    for (int i = 0; i < 2000000 && dut.cmp === 1'b0; i++) #1;
-    for (int i = 0; i < 2000000 && dut.cmp === 1'b1; i++) #1;
     $display("model_tb: %0.3f us: cut at VSTORE %0.4f V", $realtime / 1000.0, dut.vstore);
     for (int i = 1; i <= 1000; i++) begin
       #1;
@@ -168,12 +174,14 @@ module filek_tb;
     $display("errors = %0d", errors + errors_pd);
     $display("refused_write_fails = %0d", refused_fail);
     $display("writes_refused = %0d", dut.writes_refused);
-    $display("i_pd_ua = %0.5f", i_pd_ua);
-    $display("q_burst_pc = %0.4f", q_burst_pc);
-    $display("t_burst_us = %0.3f", t_burst_us);
-    $display("n_bursts_pd = %0d", n_bursts_pd);
-    $display("vstore_pd_min_v = %0.4f", vs_min);
-    $display("vstore_pd_max_v = %0.4f", vs_max);
+    if (T_PD_NS > 0.0) begin
+      $display("i_pd_ua = %0.5f", i_pd_ua);
+      $display("q_burst_pc = %0.4f", q_burst_pc);
+      $display("t_burst_us = %0.3f", t_burst_us);
+      $display("n_bursts_pd = %0d", n_bursts_pd);
+      $display("vstore_pd_min_v = %0.4f", vs_min);
+      $display("vstore_pd_max_v = %0.4f", vs_max);
+    end else $display("model_tb: no power-down run");
     if (t_start >= 0.0 && t_eq >= t_start) $display("t_erase_model_us = %0.4f", (t_eq - t_start) / 1000.0);
     else $display("model_tb: no erase time (cut start %0.1f ns, cells equal %0.1f ns)", t_start, t_eq);
     $display("key_words_left = %0d", key_left);

@@ -140,7 +140,7 @@ class Params(unittest.TestCase):
         self.assertAlmostEqual(p["V_ARMED_K"], 2.2252 / 1.2, places=9)
         self.assertAlmostEqual(p["V_SAG_K"], 2.0946 / 1.2, places=9)
         self.assertAlmostEqual(p["V_PUMP_K"], 2.386 / 1.2, places=9)
-        self.assertAlmostEqual(p["Q_SW_PC"], (34.27 - 2 * 40.0 * (2.377 - 2.111)) / 14.47, places=9)
+        self.assertAlmostEqual(p["Q_SW_PC"], (34.27 - 2 * 40.0 * (2.377 - 2.111)) / (14.47 * 1.5), places=9)
         self.assertAlmostEqual(p["V_EQ_K"], 0.85 / 0.95, places=9)
         self.assertAlmostEqual(p["I_LEAK_VDD_UA"], 1.237, places=9)
         self.assertGreater(p["V_ARMED_K"], p["V_SAG_K"])
