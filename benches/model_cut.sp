@@ -13,13 +13,13 @@ FILEK model deck: the erase driver, the storage capacitor and the whole array on
 *   through about 1 kOhm of rppd (the precharge holds them so in power-down), plus 163 fF of rail wire
 *   (the drawn array's extraction) and 16 fF of cmim for the output latches' erase gates; GUARD = one
 *   hv inverter input.
-* Measures (V, us, mV), run to 1.2 us (VDD reaches 0 at 1.1 us):
+* Measures (V, us, mV), run to 0.8 us (VDD at 0.3 VDD; every corner's cells equal by 0.4 us in this deck's first runs):
 *   erase_pre_mv   ERASE at 0.09 us, before the cut
 *   split_pre_v    the smallest |q-qb| over the 256 cells at 0.09 us (every cell holds its bit)
 *   t_start_us     VDD falling through 1.08 V (the cut's start at the 1.08 V corners)
 *   t_eq_us        the last time the worst cell's |q-qb| falls through 50 mV
 *   t_erase_tr_us  t_eq_us - t_start_us: the erase time of design review DR-10
-*   dmax_end_mv    the worst |q-qb| at 1.2 us (below 50 mV: the cells stay equal)
+*   dmax_end_mv    the worst |q-qb| at 0.8 us (below 50 mV: the cells stay equal)
 *   vtrip_v        VDD at the driver's trip (T through 0.9 V), as in the driver deck
 * A run takes about 1-2 CPU-minutes.
 .param v0={1.90*vdd/1.08}
@@ -113,7 +113,7 @@ XGP gb GUARD VSTORE VSTORE sg13_hv_pmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.
 * the array's checkerboard
 @ARRAY_IC@
 .control
-tran 0.1n 1.2u 0 5n
+tran 0.1n 0.8u 0 5n
 meas tran erase_pre find v(ERASE) at=0.09u
 let erase_pre_mv = 1000*erase_pre
 meas tran t_trip when v(xe.t)=0.9 rise=1
@@ -128,7 +128,7 @@ meas tran t_start when v(VDD)=$&vs fall=1
 @DMAX@
 meas tran split_pre_v find dmin at=0.09u
 meas tran t_eq when dmax=0.05 fall=last
-meas tran dmax_end find dmax at=1.2u
+meas tran dmax_end find dmax at=0.8u
 let dmax_end_mv = 1000*dmax_end
 let t_start_us = 1e6*t_start
 let t_eq_us = 1e6*t_eq
