@@ -282,8 +282,9 @@ def main():
                   "cut alone", file=sys.stderr)
             figs[name] = None
             continue
-        if name == "cut" and drv is not None and drv.get("erase_pre_mv", 0.0) >= 50.0:
-            print("model: cut deck not run: the driver deck's ERASE was up before the cut", file=sys.stderr)
+        if name in ("leak", "cut") and drv is not None and drv.get("erase_pre_mv", 0.0) >= 50.0:
+            print(f"model: {name} deck not run: the driver deck's ERASE was up before the cut (the driver "
+                  "trips with VDD in range, and the array erases itself)", file=sys.stderr)
             figs[name] = None
             continue
         try:
@@ -304,7 +305,7 @@ def main():
     # the leak deck's state: armed and retaining, or no power-down figures (printed as absent, so the
     # power-down row fails plainly with 'no line i_pd_ua'; the erase figures are still made)
     pd_ok = leak is not None
-    if leak is None and temp == PD_TEMP:
+    if leak is None and temp == PD_TEMP and not failures:
         failures.append("leak: no figures")
     if leak is not None and (leak.get("erase_mv", 1e9) >= 50.0 or leak.get("cell_split_min_v", 0.0) < 0.5 * vdd):
         pd_ok = False

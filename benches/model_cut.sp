@@ -10,7 +10,9 @@ FILEK model deck: the erase driver, the storage capacitor and the whole array on
 * Loads: VSTORE = a 40 pF cap_cmim (5 x 8 pF) charged to the comparator's sag level 1.90 V x VDD/1.08 V
 *   (.ic); ERASE = the whole 16 x 16 array of real bitcell7 cells (cells/array.spice), powered from this
 *   VDD and holding a checkerboard (.ic), their word lines held at VSS and their bit lines at VDD each
-*   through about 1 kOhm of rppd (the precharge holds them so in power-down), plus 163 fF of rail wire
+*   through 1 kOhm (the bench's stand-in for the precharge that holds them so in power-down; with the
+*   kit's rppd there, 48 more compact models, the operating point at sf_cold -40 C took over 90 CPU-s
+*   of gmin stepping), plus 163 fF of rail wire
 *   (the drawn array's extraction) and 16 fF of cmim for the output latches' erase gates; GUARD = one
 *   hv inverter input.
 * Measures (V, us, mV), run to 0.8 us (VDD at 0.3 VDD; every corner's cells equal by 0.4 us in this deck's first runs):
@@ -51,58 +53,58 @@ Xe VDD VSTORE ERASE GUARD VSS erasedrv
 * ERASE: the rail wire and the output latches' gates (the array's gates are its own cells below)
 XCw ERASE VSS cparasitic c=163f
 XCo ERASE VSS cap_cmim w=3.5u l=3.5u
-* the array, its word lines at VSS and its bit lines at VDD through about 1 kOhm of rppd each
+* the array, its word lines at VSS and its bit lines at VDD through 1 kOhm each (bench resistors)
 Xarr WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 ERASE VDD VSS array
-XRW0 WL0 VSS VSS rppd w=0.5u l=1.9u
-XRW1 WL1 VSS VSS rppd w=0.5u l=1.9u
-XRW2 WL2 VSS VSS rppd w=0.5u l=1.9u
-XRW3 WL3 VSS VSS rppd w=0.5u l=1.9u
-XRW4 WL4 VSS VSS rppd w=0.5u l=1.9u
-XRW5 WL5 VSS VSS rppd w=0.5u l=1.9u
-XRW6 WL6 VSS VSS rppd w=0.5u l=1.9u
-XRW7 WL7 VSS VSS rppd w=0.5u l=1.9u
-XRW8 WL8 VSS VSS rppd w=0.5u l=1.9u
-XRW9 WL9 VSS VSS rppd w=0.5u l=1.9u
-XRW10 WL10 VSS VSS rppd w=0.5u l=1.9u
-XRW11 WL11 VSS VSS rppd w=0.5u l=1.9u
-XRW12 WL12 VSS VSS rppd w=0.5u l=1.9u
-XRW13 WL13 VSS VSS rppd w=0.5u l=1.9u
-XRW14 WL14 VSS VSS rppd w=0.5u l=1.9u
-XRW15 WL15 VSS VSS rppd w=0.5u l=1.9u
-XRB0 BL0 VDD VSS rppd w=0.5u l=1.9u
-XRBB0 BLB0 VDD VSS rppd w=0.5u l=1.9u
-XRB1 BL1 VDD VSS rppd w=0.5u l=1.9u
-XRBB1 BLB1 VDD VSS rppd w=0.5u l=1.9u
-XRB2 BL2 VDD VSS rppd w=0.5u l=1.9u
-XRBB2 BLB2 VDD VSS rppd w=0.5u l=1.9u
-XRB3 BL3 VDD VSS rppd w=0.5u l=1.9u
-XRBB3 BLB3 VDD VSS rppd w=0.5u l=1.9u
-XRB4 BL4 VDD VSS rppd w=0.5u l=1.9u
-XRBB4 BLB4 VDD VSS rppd w=0.5u l=1.9u
-XRB5 BL5 VDD VSS rppd w=0.5u l=1.9u
-XRBB5 BLB5 VDD VSS rppd w=0.5u l=1.9u
-XRB6 BL6 VDD VSS rppd w=0.5u l=1.9u
-XRBB6 BLB6 VDD VSS rppd w=0.5u l=1.9u
-XRB7 BL7 VDD VSS rppd w=0.5u l=1.9u
-XRBB7 BLB7 VDD VSS rppd w=0.5u l=1.9u
-XRB8 BL8 VDD VSS rppd w=0.5u l=1.9u
-XRBB8 BLB8 VDD VSS rppd w=0.5u l=1.9u
-XRB9 BL9 VDD VSS rppd w=0.5u l=1.9u
-XRBB9 BLB9 VDD VSS rppd w=0.5u l=1.9u
-XRB10 BL10 VDD VSS rppd w=0.5u l=1.9u
-XRBB10 BLB10 VDD VSS rppd w=0.5u l=1.9u
-XRB11 BL11 VDD VSS rppd w=0.5u l=1.9u
-XRBB11 BLB11 VDD VSS rppd w=0.5u l=1.9u
-XRB12 BL12 VDD VSS rppd w=0.5u l=1.9u
-XRBB12 BLB12 VDD VSS rppd w=0.5u l=1.9u
-XRB13 BL13 VDD VSS rppd w=0.5u l=1.9u
-XRBB13 BLB13 VDD VSS rppd w=0.5u l=1.9u
-XRB14 BL14 VDD VSS rppd w=0.5u l=1.9u
-XRBB14 BLB14 VDD VSS rppd w=0.5u l=1.9u
-XRB15 BL15 VDD VSS rppd w=0.5u l=1.9u
-XRBB15 BLB15 VDD VSS rppd w=0.5u l=1.9u
+RW0 WL0 VSS 1k
+RW1 WL1 VSS 1k
+RW2 WL2 VSS 1k
+RW3 WL3 VSS 1k
+RW4 WL4 VSS 1k
+RW5 WL5 VSS 1k
+RW6 WL6 VSS 1k
+RW7 WL7 VSS 1k
+RW8 WL8 VSS 1k
+RW9 WL9 VSS 1k
+RW10 WL10 VSS 1k
+RW11 WL11 VSS 1k
+RW12 WL12 VSS 1k
+RW13 WL13 VSS 1k
+RW14 WL14 VSS 1k
+RW15 WL15 VSS 1k
+RB0 BL0 VDD 1k
+RBB0 BLB0 VDD 1k
+RB1 BL1 VDD 1k
+RBB1 BLB1 VDD 1k
+RB2 BL2 VDD 1k
+RBB2 BLB2 VDD 1k
+RB3 BL3 VDD 1k
+RBB3 BLB3 VDD 1k
+RB4 BL4 VDD 1k
+RBB4 BLB4 VDD 1k
+RB5 BL5 VDD 1k
+RBB5 BLB5 VDD 1k
+RB6 BL6 VDD 1k
+RBB6 BLB6 VDD 1k
+RB7 BL7 VDD 1k
+RBB7 BLB7 VDD 1k
+RB8 BL8 VDD 1k
+RBB8 BLB8 VDD 1k
+RB9 BL9 VDD 1k
+RBB9 BLB9 VDD 1k
+RB10 BL10 VDD 1k
+RBB10 BLB10 VDD 1k
+RB11 BL11 VDD 1k
+RBB11 BLB11 VDD 1k
+RB12 BL12 VDD 1k
+RBB12 BLB12 VDD 1k
+RB13 BL13 VDD 1k
+RBB13 BLB13 VDD 1k
+RB14 BL14 VDD 1k
+RBB14 BLB14 VDD 1k
+RB15 BL15 VDD 1k
+RBB15 BLB15 VDD 1k
 * GUARD's load: one hv inverter input
 XGN gb GUARD VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.7u ps=1.7u
 XGP gb GUARD VSTORE VSTORE sg13_hv_pmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.7u ps=1.7u

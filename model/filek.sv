@@ -10,9 +10,10 @@
 // (-g2012) and Verilator (--timing) both take. Verilator is two-state: it shows no X on an output, so
 // the unknown answers below are seen in Icarus; both never arm on bad input.
 //
-// Parameters: each has a default (the typical corner, from the model bench's decks, or where the bench
-// takes none, the block bench named beside it) and says where the model bench takes it; the bench
-// writes them into filek_params.svh at each corner.
+// Parameters: each has a default and says where the model bench takes it; the bench writes them into
+// filek_params.svh at each corner. The defaults are the typical corner's: `model tt` of 2026-12-24 (the
+// model bench at tt; the leakage and the store's drain from its 85 C run, the rest from its 27 C run),
+// or, where the bench takes none, the block bench named beside it.
 //
 // Bad input: an X or Z on a logic pin, or a NaN on VDD, makes Q and ARMED unknown, holds the top-up
 // logic in reset (it never arms) and freezes the analog states; a write before ARMED or during PD
@@ -23,33 +24,33 @@ module filek #(
     parameter real VDD_MIN        = 1.08,   // V: the low end of the supply range (specification)
     parameter real V_LOGIC_MIN    = 0.60,   // V: below it the lv logic and the comparator lose their state (estimate, no bench)
     // ---- storage capacitor and its drain
-    parameter real C_STORE_PF     = 40.0,   // pF: Cstore at the corner (model bench, pump deck: c_store_pf)
-    parameter real R_STORE_MOHM   = 68.0,   // MOhm: 2 VDD / the store's drain in power-down (leak deck: i_vstore_na)
+    parameter real C_STORE_PF     = 40.04,  // pF: Cstore at the corner (model bench, pump deck: c_store_pf)
+    parameter real R_STORE_MOHM   = 68.19,  // MOhm: 2 VDD / the store's drain in power-down (leak deck: i_vstore_na)
     parameter real V_PRE_DROP     = 0.45,   // V: the precharge diode leaves VSTORE this far under VDD at power-up (doubler bench, vpre_v; not run by the model bench)
     // ---- oscillator and pump
     parameter real F_OSC_MHZ      = 14.47,  // MHz: PH1's frequency (pump deck: freq_mhz)
     parameter real T_OSC_START_NS = 0.15,   // ns: OSC_EN rising to PH1's first rise (pump deck: t_osc_start_ns)
     parameter real V_PUMP_K       = 1.988,  // the pump's level over VDD, Vp / VDD (pump deck: fit of vcyc_N)
-    parameter real A_PUMP         = 0.83,   // a cycle leaves this share of Vp - V (pump deck: fit, a = exp(-1/(f tau)))
-    parameter real F_FIRST        = 0.59,   // the first cycle of a burst closes this share of Vp - V (pump deck: vcyc_1, vcyc_2)
-    parameter real Q_SW_PC        = 0.9,    // pC: charge from VDD a cycle beyond twice what reaches VSTORE (pump deck: q_burst_pc)
+    parameter real A_PUMP         = 0.832,  // a cycle leaves this share of Vp - V (pump deck: fit, a = exp(-1/(f tau)))
+    parameter real F_FIRST        = 0.589,  // the first cycle of a burst closes this share of Vp - V (pump deck: vcyc_1, vcyc_2)
+    parameter real Q_SW_PC        = 1.06,   // pC: charge from VDD a cycle beyond twice what reaches VSTORE (pump deck: q_burst_pc)
     // ---- comparator
     parameter real V_ARMED_K      = 1.854,  // armed level over VDD (cmp deck: v_armed_v / vdd)
-    parameter real V_SAG_K        = 1.746,  // sag level over VDD (cmp deck: v_sag_v / vdd)
+    parameter real V_SAG_K        = 1.745,  // sag level over VDD (cmp deck: v_sag_v / vdd)
     // ---- power-down leakage
-    parameter real I_LEAK_VDD_UA  = 1.24,   // uA: every block from VDD in PD, IBIAS included (leak deck: i_vdd_ua)
+    parameter real I_LEAK_VDD_UA  = 1.237,  // uA: every block from VDD in PD, IBIAS included (leak deck: i_vdd_ua)
     // ---- erase driver
-    parameter real V_TRIP         = 0.965,  // V: VDD at the trip on the 1 us cut ramp (driver deck: vtrip_v)
+    parameter real V_TRIP         = 0.964,  // V: VDD at the trip on the 1 us cut ramp (driver deck: vtrip_v)
     parameter real V_TRIP_HYST    = 0.14,   // V: ERASE is let go with VDD this far above the trip on a restore (erasedrv bench, rail_idle: about 1.10 V at tt; not run by the model bench)
-    parameter real T_ERASE_DLY_NS = 25.0,   // ns: trip to the rail starting to rise (driver deck: t_half_ns, t_rise_ns)
-    parameter real TAU_ERASE_NS   = 18.6,   // ns: the rail's time constant to its level (driver deck: t_half_ns, t_rise_ns)
-    parameter real V_ERASE        = 1.166,  // V: the settled erase level (driver deck: erase_v)
+    parameter real T_ERASE_DLY_NS = 25.1,   // ns: trip to the rail starting to rise (driver deck: t_half_ns, t_rise_ns)
+    parameter real TAU_ERASE_NS   = 18.5,   // ns: the rail's time constant to its level (driver deck: t_half_ns, t_rise_ns)
+    parameter real V_ERASE        = 1.163,  // V: the settled erase level (driver deck: erase_v)
     parameter real V_STORE_MIN    = 1.245,  // V: the lowest VSTORE that still gives V_ERASE (erasedrv bench, vstore_min_v; not run by the model bench)
     parameter real I_ERASE_NA     = 500.0,  // nA: drawn from VSTORE while erasing (the plan's budget; erasedrv bench, i_erase_na)
-    parameter real C_ERASE_PF     = 0.53,   // pF: the rail's load, gates and wire (arrayerase bench: c_erase_ff; cut deck's load)
+    parameter real C_ERASE_PF     = 0.53,   // pF: the rail's load charged from the store: 256 erase gates (about 0.35 pF, erasedrv bench) + 163 fF of rail wire + 16 fF of latch gates (the cut deck's load); not run by the model bench
     // ---- cells
-    parameter real V_EQ_K         = 0.92,   // the erase device overpowers a cell once ERASE > V_EQ_K x VDD (cell deck: lowest equalising level at 0.95 V)
-    parameter real TAU_EQ_NS      = 0.3,    // ns: |Q-QB| decays with this time constant once it does (cell deck)
+    parameter real V_EQ_K         = 0.895,  // the erase device overpowers a cell once ERASE > V_EQ_K x VDD (cell deck: lowest equalising level at 0.95 V)
+    parameter real TAU_EQ_NS      = 0.05,   // ns: |Q-QB| decays with this time constant once it does (cell deck)
     parameter real V_SPLIT_ERASED = 0.05,   // V: |Q-QB| below which a cell holds no key (specification)
     // ---- access
     parameter real T_ACCESS_NS    = 3.11,   // ns: CLK to Q (access bench, t_access_ns at ss_cold; not run by the model bench)
@@ -159,7 +160,7 @@ module filek #(
   end
 
   always #(T_STEP_NS) begin : analog
-    real dt, rc_ns, v_lvl, e_target, e_on;
+    real dt, rc_ns, v_lvl, e_target, e_new, e_on;
     dt = T_STEP_NS;
     if (!vdd_nan) begin
       // storage decay between bursts: V = V0 exp(-t/RC), R from the leakage on VSTORE
@@ -189,7 +190,13 @@ module filek #(
       // cannot give); the pull-down holds it at 0 otherwise
       v_lvl    = vstore - (V_STORE_MIN - V_ERASE);
       e_target = (tripped && ($realtime - t_trip_ns >= T_ERASE_DLY_NS)) ? ((v_lvl < V_ERASE) ? ((v_lvl > 0.0) ? v_lvl : 0.0) : V_ERASE) : 0.0;
-      erase    = e_target + (erase - e_target) * $exp(-dt / TAU_ERASE_NS);
+      e_new    = e_target + (erase - e_target) * $exp(-dt / TAU_ERASE_NS);
+      if (e_new > erase) begin
+        // the rail's load is charged from the store
+        q_store_pc = q_store_pc + C_ERASE_PF * (e_new - erase);
+        vstore     = vstore - C_ERASE_PF * (e_new - erase) / C_STORE_PF;
+      end
+      erase    = e_new;
       if (tripped) begin
         q_store_pc = q_store_pc + I_ERASE_NA * 1.0e-6 * dt;
         vstore     = vstore - I_ERASE_NA * 1.0e-6 * dt / C_STORE_PF;

@@ -1279,3 +1279,45 @@ C8. **With mismatch the trip comes within 20 mV of 1.08 V at ss_cold.** One mism
     1 ms ramp the latch's fight (C6) starts with VDD only 35 mV under its start, the store is at 1.27 V
     at the trip (1.045 V) and the run stops at 33.6 us. The trip_window rows are run nominally only; a
     mismatch row on the trip is proposed.
+
+## The real-number model
+
+The model (model/filek.sv, with rtl/topup.sv inside and model/filek_tb.sv around it) and its command
+bench (benches/model.py with the decks benches/model_*.sp). "model C" below is `signoff sim
+signoff/filek.toml model --corner C --samples 0` on 2026-12-24; each runs the bench twice, at the corner's
+temperature (the agreement row) and at 85 C (the power-down row).
+
+M1. **The cut deck stopped at the trip with the whole array.** benches/model_cut.sp (the erase driver,
+    Cstore and the 256 real cells on the 1 us cut ramp), first run at tt: 'timestep too small', node vdd,
+    at 0.69 us, the detector's flip; the same deck with the array as capacitance (model_drv.sp) ran
+    through. Fix: the erasedrv bench's trip pacer (bench-only nodes that hold the step under 0.28 ns
+    while the detector decides), in both decks; they run through at the five corners.
+M2. **The comparator's levels read at 40 mV/us were 45 mV late.** model_cmp.sp, first version: armed
+    level 2.267 V at tt (1.2 V) against 2.225 V at 5 mV/us; the sag level was not reached before the
+    run's end. The comparator answers in about 1 us, so at 40 mV/us it reads the level late. Fix: 5 mV/us
+    through a 50 mV window round each level (four times a sag's slope in power-down), 20-28 CPU-s a run.
+M3. **The pump deck's operating point failed with VDD standing at t = 0** (NaN at every node, with and
+    without the .ic on VSTORE). Fix: VDD ramped from 0 in 0.3 us, as the doubler bench does.
+M4. **One charging constant does not describe a burst.** model_pump.sp at tt: the first cycle after a
+    sleep closes 59 % of the way from the sag level (2.111 V) to the pump's level (2.386 V), each later
+    cycle 17 % (VSTORE at each PH1 rise: 2.111, 2.273, 2.306, 2.319 ... V): the flying caps sit refilled
+    at VDD while the pump sleeps and dump that charge on the first cycle. A single constant fitted over
+    the burst (0.37 us) put the burst's end 0.1 V low. Fix in the model: a first-cycle share (F_FIRST)
+    and a per-cycle factor (A_PUMP), fitted to VSTORE at each PH1 rise (least squares of
+    v(n+1) = a v(n) + b from the third cycle on).
+M5. **Verilator: the NaN test and a testbench wait.** `VDD != VDD` was folded to false by Verilator 5.046
+    (a NaN on VDD read as good); the model tests the bit pattern ($realtobits: exponent all ones,
+    fraction not 0). A testbench wait written as fork ... join with `disable` of the fork's label never
+    returned under Verilator (10 CPU-minutes at 90 us simulated, with ARMED already 1; Icarus ran it), and
+    a fork ... join_any in the cut let the restore ramp run beside the cut's ramp in Icarus. Fix: waits
+    as 1 ns polling loops, the cut and restore in sequence.
+M6. **The leak deck lost the array's state from its tran uic start.** model_leak.sp, first version (the
+    leak bench's circuit, state and start: tran uic from set states): at ff_hot 85 C every cell fell to
+    its metastable point (cell_split_min_v 0, array 2,327 uA, periphery 355 uA); at ss_cold -40 C the same
+    (array 271 uA); at tt 27 C the cells held but the periphery drew 124.7 uA (a latch left contending).
+    With the precharge holding the lines at VDD in PD the operating point now converges: from it (the
+    same .ic, no uic) the deck holds every cell at ff_hot 85 C (array 3,408 nA, periphery 471 nA, VDD
+    4.966 uA) and at tt 27 C (periphery 8.4 nA). Fix: the deck starts from its operating point, and runs
+    at 85 C only (the power-down row's temperature): at ss_cold -40 C its operating point had taken more
+    than 4 CPU-minutes when stopped. The leak bench (not this project's bench to change here) still
+    starts with uic: its figures at ff_hot are worth a rerun (pending).
