@@ -30,15 +30,15 @@ module filek #(
     // ---- oscillator and pump
     parameter real F_OSC_MHZ      = 14.47,  // MHz: PH1's frequency (pump deck: freq_mhz)
     parameter real T_OSC_START_NS = 0.15,   // ns: OSC_EN rising to PH1's first rise (pump deck: t_osc_start_ns)
-    parameter real V_PUMP_K       = 1.988,  // the pump's level over VDD, Vp / VDD (pump deck: fit of vcyc_N)
-    parameter real A_PUMP         = 0.832,  // a cycle leaves this share of Vp - V (pump deck: fit, a = exp(-1/(f tau)))
-    parameter real F_FIRST        = 0.589,  // the first cycle of a burst closes this share of Vp - V (pump deck: vcyc_1, vcyc_2)
-    parameter real Q_SW_PC        = 1.06,   // pC: charge from VDD a cycle beyond twice what reaches VSTORE (pump deck: q_burst_pc)
+    parameter real V_PUMP_K       = 1.989,  // the pump's level over VDD, Vp / VDD (pump deck: fit of vcyc_N)
+    parameter real A_PUMP         = 0.834,  // a cycle leaves this share of Vp - V (pump deck: fit, a = exp(-1/(f tau)))
+    parameter real F_FIRST        = 0.165,  // the first cycle of a burst closes this share of Vp - V (pump deck: vcyc_1, vcyc_2; about 1 - A_PUMP)
+    parameter real Q_SW_PC        = 1.38,   // pC: charge from VDD a cycle beyond twice what reaches VSTORE (pump deck: q_burst_pc)
     // ---- comparator
     parameter real V_ARMED_K      = 1.854,  // armed level over VDD (cmp deck: v_armed_v / vdd)
     parameter real V_SAG_K        = 1.745,  // sag level over VDD (cmp deck: v_sag_v / vdd)
     // ---- power-down leakage
-    parameter real I_LEAK_VDD_UA  = 1.237,  // uA: every block from VDD in PD, IBIAS included (leak deck: i_vdd_ua)
+    parameter real I_LEAK_VDD_UA  = 1.243,  // uA: every block from VDD in PD, IBIAS included (leak deck: i_vdd_ua)
     // ---- erase driver
     parameter real V_TRIP         = 0.964,  // V: VDD at the trip on the 1 us cut ramp (driver deck: vtrip_v)
     parameter real V_TRIP_HYST    = 0.14,   // V: ERASE is let go with VDD this far above the trip on a restore (erasedrv bench, rail_idle: about 1.10 V at tt; not run by the model bench)
@@ -122,8 +122,8 @@ module filek #(
   end
 
   // ---- pump: at each PH1 rise after the first of a burst, VSTORE closes a share of the way to its
-  // level Vp = V_PUMP_K x VDD: F_FIRST on the first cycle (the flying caps, refilled while asleep),
-  // 1 - A_PUMP on each later one; VDD pays Q_SW_PC a cycle plus twice the charge that reaches VSTORE
+  // level Vp = V_PUMP_K x VDD: F_FIRST on the first cycle, 1 - A_PUMP on each later one (the pump
+  // deck finds the two nearly equal); VDD pays Q_SW_PC a cycle plus twice the charge that reaches VSTORE
   always @(posedge ph1) begin : pump
     real vp, dv;
     if (osc_run) begin

@@ -1296,15 +1296,21 @@ M2. **The comparator's levels read at 40 mV/us were 45 mV late.** model_cmp.sp, 
     level 2.267 V at tt (1.2 V) against 2.225 V at 5 mV/us; the sag level was not reached before the
     run's end. The comparator answers in about 1 us, so at 40 mV/us it reads the level late. Fix: 5 mV/us
     through a 50 mV window round each level (four times a sag's slope in power-down), 20-28 CPU-s a run.
-M3. **The pump deck's operating point failed with VDD standing at t = 0** (NaN at every node, with and
-    without the .ic on VSTORE). Fix: VDD ramped from 0 in 0.3 us, as the doubler bench does.
-M4. **One charging constant does not describe a burst.** model_pump.sp at tt: the first cycle after a
-    sleep closes 59 % of the way from the sag level (2.111 V) to the pump's level (2.386 V), each later
-    cycle 17 % (VSTORE at each PH1 rise: 2.111, 2.273, 2.306, 2.319 ... V): the flying caps sit refilled
-    at VDD while the pump sleeps and dump that charge on the first cycle. A single constant fitted over
-    the burst (0.37 us) put the burst's end 0.1 V low. Fix in the model: a first-cycle share (F_FIRST)
-    and a per-cycle factor (A_PUMP), fitted to VSTORE at each PH1 rise (least squares of
-    v(n+1) = a v(n) + b from the third cycle on).
+M3. **The pump deck's start.** With VDD standing at t = 0 its operating point failed (NaN at every
+    node, with and without the .ic on VSTORE); with VDD ramped from 0 in 0.3 us (as the doubler bench
+    does) and VSTORE held at the sag level by .ic, at sf_cold -40 C the store ran back into the pump
+    while VDD was low and stood at 0.30 V when the burst began (9.8 uA idle, 150 pC a burst). Fix: the
+    deck pumps the store up from its precharge first (3 us), sleeps, and a bench draw of 50 uA takes it
+    to the sag level before the measured burst (the draw also gives Cstore): at sf_cold -40 C the
+    burst then starts at 1.892 V, 0.5 nA idle.
+M4. **A first-cycle jump that was the deck's start.** model_pump.sp's first version (VSTORE held at the
+    sag level by .ic while VDD ramped) showed the first cycle closing 59 % of the way from the sag level
+    to the pump's level at tt (2.111, 2.273, 2.306, 2.319 ... V at successive PH1 rises), each later
+    cycle 17 %, and the model took that share for every burst: 21.4 pC and 2.09-2.35 V a burst at tt.
+    With the store pumped up, left to sleep and drawn down to the sag level (M3), the first cycle closes
+    16.5 % and each later one 16.6 % (tt): no jump. The model keeps the first-cycle share as a fitted
+    parameter (F_FIRST) beside the per-cycle factor (A_PUMP), both fitted to VSTORE at each PH1 rise
+    (least squares of v(n+1) = a v(n) + b from the third cycle on).
 M5. **Verilator: the NaN test and a testbench wait.** `VDD != VDD` was folded to false by Verilator 5.046
     (a NaN on VDD read as good); the model tests the bit pattern ($realtobits: exponent all ones,
     fraction not 0). A testbench wait written as fork ... join with `disable` of the fork's label never
