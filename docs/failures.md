@@ -1327,3 +1327,33 @@ M6. **The leak deck lost the array's state from its tran uic start.** model_leak
     at 85 C only (the power-down row's temperature): at ss_cold -40 C its operating point had taken more
     than 4 CPU-minutes when stopped. The leak bench (not this project's bench to change here) still
     starts with uic: its figures at ff_hot are worth a rerun (pending).
+M7. **Power-down current missed at ff_hot: 5.20 uA against 3 uA** (model ff_hot, 85 C; Icarus and
+    Verilator agree). From VDD 4.97 uA of leakage (array 3,408 nA with its lines held at VDD in PD,
+    periphery 471, comparator and IBIAS 474, erase driver 380, pump drivers 167, topup_io 41, oscillator
+    31 nA) and 0.22 uA of bursts (35.1 pC every 157 us, six bursts in the 1 ms; the store's drain 60.9 nA
+    at 2 VDD). At tt 85 C: 1.36 uA (1.24 uA leakage, 35.2 pC every 295 us). The array alone is over the
+    plan's 1.5 uA at ff_hot (RV-5, pending: leak_array); the stretch row (1 uA) is missed at both. Not
+    mended here (the cells and the periphery are not this item's to change).
+M8. **No power-down figure at ss_cold, sf_cold and fs_hot.** At 85 C and 1.08 V the driver deck's ERASE
+    stands at 757 (ss), 1,026 (sf) and 893 mV (fs) before the cut: the erase driver's trip is above
+    1.08 V there (pending: erasedrv-op-fs_hot, leak_array), so there is no armed, retaining macro to
+    model and the bench exits 1 saying so (the leak and cut decks are not run). At fs_hot this also
+    voids the agreement row (its corner is at 85 C).
+M9. **The cut deck at sf_cold -40 C runs over the bench's 10 minutes.** Its operating point (the erase
+    driver and the whole array of real cells, from .ic and .nodeset) went into dynamic gmin stepping and
+    had taken over 2 CPU-minutes for the operating point alone when stopped (diagnostic copies, 0.25 us
+    runs); the same deck takes 96-142 CPU-s in all at tt, ss_cold and ff_hot. Replacing the 48 rppd
+    bit-line and word-line holders by bench resistors did not avoid it. Not mended: a start from the
+    driver deck's own operating point, or the leak bench's tran uic start with the driver's nodes set,
+    are the next steps.
+M10. **The bench is over its CPU budget at 85 C.** Plan: model <= 5 minutes a run. Measured (cpu_*_s,
+    one thread, on a machine shared with CI): tt 27 C 181 s (cut 96, pump 40, cmp 28, Verilator build
+    13); tt 85 C 334 s (leak 138, cut 105, pump 39, cmp 32, Icarus 5.4, Verilator 10); ff_hot 85 C
+    288 s; ss_cold -40 C 223 s. The leak deck from its operating point (M6) costs 1.5-3 times the uic
+    start, and the pump deck's power-up burst (M3) 3 times the first version.
+M11. **A burst costs 35 pC, over DR-11's 8 pC.** model tt 85 C: 35.2 pC a burst, 1.38 pC of switching a
+    cycle beyond twice the charge delivered (model_pump.sp: 52 pC from VDD over a 1.5 us burst at
+    14.5 MHz, 0.26 V gained); each burst runs from the sag level (2.099 V) to 2.338 V, since the logic
+    runs two synchroniser cycles and N_BURST = 4 more after CMP rises. The average is still small
+    (0.12 uA at tt, 0.22 uA at ff_hot) because the bursts come every 157-295 us, not every 70 us (the
+    store's drain is 35-61 nA at 85 C).
