@@ -1339,17 +1339,16 @@ M8. **No power-down figure at ss_cold, sf_cold and fs_hot.** At 85 C and 1.08 V 
     1.08 V there (pending: erasedrv-op-fs_hot, leak_array), so there is no armed, retaining macro to
     model and the bench exits 1 saying so (the leak and cut decks are not run). At fs_hot this also
     voids the agreement row (its corner is at 85 C).
-M9. **The cut deck at sf_cold -40 C runs over the bench's 10 minutes.** Its operating point (the erase
-    driver and the whole array of real cells, from .ic and .nodeset) went into dynamic gmin stepping and
-    had taken over 2 CPU-minutes for the operating point alone when stopped (diagnostic copies, 0.25 us
-    runs); the same deck takes 96-142 CPU-s in all at tt, ss_cold and ff_hot. Replacing the 48 rppd
-    bit-line and word-line holders by bench resistors did not avoid it. Not mended: a start from the
-    driver deck's own operating point, or the leak bench's tran uic start with the driver's nodes set,
-    are the next steps.
+M9. **The cut deck at sf_cold -40 C ran over the bench's 10 minutes.** With the kit's rppd as the 48
+    bit-line and word-line holders, its operating point (the erase driver and the whole array of real
+    cells, from .ic and .nodeset) went into dynamic gmin stepping, and the run was cut off at 10 minutes
+    wall on a machine shared with CI (model sf_cold, first run). With bench resistors there (the
+    holders are the bench's stand-in for the precharge, not the IP) the op still steps gmin, and the
+    deck took 171 CPU-s (model sf_cold, final run; 96-142 CPU-s at tt, ss_cold and ff_hot).
 M10. **The bench is over its CPU budget at 85 C.** Plan: model <= 5 minutes a run. Measured (cpu_*_s,
     one thread, on a machine shared with CI): tt 27 C 181 s (cut 96, pump 40, cmp 28, Verilator build
     13); tt 85 C 334 s (leak 138, cut 105, pump 39, cmp 32, Icarus 5.4, Verilator 10); ff_hot 85 C
-    288 s; ss_cold -40 C 223 s. The leak deck from its operating point (M6) costs 1.5-3 times the uic
+    288 s; ss_cold -40 C 223 s; sf_cold -40 C 248 s. The leak deck from its operating point (M6) costs 1.5-3 times the uic
     start, and the pump deck's power-up burst (M3) 3 times the first version.
 M11. **A burst costs 35 pC, over DR-11's 8 pC.** model tt 85 C: 35.2 pC a burst, 1.38 pC of switching a
     cycle beyond twice the charge delivered (model_pump.sp: 52 pC from VDD over a 1.5 us burst at
