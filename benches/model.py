@@ -16,7 +16,8 @@ The decks (benches/model_*.sp; each deck's header says what drives and loads it)
   model_cell.sp  one bitcell7 at VDD 0.95 V, ERASE stepped to 1.2 ... 0.5 V: the lowest level that
                  equalises it (V_EQ_K = level / 0.95 V) and its equalising time there (TAU_EQ_NS)
   model_cmp.sp   the comparator on slow VSTORE ramps: the armed and sag levels (V_ARMED_K, V_SAG_K)
-  model_pump.sp  osc and doubler, one burst from the sag level: VSTORE at each PH1 rise (the pump's
+  model_pump.sp  osc and doubler: a power-up burst, a sleep, a bench draw to the sag level (which also
+                 gives Cstore), then the measured burst: VSTORE at each PH1 rise (the pump's
                  level V_PUMP_K, per-cycle factor A_PUMP, first-cycle share F_FIRST), frequency and start
                  (F_OSC_MHZ, T_OSC_START_NS), the burst's charge from VDD (Q_SW_PC) and Cstore
                  (C_STORE_PF)

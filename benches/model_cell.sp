@@ -46,7 +46,6 @@ foreach lvl 1.20 1.10 1.00 0.90 0.80 0.70 0.60 0.50
   if teq < 0
     let teq = 0
   end
-  set tag = "$lvl"
   echo "teq_$lvl = $&teq"
   destroy
 end
