@@ -1291,7 +1291,8 @@ M1. **The cut deck stopped at the trip with the whole array.** benches/model_cut
     Cstore and the 256 real cells on the 1 us cut ramp), first run at tt: 'timestep too small', node vdd,
     at 0.69 us, the detector's flip; the same deck with the array as capacitance (model_drv.sp) ran
     through. Fix: the erasedrv bench's trip pacer (bench-only nodes that hold the step under 0.28 ns
-    while the detector decides), in both decks; they run through at the five corners.
+    while the detector decides), in both decks; the cut deck runs through at tt, ss_cold, sf_cold and
+    ff_hot (at fs_hot and at the 1.08 V corners at 85 C the driver has tripped before the cut, M8).
 M2. **The comparator's levels read at 40 mV/us were 45 mV late.** model_cmp.sp, first version: armed
     level 2.267 V at tt (1.2 V) against 2.225 V at 5 mV/us; the sag level was not reached before the
     run's end. The comparator answers in about 1 us, so at 40 mV/us it reads the level late. Fix: 5 mV/us
