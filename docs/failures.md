@@ -1307,3 +1307,81 @@ C8. **With mismatch the trip comes within 20 mV of 1.08 V at ss_cold.** One mism
     1 ms ramp the latch's fight (C6) starts with VDD only 35 mV under its start, the store is at 1.27 V
     at the trip (1.045 V) and the run stops at 33.6 us. The trip_window rows are run nominally only; a
     mismatch row on the trip is proposed.
+
+## The real-number model
+
+The model (model/filek.sv, with rtl/topup.sv inside and model/filek_tb.sv around it) and its command
+bench (benches/model.py with the decks benches/model_*.sp). "model C" below is `signoff sim
+signoff/filek.toml model --corner C --samples 0` on 2026-12-24; each runs the bench twice, at the corner's
+temperature (the agreement row) and at 85 C (the power-down row).
+
+M1. **The cut deck stopped at the trip with the whole array.** benches/model_cut.sp (the erase driver,
+    Cstore and the 256 real cells on the 1 us cut ramp), first run at tt: 'timestep too small', node vdd,
+    at 0.69 us, the detector's flip; the same deck with the array as capacitance (model_drv.sp) ran
+    through. Fix: the erasedrv bench's trip pacer (bench-only nodes that hold the step under 0.28 ns
+    while the detector decides), in both decks; the cut deck runs through at tt, ss_cold, sf_cold and
+    ff_hot (at fs_hot and at the 1.08 V corners at 85 C the driver has tripped before the cut, M8).
+M2. **The comparator's levels read at 40 mV/us were 45 mV late.** model_cmp.sp, first version: armed
+    level 2.267 V at tt (1.2 V) against 2.225 V at 5 mV/us; the sag level was not reached before the
+    run's end. The comparator answers in about 1 us, so at 40 mV/us it reads the level late. Fix: 5 mV/us
+    through a 50 mV window round each level (four times a sag's slope in power-down), 20-28 CPU-s a run.
+M3. **The pump deck's start.** With VDD standing at t = 0 its operating point failed (NaN at every
+    node, with and without the .ic on VSTORE); with VDD ramped from 0 in 0.3 us (as the doubler bench
+    does) and VSTORE held at the sag level by .ic, at sf_cold -40 C the store ran back into the pump
+    while VDD was low and stood at 0.30 V when the burst began (9.8 uA idle, 150 pC a burst). Fix: the
+    deck pumps the store up from its precharge first (3 us), sleeps, and a bench draw of 50 uA takes it
+    to the sag level before the measured burst (the draw also gives Cstore): at sf_cold -40 C the
+    burst then starts at 1.892 V, 0.5 nA idle.
+M4. **A first-cycle jump that was the deck's start.** model_pump.sp's first version (VSTORE held at the
+    sag level by .ic while VDD ramped) showed the first cycle closing 59 % of the way from the sag level
+    to the pump's level at tt (2.111, 2.273, 2.306, 2.319 ... V at successive PH1 rises), each later
+    cycle 17 %, and the model took that share for every burst: 21.4 pC and 2.09-2.35 V a burst at tt.
+    With the store pumped up, left to sleep and drawn down to the sag level (M3), the first cycle closes
+    16.5 % and each later one 16.6 % (tt): no jump. The model keeps the first-cycle share as a fitted
+    parameter (F_FIRST) beside the per-cycle factor (A_PUMP), both fitted to VSTORE at each PH1 rise
+    (least squares of v(n+1) = a v(n) + b from the third cycle on).
+M5. **Verilator: the NaN test and a testbench wait.** `VDD != VDD` was folded to false by Verilator 5.046
+    (a NaN on VDD read as good); the model tests the bit pattern ($realtobits: exponent all ones,
+    fraction not 0). A testbench wait written as fork ... join with `disable` of the fork's label never
+    returned under Verilator (10 CPU-minutes at 90 us simulated, with ARMED already 1; Icarus ran it), and
+    a fork ... join_any in the cut let the restore ramp run beside the cut's ramp in Icarus. Fix: waits
+    as 1 ns polling loops, the cut and restore in sequence.
+M6. **The leak deck lost the array's state from its tran uic start.** model_leak.sp, first version (the
+    leak bench's circuit, state and start: tran uic from set states): at ff_hot 85 C every cell fell to
+    its metastable point (cell_split_min_v 0, array 2,327 uA, periphery 355 uA); at ss_cold -40 C the same
+    (array 271 uA); at tt 27 C the cells held but the periphery drew 124.7 uA (a latch left contending).
+    With the precharge holding the lines at VDD in PD the operating point now converges: from it (the
+    same .ic, no uic) the deck holds every cell at ff_hot 85 C (array 3,408 nA, periphery 471 nA, VDD
+    4.966 uA) and at tt 27 C (periphery 8.4 nA). Fix: the deck starts from its operating point, and runs
+    at 85 C only (the power-down row's temperature): at ss_cold -40 C its operating point had taken more
+    than 4 CPU-minutes when stopped. The leak bench (not this project's bench to change here) still
+    starts with uic: its figures at ff_hot are worth a rerun (pending).
+M7. **Power-down current missed at ff_hot: 5.20 uA against 3 uA** (model ff_hot, 85 C; Icarus and
+    Verilator agree). From VDD 4.97 uA of leakage (array 3,408 nA with its lines held at VDD in PD,
+    periphery 471, comparator and IBIAS 474, erase driver 380, pump drivers 167, topup_io 41, oscillator
+    31 nA) and 0.22 uA of bursts (35.1 pC every 157 us, six bursts in the 1 ms; the store's drain 60.9 nA
+    at 2 VDD). At tt 85 C: 1.36 uA (1.24 uA leakage, 35.2 pC every 295 us). The array alone is over the
+    plan's 1.5 uA at ff_hot (RV-5, pending: leak_array); the stretch row (1 uA) is missed at both. Not
+    mended here (the cells and the periphery are not this item's to change).
+M8. **No power-down figure at ss_cold, sf_cold and fs_hot.** At 85 C and 1.08 V the driver deck's ERASE
+    stands at 757 (ss), 1,026 (sf) and 893 mV (fs) before the cut: the erase driver's trip is above
+    1.08 V there (pending: erasedrv-op-fs_hot, leak_array), so there is no armed, retaining macro to
+    model and the bench exits 1 saying so (the leak and cut decks are not run). At fs_hot this also
+    voids the agreement row (its corner is at 85 C).
+M9. **The cut deck at sf_cold -40 C ran over the bench's 10 minutes.** With the kit's rppd as the 48
+    bit-line and word-line holders, its operating point (the erase driver and the whole array of real
+    cells, from .ic and .nodeset) went into dynamic gmin stepping, and the run was cut off at 10 minutes
+    wall on a machine shared with CI (model sf_cold, first run). With bench resistors there (the
+    holders are the bench's stand-in for the precharge, not the IP) the op still steps gmin, and the
+    deck took 171 CPU-s (model sf_cold, final run; 96-142 CPU-s at tt, ss_cold and ff_hot).
+M10. **The bench is over its CPU budget at 85 C.** Plan: model <= 5 minutes a run. Measured (cpu_*_s,
+    one thread, on a machine shared with CI): tt 27 C 181 s (cut 96, pump 40, cmp 28, Verilator build
+    13); tt 85 C 334 s (leak 138, cut 105, pump 39, cmp 32, Icarus 5.4, Verilator 10); ff_hot 85 C
+    288 s; ss_cold -40 C 223 s; sf_cold -40 C 248 s. The leak deck from its operating point (M6) costs 1.5-3 times the uic
+    start, and the pump deck's power-up burst (M3) 3 times the first version.
+M11. **A burst costs 35 pC, over DR-11's 8 pC.** model tt 85 C: 35.2 pC a burst, 1.38 pC of switching a
+    cycle beyond twice the charge delivered (model_pump.sp: 52 pC from VDD over a 1.5 us burst at
+    14.5 MHz, 0.26 V gained); each burst runs from the sag level (2.099 V) to 2.338 V, since the logic
+    runs two synchroniser cycles and N_BURST = 4 more after CMP rises. The average is still small
+    (0.12 uA at tt, 0.22 uA at ff_hot) because the bursts come every 157-295 us, not every 70 us (the
+    store's drain is 35-61 nA at 85 C).
