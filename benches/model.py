@@ -5,7 +5,7 @@ parameters taken from short transistor decks at the corner it is given, run in I
 signoff runs it from the project's root with SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD,
 SIGNOFF_TEMP and SIGNOFF_CORNER set: once at the corner's temperature (the agreement row) and once at
 85 C (the power-down row, at = {temp = 85}). Every deck is run afresh through $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST under `nice -n 5`, one ngspice thread each, in SIGNOFF_DIR; nothing is cached and
+$SIGNOFF_NETLIST, one ngspice thread each, in SIGNOFF_DIR; nothing is cached and
 nothing is read from another bench.
 
 The decks (benches/model_*.sp; each deck's header says what drives and loads it), in the order run:
@@ -181,10 +181,10 @@ def child_cpu():
 
 
 def run(cmd, log, cwd, timeout):
-    """One child under nice -n 5; its output to log; returns (returncode, output, cpu seconds)."""
+    """One child; its output to log; returns (returncode, output, cpu seconds)."""
     c0 = child_cpu()
     try:
-        res = subprocess.run(["nice", "-n", "5"] + cmd, cwd=cwd, capture_output=True, text=True,
+        res = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True,
                              timeout=timeout)
         rc, out = res.returncode, res.stdout + res.stderr
     except subprocess.TimeoutExpired as exc:

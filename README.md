@@ -12,8 +12,9 @@ remanence", Journal of Semiconductors 30(9), 2009.
 
 State (see "State" below): every block exists as transistors and has its bench at the five corners;
 the whole circuit runs through and erases at the corners where it has been run; the 16 x 16 array is
-drawn by a script and signed off extracted (DRC, LVS, capacitance, its erase row at five corners); the
-real-number model and the datasheet are not built yet.
+drawn by a script and signed off extracted (DRC, LVS, capacitance, its erase row at five corners); a
+first cut of the real-number model (model/filek.sv) runs in Icarus and Verilator with its parameters
+from short transistor decks at each corner (the `model` bench); the datasheet is a first draft.
 
 ## Block diagram
 
@@ -66,6 +67,9 @@ The top-up logic is `rtl/topup.sv`.
   `build/gds/array.gds`, which `signoff/filek_array.toml` signs off (DRC, LVS, extraction and the
   `arrayerase` bench on the extracted netlist); `layout/array.py --png docs` redraws the two layout
   plots (`docs/layout_cell.png`, `docs/layout_array.png`).
+- `make model`: the real-number model alone with its default parameters (the typical corner's), in
+  Icarus and in Verilator; the `model` bench (`signoff sim signoff/filek.toml model --corner C`) takes
+  its parameters from short transistor decks at the corner and compares its erase time with them.
 - `make crossings` and `make ramps` (outside CI): each block's bench at the crossings of the ranges
   (`signoff/crossings.toml`; results in `docs/crossings.md`), and the erase driver with the store and a
   row of cells through 10 ns to 1 ms losses of VDD and a 1 ms hold above the trip (`docs/ramps.md`).
@@ -108,7 +112,8 @@ powercycle figures were read from its run folders with benches/powercycle_measur
 | function | 0 bits at every corner | 1 bit at ff_hot sample 1, 0 elsewhere; fs_hot no figure (pending) | CI3, 8 of 10 runs | schematic |
 | rail_idle, rail_peak | < 50 mV; <= 1.32 V | 1,203-1,305 mV; 1.321-1.447 V: ERASE released late on the restore, and a peak just after the trip (pending) | CI3, 8 of 10 runs | schematic |
 | active_current | <= 150 uA at tt | 28.97 uA (32 accesses at 20 MHz once ARMED) | CI3, tt (and sim tt, same figure) | schematic |
-| pd_current, model_agreement | | the model is not built | - | model |
+| pd_current | <= 3 uA at 85 C | 1.36 uA at tt (met), 5.20 uA at ff_hot (missed: the array's leakage, 3,408 nA); no figure at ss_cold, sf_cold, fs_hot (the driver trips at 85 C, 1.08 V) | model C (`signoff sim signoff/filek.toml model --corner C --samples 0`, session of 2026-12-24) | model |
+| model_agreement | <= 20 % | 0.19 (ss_cold) to 5.19 % (ff_hot, worst); no figure at fs_hot | model C, same runs | model against schematic |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | run | RTL |
 | flow_slack_slow, flow_slack_fast, flow_violations | >= 0, >= 0, 0 | 1.04 ns, 0.15 ns, 0 | run (flow/run.sh: ORFS, ihp-sg13g2) | routed |
 
@@ -198,8 +203,11 @@ their status) and `docs/failures.md` (each design failure, its cause and fix). I
 - The whole circuit runs on a bench host in d_cosim with pacers that keep the solver's step short at
   the flips (RV-2); in CI3 it ran through and erased at tt, ss_cold, ff_hot and sf_cold, and this deck is CI3's
   again; with the precharge off in PD and the drawn wire loads, runs at ss_cold and sf_cold stopped at
-  reads and tt sample 1 came up with a data-dependent bit (docs/failures.md items 101-103, not traced); it costs four to five times its CPU budget (sim-time). Three of the four planted faults are written (a circuit, the logic, the layout);
-  the real-number model, the fault that must move it, and the datasheet are not built.
+  reads and tt sample 1 came up with one differing bit, which came from the two restores letting ERASE go
+  at VDD levels 43 mV apart, not from data (docs/failures.md items 101-104); it costs four to five times its CPU budget (sim-time). Three of the four planted faults are written (a circuit, the logic, the layout);
+  the fault that must move a model figure is not. The real-number model and its bench are a first cut
+  (power-down current met at tt, missed at ff_hot; the erase time agrees with the transistors within
+  0.2-5.2 % at four corners, none at fs_hot); the datasheet is a first draft (docs/datasheet.md).
 
 ## Layout of the repository
 
@@ -208,4 +216,5 @@ their status) and `docs/failures.md` (each design failure, its cause and fix). I
 `signoff/` the configurations (`filek.toml` for the macro, `filek_array.toml` for the drawn array,
 `study.toml` and `crossings.toml` outside CI), the locked limits copies and `pending`; `tests/` the
 planted faults, the unit tests of the measurement code and the bench host's test; `docs/` the review
-table, the failures, the crossings and ramps records, and the layout plots. `model/` is not written yet.
+table, the failures, the crossings and ramps records, the datasheet with its plot script, and the layout
+plots; `model/` the real-number model and its own bench.
