@@ -215,7 +215,8 @@ XQ2 S1 DB QM VSS sg13_hv_nmos w=2u l=0.5u ng=1 ad=0.4p as=0.4p pd=4.4u ps=4.4u
 XQ1 QM LV VSS VSS sg13_hv_nmos w=4u l=0.5u ng=1 ad=0.8p as=0.8p pd=8.4u ps=8.4u
 XCwq QM VSS cparasitic c=1f
 * D latch (VSTORE domain, 1 = done: the detector has seen VDD up since the last restore): two
-* cross-coupled hv inverters whose PMOS are fed by about 4 units from PM (XDPS, a mirror), set by DMR
+* cross-coupled hv inverters whose PMOS are fed by about 4 units from PM (XDPS, a mirror; its 1.44 um2
+* of gate more than doubles PM's load and slows the reference's start-up: fifth session, D4), set by DMR
 * (XDS), cleared by DLB (XDCL). Fed from VSTORE directly (0.3/3 PMOS, as S1's latch), the slow clear
 * (DLB rises on nA) let XDCL fight XDPA for ~0.1 us: +0.23 pC of q_erase at tt; on nA it costs
 * nothing, and D need only flip within the off time
