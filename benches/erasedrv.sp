@@ -127,7 +127,7 @@ RPU PU CS {rpu}
 VMD VDD VDDX 0
 .ic v(CS)={vst0} v(VSTORE)={vst0} v(VDD)={von*vdd + vstep*(1.32 - vdd)} v(ERASE)=0
 * a defined start for the driver's logic (untripped), so that the operating point converges
-.nodeset v(xe.s1)=0 v(xe.s1b)={vst0} v(xe.s1n)={vst0} v(xe.t)=0 v(xe.gn)={vst0} v(GUARD)=0 v(xe.pdn)={vst0} v(xe.pdnb)=0 v(xe.gfs)={vst0} v(xe.chg)=0 v(xe.d)={vst0} v(xe.db)=0 v(xe.enb)={vst0} v(xe.en)=0 v(xe.dlb)=0
+.nodeset v(xe.s1)=0 v(xe.s1b)={vst0} v(xe.s1n)={vst0} v(xe.t)=0 v(xe.gn)={vst0} v(GUARD)=0 v(xe.pdn)={vst0} v(xe.pdnb)=0 v(xe.gfs)={vst0} v(xe.chg)=0
 Xe VDDX VSTORE ERASE GUARD VSS erasedrv
 * ---- ERASE load: one row of 16 real bitcell7 cells (the whole array ran over the bench's CPU
 * budget: its first 6 us took over 2 CPU-minutes at tt) plus 15 more rows as capacitance: each

@@ -24,10 +24,11 @@ FILEK erasedrv restore bench: the VDD at which ERASE lets go on the whole circui
 *   rel_half_v_N   VDD when ERASE falls through half of erase_rest_v_N on the restore (V)
 *   rel_50mv_v_N   VDD when ERASE falls through 50 mV on the restore (V); 9 if it never does
 *   and over the four cases:
-*   rel_half_spread_mv  highest less lowest rel_half_v_N (mV; the brief of the fifth session: <= 10)
+*   rel_half_spread_mv  highest less lowest rel_half_v_N (mV; wanted <= 10: design failures, "The erase driver's restore (fifth session)")
 *   rel_50mv_max_v      highest rel_50mv_v_N (V): ERASE under 50 mV before VDD reaches 1.08 V
 *   rail_after_mv       highest ERASE from VDD passing min(1.079 V, {vdd} less 5 mV) on the restore to
 *                       the end, over the four cases (mV; < 50)
+* Runs whichever driver cells/erasedrv.spice holds (the release-path candidate is run by copying it there).
 * Solver: the configuration's options and the erasedrv bench's two pacers (bench only; design
 *   failures, items 90, 96 and 97), the release pacer opened from 0.5 V of VDD.
 .include cells/erasedrv.spice
@@ -85,8 +86,8 @@ XCs4 CS VSS cap_cmim w=73u l=73u
 XCs5 CS VSS cap_cmim w=73u l=73u
 VMD VDD VDDX 0
 .ic v(CS)={vst0} v(VSTORE)={vst0} v(VDD)={vdd} v(ERASE)=0
-* a defined start for the driver's logic (untripped, the release path done)
-.nodeset v(xe.s1)=0 v(xe.s1b)={vst0} v(xe.s1n)={vst0} v(xe.t)=0 v(xe.gn)={vst0} v(GUARD)=0 v(xe.pdn)={vst0} v(xe.pdnb)=0 v(xe.gfs)={vst0} v(xe.chg)=0 v(xe.d)={vst0} v(xe.db)=0 v(xe.enb)={vst0} v(xe.en)=0 v(xe.dlb)=0
+* a defined start for the driver's logic (untripped)
+.nodeset v(xe.s1)=0 v(xe.s1b)={vst0} v(xe.s1n)={vst0} v(xe.t)=0 v(xe.gn)={vst0} v(GUARD)=0 v(xe.pdn)={vst0} v(xe.pdnb)=0 v(xe.gfs)={vst0} v(xe.chg)=0
 Xe VDDX VSTORE ERASE GUARD VSS erasedrv
 * ---- ERASE load: one row of 16 real bitcell7 cells (the whole array ran over the bench's CPU
 * budget: its first 6 us took over 2 CPU-minutes at tt) plus 15 more rows as capacitance: each

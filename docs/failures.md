@@ -1279,3 +1279,61 @@ C8. **With mismatch the trip comes within 20 mV of 1.08 V at ss_cold.** One mism
     1 ms ramp the latch's fight (C6) starts with VDD only 35 mV under its start, the store is at 1.27 V
     at the trip (1.045 V) and the run stops at 33.6 us. The trip_window rows are run nominally only; a
     mismatch row on the trip is proposed.
+
+## The erase driver's restore (fifth session)
+
+Bench: benches/erasedrv_restore.sp (`signoff sim signoff/filek.toml erasedrv_restore --corner C --samples 0`):
+the erasedrv bench's loads (16 real bitcell7 cells, the rail's cmim share, 40 pF cmim store), VDD behind
+100 Ohm cut in 1 us, held at 0 for 1.2 or 10 us, restored in 0.5 us; four cases (store precharged to
+2.00 / 2.60 V with 1.2 us off, 2.00 / 2.64 V with 10 us off); it prints the VDD at which ERASE falls
+through half its level and through 50 mV on the restore, and their spread.
+
+D1. **The present driver's release depends on the off time and lets go above 1.08 V.** The bench's
+    first cut on cells/erasedrv.spice as committed before this section (cases with 2.00 / 2.55 V),
+    tt: ERASE through half at VDD 1.144 and 1.153 V after 1.2 us off (store 1.92 / 2.35 V at the
+    restore), 1.065 and 1.070 V after 10 us (1.85 / 2.10 V): spread 88.6 mV; through 50 mV at up to
+    1.163 V; rail after 1.079 V up to 1,274 mV. Cause: the release is the detector's (DMR), whose speed
+    hangs on BX (20 MOhm of rhigh from VDD with ~0.35 pF of body: after 1.2 us off it is still partly
+    up, after 10 us at 0) and on the bias from VSTORE after the trip (XRS), item 98's slow DM. A
+    diagnostic copy of the bench at ss_cold with the same driver: with the store at 2.58 V the driver
+    did not trip on the 1 us cut at all (ERASE 0 at the restore's start; item 88 (f): XLS 1/0.5 loses
+    to XLPB at a full store), and with 1.94 V it let go at 1.078 V.
+
+D2. **A history-free release path (candidate docs/candidates/erasedrv_release.spice; commit 1e3de24
+    holds it as the cell).** A VDD-domain level detector LV (1 MOhm of rhigh onto RLX, an hv NMOS with
+    its gate on VDD and 0.3 MOhm in its source: VREL ~1.4 Vgs; an lv inverter) resets the latch through
+    a stack gated by LV and DB, where D (a VSTORE-domain latch) is cleared once tripped with VDD under
+    VREL (DLB) and set again by DMR: on a falling VDD, D is still high between the trip and VREL, so the
+    lower threshold cannot fight the set (hysteresis of the wrong sign, item 88 (d), does not arise);
+    LV's bias flows only while tripped or not done (EN = T or DB). XLS 2/0.5 (D1). Restore bench,
+    release through half (through 50 mV), spread over the four cases: tt 0.796-0.798 V (<= 0.808 V),
+    2.1 mV; ss_cold 0.956-0.957 (<= 0.965), 1.4 mV; ff_hot 0.647-0.652 (<= 0.661), 4.8 mV; sf_cold
+    0.876-0.878 (<= 0.885), 1.2 mV; rail after the restore under 1.4 mV at these four corners. fs_hot:
+    0.709 / 0.710 V (<= 0.722 V) in the two cases with the store near 1.8 V; with the store at 2.60 and
+    2.64 V ERASE was at 0 at the restore's start and in case 4 rose on the restore and stayed up
+    (rel_50mv 9): the driver trips with VDD at 1.08 V there (the DC trip above 1.08 V, item 96;
+    not traced further). tt's run was the first version (D3), the others the candidate.
+    Erasedrv bench with the candidate, tt (`signoff sim signoff/filek.toml erasedrv --corner tt
+    --samples 0`; present driver in brackets, same command): vtrip 0.956 (0.956) V, vtrip_slow 1.034
+    (1.034), rail_idle 0.6 (1,236) mV, overshoot 10.54 (10.89) %, q_erase 2.758 (2.783) pC, q_crowbar
+    0.0014 (0.0014) pC, erase_v 1.171 (1.171), erase_low 0.982 (0.981), vstore_min 1.235 (1.245) V,
+    i_idle 17.63 (17.64) nA, i_vdd 176.8 (176.7) nA, rail_step 1.88 (1.88) mV, erase_pu 65.0 (65.0) mV;
+    but run 6 (cut 2 us after VSTORE rises) trips at 0.862 V with ERASE 1.078 V (0.966 V, 1.157 V), and
+    at ss_cold not at all (vtrip_su 0; vg_pu 0.280 V). Not taken for that: the cell stays as it was.
+
+D3. **The D latch fed straight from VSTORE cost 0.23 pC a cut.** First version: D's PMOS 0.3/3 from
+    VSTORE, DLB's pull-up 4 units; DLB rises on nA, so XDCL fought XDPA for ~0.1 us: q_erase 3.012 pC at
+    tt (2.783 before); in a copy of run 1 the extra charge came between the trip and 2 us (1.39 against
+    1.18 pC). Fix: D's PMOS fed by a 4-unit mirror from PM (XDPS): q_erase 2.758 pC.
+
+D4. **The mirrors on PM slow the reference's start-up.** XDPS and XDL1 as 1.2/1.2 x 4 add 2.9 um2 of
+    gate to PM (2.2 um2 before): run 6 as in D2. As 0.6/0.5 each (0.6 um2): ss_cold run 6 trips again
+    (0.878 V, ERASE 1.122 V; vtrip 0.861 V, erase_v 1.154 V, overshoot 12.5 %, q_erase 2.148 pC,
+    vstore_min 1.229 V, rail_step 3.7 mV, vg_pu still 0.279 V), but q_erase at tt is 3.012 pC again and
+    run 6 at tt was not read before the deadline. Open: a supply for D and DLB that neither loads PM
+    nor fights on a slow edge (a master of its own switched by EN, or D held by a keeper on VDD).
+
+D5. **fs_hot not mended here.** The DC trip stays above 1.08 V at fs_hot (item 96); the candidate of
+    item 96 (XRP at W/L 2) lowers the 1 us trip at tt to 0.897 V, under the 0.95 V row, and a release
+    path that holds the latch reset until DMR says VDD is up would, at fs_hot, hold it for good (LV's
+    ~1 uA from VDD with it). Open, with item 89's reference.
