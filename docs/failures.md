@@ -1329,9 +1329,11 @@ D3. **The D latch fed straight from VSTORE cost 0.23 pC a cut.** First version: 
 D4. **The mirrors on PM slow the reference's start-up.** XDPS and XDL1 as 1.2/1.2 x 4 add 2.9 um2 of
     gate to PM (2.2 um2 before): run 6 as in D2. As 0.6/0.5 each (0.6 um2): ss_cold run 6 trips again
     (0.878 V, ERASE 1.122 V; vtrip 0.861 V, erase_v 1.154 V, overshoot 12.5 %, q_erase 2.148 pC,
-    vstore_min 1.229 V, rail_step 3.7 mV, vg_pu still 0.279 V), but q_erase at tt is 3.012 pC again and
-    run 6 at tt was not read before the deadline. Open: a supply for D and DLB that neither loads PM
-    nor fights on a slow edge (a master of its own switched by EN, or D held by a keeper on VDD).
+    vstore_min 1.229 V, rail_step 3.7 mV, vg_pu still 0.279 V) and tt run 6 trips at 0.962 V, ERASE
+    1.155 V (0.966 V, 1.157 V before), but q_erase at tt is 3.012 pC again (2.783 before; vtrip 0.956 V,
+    overshoot 10.63 %, rail_idle 0.6 mV, i_idle 17.63 nA). Not taken either. Open: a supply for D and
+    DLB that neither loads PM nor fights on a slow edge (a master of its own switched by EN, or D held
+    by a keeper on VDD), then the five corners of both benches and --samples 2.
 
 D5. **fs_hot not mended here.** The DC trip stays above 1.08 V at fs_hot (item 96); the candidate of
     item 96 (XRP at W/L 2) lowers the 1 us trip at tt to 0.897 V, under the 0.95 V row, and a release
