@@ -223,12 +223,13 @@ XQ2 S1 DB QM VSS sg13_hv_nmos w=2u l=0.5u ng=1 ad=0.4p as=0.4p pd=4.4u ps=4.4u
 XQ1 QM LV VSS VSS sg13_hv_nmos w=4u l=0.5u ng=1 ad=0.8p as=0.8p pd=8.4u ps=8.4u
 XCwq QM VSS cparasitic c=1f
 * D latch (VSTORE domain, 1 = done: the detector has seen VDD up since the last restore): two
-* cross-coupled hv inverters whose PMOS are fed by about 4 units from PM (XDPS, a mirror; its 1.44 um2
-* of gate more than doubles PM's load and slows the reference's start-up: fifth session, D4), set by DMR
+* cross-coupled hv inverters whose PMOS are fed by about 4 units from PM (XDPS, a short mirror copy,
+* 0.6/0.5: 0.3 um2 of gate on PM; as 1.2/1.2 x 4 it more than doubled PM's gate and a cut 2 us after
+* VSTORE rose no longer tripped at ss_cold, design failures D4), set by DMR
 * (XDS), cleared by DLB (XDCL). Fed from VSTORE directly (0.3/3 PMOS, as S1's latch), the slow clear
 * (DLB rises on nA) let XDCL fight XDPA for ~0.1 us: +0.23 pC of q_erase at tt; on nA it costs
 * nothing, and D need only flip within the off time
-XDPS DPS PM VSTORE VSTORE sg13_hv_pmos w=1.2u l=1.2u ng=4 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+XDPS DPS PM VSTORE VSTORE sg13_hv_pmos w=0.6u l=0.5u ng=1 ad=0.2p as=0.2p pd=1.9u ps=1.9u
 XDPA D DB DPS VSTORE sg13_hv_pmos w=0.3u l=0.5u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
 XDNA D DB VSS VSS sg13_hv_nmos w=0.3u l=0.5u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
 XDPB DB D DPS VSTORE sg13_hv_pmos w=0.3u l=0.5u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
@@ -238,10 +239,10 @@ XDS DB DMR VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 XDCL D DLB VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 XCwd1 D VSS cparasitic c=1f
 XCwd2 DB VSS cparasitic c=1f
-* DLB = tripped and not LV: about 4 units from PM (XDL1, a mirror: nA, so that its fight with XDL3
+* DLB = tripped and not LV: about 4 units from PM (XDL1, a short mirror copy as XDPS: nA, so that its fight with XDL3
 * while VDD falls from the trip to VREL costs little) through XDL2 (on while tripped); XDL3 (gate LV)
 * and XDL4 (gate S1B, not tripped) pull it down
-XDL1 DLP PM VSTORE VSTORE sg13_hv_pmos w=1.2u l=1.2u ng=4 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+XDL1 DLP PM VSTORE VSTORE sg13_hv_pmos w=0.6u l=0.5u ng=1 ad=0.2p as=0.2p pd=1.9u ps=1.9u
 XDL2 DLB S1B DLP VSTORE sg13_hv_pmos w=0.3u l=0.5u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
 XDL3 DLB LV VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 XDL4 DLB S1B VSS VSS sg13_hv_nmos w=0.3u l=0.5u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
