@@ -96,8 +96,11 @@ XS2 P2 NBI VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
 * carries two units (XRP's and XRL's, exact) at twice XD2's width, so the density is the same
 XD3 K3 P2 P3 P3 sg13_hv_pmos w=0.3u l=3u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
 XD4 P4 P4 P3 P3 sg13_lv_pmos w=3u l=0.25u ng=2 ad=0.6p as=0.6p pd=6.4u ps=6.4u
-* replica of the detector XM1: VG = P4 - Vsg(hv) at one unit, W/L 10 (0.5 um long, as XM1)
-XRP VG VG P4 P4 sg13_hv_pmos w=5u l=0.5u ng=1 ad=0.9p as=0.9p pd=5.8u ps=5.8u
+* replica of the detector XM1: VG = P4 - Vsg(hv) at one unit, W/L 2 (XM1's own W/L and length):
+* the trip is P4 + n UT ln 48. At W/L 10 (n UT ln 240, +0.74 mV/K) the DC trip was 1.09-1.10 V at
+* the hot corners: at fs_hot the driver started tripped with VDD in range (design failures, items 88
+* and 96; with the release path it then held the latch reset against DMB and drew ~3.7 uA, D5)
+XRP VG VG P4 P4 sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 XSG VG NBI VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
 * erase-level replica: VGE = P4 - Vsg(lv) at one unit, W/L 3.2 (about 2x a cell's lv density: sets
 * the level ~0.02 V lower; 0.8 um wide, not 0.6, with the bias of XRS above XRB, item 83)
@@ -146,7 +149,7 @@ XCw5b DNK VSS cparasitic c=0.5f
 * BX - Vgs ~ 0.45 V instead of VSS, so that DM swings little either side of the ~0.6 V where DMB
 * and XLR switch, at the trip and above all at the restore (the detector's lag on a 1 us ramp)
 XDC VDD BX DM VSS sg13_hv_nmos w=0.3u l=1u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
-* XM1: W/L 2 against XRP's W/L 10 at 1/48 of its current: ~240x the density, +~0.19 V above P4;
+* XM1: W/L 2 as XRP at 48x its current: 48x the density, +~0.14 V above P4 at tt (item 96);
 * both short (0.5 um) and XM1 at ~45 nA a square, near weak inversion like XRP, so that the replica
 * tracks (with XM1 at W/L 0.2, moderate inversion, the slow trip spread 0.90-1.24 V over the corners)
 XM1 DM VG VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
