@@ -96,11 +96,8 @@ XS2 P2 NBI VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
 * carries two units (XRP's and XRL's, exact) at twice XD2's width, so the density is the same
 XD3 K3 P2 P3 P3 sg13_hv_pmos w=0.3u l=3u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
 XD4 P4 P4 P3 P3 sg13_lv_pmos w=3u l=0.25u ng=2 ad=0.6p as=0.6p pd=6.4u ps=6.4u
-* replica of the detector XM1: VG = P4 - Vsg(hv) at one unit, W/L 2 (XM1's own W/L and length):
-* the trip is P4 + n UT ln 48. At W/L 10 (n UT ln 240, +0.74 mV/K) the DC trip was 1.09-1.10 V at
-* the hot corners: at fs_hot the driver started tripped with VDD in range (design failures, items 88
-* and 96; with the release path it then held the latch reset against DMB and drew ~3.7 uA, D5)
-XRP VG VG P4 P4 sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+* replica of the detector XM1: VG = P4 - Vsg(hv) at one unit, W/L 10 (0.5 um long, as XM1)
+XRP VG VG P4 P4 sg13_hv_pmos w=5u l=0.5u ng=1 ad=0.9p as=0.9p pd=5.8u ps=5.8u
 XSG VG NBI VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
 * erase-level replica: VGE = P4 - Vsg(lv) at one unit, W/L 3.2 (about 2x a cell's lv density: sets
 * the level ~0.02 V lower; 0.8 um wide, not 0.6, with the bias of XRS above XRB, item 83)
@@ -149,7 +146,7 @@ XCw5b DNK VSS cparasitic c=0.5f
 * BX - Vgs ~ 0.45 V instead of VSS, so that DM swings little either side of the ~0.6 V where DMB
 * and XLR switch, at the trip and above all at the restore (the detector's lag on a 1 us ramp)
 XDC VDD BX DM VSS sg13_hv_nmos w=0.3u l=1u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
-* XM1: W/L 2 as XRP at 48x its current: 48x the density, +~0.14 V above P4 at tt (item 96);
+* XM1: W/L 2 against XRP's W/L 10 at 1/48 of its current: ~240x the density, +~0.19 V above P4;
 * both short (0.5 um) and XM1 at ~45 nA a square, near weak inversion like XRP, so that the replica
 * tracks (with XM1 at W/L 0.2, moderate inversion, the slow trip spread 0.90-1.24 V over the corners)
 XM1 DM VG VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
@@ -174,85 +171,13 @@ XCwr2 DMR VSS cparasitic c=0.5f
 * ramp was ~70 mV with reset at DMB's threshold). No static current in either state, both nodes
 * driven in both states; with VDD at 0 both inputs are low and the latch holds (tripped)
 XLR S1 DMR VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
-* XLS 2/0.5 (as the candidate of design failures item 96): at 1/0.5, with the store near 2.6 V at
-* ss_cold, DMB (~VDD, 0.85 V at the trip) pulled S1N down too little against XLPB and the driver did
-* not trip on the 1 us cut (erasedrv_restore bench, the driver before the release path, and item 88)
-XLS S1N DMB VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 ad=0.4p as=0.4p pd=4.4u ps=4.4u
+XLS S1N DMB VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 XLPA S1 S1N VSTORE VSTORE sg13_hv_pmos w=0.3u l=3u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
 XLNA S1 S1N VSS VSS sg13_hv_nmos w=0.3u l=0.5u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
 XLPB S1N S1 VSTORE VSTORE sg13_hv_pmos w=0.3u l=3u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
 XLNB S1N S1 VSS VSS sg13_hv_nmos w=0.3u l=0.5u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
 XCw8 S1N VSS cparasitic c=1f
 XCw9 S1 VSS cparasitic c=1f
-* ---- release path (the erase driver's restore, fifth session): on a restore from VDD at 0 the latch
-* is reset by a VDD-domain level detector (LV: VDD above VREL), not by the detector above, whose
-* release depended on the history: BX (20 MOhm of rhigh from VDD, ~7 us to discharge) and the bias
-* from VSTORE (XRS) after the trip set how fast DM could swing, so the restore let go 89 mV apart
-* over the store's level and the off time at tt (1.06-1.15 V, erasedrv_restore bench). LV's nodes
-* follow VDD to 0 in every off time and its threshold sees only VDD, so the release is at one VDD
-* whatever the store's level and the off time were. VREL is one hv NMOS Vgs over 0.7 (0.61 V
-* ff_hot to 0.95 V ss_cold, under the trip at every corner): a release below the trip is
-* hysteresis of the wrong sign, so LV may reset the latch only while D is low, D being a
-* VSTORE-domain latch cleared once tripped with VDD under VREL (DLB) and set again by DMR (the
-* detector above says VDD is up): on a falling VDD, between the trip and VREL, D is still high and LV
-* cannot fight the set; LV (with DB) then holds the latch reset, which wins over DMB's set, from VREL
-* until DMR sets D. Its current (~1 uA from VDD) flows only while EN (tripped, or D low): idle, XREN
-* is off and RLX sits at VDD with no current.
-* XRL1 (1 MOhm of rhigh, 0.5 x 367 um) from VDD onto RLX; XRT1 (hv NMOS, gate VDD, 4/0.5) with 0.3
-* MOhm (XRL2) in its source pulls RLX down once VDD > Vgs(XRT1) + 0.3 VDD, i.e. VREL ~ 1.4 Vgs; the
-* source resistor sets the ratio, so no MOS acts as a resistor. A lone ramp deck gave VREL 0.78 V tt,
-* 0.95 ss_cold, 0.61 ff_hot, 0.86 sf_cold, 0.69 fs_hot (LV through VDD/2 on a 0.5 us ramp)
-XRL1 VDD RLX VSS rhigh w=0.5u l=367u
-XRT1 RLX VDD RLY VSS sg13_hv_nmos w=4u l=0.5u ng=1 ad=0.8p as=0.8p pd=8.4u ps=8.4u
-XRL2 RLY RLZ VSS rhigh w=0.5u l=110u
-XREN RLZ EN VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
-XCwl1 RLX VSS cparasitic c=1f
-XCwl2 RLY VSS cparasitic c=1f
-* LV = not RLX (lv inverter from VDD: RLX swings only to VDD): drives XQ1's 4 um of gate
-XLVP LV RLX VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
-XLVN LV RLX VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.7u ps=1.7u
-XCwl3 LV VSS cparasitic c=1f
-* reset of S1 while LV and DB: XQ1 wide (4/0.5) so that at VREL (Vgs ~1.4 Vt) it overpowers XLPA
-* (0.3/3 from VSTORE) in a few ns at any store level
-XQ2 S1 DB QM VSS sg13_hv_nmos w=2u l=0.5u ng=1 ad=0.4p as=0.4p pd=4.4u ps=4.4u
-XQ1 QM LV VSS VSS sg13_hv_nmos w=4u l=0.5u ng=1 ad=0.8p as=0.8p pd=8.4u ps=8.4u
-XCwq QM VSS cparasitic c=1f
-* D latch (VSTORE domain, 1 = done: the detector has seen VDD up since the last restore): two
-* cross-coupled hv inverters whose PMOS are fed by about 4 units from PM (XDPS, a short mirror copy,
-* 0.6/0.5: 0.3 um2 of gate on PM; as 1.2/1.2 x 4 it more than doubled PM's gate and a cut 2 us after
-* VSTORE rose no longer tripped at ss_cold, design failures D4), set by DMR
-* (XDS), cleared by DLB (XDCL). Fed from VSTORE directly (0.3/3 PMOS, as S1's latch), the slow clear
-* (DLB rises on nA) let XDCL fight XDPA for ~0.1 us: +0.23 pC of q_erase at tt; on nA it costs
-* nothing, and D need only flip within the off time
-XDPS DPS PM VSTORE VSTORE sg13_hv_pmos w=0.6u l=0.5u ng=1 ad=0.2p as=0.2p pd=1.9u ps=1.9u
-XDPA D DB DPS VSTORE sg13_hv_pmos w=0.3u l=0.5u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
-XDNA D DB VSS VSS sg13_hv_nmos w=0.3u l=0.5u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
-XDPB DB D DPS VSTORE sg13_hv_pmos w=0.3u l=0.5u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
-XCwd5 DPS VSS cparasitic c=1f
-XDNB DB D VSS VSS sg13_hv_nmos w=0.3u l=0.5u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
-XDS DB DMR VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
-XDCL D DLB VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
-XCwd1 D VSS cparasitic c=1f
-XCwd2 DB VSS cparasitic c=1f
-* DLB = tripped and not LV: about 4 units from PM (XDL1, a short mirror copy as XDPS: nA, so that its fight with XDL3
-* while VDD falls from the trip to VREL costs little) through XDL2 (on while tripped); XDL3 (gate LV)
-* and XDL4 (gate S1B, not tripped) pull it down
-XDL1 DLP PM VSTORE VSTORE sg13_hv_pmos w=0.6u l=0.5u ng=1 ad=0.2p as=0.2p pd=1.9u ps=1.9u
-XDL2 DLB S1B DLP VSTORE sg13_hv_pmos w=0.3u l=0.5u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
-XDL3 DLB LV VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
-XDL4 DLB S1B VSS VSS sg13_hv_nmos w=0.3u l=0.5u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
-XCwd3 DLB VSS cparasitic c=1f
-XCwd4 DLP VSS cparasitic c=1f
-* EN = T or DB (hv NOR, then inverter): the release detector is biased only while tripped or not done
-XNE1P PE1 T VSTORE VSTORE sg13_hv_pmos w=0.6u l=0.5u ng=1 ad=0.2p as=0.2p pd=1.9u ps=1.9u
-XNE2P ENB DB PE1 VSTORE sg13_hv_pmos w=0.6u l=0.5u ng=1 ad=0.2p as=0.2p pd=1.9u ps=1.9u
-XNE1N ENB T VSS VSS sg13_hv_nmos w=0.3u l=0.5u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
-XNE2N ENB DB VSS VSS sg13_hv_nmos w=0.3u l=0.5u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
-XNE3P EN ENB VSTORE VSTORE sg13_hv_pmos w=0.6u l=0.5u ng=1 ad=0.2p as=0.2p pd=1.9u ps=1.9u
-XNE3N EN ENB VSS VSS sg13_hv_nmos w=0.3u l=0.5u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
-XCwe1 PE1 VSS cparasitic c=1f
-XCwe2 ENB VSS cparasitic c=1f
-XCwe3 EN VSS cparasitic c=1f
 * S1 -> S1B -> T (1 = tripped), minimum hv logic
 XI1P S1B S1 VSTORE VSTORE sg13_hv_pmos w=0.6u l=0.5u ng=1 ad=0.2p as=0.2p pd=1.9u ps=1.9u
 XI1N S1B S1 VSS VSS sg13_hv_nmos w=0.6u l=0.5u ng=1 ad=0.2p as=0.2p pd=1.9u ps=1.9u
