@@ -1,11 +1,11 @@
-* CANDIDATE, NOT TAKEN (design failures, section "The erase driver's restore (fifth session)", items
-* D2-D4): the present driver with a VDD-domain release path (LV, the D latch, DLB, EN; section "release
-* path" below) and the latch's set device XLS 2/0.5. On the erasedrv_restore bench its release on the
-* 0.5 us restore is history-free (spread 1.2-4.8 mV over the store's level and the off time where the
-* driver erases; release at 0.65-0.96 V of VDD over the corners), and on the erasedrv bench at tt every
-* row is as before or better, but a cut 2 us after VSTORE rises (run 6) trips later (0.862 V, ERASE
-* 1.078 V at tt, against 0.966 V and 1.157 V) and not at all at ss_cold, so cells/erasedrv.spice stays
-* the present driver. Same subcircuit name and ports.
+* CANDIDATE A, NOT TAKEN (design failures, section "The erase driver's restore (fifth session)", D2-D5):
+* the present driver with a VDD-domain release path (LV, the D latch, DLB, EN; section "release path"
+* below) and the latch's set device XLS 2/0.5. On the erasedrv_restore bench its release on the 0.5 us
+* restore is history-free (spread 0.6-4.7 mV over the store's level and the off time at tt, ss_cold,
+* ff_hot, sf_cold; release at 0.65-0.96 V of VDD), and on the erasedrv bench at tt every row but the
+* charge per erase (3.01 pC against 2.78) is as before or better; but at fs_hot, where the DC trip is
+* above 1.08 V, it holds the latch reset for good (3.7 uA from the store, 1.1 uA from VDD) and with a
+* full store it does not erase at all (D5). Same subcircuit name and ports.
 * erasedrv: erase driver of the secure supply (FILEK), second design (review of the first landing, RV-1)
 * Bias: a 10 MOhm rhigh from VDD (through XSB, off once tripped) feeds the hv NMOS diode NBI (~60 nA
 * while VDD is up, paid from VDD); at the trip a 9 MOhm rhigh from VSTORE is switched onto XRB's top (XSW),

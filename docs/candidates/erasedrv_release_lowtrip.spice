@@ -1,7 +1,10 @@
-* CANDIDATE, NOT TAKEN (design failures, section "The erase driver's restore (fifth session)"): the
-* release-path candidate (erasedrv_release.spice) with the trip lowered as in erasedrv_lowtrip.spice
-* (XRP at XM1's W/L 2), so that the DC trip is under 1.08 V at the hot corners and D is set there.
-* Same subcircuit name and ports.
+* CANDIDATE B, NOT TAKEN (design failures, section "The erase driver's restore (fifth session)", D6):
+* candidate A (erasedrv_release.spice) with the trip lowered as in erasedrv_lowtrip.spice (XRP at XM1's
+* W/L 2), so that the DC trip is under 1.08 V at the hot corners and D is set there: fs_hot runs through
+* (rail_idle 0.6 mV, rail_step 3.6 mV) and the release is history-free at all five corners (spread
+* 0.8-4.7 mV; 0.8-1.4 mV in both mismatch samples at tt). Not taken: the 1 us trip at tt is 0.897 V
+* (under 0.95 V), at ss_cold the erasedrv bench's run 1 does not start (operating point) and in mismatch
+* sample 2 the driver does not trip on the 1 us cut at all. Same subcircuit name and ports.
 * erasedrv: erase driver of the secure supply (FILEK), second design (review of the first landing, RV-1)
 * Bias: a 10 MOhm rhigh from VDD (through XSB, off once tripped) feeds the hv NMOS diode NBI (~60 nA
 * while VDD is up, paid from VDD); at the trip a 9 MOhm rhigh from VSTORE is switched onto XRB's top (XSW),

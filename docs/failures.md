@@ -1286,56 +1286,88 @@ Bench: benches/erasedrv_restore.sp (`signoff sim signoff/filek.toml erasedrv_res
 the erasedrv bench's loads (16 real bitcell7 cells, the rail's cmim share, 40 pF cmim store), VDD behind
 100 Ohm cut in 1 us, held at 0 for 1.2 or 10 us, restored in 0.5 us; four cases (store precharged to
 2.00 / 2.60 V with 1.2 us off, 2.00 / 2.64 V with 10 us off); it prints the VDD at which ERASE falls
-through half its level and through 50 mV on the restore, and their spread.
+through half its level and through 50 mV on the restore, and their spread. Candidates were run by
+committing them into cells/erasedrv.spice (commits a15ea1d and eb11f58 of this branch) and running the
+benches with signoff sim; the cell is the present driver again at the end.
 
 D1. **The present driver's release depends on the off time and lets go above 1.08 V.** The bench's
-    first cut on cells/erasedrv.spice as committed before this section (cases with 2.00 / 2.55 V),
-    tt: ERASE through half at VDD 1.144 and 1.153 V after 1.2 us off (store 1.92 / 2.35 V at the
-    restore), 1.065 and 1.070 V after 10 us (1.85 / 2.10 V): spread 88.6 mV; through 50 mV at up to
-    1.163 V; rail after 1.079 V up to 1,274 mV. Cause: the release is the detector's (DMR), whose speed
-    hangs on BX (20 MOhm of rhigh from VDD with ~0.35 pF of body: after 1.2 us off it is still partly
-    up, after 10 us at 0) and on the bias from VSTORE after the trip (XRS), item 98's slow DM. A
-    diagnostic copy of the bench at ss_cold with the same driver: with the store at 2.58 V the driver
+    first cut (cases with 2.00 / 2.55 V), tt: ERASE through half at VDD 1.144 and 1.153 V after 1.2 us
+    off (store 1.92 / 2.35 V at the restore), 1.065 and 1.070 V after 10 us (1.85 / 2.10 V): spread
+    88.6 mV; through 50 mV at up to 1.163 V; rail after 1.079 V up to 1,274 mV. Cause: the release is
+    the detector's (DMR), whose speed hangs on BX (20 MOhm of rhigh from VDD with ~0.35 pF of body:
+    after 1.2 us off it is still partly up, after 10 us at 0) and on the bias from VSTORE after the
+    trip (XRS): item 98's slow DM. In a diagnostic copy at ss_cold with the store at 2.58 V this driver
     did not trip on the 1 us cut at all (ERASE 0 at the restore's start; item 88 (f): XLS 1/0.5 loses
-    to XLPB at a full store), and with 1.94 V it let go at 1.078 V.
+    to XLPB at a full store); with 1.94 V it let go at 1.078 V.
 
-D2. **A history-free release path (candidate docs/candidates/erasedrv_release.spice; commit 1e3de24
-    holds it as the cell).** A VDD-domain level detector LV (1 MOhm of rhigh onto RLX, an hv NMOS with
-    its gate on VDD and 0.3 MOhm in its source: VREL ~1.4 Vgs; an lv inverter) resets the latch through
-    a stack gated by LV and DB, where D (a VSTORE-domain latch) is cleared once tripped with VDD under
-    VREL (DLB) and set again by DMR: on a falling VDD, D is still high between the trip and VREL, so the
-    lower threshold cannot fight the set (hysteresis of the wrong sign, item 88 (d), does not arise);
-    LV's bias flows only while tripped or not done (EN = T or DB). XLS 2/0.5 (D1). Restore bench,
-    release through half (through 50 mV), spread over the four cases: tt 0.796-0.798 V (<= 0.808 V),
-    2.1 mV; ss_cold 0.956-0.957 (<= 0.965), 1.4 mV; ff_hot 0.647-0.652 (<= 0.661), 4.8 mV; sf_cold
-    0.876-0.878 (<= 0.885), 1.2 mV; rail after the restore under 1.4 mV at these four corners. fs_hot:
-    0.709 / 0.710 V (<= 0.722 V) in the two cases with the store near 1.8 V; with the store at 2.60 and
-    2.64 V ERASE was at 0 at the restore's start and in case 4 rose on the restore and stayed up
-    (rel_50mv 9): the driver trips with VDD at 1.08 V there (the DC trip above 1.08 V, item 96;
-    not traced further). tt's run was the first version (D3), the others the candidate.
-    Erasedrv bench with the candidate, tt (`signoff sim signoff/filek.toml erasedrv --corner tt
-    --samples 0`; present driver in brackets, same command): vtrip 0.956 (0.956) V, vtrip_slow 1.034
-    (1.034), rail_idle 0.6 (1,236) mV, overshoot 10.54 (10.89) %, q_erase 2.758 (2.783) pC, q_crowbar
-    0.0014 (0.0014) pC, erase_v 1.171 (1.171), erase_low 0.982 (0.981), vstore_min 1.235 (1.245) V,
-    i_idle 17.63 (17.64) nA, i_vdd 176.8 (176.7) nA, rail_step 1.88 (1.88) mV, erase_pu 65.0 (65.0) mV;
-    but run 6 (cut 2 us after VSTORE rises) trips at 0.862 V with ERASE 1.078 V (0.966 V, 1.157 V), and
-    at ss_cold not at all (vtrip_su 0; vg_pu 0.280 V). Not taken for that: the cell stays as it was.
+D2. **A history-free release path: candidate A, docs/candidates/erasedrv_release.spice.** A VDD-domain
+    level detector LV (1 MOhm of rhigh onto RLX, an hv NMOS with its gate on VDD and 0.3 MOhm in its
+    source: VREL ~1.4 Vgs; an lv inverter) resets the latch through a stack gated by LV and DB, where
+    D (a VSTORE-domain latch) is cleared once tripped with VDD under VREL (DLB) and set again by DMR:
+    on a falling VDD, D is still high between the trip and VREL, so the lower threshold cannot fight
+    the set (item 88 (d)'s wrong-sign hysteresis does not arise); the reset wins over DMB's set while
+    both act (S1 low is untripped). LV's bias flows only while tripped or not done (EN = T or DB). XLS
+    2/0.5 (D1). Restore bench, ERASE through half (max. through 50 mV; spread): tt 0.796-0.798 V (0.808;
+    2.3 mV), ss_cold 0.956-0.957 (0.965; 1.4 mV, the first version of D3), ff_hot 0.647-0.652 (0.661;
+    4.7 mV), sf_cold 0.877-0.878 (0.885; 0.6 mV); rail after the restore at most 1.4 mV. fs_hot (run on
+    D4's first sizing): 0.709-0.710 V with the store near 1.8 V; with 2.60 and 2.64 V precharged ERASE
+    was at 0 at the restore's start and in the 10 us case rose on the restore and stayed up (D5).
+    Erasedrv bench, A against the present driver at tt (b0, same command): vtrip 0.956 (0.956) V,
+    vtrip_slow 1.034 (1.034), rail_idle 0.6 (1,236) mV, overshoot 10.63 (10.89) %, q_erase 3.012
+    (2.783) pC, erase_v 1.170 (1.171), erase_low 0.981 (0.981), vstore_min 1.243 (1.245) V, i_idle 17.63
+    (17.64) nA, i_vdd 176.8 (176.7) nA, rail_step 1.88 (1.88) mV, run 6 0.962 V / 1.155 V (0.966 /
+    1.157). Other corners (ss_cold, ff_hot, sf_cold): vtrip 0.861, 1.030, 0.890 V; rail_idle 0.47,
+    0.67, 0.40 mV; overshoot 12.5, 11.7, 13.0 %; q_erase 2.148, 3.157, 2.545 pC; i_idle 8.9, 33.7, 11.3
+    nA; rail_step 3.7, 1,393, 4.0 mV; run 6 0.878 / 1.122, 1.045 / 1.169, 0.889 / 1.130 V. Not taken:
+    q_erase at tt is worse (D3) and fs_hot is worse in kind (D5).
 
-D3. **The D latch fed straight from VSTORE cost 0.23 pC a cut.** First version: D's PMOS 0.3/3 from
-    VSTORE, DLB's pull-up 4 units; DLB rises on nA, so XDCL fought XDPA for ~0.1 us: q_erase 3.012 pC at
-    tt (2.783 before); in a copy of run 1 the extra charge came between the trip and 2 us (1.39 against
-    1.18 pC). Fix: D's PMOS fed by a 4-unit mirror from PM (XDPS): q_erase 2.758 pC.
+D3. **q_erase moved by +-0.25 pC with the release path's sizing.** First version (D's PMOS 0.3/3 from
+    VSTORE, DLB's pull-up 1.2/1.2 x 4 from PM): 3.012 pC at tt; D and DLB fed by 1.2/1.2 x 4 mirrors
+    from PM: 2.758 pC; by 0.6/0.5 copies (A): 3.012 pC; 0.3/1.2 and 0.6/1.2 x 2 (diagnostic copy): 3.034
+    pC; present driver 2.783 pC. A diagnostic copy of A's run 1 puts the excess between 2.25 and 2.5 us
+    (VDD at 0, ERASE climbing through ~1.05 V): integrated drain currents there are largest in XE1P
+    (0.34 pC) and XE2P (0.27 pC), the ERASE sense's first inverters, crowbarring while EHS crosses
+    mid-rail; the D latch's own devices carry under 0.02 pC. Why the release path makes EHS linger
+    longer there is not traced (it coincides with DB rising on nA as D is cleared).
 
-D4. **The mirrors on PM slow the reference's start-up.** XDPS and XDL1 as 1.2/1.2 x 4 add 2.9 um2 of
-    gate to PM (2.2 um2 before): run 6 as in D2. As 0.6/0.5 each (0.6 um2): ss_cold run 6 trips again
-    (0.878 V, ERASE 1.122 V; vtrip 0.861 V, erase_v 1.154 V, overshoot 12.5 %, q_erase 2.148 pC,
-    vstore_min 1.229 V, rail_step 3.7 mV, vg_pu still 0.279 V) and tt run 6 trips at 0.962 V, ERASE
-    1.155 V (0.966 V, 1.157 V before), but q_erase at tt is 3.012 pC again (2.783 before; vtrip 0.956 V,
-    overshoot 10.63 %, rail_idle 0.6 mV, i_idle 17.63 nA). Not taken either. Open: a supply for D and
-    DLB that neither loads PM nor fights on a slow edge (a master of its own switched by EN, or D held
-    by a keeper on VDD), then the five corners of both benches and --samples 2.
+D4. **Mirrors on PM slow the reference's start-up.** With D and DLB fed by 1.2/1.2 x 4 copies on PM
+    (2.9 um2 more gate on PM, 2.2 um2 before) run 6 tripped at 0.862 V with ERASE 1.078 V at tt (0.966
+    V, 1.157 V before) and not at all at ss_cold. With 0.6/0.5 copies (0.6 um2) run 6 is back (D2's
+    figures); with 0.3/1.2 and 0.6/1.2 x 2 (a diagnostic copy) it tripped at 0.805 V at ss_cold.
 
-D5. **fs_hot not mended here.** The DC trip stays above 1.08 V at fs_hot (item 96); the candidate of
-    item 96 (XRP at W/L 2) lowers the 1 us trip at tt to 0.897 V, under the 0.95 V row, and a release
-    path that holds the latch reset until DMR says VDD is up would, at fs_hot, hold it for good (LV's
-    ~1 uA from VDD with it). Open, with item 89's reference.
+D5. **At fs_hot candidate A holds the latch reset for good, and with a full store does not erase.** At
+    fs_hot the DC trip is above 1.08 V (item 96), so DMR never says VDD is up, D stays low and LV holds
+    the latch reset against DMB's set: erasedrv bench at fs_hot, run 1: i_idle 3,688 nA, i_vdd 1,112 nA
+    (LV's bias and the latch's fight), trip only once VDD is under VREL (0.586 V), erase_v 1.123 V; run 2
+    (store 2.64 V): ERASE never rose (erase_hi ~0, no vstore_min): DMB at ~0.6 V cannot set the latch
+    against a 2.6 V store; the run then went over the bench's 10 minutes. The present driver starts
+    tripped there instead (it erases with VDD in range). So the release path needs the trip under 1.08
+    V at fs_hot first.
+
+D6. **Candidate B: the release path with the lowered trip (docs/candidates/erasedrv_release_lowtrip.spice,
+    A plus XRP at W/L 2 as in item 96).** Erasedrv bench (tt, ss_cold, ff_hot, sf_cold, fs_hot): vtrip
+    0.897, -, 0.964, 0.847, 0.938 V; vtrip_slow 0.976, -, 1.028, 0.933, 1.009 V; rail_idle 0.59, 0.11,
+    0.67, 0.40, 0.64 mV; rail_step 1.9, 3.7, 0.4, 4.0, 3.6 mV; erase_v 1.169, -, 1.159, 1.152, 1.155 V;
+    overshoot 10.9, -, 11.6, 13.2, 10.5 %; q_erase 2.633, -, 3.143, 2.553, 2.653 pC; i_idle 17.6, -,
+    33.7, 11.3, 18.8 nA; i_vdd 177, 245, 384, 98, 202 nA; vstore_min 1.240, 1.222, 1.570, 1.388, 1.552 V;
+    run 6 0.903 / 1.149, 0.827 / 1.115, 0.978 / 1.165, 0.846 / 1.125, 0.954 / 1.154 V; erase_pu 65, 112,
+    31, 98, 749 mV (fs_hot pulses at power-up as item 96's). At ss_cold run 1's operating point failed
+    (gmin and source stepping) and the driver never tripped in run 1 (no vtrip, q_erase; i_idle -38 nA):
+    not traced (A's ss_cold ran; the bench gives no start for D). Restore bench: tt 0.797-0.798 V (max.
+    0.808; spread 1.4 mV), ss_cold 0.956-0.957 (0.965; 1.2 mV), ff_hot 0.647-0.652 (0.661; 4.7 mV),
+    sf_cold 0.876-0.878 (0.885; 1.6 mV), fs_hot 0.709 (0.720; 0.8 mV, all four cases erase); rail after
+    the restore at most 1.4 mV. With mismatch (`--samples 2`): tt samples 1 and 2 0.807-0.808 V (max.
+    0.820 V; spread 1.4 and 0.9 mV; ERASE at the restore's start 1.25-1.30 V in sample 1 and only
+    1.03-1.08 V in sample 2); ss_cold sample 1 0.966-0.968 V (0.977 V; 1.1 mV), but in sample 2 the
+    driver did not trip on the 1 us cut in any case (the store unchanged at the restore, ERASE at 0):
+    with the trip near 0.8 V at ss_cold, DMB (~VDD) sets the latch against a 2-2.6 V store with little
+    margin (item 96). Not taken: the trip on the 1 us ramp at tt falls under 0.95 V (item 96's cost),
+    ss_cold's run 1 does not start and ss_cold sample 2 does not erase.
+
+D7. **What is left.** (a) A trip under 1.08 V at fs_hot that keeps tt's 1 us trip at 0.95 V or above:
+    the trip's +0.74 mV/K (item 89) or the 85 mV lag of the 1 us trip (item 88 (b)) must go; without
+    it the release path cannot be taken (D5), and with item 96's trip the cold corners lose the set (D6).
+    (b) The set at a low trip: XLS against XLPB at a full store, at ss_cold with mismatch. (c) D3's
+    sense crowbar. (d) A start for D in the erasedrv bench (its nodeset names only the present
+    driver's nodes). (e) ERASE at 1.03-1.08 V in tt's mismatch sample 2 of the restore bench (candidate
+    B), under the 1.15 V level: the erase level's own mismatch, not read by any row with samples.
