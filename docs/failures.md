@@ -1359,7 +1359,9 @@ D6. **Candidate B: the release path with the lowered trip (docs/candidates/erase
     run 6 0.903 / 1.149, 0.827 / 1.115, 0.978 / 1.165, 0.846 / 1.125, 0.954 / 1.154 V; erase_pu 65, 112,
     31, 98, 749 mV (fs_hot pulses at power-up as item 96's). At ss_cold run 1's operating point failed
     (gmin and source stepping) and the driver never tripped in run 1 (no vtrip, q_erase; i_idle -38 nA):
-    not traced (A's ss_cold ran; the bench gives no start for D). Restore bench: tt 0.797-0.798 V (max.
+    a diagnostic copy of run 1 with D, DB, EN, ENB and DLB added to the bench's nodeset converged and
+    tripped at 0.806 V (erase_v 1.151 V, overshoot 12.7 %, q_erase 2.124 pC, i_idle 8.9 nA), so the
+    bench's start names only the present driver's nodes (D7 (d)). Restore bench: tt 0.797-0.798 V (max.
     0.808; spread 1.4 mV), ss_cold 0.956-0.957 (0.965; 1.2 mV), ff_hot 0.647-0.652 (0.661; 4.7 mV),
     sf_cold 0.876-0.878 (0.885; 1.6 mV), fs_hot 0.709 (0.720; 0.8 mV, all four cases erase); rail after
     the restore at most 1.4 mV. With mismatch (`--samples 2`): tt samples 1 and 2 0.807-0.808 V (max.
