@@ -21,7 +21,8 @@ FILEK erasedrv restore bench: the VDD at which ERASE lets go on the whole circui
 * Prints, for case N = 1..4 (1: 2.00 V, 1.2 us; 2: 2.60 V, 1.2 us; 3: 2.00 V, 10 us; 4: 2.64 V, 10 us):
 *   vst_rest_v_N   VSTORE at the restore's start (V)
 *   erase_rest_v_N ERASE at the restore's start (the erase level, V)
-*   rel_half_v_N   VDD when ERASE falls through half of erase_rest_v_N on the restore (V)
+*   rel_half_v_N   VDD when ERASE falls through half of erase_rest_v_N on the restore (V); 9 if it
+*                  never does (the spread then shows it)
 *   rel_50mv_v_N   VDD when ERASE falls through 50 mV on the restore (V); 9 if it never does
 *   and over the four cases:
 *   rel_half_spread_mv  highest less lowest rel_half_v_N (mV; wanted <= 10: design failures, "The erase driver's restore (fifth session)")

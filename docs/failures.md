@@ -1303,8 +1303,8 @@ D1. **The present driver's release depends on the off time and lets go above 1.0
     the four cases: tt 1.065-1.154 V (spread 89.3 mV; through 50 mV up to 1.163 V); ss_cold 1.053 and
     1.078 V with the store at 2.00 V, no trip at all with 2.60 and 2.64 V; ff_hot 1.065-1.206 V (141.4
     mV; up to 1.222 V); sf_cold 1.037-1.076 V (39.0 mV); fs_hot: no release within the run after 1.2 us
-    off (the driver starts tripped there, item 96) and 1.063 V after 10 us; rail after the restore
-    1,243-1,290 mV at the four corners with figures.
+    off (the driver starts tripped there, item 96) and 1.063 and 1.069 V after 10 us; rail after the restore
+    1,243-1,309 mV at every corner.
 
 D2. **A history-free release path: candidate A, docs/candidates/erasedrv_release.spice.** A VDD-domain
     level detector LV (1 MOhm of rhigh onto RLX, an hv NMOS with its gate on VDD and 0.3 MOhm in its
