@@ -1369,7 +1369,11 @@ D6. **Candidate B: the release path with the lowered trip (docs/candidates/erase
     1.03-1.08 V in sample 2); ss_cold sample 1 0.966-0.968 V (0.977 V; 1.1 mV), but in sample 2 the
     driver did not trip on the 1 us cut in any case (the store unchanged at the restore, ERASE at 0):
     with the trip near 0.8 V at ss_cold, DMB (~VDD) sets the latch against a 2-2.6 V store with little
-    margin (item 96). Not taken: the trip on the 1 us ramp at tt falls under 0.95 V (item 96's cost),
+    margin (item 96). ff_hot samples 1 and 2: 0.656-0.661 V (max. 0.672 V; spread 3.6 and 3.2 mV);
+    fs_hot sample 2: 0.719-0.720 V (0.731 V; 0.7 mV), sample 1: 0.720-0.721 V in three cases, but with
+    the store at 2.64 V and 10 us off the driver did not erase (ERASE 0 at the restore's start), and
+    with 2.60 V the erase level was 1.327 V, over 1.32 V. In sample 2 at every corner run the erase
+    level was 1.02-1.08 V. Not taken: the trip on the 1 us ramp at tt falls under 0.95 V (item 96's cost),
     ss_cold's run 1 does not start and ss_cold sample 2 does not erase.
 
 D7. **What is left.** (a) A trip under 1.08 V at fs_hot that keeps tt's 1 us trip at 0.95 V or above:
