@@ -1372,7 +1372,7 @@ D6. **Candidate B: the release path with the lowered trip (docs/candidates/erase
     margin (item 96). ff_hot samples 1 and 2: 0.656-0.661 V (max. 0.672 V; spread 3.6 and 3.2 mV);
     fs_hot sample 2: 0.719-0.720 V (0.731 V; 0.7 mV), sample 1: 0.720-0.721 V in three cases, but with
     the store at 2.64 V and 10 us off the driver did not erase (ERASE 0 at the restore's start), and
-    with 2.60 V the erase level was 1.327 V, over 1.32 V. In sample 2 at every corner run the erase
+    with 2.60 V the erase level was 1.327 V, over 1.32 V. In sample 2 at tt, ff_hot and fs_hot the erase
     level was 1.02-1.08 V. Not taken: the trip on the 1 us ramp at tt falls under 0.95 V (item 96's cost),
     ss_cold's run 1 does not start and ss_cold sample 2 does not erase.
 
@@ -1381,5 +1381,7 @@ D7. **What is left.** (a) A trip under 1.08 V at fs_hot that keeps tt's 1 us tri
     it the release path cannot be taken (D5), and with item 96's trip the cold corners lose the set (D6).
     (b) The set at a low trip: XLS against XLPB at a full store, at ss_cold with mismatch. (c) D3's
     sense crowbar. (d) A start for D in the erasedrv bench (its nodeset names only the present
-    driver's nodes). (e) ERASE at 1.03-1.08 V in tt's mismatch sample 2 of the restore bench (candidate
-    B), under the 1.15 V level: the erase level's own mismatch, not read by any row with samples.
+    driver's nodes). (e) ERASE at 1.02-1.08 V in mismatch sample 2 of the restore bench (candidate
+    B, at tt, ff_hot and fs_hot), under the 1.15 V level, and 1.327 V in fs_hot sample 1: the erase
+    level's own mismatch (the reference is shared with the present driver), not read by any row with
+    samples.
