@@ -1304,7 +1304,12 @@ D1. **The present driver's release depends on the off time and lets go above 1.0
     1.078 V with the store at 2.00 V, no trip at all with 2.60 and 2.64 V; ff_hot 1.065-1.206 V (141.4
     mV; up to 1.222 V); sf_cold 1.037-1.076 V (39.0 mV); fs_hot: no release within the run after 1.2 us
     off (the driver starts tripped there, item 96) and 1.063 and 1.069 V after 10 us; rail after the restore
-    1,243-1,309 mV at every corner.
+    1,243-1,309 mV at every corner. The erasedrv bench on this driver, for comparison (`signoff sim
+    signoff/filek.toml erasedrv --corner C --samples 0`; tt, ss_cold, ff_hot, sf_cold, fs_hot): vtrip
+    0.956, 0.861, 1.031, 0.890, - V (fs_hot starts tripped); rail_idle 1,236, 2.1, 1,222, 1.4, 1,344 mV;
+    overshoot 10.9, 12.7, 11.7, 12.8, - %; q_erase 2.783, 2.115, 3.267, 2.533, - pC; i_idle 17.6, 8.9,
+    33.7, 11.3, 401.6 nA; rail_step 1.9, 3.7, 1,393, 4.0, 1,366 mV; run 6 0.966 / 1.157, 0.899 / 1.140,
+    1.045 / 1.169, 0.893 / 1.134 V, none at fs_hot.
 
 D2. **A history-free release path: candidate A, docs/candidates/erasedrv_release.spice.** A VDD-domain
     level detector LV (1 MOhm of rhigh onto RLX, an hv NMOS with its gate on VDD and 0.3 MOhm in its
