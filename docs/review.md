@@ -43,11 +43,11 @@ status. The corners issue takes RV-4 to RV-6 and RV-9 to RV-14 where this table 
 | RV-2 the whole circuit's simulation is fragile beyond the erase driver | the recorded solver study (docs/failures.md, "The solver study" and "Where the NaN comes from", items 55-61): settings against time reached and points per us on the supply deck, the whole deck and the lone oscillator; accuracy against reltol 1e-4 on the doubler bench | partial: the cause is found (items 55-61, 90): with a step much longer than the gates' own time constants, the implicit step of a latch or of the oscillator's kick loop folds, Newton takes an iterate near 1e9 V, the kit's PSP model returns a NaN and ngspice retries from it. The decks now hold the step short where flips come: a pump pacer (under 0.28 ns while OSC_EN is high and VDD up; the secure-supply reproducer stopped 0 of 16 times at 0.35 ns against 13 of 16 at 1 ns) and a release pacer (under 30 ps while ERASE is released, where the cells resolve); with them every powercycle run of the third session's CI at tt, ss_cold, ff_hot and sf_cold (eight runs) and the active bench ran to their end (before the release pacer the two tt samples had stopped at the release: item 90); fs_hot's two runs were cut off at the time-out, not stopped; an oscillator whose flips survive a 1 ns step is not found (item 84; a trial ring ran 0 of 12 at 1 ns but overlapped its phases); pending: whole-circuit-stall |
 | RV-3 the whole-circuit run is several times over its CPU budget | the README's CPU table, per bench, from the runs named there | partial: the schedule is cut in the bench (a bench host waits for ARMED; 96 accesses at the access bench's 10 ns cycle; off times 1.2 us); KLU and trtol 7 in both whole-circuit decks (item 86); a whole powercycle run now costs about 45 CPU-minutes at tt alone (41,199 points, 2,676 CPU-s, nominal) and took 55-67 minutes wall in the third session's CI (ten side by side on 8 cores), four to five times its 12-minute budget; the active bench 22 minutes wall; that CI took 80 minutes against 30 (pending: sim-time) |
 | RV-4 rail_idle measured on too narrow a window; the second review's case 5 unanswered | `powercycle`'s measurement: rail_idle_mv over every point with VDD at or above min(1.08 V, VDD) less 5 mV, whole run (its unit tests); the erasedrv bench's run 5: VSTORE 2.64 V, VDD stepped from 1.32 to 1.08 V and held, rail_step_mv (row erase_rail_step) | partial: the window is repaired in the measurement, and in the whole circuit it shows ERASE let go only above 1.08 V on the 0.5 us restore (rail_idle 1.2-1.3 V, CI3; docs/failures.md item 98; pending); case 5 (erase_rail_step) fails at ff_hot (1.39 V) and fs_hot (starts tripped); a candidate with the trip lowered met it at all five (item 96) but was not taken (item 101) |
-| RV-5 the array leaks more than the power-down row allows at ff_hot | bit lines released in PD; a leak bench at 85 C at every corner; the model's pd_current at ff_hot | partial: the precharge off in PD (ctrl) was built and measured (docs/failures.md items B1-B2), but not kept: a header that also released the sense amplifier's pull-up pair left a floating node (item 100), and with the precharge change and the drawn wire loads the whole circuit missed function_typical at tt and stopped at reads at the cold corners (items 101-103); the `leak` bench prints every block's current at 85 C at the five corners: the array 3,039 nA at ff_hot against the plan's 1.5 uA (2,556 nA with the lines fully released), 430 nA at tt; the leak bench's sum 4.12 uA at ff_hot before bursts with the lines released; the cell is not re-sized (two sizings failed cell_erase at the cold corners, item B7); the model's pd_current is not built (the model issue); pending: leak rows |
+| RV-5 the array leaks more than the power-down row allows at ff_hot | bit lines released in PD; a leak bench at 85 C at every corner; the model's pd_current at ff_hot | partial: the precharge off in PD (ctrl) was built and measured (docs/failures.md items B1-B2), but not kept: a header that also released the sense amplifier's pull-up pair left a floating node (item 100), and with the precharge change and the drawn wire loads the whole circuit missed function_typical at tt and stopped at reads at the cold corners (items 101-103); the `leak` bench prints every block's current at 85 C at the five corners: the array 3,039 nA at ff_hot against the plan's 1.5 uA (2,556 nA with the lines fully released), 430 nA at tt; the leak bench's sum 4.12 uA at ff_hot before bursts with the lines released; the cell is not re-sized (two sizings failed cell_erase at the cold corners, item B7); the model's pd_current is not built (the model issue); pending: leak rows The model bench (session of 2026-12-24) gives pd_current 1.36 uA at tt and 5.20 uA at ff_hot (85 C), the array 3,408 nA of it; no figure at ss_cold, sf_cold, fs_hot (the driver trips at 85 C and 1.08 V). |
 | RV-6 the comparator's reference settles too slowly to arm in time | `powercycle` rows arming and arm_level at every corner | pending (the corners issue; the whole run does not reach arming yet) |
 | RV-7 a run that stops early still prints figures | `powercycle`'s measurement (benches/powercycle_measure.py, the bench's post) prints no figure and exits non-zero unless the run reached its stop time and every read the host made is in it; unit tests with a cut-off run and one cut off after its last read | covered: the unit tests, and the real runs at tt that stopped (`make sim`: "no figure: the run stopped at 1.0317 us of 27.5000 us") |
 | RV-8 the newcomer's command (`make sim`) does not work | `make sim` prints every figure | covered: `make sim` (nominal tt, the deck with both pacers) ran to its end in the third session of 2026-12-23 in about 47 minutes and printed every figure: t_arm 1.866 us, arm margin +116.7 mV, errors 0, t_erase -0.780 us, rail_idle 1,267 mV, rail_peak 1.365 V, diff_bits 0 |
-| RV-9 the erase driver carries most of the open rows | the erasedrv bench's rows at the five corners (README, "Results") | partial: with the bench's pacers and maximum step (item 97) every run reaches its end at tt, ss_cold, ff_hot and sf_cold; met there: erase level, ceiling, headroom, crowbar; open: fs_hot (starts tripped), the 1 us trip at the cold corners, the slow trip at ff_hot, overshoot, charge, erase_low, rail_idle and rail_step at tt and ff_hot, idle drain and VDD current at ff_hot; a candidate with the trip lowered (items 96-101) mended fs_hot and rail_step but the whole circuit with it missed function_typical at tt: not taken; the crossings (docs/crossings.md) |
+| RV-9 the erase driver carries most of the open rows | the erasedrv bench's rows at the five corners (README, "Results") | partial: with the bench's pacers and maximum step (item 97) every run reaches its end at tt, ss_cold, ff_hot and sf_cold; met there: erase level, ceiling, headroom, crowbar; open: fs_hot (starts tripped), the 1 us trip at the cold corners, the slow trip at ff_hot, overshoot, charge, erase_low, rail_idle and rail_step at tt and ff_hot, idle drain and VDD current at ff_hot; a candidate with the trip lowered (items 96-101) mended fs_hot and rail_step but the whole circuit with it missed function_typical at tt: not taken; the crossings (docs/crossings.md) The erasedrv_restore bench (session of 2026-12-24, no row yet) measures the release on the whole circuit's restore: 1.04-1.21 V with 39-141 mV of spread for this driver; a release path on VDD alone (candidate, docs/failures.md items D2-D7) gives 0.65-0.96 V within 5 mV but is not taken while the fs_hot trip is above 1.08 V. |
 | RV-10 the comparator's levels follow VDD: on a slow decay the store may be too low to erase | cmp at VDD 1.00 V printing the sag level in volts beside erasedrv's lowest erasing VSTORE; the ramps target's hold case | covered as a figure: the cmp bench prints the sag level at VDD 1.00 V, 1.750-1.765 V at the five corners, against the lowest erasing VSTORE of 1.22-1.57 V (erase_headroom): at least 0.19 V to spare; the ramps target's 1 ms hold 20 mV above the trip erased at tt and ss_cold (docs/ramps.md) |
 | RV-11 GUARD acts no earlier than the trip: a pump enabled at the cut runs backwards | doubler, osc and erasedrv together, OSC_EN held high, VSTORE from the sag level, 1 us ramp: VSTORE lost before the switch opens, every corner | partial: the `handover` bench (docs/failures.md item 99): with this driver VSTORE at the switch's opening is 2.044 V (tt) and 1.832 V (ss_cold), met against the row handover_store (>= 1.75 V); at fs_hot the driver starts tripped (no figure; pending); with the candidate of item 96 the row was met at all five (1.826-2.223 V, 6-51 mV lost before the switch opens); GUARD stays the trip alone (pending erasedrv-guard) |
 | RV-12 no bench switches the isolation switch's level shifter against a charged store | a doubler deck from VSTORE 1.90 V, switch open, OSC_EN pulsed at ss_cold at VDD 1.08 and 1.0 V: SWG's delay each way | covered as a figure: `doubler_shifter` (benches/doubler_shifter.sp): at ss_cold the switch closes in 0.324 / 0.544 ns and opens in 1.375 / 1.649 ns at VDD 1.08 / 1.00 V; over the five corners it closes in 0.25-0.54 ns and opens in 1.13-1.77 ns (the plan gives no limit, so no row) |
