@@ -6,6 +6,8 @@
 #   make model   the real-number model (model/filek.sv) alone with its default parameters, in Icarus and
 #                in Verilator (build/model/); its command bench with parameters from the transistor decks
 #                is `signoff sim signoff/filek.toml model --corner C --samples 0 --out build/m_C`
+#   make datasheet-figures  the datasheet's table (docs/results.md) and curves (docs/plot_*.png) from a
+#                finished `signoff run` in build/signoff (CI's; RUN_LABEL names it); needs matplotlib
 #   make units   the short tests of the project's own measurement code and of the bench host
 #   make signoff `signoff run` whole on each configuration in signoff/ (what CI runs), then the pending list
 #   make test    what CI runs: everything above but sim and study, ending with a line 'N passed, N failed'
@@ -20,7 +22,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml signoff/study.toml signoff/crossings.toml,$(CONFIGS))
 
-.PHONY: all layout rtl model sim study crossings crossings-runs ramps units host-test logic signoff test clean FORCE
+.PHONY: all layout rtl model datasheet-figures sim study crossings crossings-runs ramps units host-test logic signoff test clean FORCE
 
 all: rtl
 
@@ -133,6 +135,16 @@ model:
 	  -Imodel --top-module filek_tb -o filek_tb $(MODEL_SRC) > build/model/verilator_build.log
 	build/model/verilator/filek_tb | tee build/model/verilator.log
 	@grep -q '^model_tb: end' build/model/verilator.log
+
+# The datasheet's figures from a finished signoff run (both configurations): the table of every row by
+# benches/results_table.py, and the three curves by docs/plots.py from the slowest-erasing powercycle run.
+RUN_LABEL ?= the signoff run in build/signoff
+datasheet-figures:
+	python3 benches/results_table.py --run "$(RUN_LABEL)" \
+	  signoff/filek.toml=build/signoff/filek/spec/table.md \
+	  signoff/filek_array.toml=build/signoff/filek_array/spec/table.md > build/results.md
+	mv build/results.md docs/results.md
+	python3 docs/plots.py --worst-erasure build/signoff/filek/spec "$(RUN_LABEL)" docs
 
 units: host-test
 	python3 -m unittest discover -s tests -p 'test_*.py' -v

@@ -2,6 +2,10 @@
 """The datasheet's main curves, from one powercycle run folder of a signoff run (CI's or a `signoff sim`).
 
 usage: python3 docs/plots.py RUN_FOLDER LABEL [OUT_DIR]
+       python3 docs/plots.py --worst-erasure SPEC_FOLDER LABEL [OUT_DIR]
+
+With --worst-erasure, SPEC_FOLDER is a signoff run's spec folder: the run folder is the powercycle run
+whose erasure figure (values.csv, row erasure) is the largest, i.e. the whole circuit's slowest erase.
 
 RUN_FOLDER holds powercycle.raw and powercycle.meta (the whole circuit's deck writes them: VDD, ARMED,
 ERASE, VSTORE, CLK, EN, WE, Q0..Q15 and dmax, the largest |Q-QB| over the 256 cells and the 16 output
@@ -20,6 +24,26 @@ import powercycle_measure as pm  # noqa: E402  (the whole circuit's raw reader a
 
 
 def main(argv):
+    if argv and argv[0] == "--worst-erasure":
+        if len(argv) not in (3, 4):
+            print(__doc__, file=sys.stderr)
+            return 2
+        spec = Path(argv[1])
+        worst = None
+        try:
+            import csv
+            with open(spec / "values.csv", newline="") as f:
+                for row in csv.DictReader(f):
+                    if row["row"] == "erasure" and (worst is None or float(row["value"]) > worst[0]):
+                        worst = (float(row["value"]), row["where"])
+        except (OSError, KeyError, ValueError) as e:
+            print(f"plots.py: {spec / 'values.csv'}: {e}", file=sys.stderr)
+            return 1
+        if worst is None:
+            print(f"plots.py: no erasure figure in {spec / 'values.csv'}", file=sys.stderr)
+            return 1
+        where = worst[1].replace(" ", "_")
+        argv = [str(spec / "powercycle" / where), f"{argv[2]}, {worst[1]} (slowest erase, {worst[0]:+.3f} us)"] + argv[3:]
     if len(argv) not in (2, 3):
         print(__doc__, file=sys.stderr)
         return 2
