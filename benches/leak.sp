@@ -20,13 +20,14 @@ FILEK leak bench: power-down current of every block at 85 C, armed and retaining
 *   the oscillator (VDDO), the doubler (VDDD; VSTD) and topup_io (VDDT). The bit lines pass from
 *   the columns to the array through 0 V sources (VBLc, VBBc), so what the columns feed into the
 *   bit lines is counted with the array, as the review of the first landing (RV-5) counted a cell.
-* Start (tran uic, no operating point: with the precharge off, the bit lines' level is set by nA of
-*   leakage both ways, the whole bench's operating point did not converge in 3 CPU-minutes at ff_hot,
-*   and a failed one would leave latches undefined): the memory is powered from t = 0 with every
-*   latch given its state (.ic): the array a checkerboard (cell r, c holds 1 where r + c is even, so
-*   every bit line faces eight 1s and eight 0s, the case where leakage sets the floating level both
-*   ways), the output latches 0, the PD latch 'in PD', PRE_N high; the bit lines start at
-*   50 mV and settle at their own level. The secure supply powers up from 0 (VDD, then VSTORE, as
+* Start (tran uic, no operating point: written when the precharge was off in PD, where the bit lines'
+*   level is set by nA of leakage both ways, the whole bench's operating point did not converge in 3
+*   CPU-minutes at ff_hot, and a failed one would leave latches undefined): the memory is powered from
+*   t = 0 with every latch given its state (.ic): the array a checkerboard (cell r, c holds 1 where
+*   r + c is even, so every bit line faces eight 1s and eight 0s), the output latches 0, the PD latch
+*   'in PD', PRE_N low (this ctrl keeps the precharge on in PD) and the bit lines at VDD. The .ic of
+*   the precharge-off ctrl's PD inverter (xctrl.pdb) went with that ctrl: ngspice refused it on this
+*   one, and in CI every leak run gave no value (docs/failures.md item 106). The secure supply powers up from 0 (VDD, then VSTORE, as
 *   above): the erase driver's latches start from its own power-up (its start-up mode, then armed),
 *   the oscillator stopped, the doubler's switch open. The currents are the means over 30-40 us;
 *   i_drift_na (the whole bench's current over 30-35 us less that over 35-40 us) shows that they
@@ -57,7 +58,7 @@ FILEK leak bench: power-down current of every block at 85 C, armed and retaining
 *   bl_lo_v, bl_hi_v    lowest and highest bit line at the end (the keeper's line near VDD, the other where leakage leaves it)
 *   cell_split_min_v    the smallest |q - qb| of the 16 cells of row 0 at the end (about VDD while
 *                       the array retains its data; near 0 if it was erased or lost)
-*   erase_mv, pre_n_v, cmp_v, swg_v  the state, checked: ERASE near 0, PRE_N high (precharge off),
+*   erase_mv, pre_n_v, cmp_v, swg_v  the state, checked: ERASE near 0, PRE_N low (precharge on in PD),
 *                       CMP high (store above the armed level), SWG at VSTORE (switch open)
 * A run takes 35-50 CPU-s (tt, ff_hot, sf_cold, fs_hot) to 120 CPU-s (ss_cold) on a shared machine.
 * Serves: the project's rows leak_array (the plan's array budget, 1.5 uA at 85 C) and its stretch
@@ -222,9 +223,9 @@ xcmp VSTC IBCMP CMP VDDC VSS cmp
 .ic v(xcol13.lq)=0 v(xcol13.lqb)={vdd}
 .ic v(xcol14.lq)=0 v(xcol14.lqb)={vdd}
 .ic v(xcol15.lq)=0 v(xcol15.lqb)={vdd}
-.ic v(BL0)=0.05 v(BLB0)=0.05 v(BL1)=0.05 v(BLB1)=0.05 v(BL2)=0.05 v(BLB2)=0.05 v(BL3)=0.05 v(BLB3)=0.05 v(BL4)=0.05 v(BLB4)=0.05 v(BL5)=0.05 v(BLB5)=0.05 v(BL6)=0.05 v(BLB6)=0.05 v(BL7)=0.05 v(BLB7)=0.05 v(BL8)=0.05 v(BLB8)=0.05 v(BL9)=0.05 v(BLB9)=0.05 v(BL10)=0.05 v(BLB10)=0.05 v(BL11)=0.05 v(BLB11)=0.05 v(BL12)=0.05 v(BLB12)=0.05 v(BL13)=0.05 v(BLB13)=0.05 v(BL14)=0.05 v(BLB14)=0.05 v(BL15)=0.05 v(BLB15)=0.05
+.ic v(BL0)={vdd} v(BLB0)={vdd} v(BL1)={vdd} v(BLB1)={vdd} v(BL2)={vdd} v(BLB2)={vdd} v(BL3)={vdd} v(BLB3)={vdd} v(BL4)={vdd} v(BLB4)={vdd} v(BL5)={vdd} v(BLB5)={vdd} v(BL6)={vdd} v(BLB6)={vdd} v(BL7)={vdd} v(BLB7)={vdd} v(BL8)={vdd} v(BLB8)={vdd} v(BL9)={vdd} v(BLB9)={vdd} v(BL10)={vdd} v(BLB10)={vdd} v(BL11)={vdd} v(BLB11)={vdd} v(BL12)={vdd} v(BLB12)={vdd} v(BL13)={vdd} v(BLB13)={vdd} v(BL14)={vdd} v(BLB14)={vdd} v(BL15)={vdd} v(BLB15)={vdd}
 .ic v(xctrl.pdn_l)=0 v(xctrl.pdl)={vdd}
-.ic v(PRE_N)={vdd} v(xctrl.pdb)=0 v(PD)={vdd} v(RST_N)={vdd} v(ARMED_L)={vdd} v(ARMED)={vdd} v(VDDS)={vdd} v(VDDA)={vdd} v(VDDP)={vdd} v(VDDT)={vdd}
+.ic v(PRE_N)=0 v(PD)={vdd} v(RST_N)={vdd} v(ARMED_L)={vdd} v(ARMED)={vdd} v(VDDS)={vdd} v(VDDA)={vdd} v(VDDP)={vdd} v(VDDT)={vdd}
 .save v(xarr.xr0c0.q) v(xarr.xr0c0.qb) v(xarr.xr0c1.q) v(xarr.xr0c1.qb) v(xarr.xr0c2.q) v(xarr.xr0c2.qb) v(xarr.xr0c3.q) v(xarr.xr0c3.qb) v(xarr.xr0c4.q) v(xarr.xr0c4.qb) v(xarr.xr0c5.q) v(xarr.xr0c5.qb) v(xarr.xr0c6.q) v(xarr.xr0c6.qb) v(xarr.xr0c7.q) v(xarr.xr0c7.qb) v(xarr.xr0c8.q) v(xarr.xr0c8.qb) v(xarr.xr0c9.q) v(xarr.xr0c9.qb) v(xarr.xr0c10.q) v(xarr.xr0c10.qb) v(xarr.xr0c11.q) v(xarr.xr0c11.qb) v(xarr.xr0c12.q) v(xarr.xr0c12.qb) v(xarr.xr0c13.q) v(xarr.xr0c13.qb) v(xarr.xr0c14.q) v(xarr.xr0c14.qb) v(xarr.xr0c15.q) v(xarr.xr0c15.qb)
 .save i(VDDA) i(VDDP) i(VDDI) i(VDDC) i(VDDE) i(VDDO) i(VDDD) i(VDDT) i(VSTC) i(VSTE) i(VSTD)
 .save i(VBL0) i(VBB0) i(VBL1) i(VBB1) i(VBL2) i(VBB2) i(VBL3) i(VBB3) i(VBL4) i(VBB4) i(VBL5) i(VBB5) i(VBL6) i(VBB6) i(VBL7) i(VBB7) i(VBL8) i(VBB8) i(VBL9) i(VBB9) i(VBL10) i(VBB10) i(VBL11) i(VBB11) i(VBL12) i(VBB12) i(VBL13) i(VBB13) i(VBL14) i(VBB14) i(VBL15) i(VBB15)

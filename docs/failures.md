@@ -1072,6 +1072,20 @@ kick and no latch, so the only loop is the ring's negative feedback.
     heavy job beside it at a higher priority (nice -10); the cause, the run's cost, is the open row
     sim-time.
 
+106. **The leak bench gave no value in CI: an initial condition on a node that went with the precharge's
+    PD change.** The stop's CI at the end of the fourth session of 2026-12-23 and this session's CI on a
+    clean clone of 1b30134 (`.ci/run`, SIGNOFF FAIL on one row not on the pending list, leak_cmp_bias)
+    both had every leak run voided: "IC on non-existent node - xctrl.pdb". The bench's start (.ic, tran
+    uic) had been written for the precharge-off ctrl of item B1, whose PD inverter pdb went when that
+    change was taken out (item 103), and the final commit of that session ran no leak bench. Repair: the
+    start matches this ctrl (PRE_N low, the bit lines at VDD, no pdb). `signoff sim signoff/filek.toml
+    leak --corner C --samples 0` at the five corners (85 C): array 464 nA (tt), 3,408 nA (ff_hot); the
+    comparator and IBIAS 401-474 nA (met at all five); the erase driver 134-380 nA from VDD and 23.5-37.4
+    nA from VSTORE where it holds, and at ss_cold, sf_cold and fs_hot it trips with VDD at 1.08 V and the
+    array erases (441-798 uA), as before. The same CI otherwise repeated CI3: every powercycle run at tt,
+    ss_cold, ff_hot and sf_cold reached its end (function_typical 0 and 0 bits; one bit at ff_hot sample
+    1), both fs_hot runs cut off at 80 minutes; filek_array SIGNOFF PASS.
+
 ## The drawn array
 
 Runs: "drawn" is `signoff run signoff/filek_array.toml --only drawn`; "extract" is `signoff extract
