@@ -43,21 +43,36 @@ def rows_of_config(config):
         specs += tomllib.loads(Path(inc).read_text()).get("spec", [])
     names = {}
     for s in specs:
-        if "name" in s and "about" in s:
-            names[s["about"].strip()] = s["name"]
+        if "name" in s:
+            # signoff's table names a row by its about text, or by its name where it has none
+            names[s.get("about", s["name"]).strip()] = s["name"]
     return names
 
 
+NUM = r"(-?[0-9.]+(?:[eE][+-]?[0-9]+)?)"
+
+
 def margin(limit, worst):
-    """(text of the margin, True if the limit is one this script reads)."""
-    m = re.fullmatch(r"at (most|least) (-?[0-9.eE+-]+)", limit)
-    if not m:
+    """Text of the margin (how far the worst figure lies inside the limit, negative outside it; empty
+    where there is no figure), or None where the limit is not one that signoff writes."""
+    lo = hi = None
+    m = re.fullmatch(rf"at (most|least) {NUM}", limit)
+    w = re.fullmatch(rf"at least {NUM}, at most {NUM}", limit)
+    if m:
+        if m.group(1) == "most":
+            hi = float(m.group(2))
+        else:
+            lo = float(m.group(2))
+    elif w:
+        lo, hi = float(w.group(1)), float(w.group(2))
+    else:
         return None
     try:
-        bar, value = float(m.group(2)), float(worst)
+        value = float(worst)
     except ValueError:
         return ""  # no figure: no margin
-    d = bar - value if m.group(1) == "most" else value - bar
+    d = min(x for x in ((hi - value) if hi is not None else None, (value - lo) if lo is not None else None)
+            if x is not None)
     return f"{d:+.4g}"
 
 
@@ -75,7 +90,7 @@ def read_table(path, names):
             raise TableError(f"{path}: no row of the configuration has the text {about!r}")
         mg = margin(limit, worst)
         if mg is None:
-            raise TableError(f"{path}: limit {limit!r} of row {names[about]} is not 'at most' or 'at least'")
+            raise TableError(f"{path}: limit {limit!r} of row {names[about]} is not 'at most', 'at least' or both")
         out.append((names[about], limit, worst, unit, where, mg, status))
     if not out:
         raise TableError(f"{path}: no rows")

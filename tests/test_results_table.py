@@ -1,6 +1,7 @@
 """benches/results_table.py: the README's and the datasheet's results table from signoff's own table.
-A known answer from a small configuration (tests/cases/results_table: a row of its own, a row from an
-included limits file, a bar inside a row's text); a row the configuration does not name, a limit it
+A known answer from a small configuration (tests/cases/results_table: rows of its own, a row from an
+included limits file, a bar inside a row's text, a window, a row with no about text, a row with no
+figure); a row the configuration does not name, a limit it
 cannot read, a short line and a foreign header must fail with no table printed."""
 import subprocess
 import sys
@@ -26,6 +27,11 @@ class KnownAnswer(unittest.TestCase):
         self.assertIn("from a test run", lines[0])
         self.assertIn("| config: rail | at most 50 | 1275.9 | mV | tt sample 2 | -1226 | missed on the schematic |", lines)
         self.assertIn("| config: level | at least 1.15 | 1.153 | V | ss_cold | +0.003 | met on the schematic |", lines)
+        # a window: the margin to the nearer bound; a row with no about text is named by its name;
+        # a row with no figure keeps signoff's status and has no margin
+        self.assertIn("| config: trip | at least 0.95, at most 1.05 | 1.031 | V | ff_hot | +0.019 | missed on the schematic |", lines)
+        self.assertIn("| config: logic_bench | at most 0 | 0 |  | tt | +0 | met |", lines)
+        self.assertIn("| config: ceiling | at most 1.32 |  | V |  |  | not measured |", lines)
 
 
 class MustFail(unittest.TestCase):

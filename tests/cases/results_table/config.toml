@@ -8,3 +8,23 @@ figure = "drv.erase_v"
 min = 1.15
 unit = "V"
 about = "Erase level while erasing"
+
+[[spec]]
+name = "trip"
+figure = "drv.vtrip_v"
+min = 0.95
+max = 1.05
+unit = "V"
+about = "Trip window"
+
+[[spec]]
+name = "logic_bench"
+figure = "logic.failures"
+max = 0
+
+[[spec]]
+name = "ceiling"
+figure = "drv.erase_hi_v"
+max = 1.32
+unit = "V"
+about = "Erase ceiling"
