@@ -6,7 +6,8 @@
 #   make model   the real-number model (model/filek.sv) alone with its default parameters, in Icarus and
 #                in Verilator (build/model/); its command bench with parameters from the transistor decks
 #                is `signoff sim signoff/filek.toml model --corner C --samples 0 --out build/m_C`
-#   make datasheet-figures  the datasheet's table (docs/results.md) and curves (docs/plot_*.png) from a
+#   make datasheet-figures  the datasheet's table (docs/results.md), the runs' times (docs/run_times.md)
+#                and curves (docs/plot_*.png) from a
 #                finished `signoff run` in build/signoff (CI's; RUN_LABEL names it); needs matplotlib
 #   make units   the short tests of the project's own measurement code and of the bench host
 #   make signoff `signoff run` whole on each configuration in signoff/ (what CI runs), then the pending list
@@ -144,6 +145,8 @@ datasheet-figures:
 	  signoff/filek.toml=build/signoff/filek/spec/table.md \
 	  signoff/filek_array.toml=build/signoff/filek_array/spec/table.md > build/results.md
 	mv build/results.md docs/results.md
+	python3 benches/run_times.py --run "$(RUN_LABEL)" build/signoff/filek/spec build/signoff/filek_array/spec > build/run_times.md
+	mv build/run_times.md docs/run_times.md
 	python3 docs/plots.py --worst-erasure build/signoff/filek/spec "$(RUN_LABEL)" docs
 
 units: host-test

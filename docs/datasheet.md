@@ -8,9 +8,22 @@ collapses, and the rail turns on a seventh transistor between Q and QB in every 
 from the next power-up in the state their own mismatch gives them, not in the key's. Writes are refused
 until the macro reports ARMED, so a key is never loaded into a macro that could not erase it.
 
-This draft gives the pins, the timing and the protocol. The figures stand in the README's table of results
-(each naming its run, corner and view) until the table below is generated from the CI run; the real-number
-model and the main curves are not built yet (see "Not met or not built").
+This draft gives the pins, the timing and the protocol; the table of every row (limit, worst figure,
+where, margin, status) is docs/results.md and each bench's run time docs/run_times.md, both generated
+from a CI run by `make datasheet-figures` (which names the run at their top); the README's table of
+results gives the figures where measured, with the runs that made them. The view is schematic for every
+transistor row but array_erase (the drawn array, extracted); pd_current and model_agreement are the
+real-number model's (see "Not met or not built").
+
+## Main curves
+
+Made by docs/plots.py from the whole circuit's slowest-erasing run of the CI run named in
+docs/results.md (the plot titles name it):
+
+- docs/plot_erase.png: a loss of supply: VDD, ERASE, VSTORE and the largest |Q-QB| of the 256 cells and
+  16 output latches (equal before VDD reaches 0);
+- docs/plot_arming.png: power-up: VDD, VSTORE charged by the pump's bursts, ARMED;
+- docs/plot_read.png: a read: CLK and Q0..Q3 of the first word of the key.
 
 ## Pins (cell filek_top)
 
