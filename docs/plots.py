@@ -5,12 +5,13 @@ usage: python3 docs/plots.py RUN_FOLDER LABEL [OUT_DIR]
        python3 docs/plots.py --worst-erasure SPEC_FOLDER LABEL [OUT_DIR]
 
 With --worst-erasure, SPEC_FOLDER is a signoff run's spec folder: the run folder is the powercycle run
-whose erasure figure (values.csv, row erasure) is the largest, i.e. the whole circuit's slowest erase.
+whose t_erase_us (its post.log) is the largest, i.e. the whole circuit's slowest erase; runs that
+printed none (cut off) are not candidates.
 
 RUN_FOLDER holds powercycle.raw and powercycle.meta (the whole circuit's deck writes them: VDD, ARMED,
 ERASE, VSTORE, CLK, EN, WE, Q0..Q15 and dmax, the largest |Q-QB| over the 256 cells and the 16 output
 latches). LABEL names the run and corner on every plot. Writes, into OUT_DIR (default docs/):
-  plot_erase.png   the first cut: VDD, ERASE, VSTORE and the worst cell's |Q-QB| (dmax)
+  plot_erase.png   the slower cut: VDD, ERASE, VSTORE and the worst cell's |Q-QB| (dmax)
   plot_arming.png  power-up: VDD, VSTORE with its top-up bursts, ARMED
   plot_read.png    the first read of the key: CLK and Q0..Q3
 Needs matplotlib (PyPI), which nothing in CI uses. A missing or garbled file, or a run with no cut or no
@@ -30,20 +31,22 @@ def main(argv):
             return 2
         spec = Path(argv[1])
         worst = None
-        try:
-            import csv
-            with open(spec / "values.csv", newline="") as f:
-                for row in csv.DictReader(f):
-                    if row["row"] == "erasure" and (worst is None or float(row["value"]) > worst[0]):
-                        worst = (float(row["value"]), row["where"])
-        except (OSError, KeyError, ValueError) as e:
-            print(f"plots.py: {spec / 'values.csv'}: {e}", file=sys.stderr)
-            return 1
+        for post in sorted((spec / "powercycle").glob("*/post.log")):
+            for line in post.read_text().splitlines():
+                name, _, value = line.partition("=")
+                if name.strip() == "t_erase_us":
+                    try:
+                        v = float(value)
+                    except ValueError:
+                        print(f"plots.py: {post}: garbled line {line!r}", file=sys.stderr)
+                        return 1
+                    if worst is None or v > worst[0]:
+                        worst = (v, post.parent.name)
         if worst is None:
-            print(f"plots.py: no erasure figure in {spec / 'values.csv'}", file=sys.stderr)
+            print(f"plots.py: no powercycle run in {spec} printed t_erase_us", file=sys.stderr)
             return 1
-        where = worst[1].replace(" ", "_")
-        argv = [str(spec / "powercycle" / where), f"{argv[2]}, {worst[1]} (slowest erase, {worst[0]:+.3f} us)"] + argv[3:]
+        where = worst[1].replace("_sample_", " sample ")
+        argv = [str(spec / "powercycle" / worst[1]), f"{argv[2]}, {where} (slowest erase, {worst[0]:+.3f} us)"] + argv[3:]
     if len(argv) not in (2, 3):
         print(__doc__, file=sys.stderr)
         return 2
@@ -88,9 +91,18 @@ def main(argv):
         ax.grid(alpha=0.3)
         return fig, ax
 
-    # the first cut: from 0.3 us before it starts to 3 us after
-    ks = window(cuts[0] - 0.3e-6, cuts[0] + 3.0e-6)
-    fig, ax = small("Loss of supply: the erase")
+    # the slower of the two cuts (te1_us, te2_us in the run's post.log; the first where it has none):
+    # from 0.3 us before it starts to 3 us after
+    te = {}
+    post = run / "post.log"
+    if post.exists():
+        for line in post.read_text().splitlines():
+            name, _, value = line.partition("=")
+            if name.strip() in ("te1_us", "te2_us"):
+                te[name.strip()] = float(value)
+    k_cut = 1 if len(cuts) > 1 and te.get("te2_us", -1e9) > te.get("te1_us", -1e9) else 0
+    ks = window(cuts[k_cut] - 0.3e-6, cuts[k_cut] + 3.0e-6)
+    fig, ax = small(f"Loss of supply: the erase (cut {k_cut + 1} of the run)")
     for y, name in ((vdd, "VDD"), (erase, "ERASE"), (vstore, "VSTORE"), (dmax, "worst |Q-QB|")):
         ax.plot([t[k] for k in ks], [y[k] for k in ks], label=name, lw=1.2)
     ax.set_ylabel("V", fontsize=8)
