@@ -97,7 +97,11 @@ is "not measured". The table below gives the figures where measured, with the ru
 "CI6" is CI on a clean clone of 1b30134 in the session of 2026-12-24 (`.ci/run`, 8 cores, 89 minutes):
 its whole-circuit runs repeated CI3's figures to the last digit (the same cells and deck), and it failed
 on the leak bench alone (docs/failures.md item 106), which the next commit mended; filek_array SIGNOFF
-PASS. "CI7" is the CI of the final commit of that session (see the closing records).
+PASS. "CI7" is CI on a clean clone of 2b61656 in the same session (`.ci/run`, about 93 minutes): 4
+passed, 0 failed; filek SIGNOFF OPEN (spec 24 of 50 items passed, everything else on `signoff/pending`),
+filek_array SIGNOFF PASS; its whole-circuit figures are CI6's again, and the model bench gave
+erase_err_pct 0.190-5.190 % and i_pd_ua 1.3625 (tt) and 5.1955 (ff_hot). docs/results.md,
+docs/run_times.md and the docs/plot_*.png curves are generated from CI7.
 "run" means `signoff run signoff/filek.toml -j 6` in the session of 2026-12-23 on this branch's
 sources (verdict: everything that failed is on `signoff/pending`); "sim C" means `signoff sim
 signoff/filek.toml BENCH --corner C --samples 0` in the same session, after the erase driver bench's
