@@ -24,6 +24,16 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import powercycle_measure as pm  # noqa: E402  (the whole circuit's raw reader and crossing finder)
 
 
+def post_figures(post):
+    """{name: value} of a run's post.log lines 'name = number' (powercycle_measure.py's output)."""
+    figs = {}
+    for line in post.read_text().splitlines():
+        name, _, value = line.partition("=")
+        if value.strip():
+            figs[name.strip()] = float(value)
+    return figs
+
+
 def main(argv):
     if argv and argv[0] == "--worst-erasure":
         if len(argv) not in (3, 4):
@@ -32,16 +42,13 @@ def main(argv):
         spec = Path(argv[1])
         worst = None
         for post in sorted((spec / "powercycle").glob("*/post.log")):
-            for line in post.read_text().splitlines():
-                name, _, value = line.partition("=")
-                if name.strip() == "t_erase_us":
-                    try:
-                        v = float(value)
-                    except ValueError:
-                        print(f"plots.py: {post}: garbled line {line!r}", file=sys.stderr)
-                        return 1
-                    if worst is None or v > worst[0]:
-                        worst = (v, post.parent.name)
+            try:
+                v = post_figures(post).get("t_erase_us")
+            except ValueError as e:
+                print(f"plots.py: {post}: {e}", file=sys.stderr)
+                return 1
+            if v is not None and (worst is None or v > worst[0]):
+                worst = (v, post.parent.name)
         if worst is None:
             print(f"plots.py: no powercycle run in {spec} printed t_erase_us", file=sys.stderr)
             return 1
@@ -93,13 +100,7 @@ def main(argv):
 
     # the slower of the two cuts (te1_us, te2_us in the run's post.log; the first where it has none):
     # from 0.3 us before it starts to 3 us after
-    te = {}
-    post = run / "post.log"
-    if post.exists():
-        for line in post.read_text().splitlines():
-            name, _, value = line.partition("=")
-            if name.strip() in ("te1_us", "te2_us"):
-                te[name.strip()] = float(value)
+    te = post_figures(run / "post.log") if (run / "post.log").exists() else {}
     k_cut = 1 if len(cuts) > 1 and te.get("te2_us", -1e9) > te.get("te1_us", -1e9) else 0
     ks = window(cuts[k_cut] - 0.3e-6, cuts[k_cut] + 3.0e-6)
     fig, ax = small(f"Loss of supply: the erase (cut {k_cut + 1} of the run)")
