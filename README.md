@@ -1,12 +1,13 @@
 # FILEK: a 16 x 16-bit key store that erases itself at power loss
 
 FILEK is a memory macro for a secure microcontroller on IHP SG13G2 (VDD 1.08 to 1.32 V, -40 to 85 C):
-16 words of 16 bits, read and written like a small SRAM, that keeps no key across a power cut. Each of
+16 words of 16 bits, read and written like a small SRAM, that keeps no key across a power cut where
+erasure was shown (a 1 us cut at tt, ss_cold, ff_hot and sf_cold; where it fails, see "State"). Each of
 its 6T cells has a seventh transistor, an NMOS between Q and QB. While the supply is up, an on-chip
 secure supply charges a 40 pF storage capacitor to about twice VDD. When VDD collapses, an erase driver
 powered from that capacitor raises the shared erase rail, every erase transistor shorts its cell, and the
 cells come back equalised: an attacker who restores power reads noise, not the key. Writes are refused
-until the macro is ARMED, so a key is never loaded into a macro that could not erase it. The technique
+until the macro is ARMED, so no key is loaded before the store holds the charge to erase it. The technique
 follows Yu Kai et al., "Security strategy of powered-off SRAM for resisting physical attack to data
 remanence", Journal of Semiconductors 30(9), 2009.
 
@@ -208,11 +209,12 @@ their status) and `docs/failures.md` (each design failure, its cause and fix). I
 - Every block is transistors and every transistor row has its bench; the block benches run at the
   five corners, and at the crossings of the ranges outside CI (`docs/crossings.md`).
 - The erase driver (second design, no floating node, a start-up mode) misses several of its rows: its
-  trip is above 1.08 V at fs_hot (it starts tripped there), lags on the 1 us ramp, and on the whole
-  circuit's 0.5 us restore lets ERASE go only above 1.08 V (rail_idle, item 98); at the crossing
-  ss_cold_hv it does not erase (C1); a 10 ns loss does not trip it (`docs/ramps.md`). A candidate with
-  the trip lowered 45-70 mV (items 96-101) mended fs_hot but the whole circuit with it came up with 4
-  bits data-dependent at tt: not taken. Its bench now runs to its end at four corners (item 97).
+  trip is above the supply at 85 C and 1.08 V at every process corner (it starts tripped there;
+  typical transistors not yet run by the project), lags on the 1 us ramp, and on the whole circuit's
+  0.5 us restore lets ERASE go only above 1.08 V (rail_idle, item 98); at the crossing ss_cold_hv it
+  does not erase (C1); a 10 ns loss does not trip it (`docs/ramps.md`). A candidate with the trip
+  lowered 45-70 mV (items 96-101) mended fs_hot but the whole circuit with it came up with 4 bits
+  data-dependent at tt: not taken. Its bench now runs to its end at four corners (item 97).
 - The secure supply's hand-overs have their benches: the pump enabled at a cut loses 6-51 mV of the
   store before its switch opens (handover, RV-11), the switch's level shifter against a charged store
   (doubler_shifter, RV-12), the comparator's sag level at VDD 1.00 V (RV-10).

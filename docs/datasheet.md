@@ -1,12 +1,14 @@
 # FILEK datasheet (first draft)
 
 FILEK is a 16-word x 16-bit key store for a secure microcontroller on IHP SG13G2, VDD 1.08 to 1.32 V,
--40 to 85 C. It reads and writes like a small synchronous SRAM and keeps no key across a loss of supply:
-an on-chip secure supply (RC oscillator, voltage doubler charging a 40 pF storage capacitor to about twice
-VDD, a hysteretic comparator and a small top-up logic) holds enough charge to drive an erase rail when VDD
-collapses, and the rail turns on a seventh transistor between Q and QB in every cell. The cells come back
-from the next power-up in the state their own mismatch gives them, not in the key's. Writes are refused
-until the macro reports ARMED, so a key is never loaded into a macro that could not erase it.
+-40 to 85 C. It reads and writes like a small synchronous SRAM and keeps no key across a loss of supply
+where erasure was shown: a 1 us loss at tt, ss_cold, ff_hot and sf_cold, outside the cases in "Not met
+or not built". An on-chip secure supply (RC oscillator, voltage doubler charging a 40 pF storage
+capacitor to about twice VDD, a hysteretic comparator and a small top-up logic) holds enough charge to
+drive an erase rail when VDD collapses, and the rail turns on a seventh transistor between Q and QB in
+every cell. The cells come back from the next power-up in the state their own mismatch gives them, not
+in the key's. Writes are refused until the macro reports ARMED, so no key is loaded before the store
+holds the charge to erase it.
 
 This draft gives the pins, the timing and the protocol; the table of every row (limit, worst figure,
 where, margin, status) is docs/results.md and each bench's run time docs/run_times.md, both generated
@@ -88,7 +90,7 @@ by their mismatch; ARMED is low until the store is charged again.
 ```
 VDD     ~~~~~~~~\______________________/~~~~~~~
 ERASE   _________/~~~~~~~~~~~~~~~~~~~~~\_______   up from the trip, released on the restore
-|Q-QB|  ~~~~~~~~~~~\____________________/~~~~~~   equal before VDD reaches 0 (every corner run)
+|Q-QB|  ~~~~~~~~~~~\____________________/~~~~~~   equal before VDD reaches 0 (1 us loss: tt, ss_cold, ff_hot, sf_cold)
 ARMED   ~~~~~~~~\_____________________________/   armed again after the restore's top-up
 ```
 
@@ -97,7 +99,8 @@ ARMED   ~~~~~~~~\_____________________________/   armed again after the restore'
 - After power-up, wait for ARMED before loading a key; writes before ARMED are refused.
 - Keep IBIAS at 200 nA while VDD is up. RST_N low clears ARMED.
 - PD keeps the key and the secure supply: the store is topped up in bursts.
-- After any loss of supply the key is gone: the words read back are the cells' power-up states.
+- After a 1 us loss of supply at tt, ss_cold, ff_hot and sf_cold, outside the cases in "Not met or not
+  built", the key is gone: the words read back are the cells' power-up states.
 
 ## Not met or not built (plain words)
 
@@ -109,11 +112,16 @@ of the session of 2026-12-24 (schematic view unless said):
   VDD is already above 1.08 V (rail_idle, erase_rail_idle). Where a version let go below 1.08 V, the two
   restores of one run let go 43 mV apart and one cell in 256 came up differently (docs/failures.md
   item 104): the release must be both earlier and the same on every restore. Being redesigned.
-- **The erase driver at the fast-slow hot corner.** At fs_hot (85 C, 1.08 V) the driver's trip is above
-  1.08 V: it erases with the supply in range, so no figure of the whole circuit or of the driver exists
-  there. The trip window (0.95-1.05 V) is missed at the cold corners (0.86-0.89 V on a 1 us cut) and
+- **The erase driver.** At 85 C and 1.08 V the trip is above the supply at every process corner
+  (fs_hot; ss, sf and fs transistors in the leak bench; ff in the crossing ff_hot_lv; typical
+  transistors fail too in the verification of the landed design, not yet run by the project), so the
+  driver erases the array with VDD in range; no figure of the whole circuit or of the driver exists at
+  fs_hot. The trip window (0.95-1.05 V) is missed at the cold corners (0.86-0.89 V on a 1 us cut) and
   on slow ramps at ff_hot; the erase rail overshoots 11-13 % against 10 %, and dips to 0.92-1.03 V
   against 1.15 V while the array's coupling pulls it as VDD falls.
+- **No erasure where the driver does not trip.** With slow transistors at -40 C and 1.32 V (the
+  crossing ss_cold_hv, design failures C1) and on a 10 ns loss of VDD (C5) the driver does not trip:
+  ERASE stays at 0 V and the cells keep their data.
 - **The main function at every corner.** The key and its complement read back identical power-up words at
   the typical corner in both mismatch samples (CI3); at ff_hot one bit of 256 differed in one sample.
 - **Power-down current.** The array alone leaks about 3.4 uA at ff_hot and 85 C against 1.5 uA of its

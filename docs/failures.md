@@ -1509,3 +1509,15 @@ D7. **What is left.** (a) A trip under 1.08 V at fs_hot that keeps tt's 1 us tri
     B, at tt, ff_hot and fs_hot), under the 1.15 V level, and 1.327 V in fs_hot sample 1: the erase
     level's own mismatch (the reference is shared with the present driver), not read by any row with
     samples.
+
+## The datasheet's claims (second session of 2026-12-24)
+
+S1. **The datasheet and the README claimed erasure where the erase driver fails.** Cause: the first draft
+    read the whole-circuit runs (a 1 us cut at tt, ss_cold, ff_hot and sf_cold) as the macro's behaviour
+    everywhere and named only fs_hot for a trip above the supply, while the project's own records show
+    the driver tripped with VDD in range at 85 C and 1.08 V with ss, sf and fs transistors (B6) and with
+    ff (C2), no trip at ss_cold_hv (C1) and none on a 10 ns loss (C5). Typical transistors at 85 C and
+    1.08 V fail too in the verification of the landed design; the project has no run there. Fix: the
+    datasheet's opening, protocol, erasure diagram and "Not met", the README and the erasure and
+    rail_idle rows of signoff/pending say where erasure was shown and name each case where it is not.
+    No circuit changed.
