@@ -80,8 +80,10 @@ The top-up logic is `rtl/topup.sv`.
   simulator settings or as a diagnostic copy.
 - `make test`: what CI runs (`.ci/run` installs what it can and calls it): builds the logic, the
   whole-circuit decks' bench host and the drawn array's GDS, runs the unit tests of the measurement code and the host's own
-  test in Icarus, then `signoff run` whole on each configuration in `signoff/`, and prints
-  `signoff/pending`. Its last line is `N passed, N failed`.
+  test in Icarus, then `signoff run` whole on each configuration in `signoff/` (ten jobs more than
+  cores, the ten powercycle runs lowered to nice 19 as they start, so that every other bench runs at a
+  core's speed beside them: docs/failures.md item 107), and prints `signoff/pending`. Its last line is
+  `N passed, N failed`.
 - One bench at one corner while designing:
   `signoff sim signoff/filek.toml BENCH --corner tt --out build/w_NAME`.
 
@@ -120,7 +122,7 @@ powercycle figures were read from its run folders with benches/powercycle_measur
 | read_snm | mean-3 sigma >= 100 mV | 128.4 mV at fs_hot (worst) to 282.9 mV, 50 samples a corner | run | schematic |
 | osc_startup | <= 200 ns | 30.3 to 47.8 ns, worst at ss_cold | run | schematic |
 | driver_stability | <= 10 % | 10.8 (tt, log), 12.8 (ss_cold), 11.3 (ff_hot), 12.6 % (sf_cold, log); no figure at fs_hot (starts tripped) | sim2 erasedrv | schematic |
-| function_typical | 0 bits at tt, 2 samples | 0 and 0 bits: the power-up words after the key and after its complement identical | CI3, tt, samples 1 and 2 | schematic |
+| function_typical | 0 bits at tt, 2 samples | 0 and 0 bits: the power-up words after the key and after its complement identical; no figure in CI on the machine of 2026-12-25, where no powercycle run reaches its end in time (pending, docs/failures.md item 107) | CI3, tt, samples 1 and 2 | schematic |
 | erasure | <= 1.0 us | -0.752 to -0.819 us (every cell equal before VDD reaches 0, both cuts) at tt, ss_cold, ff_hot, sf_cold; fs_hot cut off at the 80-minute time-out (pending) | CI3, 8 of 10 runs | schematic |
 | arming, arm_level | <= 10 us; >= armed level - 25 mV | 1.806-3.371 us (worst ss_cold); margins +69.8 to +127.1 mV; fs_hot no figure (pending) | CI3, 8 of 10 runs | schematic |
 | readwrite | 0 bits | 0 at tt, ss_cold, ff_hot, sf_cold; fs_hot no figure (pending) | CI3, 8 of 10 runs | schematic |
@@ -200,6 +202,14 @@ and the runs reach their end: about 45 CPU-minutes a run alone, 55-67 minutes wa
 times the budget; CI runs the ten powercycle runs side by side (a quarter more jobs than cores) with an
 80-minute time-out a run, and took 80 minutes against its 30 (`signoff/pending`, sim-time).
 
+On the CI machine of 2026-12-25 (docs/failures.md item 107) the block benches took 1.5-2.2 times CI7's
+wall times, none of the ten powercycle runs reached its end in 80 minutes, and CI with `-j 10` took 123
+minutes, over CI's 120: the other benches had waited behind the ten. The first 3.25 us of the tt run
+alone cost 1,865 CPU-s there (17,080 points, 5,615 rejected; 5,200-6,500 points a us while the pump
+pacer holds the step), so a whole run is about 75-80 CPU-minutes. `make test` now gives every other
+bench a core beside the ten, which run at nice 19; function_typical stands on `signoff/pending` until CI
+gives its figure again.
+
 ## State
 
 What is built and run, and what is not, is listed in `signoff/pending` (one row per open item, with its
@@ -229,7 +239,7 @@ their status) and `docs/failures.md` (each design failure, its cause and fix). I
   the flips (RV-2); in CI3 it ran through and erased at tt, ss_cold, ff_hot and sf_cold, and this deck is CI3's
   again; with the precharge off in PD and the drawn wire loads, runs at ss_cold and sf_cold stopped at
   reads and tt sample 1 came up with one differing bit, which came from the two restores letting ERASE go
-  at VDD levels 43 mV apart, not from data (docs/failures.md items 101-104); it costs four to five times its CPU budget (sim-time). Three of the four planted faults are written (a circuit, the logic, the layout);
+  at VDD levels 43 mV apart, not from data (docs/failures.md items 101-104); it costs four to five times its CPU budget (sim-time), and on the CI machine of 2026-12-25 no run reaches its end within CI's time, so function_typical is on `signoff/pending` (item 107). Three of the four planted faults are written (a circuit, the logic, the layout);
   the fault that must move a model figure is not. The real-number model and its bench are a first cut
   (power-down current met at tt, missed at ff_hot; the erase time agrees with the transistors within
   0.2-5.2 % at four corners, none at fs_hot); the datasheet is a first draft (docs/datasheet.md).

@@ -1086,6 +1086,45 @@ kick and no latch, so the only loop is the ring's negative feedback.
     ss_cold, ff_hot and sf_cold reached its end (function_typical 0 and 0 bits; one bit at ff_hot sample
     1), both fs_hot runs cut off at 80 minutes; filek_array SIGNOFF PASS.
 
+107. **On a slower machine CI did not finish in its 120 minutes: the ten powercycle runs held every
+    slot.** The CI of c8ad54f (end of the second session of 2026-12-24) did not finish within 7,200 s,
+    so it did not land. A CI run on a clean clone of the same commit on the same machine (`.ci/run`,
+    empty HOME, nothing else heavy beside it, 22:27-00:30 UTC) took 123 minutes: `signoff run -j 10`
+    started the ten powercycle runs at once, none reached its end in its 80-minute time-out, and every
+    other bench waited behind them in signoff's queue (the active bench from minute 80 to 117.5, the
+    block benches from 80 to 107). Cause: the machine. Under the same load its block benches took 1.5-2.2
+    times CI7's wall times (erasedrv 7.0-8.2 against 3.3-3.8 minutes, cmp 3.1-4.5 against 1.4-2.3,
+    active 37.6 against 24.4), and alone the cmp bench at tt cost 132 CPU-s on 2026-12-24 and 173 CPU-s
+    on 2026-12-25 against 80-115 recorded (item B11); its eight cores scale (a CPU loop ran 8 copies at
+    1.0-1.3 times one copy's time). Measured on 2026-12-25 (`signoff sim signoff/filek.toml powercycle
+    --corner tt --samples 0` for the run folder, then `benches/solver_study.py FOLDER --param t_stop=3.25u`,
+    six copies side by side, nominal): the first 3.25 us of the tt run (power-up, the first pumping to
+    ARMED, the key written and read, the first 0.5 us of the first cut) cost 1,865 CPU-s, 17,080
+    accepted and 5,615 rejected points, 3.09 Newton iterations a point, 109 ms a point; a 0.8 us copy
+    under `perf record` spent 54 % in the PSP model's eval and about 15 % more in its pow, log and exp,
+    and took 5,200-6,500 points a us while the pump pacer held the step (the power-up ramp above 0.5 V
+    and the pumping). A whole tt run is projected at 75-80 CPU-minutes there, the ten at 85-110 each:
+    more than the 8 x 120 core-minutes of CI with nothing else run. Tried on the same window (each a
+    diagnostic copy; not taken):
+    - the pump pacer gated to a window of the oscillator's timing node (|X - 0.45 VDD| under 0.15 V or
+      0.25 V, held 5 ns after through a bench-only RC): every copy stopped ("cause unrecorded") at
+      0.79, 1.38 and 1.14 us (the last with the tolerances below), at 6.5-6.7 Newton iterations a point
+      until then; the flips need the short step over more of the cycle than the window gave;
+    - `abstol=1e-11 vntol=1e-5` beside the configuration's options: 16,771 points, 1,787.5 CPU-s (4 %
+      less), 2.97 Newton iterations a point;
+    - the pump pacer at 4 ns instead of 3 ns (steps under about 0.37 ns): 14,801 points but 3.29
+      iterations a point, 1,731 CPU-s (7 % less); figures not compared.
+    None comes near the factor of two that CI needs here; the step the oscillator's flips need
+    (whole-circuit-stall) sets the cost (sim-time). Repair of CI, not of the cost: `make test` runs
+    signoff with ten jobs more than cores, so that every other bench gets a core beside the ten
+    powercycle runs, and lowers those runs' ngspice to nice 19 as they start (.ci/test.sh), so that the
+    block benches and the active bench run at a core's speed within their time-outs while the
+    powercycle runs take the cores left; the time-outs of the benches that took longest here are raised
+    (active 40 to 60 minutes, erasedrv 10 to 20, cmp 5 to 10; time-outs, not limits); the powercycle
+    time-out stays 80 minutes. function_typical, whose runs do not reach their end on this machine,
+    goes on signoff/pending with its CI3 figure (0 and 0 bits) until CI gives it again. No circuit,
+    deck or row changed.
+
 ## The drawn array
 
 Runs: "drawn" is `signoff run signoff/filek_array.toml --only drawn`; "extract" is `signoff extract

@@ -17,7 +17,7 @@ pending list), pending (the part that will cover it is named; it is on the pendi
 | DR-5 slow ramp or brown-out above the trip | recorded make target with 10 ns, 100 us and 1 ms ramps and a 1 ms hold 20 mV above the trip | pending (not built) |
 | DR-6 ARMED set by an unsettled comparator | `logic` bench case 1: CMP high at reset, ARMED must stay low until CMP rises after the settling burst; `powercycle`: ARMED against VSTORE >= the armed level less 25 mV (row arm_level) | partial: the logic bench covers it (20 checks, 0 failures); in the first whole-circuit run past arming (tt, run outside signoff) ARMED came at VSTORE 1.837 V, below 1.975 V: the comparator's reference had not settled when the settling burst ended (docs/failures.md, item 44; pending) |
 | DR-7 resistive VSTORE divider too slow | `cmp` bench: tap_lag_ns on a VSTORE ramp, tap_drift_mv over 100 us | covered at every corner (lag about -4 ns, drift below 1.7 mV; row cmp_tap_lag) |
-| DR-8 whole-circuit simulation may not fit CI | the README's table of CPU time per bench run | partial: every block bench timed from the run of 2026-12-23 (README); the whole-circuit runs now reach their end where tried: powercycle about 45 CPU-minutes at tt and 51 minutes wall at ss_cold (nominal), active 18 minutes at tt (docs/failures.md, item 90), over the budget (pending sim-time; RV-3) |
+| DR-8 whole-circuit simulation may not fit CI | the README's table of CPU time per bench run | partial: every block bench timed from the run of 2026-12-23 (README); the whole-circuit runs now reach their end where tried: powercycle about 45 CPU-minutes at tt and 51 minutes wall at ss_cold (nominal), active 18 minutes at tt (docs/failures.md, item 90), over the budget (pending sim-time; RV-3); on the CI machine of 2026-12-25 no powercycle run reached its end in CI, and CI with the ten runs first in the queue did not finish in 120 minutes: CI now runs every other bench beside them (item 107) |
 | DR-9 dead time leaks VSTORE into the flying capacitors | `doubler` bench: vstore_v at 1.08 V and qrev_pc per dead time; `osc` bench: nonoverlap_ns | covered at every corner (qrev below 0.001 pC; non-overlap 0.34-0.88 ns) |
 | DR-10 model's erase time compared near zero | `powercycle` prints t_erase_us signed (listed in as_printed); the `model` bench compares the model's erase time with a transistor deck of the driver, Cstore and the whole array of real cells, from VDD leaving 1.08 V until every cell stays below 50 mV | covered where it runs: `powercycle` prints it signed; the model bench's erase_err_pct 0.19-5.19 % at tt, ss_cold, ff_hot, sf_cold (`signoff sim signoff/filek.toml model --corner C --samples 0`, session of 2026-12-24); no figure at fs_hot, where the driver starts tripped (pending: model_agreement) |
 | DR-11 burst overhead under-counted | `model` prints charge per burst and burst period from the transistor benches | measured, over the review's figure: the model bench gives 35.2 pC a burst every 295 us at tt and 35.1 pC every 157 us at ff_hot (85 C), against the plan's 8 pC; the model takes it (0.12-0.22 uA of the power-down current); pending: burst-charge, pd_current |
