@@ -42,9 +42,7 @@ signoff_all() {
     case $config in *.limits.toml|*/study.toml|*/crossings.toml) continue ;; esac
     log=build/ci-$(basename "$config" .toml).log
     mkdir -p build
-    # ten jobs more than cores: the first rows submit the ten powercycle runs, which all start at
-    # once (at nice 19, above); every other bench gets one job a core beside them (README, "CPU time
-    # per bench run")
+    # ten jobs more than cores: the ten powercycle runs (lowered above) and one job a core
     signoff run "$config" -j $(( $(nproc) + 10 )) 2>&1 | tee "$log"
     verdict=$(tail -n 1 "$log")
     case $verdict in

@@ -199,7 +199,7 @@ rest; projected without the copies' artefact, about 24 CPU-min at tt and 60 at s
 of item 80, against 12 (docs/failures.md, item 86). Since the third session of 2026-12-23 the decks hold the step short while the oscillator runs and while
 ERASE is released (the pump and release pacers in benches/macro_pins.sp, docs/failures.md item 90),
 and the runs reach their end: about 45 CPU-minutes a run alone, 55-67 minutes wall in CI3, four to five
-times the budget; CI runs the ten powercycle runs side by side (a quarter more jobs than cores) with an
+times the budget; CI3 ran the ten powercycle runs side by side (a quarter more jobs than cores) with an
 80-minute time-out a run, and took 80 minutes against its 30 (`signoff/pending`, sim-time).
 
 On the CI machine of 2026-12-25 (docs/failures.md item 107) the block benches took 1.5-2.2 times CI7's
